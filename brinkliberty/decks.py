@@ -1,0 +1,92 @@
+"""SPICE decks built from the templates in decks/."""
+from pathlib import Path
+from string import Template
+
+from . import waveform
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+PRINT_STEPS = 600
+
+
+def template(name):
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise FileNotFoundError(f"deck template {path} is missing")
+    return Template(path.read_text())
+
+
+def node(pin):
+    return pin.lower()
+
+
+def supply_lines(cell, vdd):
+    """One DC source a supply pin: power pins at vdd, ground pins at 0."""
+    return [f"v{node(pin)} {node(pin)} 0 {vdd if use == 'power' else 0:.6g}" for pin, use in cell.supplies.items()]
+
+
+def power_pins(cell):
+    return [pin for pin, use in cell.supplies.items() if use == "power"]
+
+
+def common(kit, cell, corner, gmin):
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "models": "\n".join(kit.model_lines(corner.section)),
+        "netlist": cell.netlist.strip(),
+        "gmin": f"{gmin:.3g}",
+        "options": "",
+        "temp": f"{corner.temp:g}",
+        "supplies": "\n".join(supply_lines(cell, corner.vdd)),
+        "ports": " ".join(node(port) for port in cell.ports),
+    }
+
+
+def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc"):
+    """A transient deck that walks `points` (dicts with key, edge, slew, load, stop, times, shares, first, second)."""
+    vdd = corner.vdd
+    start = 0.0 if points[0]["in_edge"] == "rise" else vdd
+    sources = [f"v{node(side)} {node(side)} 0 {vdd * level:.6g}" for side, level in sides.items()]
+    blocks = [point_block(cell, corner, related, pin, point) for point in points]
+    return template("arc").substitute(common(kit, cell, corner, gmin), kind=kind, related=related, pin=pin,
+                                      related_node=node(related), pin_node=node(pin), start_volts=f"{start:.6g}",
+                                      side_sources="\n".join(sources), points="\n".join(blocks))
+
+
+def point_block(cell, corner, related, pin, point):
+    vdd = corner.vdd
+    edge = point["in_edge"]
+    pwl = waveform.pwl_volts(point["times"], point["shares"], edge, vdd, start=point.get("start", 0.0))
+    # ngspice wants a PWL whose first point is at t = 0 and whose level then holds
+    text = " ".join(f"{t:.6e} {v:.6g}" for t, v in pwl)
+    stop = point["stop"]
+    measures, echoes = [], []
+    for supply in power_pins(cell):
+        measures.append(f"meas tran q_{node(supply)} integ i(v{node(supply)}) from=0 to={stop:.6e}")
+        echoes.append(f'echo "@ {point["key"]} q_{node(supply)} = $&q_{node(supply)}"')
+    return template("arc_point").substitute(
+        key=point["key"], in_edge=edge, out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
+        load=f"{point['load']:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
+        related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point['input_pct'] / 100:.6g}",
+        out_volts=f"{vdd * point['output_pct'] / 100:.6g}", first_volts=f"{vdd * point['first_pct'] / 100:.6g}",
+        second_volts=f"{vdd * point['second_pct'] / 100:.6g}", supply_measures="\n".join(measures),
+        supply_echoes="\n".join(echoes))
+
+
+def dc_deck(kit, cell, corner, gmin, states, kind="dc"):
+    """An operating point per input state (dicts of pin: 0 or 1), printing outputs and every source's current."""
+    vdd = corner.vdd
+    inputs = [f"v{node(pin)} {node(pin)} 0 0" for pin in cell.inputs]
+    sources = [pin for pin in cell.supplies] + cell.inputs
+    blocks = []
+    for key, state in states:
+        alters = [f"alter v{node(pin)} {vdd * state[pin]:.6g}" for pin in cell.inputs]
+        echoes = []
+        for out in cell.outputs:
+            echoes += [f"let v_{node(out)} = v({node(out)})", f'echo "@ {key} v_{node(out)} = $&v_{node(out)}"']
+        for src in sources:
+            echoes += [f"let i_{node(src)} = i(v{node(src)})", f'echo "@ {key} i_{node(src)} = $&i_{node(src)}"']
+        blocks.append(template("dc_point").substitute(key=key, state=" ".join(f"{p}={v}" for p, v in state.items()),
+                                                      alters="\n".join(alters), echoes="\n".join(echoes)))
+    return template("dc").substitute(common(kit, cell, corner, gmin), kind=kind, input_sources="\n".join(inputs),
+                                     points="\n".join(blocks))

@@ -1,0 +1,43 @@
+"""The project's own bounds, each named after the specification's figure it serves.
+
+The arc bounds themselves (arc_error_pct, arc_error_ps) are read from the specification's limits file,
+signoff/brinkliberty.limits.toml, so they are written once.
+"""
+import tomllib
+from pathlib import Path
+
+# between-point check: a grid gains points where a direct run differs by more than this share of the arc bound
+REFINE_SHARE_OF_ARC_BOUND = 0.5
+# truth table: an output within this share of the swing from a rail reads as that rail
+RAIL_SHARE = 0.1
+# DR-1: leakage at gmin 1e-15 and 1e-18 agrees within this
+LEAKAGE_GMIN_PCT = 5.0
+GMIN = 1e-15
+# a point's window doubles at most this many times before the point fails
+WINDOW_DOUBLINGS = 4
+# accuracy gates that may never stand in signoff/pending
+ACCURACY_GATES = {
+    "kit median": ("reference", "kit_median", "kit median"),
+    "unseen points": ("unseen", "unseen points", "fitted sample"),
+    "timed paths": ("timed path", "timed_path", "path delay", "traversal"),
+    "chain Monte Carlo": ("chain monte carlo", "chain_mc", "chain mc"),
+}
+
+
+def specification(path="signoff/brinkliberty.limits.toml"):
+    """The specification's corners and limits."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"the specification's limits file {path} is missing")
+    data = tomllib.loads(path.read_text())
+    if "limits" not in data or "corner" not in data:
+        raise ValueError(f"{path} has no [limits] or no [[corner]]")
+    for key in ("arc_error_pct", "arc_error_ps"):
+        if key not in data["limits"]:
+            raise ValueError(f"{path} lacks limits.{key}")
+    return data
+
+
+def arc_tolerance(limits, value, share=1.0):
+    """The arc bound at a figure (in seconds): the larger of the percentage and the picoseconds."""
+    return share * max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] * 1e-12)

@@ -1,0 +1,16 @@
+* brinkliberty ${kind}: ${cell} ${related} to ${pin} at ${corner}
+${models}
+${netlist}
+* gear, because trapezoidal ringing after a fast edge spoils the integrated supply and input charge
+.option gmin=${gmin} method=gear ${options}
+.temp ${temp}
+${supplies}
+vin ${related_node} 0 pwl(0 ${start_volts} 1 ${start_volts})
+${side_sources}
+xdut ${ports} ${cell}
+cload ${pin_node} 0 1f
+.control
+set num_threads=1
+${points}
+.endc
+.end

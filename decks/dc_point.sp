@@ -1,0 +1,5 @@
+* state ${key}: ${state}
+${alters}
+op
+${echoes}
+destroy all
