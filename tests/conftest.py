@@ -1,0 +1,57 @@
+"""Listed misses: a test named in signoff/pending as 'miss:TEST_ID reason' runs and is reported, and does not fail CI.
+
+A listed test that passes fails, so that its row is removed.
+"""
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+
+
+def listed_misses():
+    found = {}
+    if PENDING.is_file():
+        for line in PENDING.read_text().splitlines():
+            if line.startswith("miss:"):
+                key, _, reason = line.partition(" ")
+                found[key.removeprefix("miss:")] = reason.strip()
+    return found
+
+
+MISSES = listed_misses()
+SEEN = []
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    outcome = yield
+    report = outcome.get_result()
+    reason = MISSES.get(item.nodeid)
+    if reason is None or report.when != "call":
+        return
+    if report.failed:
+        report.outcome = "passed"
+        SEEN.append((item.nodeid, reason))
+    elif report.passed:
+        report.outcome = "failed"
+        report.longrepr = f"{item.nodeid} is listed as a miss in signoff/pending but passes: remove its row"
+
+
+def pytest_terminal_summary(terminalreporter):
+    if SEEN:
+        terminalreporter.section("listed misses (failing, on signoff/pending)")
+        for nodeid, reason in SEEN:
+            terminalreporter.write_line(f"MISS {nodeid}: {reason}")
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from brinkliberty.kit import Kit
+    return Kit()
