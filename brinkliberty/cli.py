@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, liberty
+from . import characterise, liberty, pending, report
 from .jobs import Runner
 
 
@@ -63,6 +63,75 @@ def cmd_characterise(args):
     return 0
 
 
+def _summary(root):
+    path = Path(root) / "build" / "lib" / "summary.json"
+    if not path.is_file():
+        raise SystemExit(f"no characterisation summary at {path}: run brinkliberty characterise first")
+    return json.loads(path.read_text())
+
+
+def cmd_check(args):
+    """Open items that name a gate, left-out parts without a row, and CI parts over their run counts."""
+    root = Path(args.root)
+    config = characterise.load_config(args.config, root)
+    summary = _summary(root)
+    if summary["config"] != config.path:
+        print(f"the last characterisation ran {summary['config']}, not {config.path}", file=sys.stderr)
+        return 1
+    problems = []
+    try:
+        rows = pending.read(root / "signoff" / "pending")
+    except pending.PendingError as error:
+        print(error, file=sys.stderr)
+        return 1
+    for key, gate in pending.gates_named(rows):
+        problems.append(f"signoff/pending row {key} names the accuracy gate '{gate}', which may never stand open")
+    for key, why in pending.unlisted(pending.left_out_items(summary), rows):
+        problems.append(f"left out but not listed in signoff/pending: {key} ({why})")
+    try:
+        counts = report.runs_per_part(report.manifest(root, summary["run"]))
+        for part, runs, allowed in report.over_budget(counts, config.ci_counts):
+            problems.append(f"CI part {part} took {runs} runs, over its count of {allowed} in {config.path}")
+    except report.CostError as error:
+        problems.append(str(error))
+    for problem in problems:
+        print(f"FAIL {problem}", file=sys.stderr)
+    print(f"brinkliberty check: {len(problems)} problems (run {summary['run']}, {len(rows)} open items)")
+    return 1 if problems else 0
+
+
+def cmd_report(args):
+    root = Path(args.root)
+    config = characterise.load_config(args.config, root)
+    summary = _summary(root)
+    data = report.manifest(root, summary["run"])
+    load, per_transistor = report.setup_costs(root)
+    text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root))
+    out = Path(args.out) if args.out else root / "build" / "reports" / "cost.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    return 0
+
+
+def cmd_samples(args):
+    """Copies the built libraries, the cost table and the grid report into liberty/ and reports/."""
+    root = Path(args.root)
+    summary = _summary(root)
+    (root / "liberty").mkdir(exist_ok=True)
+    (root / "reports").mkdir(exist_ok=True)
+    for corner, data in summary["corners"].items():
+        source = root / data["library"]
+        (root / "liberty" / source.name).write_text(source.read_text())
+    cost = root / "build" / "reports" / "cost.md"
+    if not cost.is_file():
+        raise SystemExit(f"{cost} is missing: run brinkliberty report first")
+    (root / "reports" / "cost.md").write_text(cost.read_text())
+    (root / "reports" / "grids.md").write_text(report.grids_markdown(summary))
+    print(f"samples of run {summary['run']} written to liberty/ and reports/")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="brinkliberty")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -72,6 +141,18 @@ def main(argv=None):
     one.add_argument("--workers", type=int, default=0)
     one.add_argument("--root", default=".")
     one.set_defaults(func=cmd_characterise)
+    two = sub.add_parser("check", help="open items, left-out parts and CI run counts")
+    two.add_argument("config")
+    two.add_argument("--root", default=".")
+    two.set_defaults(func=cmd_check)
+    three = sub.add_parser("report", help="the cost table of the last run")
+    three.add_argument("config")
+    three.add_argument("--out")
+    three.add_argument("--root", default=".")
+    three.set_defaults(func=cmd_report)
+    four = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
+    four.add_argument("--root", default=".")
+    four.set_defaults(func=cmd_samples)
     args = parser.parse_args(argv)
     return args.func(args)
 

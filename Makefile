@@ -1,0 +1,34 @@
+# make library: the libraries of config/full.toml; make test: unit tests, the CI sample and signoff
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
+STAMP := .venv/.installed
+
+.PHONY: library test venv samples clean
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+library: venv
+	$(PYTHON) -m brinkliberty.cli characterise config/full.toml
+
+# every step runs, so CI prints the signoff verdict even when a test fails
+test: venv
+	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml
+	status=0; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
+	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \
+	/usr/bin/time -f 'wall=%e user=%U sys=%S' -o build/signoff.time signoff run signoff/brinkliberty.toml || status=1; \
+	$(PYTHON) -m brinkliberty.cli report config/ci.toml > /dev/null || status=1; \
+	exit $$status
+
+# copies the built libraries and the cost table into the committed samples
+samples:
+	$(PYTHON) -m brinkliberty.cli samples
+
+clean:
+	rm -rf build

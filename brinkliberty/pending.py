@@ -1,0 +1,59 @@
+"""The open-items list: no row may name an accuracy gate, and whatever a run left out must have a row."""
+import re
+from pathlib import Path
+
+# an accuracy gate fails CI when missed, so it may never stand as an open item
+GATES = {
+    "kit median": (r"kit[\s_-]*median", r"median[\s_-]+(error[\s_-]+)?against[\s_-]+the[\s_-]+kit", r"^[^:\s]+:reference(:|$)"),
+    "unseen points": (r"unseen[\s_-]*points?",),
+    "timed paths": (r"timed[\s_-]*paths?",),
+    "chain Monte Carlo": (r"chain[\s_-]*monte[\s_-]*carlo", r"chain[\s_-]*mc\b"),
+}
+
+
+class PendingError(Exception):
+    pass
+
+
+def read(path):
+    """[(key, reason)] of a pending file; a row without a reason of three words or more is garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"the open-items list {path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        reason = parts[1].strip() if len(parts) > 1 else ""
+        if ":" not in parts[0] or len(reason.split()) < 3:
+            raise PendingError(f"{path}:{number}: a row is KEY then its reason in three words or more: {line.strip()!r}")
+        rows.append((parts[0], reason))
+    return rows
+
+
+def gates_named(rows):
+    """[(key, gate)] for every row whose key or reason names an accuracy gate."""
+    found = []
+    for key, reason in rows:
+        for gate, patterns in GATES.items():
+            if any(re.search(pattern, key, re.I) or re.search(pattern, reason, re.I) for pattern in patterns):
+                found.append((key, gate))
+    return found
+
+
+def left_out_items(summary, name="brinkliberty"):
+    """The keys that a run's left-out cells and arcs need on the list."""
+    needed = []
+    for corner, data in summary["corners"].items():
+        for cell, found in data["cells"].items():
+            if found["failures"]:
+                needed.append((f"{name}:liberty:{cell}/{corner}/present", found["failures"][0]))
+            for arc, why in found["left_out"].items():
+                needed.append((f"arc:{cell}/{corner}/{arc}", why))
+    return needed
+
+
+def unlisted(needed, rows):
+    keys = {key for key, _ in rows}
+    return [(key, why) for key, why in needed if key not in keys]

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The design was reviewed before any work on it by reviewers who had only the requirements and the plan,
+and a second reading of the plan later added three cases. Each row gives the failing case, its severity,
+the fix (or why there is none) and the test or run that covers it. A row whose part is not built yet says
+so, and that part stands in ``signoff/pending`` under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - ngspice's default gmin of 1e-12 S sets sub-threshold leakage. An off 0.42 um nfet_01v8 at 0.30 V
+       reads about 0.3 pA with it and 15 fA without, so leakage, and the energy that subtracts leakage,
+       come out some twenty times high and still look plausible.
+     - medium
+     - Every deck sets ``gmin=1e-15``, and so does ``[spice]`` in ``signoff/brinkliberty.toml``.
+     - ``tests/test_jobs.py``: clkbufkapwr_2 leakage at 0.30 V at gmin 1e-15 and 1e-18 within 5%;
+       signoff's leakage items, which also run at 1e-15.
+   * - DR-2
+     - A refined table that keeps the name of a 7 by 7 template reads silently in OpenSTA but makes
+       Yosys's ``abc -liberty`` abort, so the mapping fails the first time a grid gains a point.
+     - high
+     - One template per table shape, named by its sizes (``del_1_8_7``, ``power_7_8``).
+     - ``tests/test_tools.py`` with ``tests/cases/dr2_*``: an 8 by 7 delay table and a 7 by 8 power table
+       mapped by Yosys; the written libraries, whose refined tables have up to 13 points an axis, mapped too.
+   * - DR-3
+     - The chain's abstract views carry a wire estimate on every net that the transistor-level chain
+       lacks, so about 3 fF of wire on a 3 fF net loads them 80 to 130% more than the reference, and the
+       path bound fails for a reason unrelated to the waveform.
+     - high
+     - The same per-net wire figure goes into all three views.
+     - Not built yet (``part:chain:wire_estimate``).
+   * - DR-4
+     - Monte Carlo as 200 copies in one transient overruns CI many times over: set-up alone of 200 chain
+       copies takes 15 to 27 minutes, and slow dies cross at up to 14 times the nominal delay.
+     - high
+     - One deck per arc whose control loop takes seeds 1 to 200 with ``setseed`` and ``mc_source``, a
+       window per sample, and a committed, hashed chain result if the chain does not fit.
+     - Not built yet (``part:variation:tables``).
+   * - DR-5
+     - A 1.80 V delay quoted without its input slew (16 ps for clkbufkapwr_2 with 5 fF) would have set up
+       a bench that misses the kit's tables by 80%.
+     - medium
+     - Every quoted delay names its slew, and the 1.80 V corner is compared with the kit's own tables.
+     - signoff's reference check at tt_025C_1v80 in every CI run; see ``reports/signoff.md``.
+   * - DR-6
+     - A planted thousandfold wire resistance was not caught, because one figure fed both the library's
+       wire_load and the ngspice deck, so both moved together.
+     - high
+     - The ngspice side takes R and C from the technology LEF reader, pinned by a hand calculation; the
+       fault is judged at 1.80 V, where it adds about 40 ps to a 100 ps stage.
+     - Not built yet (``part:wires:wire_load``, ``part:fault:wire_resistance``).
+   * - DR-7
+     - With per-gate sigma over mean near 1, the sample sigma of 200 transistor-level runs spans 0.78 to 1.27
+       of the truth, so a correct model can miss the sigma bound and the printed-ratio fault can pass.
+     - high
+     - Log-moment estimates and a bootstrap band in the report. The plan's allowance to widen the sigma
+       bound from that band was dropped after the second reading (case R-2): the bounds stay at 5% and
+       15% and the dies are raised instead.
+     - Not built yet (``part:variation:propagation``).
+   * - DR-8
+     - Straight-line interpolation of the mean on a coarse Monte Carlo grid reads 10 to 20% low, because
+       delay is concave in slew, and samples outside the table would be clamped.
+     - high
+     - Interpolate the ratios (mean over nominal, sigma over mean) and multiply by the dense nominal table;
+       a sample outside the table fails the run.
+     - Not built yet (``part:variation:tables``).
+   * - DR-9
+     - The latch's hold was defined by a 10% growth of the D to Q delay, but on the passing side Q never
+       moves, so the measure is unset and every hold job fails.
+     - high
+     - Hold is the least offset at which Q stays within 10% of the swing of its held level.
+     - Not built yet (``part:arc:hold_falling``).
+   * - DR-10
+     - The printed-ratio fault was to be judged at 1.80 V, where CI holds no Monte Carlo, and signoff runs a
+       fault's command on a clean copy too, so a re-simulation in it is paid twice.
+     - medium
+     - Judged at tt_025C_0v40 against the stored transistor-level result; the command re-runs only the
+       logic-level propagation.
+     - Not built yet (``part:fault:printed_ratio``).
+   * - DR-11
+     - The nominal CI sample was counted at half its size, and at 0.4 s a point it would not fit.
+     - medium
+     - The print step is a six-hundredth of each point's window; the run count of each CI part is held in
+       ``config/ci.toml``.
+     - ``brinkliberty check`` in ``make test`` fails a part over its count; ``reports/cost.md``.
+   * - DR-12
+     - Windows scaled from a 5 fF delay end too early for heavily loaded stages and slow dies.
+     - medium
+     - Each point's window comes from the probe's delay and slew at its own load; a point that has not
+       crossed both thresholds runs again with twice the window, at most four times, and then fails its cell.
+     - ``tests/test_jobs.py`` (an unset measure fails its cell). The chain's windows come with the chain
+       (``part:chain:views``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R-1
+     - LVF tables on the coarse Monte Carlo grid (4 slews by 2 loads) are read by timing engines in
+       straight lines, which the plan itself puts 10 to 20% low for the mean on a decade grid. The project's
+       own propagation multiplies smooth ratios by the dense nominal table, so no check of ours would see it.
+     - high
+     - Write the LVF moments on the dense nominal grid as interpolated ratios times the nominal table, and
+       let the logic-level propagation read mean and sigma from the written Liberty.
+     - Not built yet (``part:variation:tables``, ``part:variation:propagation``).
+   * - R-2
+     - The plan let the chain sigma bound widen to 30% when the 200-run band is wide, which would pass a
+       model 25% off and, at sigma over mean of 0.9, the printed-ratio fault (17% shift). The 5% mean bound
+       is also tight for 200 runs: five similar stages give a path sigma over mean near 0.45, a standard error
+       of about 3.2%.
+     - high
+     - Keep 5% and 15% and raise the dies until sampling error lies well inside both; commit the chain
+       result with its input hashes.
+     - Not built yet (``part:variation:propagation``).
+   * - R-3
+     - A SLEEP_B pulse of exactly the tabled ``min_pulse_width`` barely writes D, and Q then crosses much
+       later than the SLEEP_B to Q table says, while setup and pulse width are both met.
+     - high
+     - ``min_pulse_width`` is the shortest high pulse that writes D with the SLEEP_B to Q delay grown by
+       at most 10%, the worse of D = 0 and D = 1.
+     - Not built yet (``part:arc:min_pulse_width``).

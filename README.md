@@ -1,0 +1,44 @@
+# brinkliberty
+
+brinkliberty characterises sky130_fd_sc_hd cells below threshold and writes Liberty that OpenSTA and Yosys read. Every input edge in every deck is the sub-threshold step response of "Timing Modeling for Digital Sub-threshold Circuits" (Section II-A), derived afresh from its equations (1) and (2), and the same shape is written into each library as its `normalized_driver_waveform`. Every number in the libraries comes from our own ngspice runs on the kit's transistor netlists.
+
+Today the libraries hold two cells, `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` and `sky130_fd_sc_hd__lpflow_clkinvkapwr_8`, at the specification's three corners:
+
+| corner | vdd | slew thresholds (fall, rise) | library |
+|---|---|---|---|
+| tt_025C_0v30 | 0.30 V | 10 to 50%, 40 to 80% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
+| tt_025C_0v40 | 0.40 V | 10 to 50%, 40 to 80% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
+| tt_025C_1v80 | 1.80 V | 20 to 80%, 20 to 80% | `build/lib/tt_025C_1v80/brinkliberty_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+
+Committed samples of these libraries are in `liberty/`, and short reports of the run that made them are in `reports/`. What is not built yet stands in `signoff/pending`.
+
+## Setting up a machine
+
+    make library    # writes the libraries of config/full.toml into build/lib/
+    make test       # unit tests, the CI sample of config/ci.toml, our own checks and signoff
+
+Both create a virtual environment in `.venv` and install numpy, scipy, scikit-learn, matplotlib, pytest and liberty-parser from PyPI on first use. `.ci/run` does the same from scratch and then runs `make test`.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), cell netlists, functional Verilog, LEF and the typical Liberty's header |
+| OpenSTA (`sta`) | reads every written library in the tests |
+| Yosys | maps a small design onto each library in the tests |
+| `signoff` | the project's sign-off: `signoff run signoff/brinkliberty.toml` re-simulates the libraries' arcs, capacitances, leakage and energy, checks that OpenSTA and Yosys read them, and compares the 1.80 V tables with the kit's |
+| Python 3.11 | the package itself |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list, and no release is cut while `signoff/pending` holds a row.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the grid of every arc with its between-point refinement, and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
+| `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
+| `brinkliberty report CONFIG` | the cost table of the last run, into `build/reports/cost.md` |
+| `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
+
+The method, its definitions and its figures are in `doc/method.rst`, and the review of the design in `doc/design_review.rst`.
