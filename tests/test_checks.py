@@ -1,0 +1,107 @@
+"""The open-items check and the CI run counts."""
+import json
+
+import pytest
+
+from brinkliberty import pending, report
+
+CLEAN = """# a comment
+part:cell:sky130_fd_sc_hd__lpflow_inputiso0p_1   not characterised yet, first issue
+part:chain:views   the chain and its views are not built yet
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_clean_list_names_no_gate(tmp_path):
+    rows = pending.read(write(tmp_path, CLEAN))
+    assert len(rows) == 2
+    assert pending.gates_named(rows) == []
+
+
+@pytest.mark.parametrize("row, gate", [
+    ("part:x   the kit median at 1.80 V is 30% and stays open", "kit median"),
+    ("brinkliberty:reference:tt_025C_1v80/plain   over the bound for now", "kit median"),
+    ("part:fit:unseen_points   worst error over the bound for now", "unseen points"),
+    ("part:chain:x   the timed path misses by 12% for now", "timed paths"),
+    ("part:variation:x   chain Monte Carlo sigma is 20% off for now", "chain Monte Carlo"),
+    ("part:chain_mc   sigma is 20% off for now", "chain Monte Carlo"),
+])
+def test_a_row_naming_a_gate_is_found(tmp_path, row, gate):
+    rows = pending.read(write(tmp_path, CLEAN + row + "\n"))
+    assert pending.gates_named(rows) == [(row.split()[0], gate)]
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.read(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("line", ["part:cell:x", "part:cell:x two words", "no_colon_key has a reason here"])
+def test_garbled_row_fails(tmp_path, line):
+    with pytest.raises(pending.PendingError):
+        pending.read(write(tmp_path, CLEAN + line + "\n"))
+
+
+def summary(failures=(), left_out=None):
+    return {"corners": {"tt_025C_0v30": {"cells": {"cellA": {"failures": list(failures), "left_out": left_out or {}}}}}}
+
+
+def test_left_out_cell_and_arc_need_rows():
+    needed = pending.left_out_items(summary(["probe: unset"], {"A_Y/fall": "worst 1.2 of the bound"}))
+    assert [key for key, _ in needed] == ["brinkliberty:liberty:cellA/tt_025C_0v30/present", "arc:cellA/tt_025C_0v30/A_Y/fall"]
+    rows = [("brinkliberty:liberty:cellA/tt_025C_0v30/present", "left out, probe unset")]
+    assert [key for key, _ in pending.unlisted(needed, rows)] == ["arc:cellA/tt_025C_0v30/A_Y/fall"]
+    assert pending.left_out_items(summary()) == []
+
+
+def manifest(jobs):
+    return {"run": "r1", "workers": 2, "wall_seconds": 3.0, "tools": {"ngspice": "45"}, "jobs": jobs}
+
+
+def job(kind, points, seconds=1.0, cell="c", corner="k"):
+    return {"name": f"{kind}{points}", "kind": kind, "points": points, "seconds": seconds, "cell": cell, "corner": corner}
+
+
+def test_runs_per_part_and_counts():
+    counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10)]))
+    assert counts == {"dc_states": 2, "probe_points": 6, "table_points": 34}
+    budget = {"dc_states": 2, "probe_points": 6, "table_points": 34}
+    assert report.over_budget(counts, budget) == []
+    assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
+
+
+def test_count_missing_for_a_part_fails():
+    counts = {"dc_states": 1, "probe_points": 1, "table_points": 1}
+    with pytest.raises(report.CostError):
+        report.over_budget(counts, {"dc_states": 1, "probe_points": 1})
+
+
+def test_unknown_job_kind_fails():
+    with pytest.raises(report.CostError):
+        report.runs_per_part(manifest([job("mystery", 3)]))
+
+
+def test_missing_or_garbled_manifest_fails(tmp_path):
+    with pytest.raises(report.CostError):
+        report.manifest(tmp_path, "nothing")
+    folder = tmp_path / "build" / "runs" / "r1"
+    folder.mkdir(parents=True)
+    (folder / "manifest.json").write_text(json.dumps({"run": "r1"}))
+    with pytest.raises(report.CostError):
+        report.manifest(tmp_path, "r1")
+
+
+def test_seconds_per_point_by_hand():
+    # 3 s over 24 points and 1 s over 10 points of one cell and corner: 4 s over 34 points
+    data = manifest([job("arc", 24, 3.0), job("arc", 10, 1.0), job("probe", 6, 9.0), job("arc", 5, 2.0, cell="d")])
+    found = report.seconds_per_point(data)
+    assert found[("c", "k")] == (4.0, 34)
+    assert found[("d", "k")] == (2.0, 5)
+    text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "table_points": 39}, 0.5, 0.02)
+    assert "| nominal point, c, k | 0.118 core-s |" in text
+    assert "| table_points | 39 | 39 | 0.10 |" in text

@@ -1,0 +1,118 @@
+"""The Liberty writer, read back with liberty-parser."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from brinkliberty import arcs, characterise, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
+
+
+def fake_result(kit, caps):
+    config = characterise.load_config(ROOT / "config" / "ci.toml", ROOT)
+    corner = config.corners[1]
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
+    result = characterise.CellResult(cell=cell, corner=corner)
+    result.leakage = {"A": 2e-14, "!A": 4e-14}
+    result.capacitance = {"A": caps}
+    result.arcs = arcs.combinational_arcs(cell)
+    slews, loads = [1e-6, 2e-6, 4e-6], [1e-15, 3e-15]
+    grid = np.arange(6.0).reshape(3, 2)
+    for edge in ("rise", "fall"):
+        result.tables[("A_Y", edge)] = characterise.Table(slews, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
+    drivers = characterise.driver_waveforms(corner, slews)
+    writer = liberty.Writer(kit.header(), corner, slews, 8e-6, drivers, ["test library"])
+    return parse_liberty(writer.write([result])), writer
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-15, 3e-15), (3e-15, 2e-15)])
+def test_capacitance_is_the_larger_edge(kit, rise, fall):
+    lib, _ = fake_result(kit, {"rise": rise, "fall": fall})
+    pin = lib.get_groups("cell")[0].get_groups("pin")[0]
+    assert float(pin["capacitance"]) == pytest.approx(3e-3)
+    assert float(pin["rise_capacitance"]) == pytest.approx(rise * 1e12)
+    assert float(pin["fall_capacitance"]) == pytest.approx(fall * 1e12)
+
+
+def test_kapwr_cell_groups(kit):
+    lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
+    cell = lib.get_groups("cell")[0]
+    assert cell["always_on"] == "true" or str(cell["always_on"]).strip('"') == "true"
+    pg = {str(group.args[0]).strip('"'): str(group["pg_type"]).strip('"') for group in cell.get_groups("pg_pin")}
+    assert pg["KAPWR"] == "backup_power" and pg["VGND"] == "primary_ground" and pg["VPB"] == "nwell"
+    out = [pin for pin in cell.get_groups("pin") if str(pin["direction"]).strip('"') == "output"][0]
+    assert str(out["related_power_pin"]).strip('"') == "KAPWR"
+    assert str(out["function"]).strip('"') == "(!A)"
+    timing = out.get_groups("timing")[0]
+    assert str(timing["timing_sense"]).strip('"') == "negative_unate"
+    assert float(cell["cell_leakage_power"]) == pytest.approx(3e-5)
+
+
+def test_tables_carry_values_and_units(kit):
+    lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
+    timing = lib.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    rise = timing.get_groups("cell_rise")[0]
+    assert str(rise.args[0]).strip('"') == "del_1_3_2"
+    assert rise.get_array("index_1")[0][0] == pytest.approx(1000.0)
+    assert rise.get_array("index_2")[0][1] == pytest.approx(0.003)
+    assert rise.get_array("values")[2][1] == pytest.approx(6000.0)
+
+
+def template_sizes(lib):
+    return {str(group.args[0]).strip('"'): tuple(len(group.get_array(f"index_{k}")[0]) for k in (1, 2))
+            for kind in ("lu_table_template", "power_lut_template") for group in lib.get_groups(kind)}
+
+
+def check_templates(lib):
+    sizes = template_sizes(lib)
+    seen = 0
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                for table in group.groups:
+                    name = str(table.args[0]).strip('"')
+                    values = table.get_array("values")
+                    assert sizes[name] == values.shape, f"{table.group_name} names {name} but holds {values.shape}"
+                    assert re.fullmatch(rf"(del_1|power)_{values.shape[0]}_{values.shape[1]}", name)
+                    seen += 1
+    return seen
+
+
+def test_each_table_names_a_template_of_its_own_size(kit):
+    lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
+    assert check_templates(lib) == 6
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_written_library_reads_back(corner):
+    path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+    assert path.is_file(), f"{path} is missing: run brinkliberty characterise config/ci.toml first"
+    lib = parse_liberty(path.read_text())
+    assert check_templates(lib) > 0
+    waves = {str(group["driver_waveform_name"]).strip('"'): group for group in lib.get_groups("normalized_driver_waveform")}
+    assert set(waves) == {"brink_fall", "brink_rise"}
+    for cell in lib.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "input":
+                assert str(pin["driver_waveform_rise"]).strip('"') == "brink_rise"
+                assert str(pin["driver_waveform_fall"]).strip('"') == "brink_fall"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_driver_table_slews_equal_their_index(corner):
+    # the slew between the library's own thresholds, read back from its table, equals each row's index
+    path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+    lib = parse_liberty(path.read_text())
+    for group in lib.get_groups("normalized_driver_waveform"):
+        edge = str(group["driver_waveform_name"]).strip('"').split("_")[1]
+        lower = float(lib[f"slew_lower_threshold_pct_{edge}"]) / 100
+        upper = float(lib[f"slew_upper_threshold_pct_{edge}"]) / 100
+        marks = (lower, upper) if edge == "rise" else (1 - upper, 1 - lower)
+        slews, shares = group.get_array("index_1")[0], group.get_array("index_2")[0]
+        for slew, times in zip(slews, group.get_array("values")):
+            first, second = np.interp(marks, shares, times)
+            assert second - first == pytest.approx(slew, rel=2e-5)
