@@ -39,25 +39,26 @@ def evaluate(expression, state):
             return int(state[token]) & 1
         raise FunctionError(f"function {expression!r} holds {token!r}, which brinkliberty does not read")
 
-    def both():
-        value = atom()
-        while peek() in ("&", "*"):
-            take()
-            value &= atom()
-        return value
-
+    # Liberty's order, tightest first: ! then ^ then & then |
     def differ():
-        value = both()
+        value = atom()
         while peek() == "^":
             take()
-            value ^= both()
+            value ^= atom()
+        return value
+
+    def both():
+        value = differ()
+        while peek() in ("&", "*"):
+            take()
+            value &= differ()
         return value
 
     def either():
-        value = differ()
+        value = both()
         while peek() in ("|", "+"):
             take()
-            value |= differ()
+            value |= both()
         return value
 
     value = either()

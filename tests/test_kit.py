@@ -1,0 +1,187 @@
+from pathlib import Path
+
+import pytest
+
+from brinkliberty.kit import Kit, KitError
+
+BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
+PORTS = ["A", "KAPWR", "VGND", "VNB", "VPB", "VPWR"]
+
+
+def test_buffer_ports_and_function(kit):
+    cell = kit.cell(BUFFER)
+
+    assert cell.ports == PORTS + ["X"]
+    assert (cell.inputs, cell.outputs) == (["A"], ["X"])
+    assert cell.functions == {"X": "A"}
+    assert cell.transistors == 6
+
+
+def test_inverter_ports_and_function(kit):
+    cell = kit.cell(INVERTER)
+
+    assert cell.ports == PORTS + ["Y"]
+    assert (cell.inputs, cell.outputs) == (["A"], ["Y"])
+    assert cell.functions == {"Y": "!A"}
+
+
+@pytest.mark.parametrize("name", [BUFFER, INVERTER])
+def test_supplies_come_from_the_lef(kit, name):
+    cell = kit.cell(name)
+
+    assert "KAPWR" in cell.power_pins
+    assert sorted(cell.power_pins) == ["KAPWR", "VPB", "VPWR"]
+    assert sorted(cell.ground_pins) == ["VGND", "VNB"]
+
+
+def test_area_comes_from_the_lef(kit):
+    # SIZE 5.980 BY 2.720
+    assert kit.cell(INVERTER).area == pytest.approx(5.98 * 2.72, rel=1e-9)
+    assert kit.cell(INVERTER).area == pytest.approx(16.2656, rel=1e-9)
+
+
+def test_typical_models_are_absolute_includes_that_exist(kit):
+    lines = kit.model_lines("tt")
+    includes = [line for line in lines if line.startswith(".include")]
+
+    assert includes
+    for line in includes:
+        path = Path(line.split(None, 1)[1].strip('"'))
+        assert path.is_absolute() and path.is_file()
+    assert all(line.startswith((".include", ".param")) for line in lines)
+
+
+def test_an_unknown_kit_raises():
+    with pytest.raises(KitError):
+        Kit("nokit")
+
+
+def test_an_unknown_cell_raises(kit):
+    with pytest.raises(KitError):
+        kit.cell("sky130_fd_sc_hd__nocell_1")
+
+
+def test_an_unknown_model_section_raises(kit):
+    with pytest.raises(KitError):
+        kit.model_lines("nosection")
+
+
+def test_a_kit_tree_without_its_files_raises(tmp_path):
+    with pytest.raises(KitError):
+        Kit(root=tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# a made-up inverter in a minimal kit tree
+SPICE = """\
+.subckt sky130_fd_sc_hd__unit_inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=630000u l=150000u
+.ends
+"""
+VERILOG = """\
+module sky130_fd_sc_hd__unit_inv_1 (
+    Y,
+    A
+);
+    output Y;
+    input  A;
+    not not0 (Y, A);
+endmodule
+"""
+LEF = """\
+MACRO sky130_fd_sc_hd__unit_inv_1
+  SIZE 1.380 BY 2.720 ;
+  PIN A
+    USE SIGNAL ;
+  END A
+  PIN VGND
+    USE GROUND ;
+  END VGND
+  PIN VNB
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    USE POWER ;
+  END VPWR
+  PIN Y
+    USE SIGNAL ;
+  END Y
+END sky130_fd_sc_hd__unit_inv_1
+"""
+MODELS = """\
+.lib tt
+.param mismatch_factor=1
+.include "unit_models.spice"
+.endl tt
+
+.lib unit_missing
+.include "unit_missing.spice"
+.endl unit_missing
+
+.lib unit_garbled
+.include "unit_models.spice"
+.model unit_nfet nmos
+.endl unit_garbled
+"""
+
+
+def fake_tree(root, spice=SPICE):
+    library = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    combined = root / "sky130A" / "libs.tech" / "combined"
+    files = {
+        library / "spice" / "sky130_fd_sc_hd.spice": spice,
+        library / "verilog" / "sky130_fd_sc_hd.v": VERILOG,
+        library / "lef" / "sky130_fd_sc_hd.lef": LEF,
+        library / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib": "library (unit) {\n}\n",
+        combined / "sky130.lib.spice": MODELS,
+        combined / "unit_models.spice": "* models\n",
+    }
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return root
+
+
+def snapshot(root):
+    return {path: path.read_bytes() for path in root.rglob("*") if path.is_file()}
+
+
+def test_fake_tree_reads_its_inverter(tmp_path):
+    cell = Kit(root=fake_tree(tmp_path)).cell("sky130_fd_sc_hd__unit_inv_1")
+
+    assert cell.functions == {"Y": "!A"}
+    assert cell.transistors == 2
+    assert cell.area == pytest.approx(1.38 * 2.72, rel=1e-9)
+    assert Kit(root=tmp_path).model_lines("tt")[-1] == \
+        f'.include "{tmp_path / "sky130A" / "libs.tech" / "combined" / "unit_models.spice"}"'
+
+
+@pytest.mark.parametrize("bad_line", [
+    "X1 Y A VPWR VPB",
+    "R1 Y A 1k",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w630000u l=150000u",
+    "X1 Y A VPWR VPB pfet w=630000u l=150000u",
+])
+def test_a_garbled_netlist_raises_and_writes_nothing(tmp_path, bad_line):
+    spice = SPICE.replace("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=630000u l=150000u", bad_line)
+    kit = Kit(root=fake_tree(tmp_path, spice))
+    before = snapshot(tmp_path)
+
+    with pytest.raises(KitError, match="garbled"):
+        kit.cell("sky130_fd_sc_hd__unit_inv_1")
+    assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("section", ["unit_missing", "unit_garbled"])
+def test_a_garbled_model_section_raises_and_writes_nothing(tmp_path, section):
+    kit = Kit(root=fake_tree(tmp_path))
+    before = snapshot(tmp_path)
+
+    with pytest.raises(KitError):
+        kit.model_lines(section)
+    assert snapshot(tmp_path) == before
