@@ -128,6 +128,10 @@ def cmd_samples(args):
         raise SystemExit(f"{cost} is missing: run brinkliberty report first")
     (root / "reports" / "cost.md").write_text(cost.read_text())
     (root / "reports" / "grids.md").write_text(report.grids_markdown(summary))
+    verdict = root / "build" / "signoff" / "brinkliberty" / "report.json"
+    if not verdict.is_file():
+        raise SystemExit(f"{verdict} is missing: run make test first")
+    (root / "reports" / "signoff.md").write_text(report.signoff_markdown(json.loads(verdict.read_text()), summary["run"]))
     print(f"samples of run {summary['run']} written to liberty/ and reports/")
     return 0
 

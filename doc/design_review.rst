@@ -121,7 +121,10 @@ Second reading
      - high
      - Write the LVF moments on the dense nominal grid as interpolated ratios times the nominal table, and
        let the logic-level propagation read mean and sigma from the written Liberty.
-     - Not built yet (``part:variation:tables``, ``part:variation:propagation``).
+     - Not built yet (``part:variation:tables``, ``part:variation:propagation``). The case holds on our
+       own nominal table of clkinvkapwr_8 at tt_025C_0v40 with 1.13 fF (run ci-20261219T200428Z): read in
+       straight lines from slews of 0.61, 7.47 and 91.5 us only, the delay comes out 9% low at 3.24 us and
+       20% low at 28.5 us.
    * - R-2
      - The plan let the chain sigma bound widen to 30% when the 200-run band is wide, which would pass a
        model 25% off and, at sigma over mean of 0.9, the printed-ratio fault (17% shift). The 5% mean bound
@@ -130,11 +133,17 @@ Second reading
      - high
      - Keep 5% and 15% and raise the dies until sampling error lies well inside both; commit the chain
        result with its input hashes.
-     - Not built yet (``part:variation:propagation``).
+     - Not built yet (``part:variation:propagation``). The arithmetic holds: ``doc/probes/chain_sampling.py``
+       (five independent unit-mean log-normal stages, seed 1) gives a standard error of the mean of 3.2% at
+       a stage sigma over mean of 1, and 11.5% of 200-die sets off by more than 5% in mean from sampling
+       alone.
    * - R-3
      - A SLEEP_B pulse of exactly the tabled ``min_pulse_width`` barely writes D, and Q then crosses much
        later than the SLEEP_B to Q table says, while setup and pulse width are both met.
      - high
      - ``min_pulse_width`` is the shortest high pulse that writes D with the SLEEP_B to Q delay grown by
        at most 10%, the worse of D = 0 and D = 1.
-     - Not built yet (``part:arc:min_pulse_width``).
+     - Not built yet (``part:arc:min_pulse_width``). The case holds: ``doc/probes/latch_pulse_width.py``
+       (inputisolatch_1 at 0.40 V, 2 fF, 1 us ramps) finds the shortest writing pulse between 7.3 and 8.7 us
+       for D = 1, where Q comes 58.0 us after SLEEP_B against 21.5 us after a 300 us pulse, and between 14.8
+       and 17.6 us for D = 0, where Q comes after 150.6 us against 27.5 us.

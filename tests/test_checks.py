@@ -105,3 +105,24 @@ def test_seconds_per_point_by_hand():
     text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "table_points": 39}, 0.5, 0.02)
     assert "| nominal point, c, k | 0.118 core-s |" in text
     assert "| table_points | 39 | 39 | 0.10 |" in text
+
+
+def signoff_item(name, table, ngspice, gate=True):
+    return {"name": name, "gate": gate, "table_ps": table, "ngspice_ps": ngspice}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_arc_error_by_hand(order):
+    # 104 against 100 is 4%, 97 against 100 is 3%; 150 against 100 is not a gate item and is left out
+    items = [signoff_item("c/k1/delay/A-Y/fall", 104.0, [100.0, 101.0]), signoff_item("c/k1/slew/A-Y/fall", 97.0, [100.0, 100.0])]
+    items = items if order == 0 else items[::-1]
+    items.append(signoff_item("c/k1/energy/Y", 150.0, [100.0], gate=False))
+    worst = report.arc_errors({"checks": {"arcs": {"items": items}}})
+    assert worst["k1"][0] == pytest.approx(0.04) and worst["k1"][1] == "c/k1/delay/A-Y/fall"
+
+
+def test_signoff_report_without_arcs_fails():
+    with pytest.raises(report.CostError):
+        report.arc_errors({"checks": {}})
+    with pytest.raises(report.CostError):
+        report.arc_errors({"checks": {"arcs": {"items": [signoff_item("c/k/delay/A-Y/rise", 1.0, [])]}}})
