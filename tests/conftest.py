@@ -33,10 +33,16 @@ def pytest_runtest_makereport(item, call):
         return
     if report.failed:
         report.outcome = "passed"
+        report.listed_miss = True
         SEEN.append((item.nodeid, reason))
     elif report.passed:
         report.outcome = "failed"
         report.longrepr = f"{item.nodeid} is listed as a miss in signoff/pending but passes: remove its row"
+
+
+def pytest_report_teststatus(report, config):
+    if getattr(report, "listed_miss", False) and report.when == "call":
+        return "missed", "M", "MISS"
 
 
 def pytest_terminal_summary(terminalreporter):
