@@ -400,8 +400,9 @@ class Characteriser:
                 w["failed"] = f"{w['arc'].name}/{w['out']}: {error}"
 
     def _leakage_pair(self, r, arc, in_edge, side):
-        before = {**side, arc.related: 0 if in_edge == "rise" else 1}
-        after = {**side, arc.related: 1 if in_edge == "rise" else 0}
+        # the DC job keys its states in the cell's input order
+        before = {pin: {**side, arc.related: 0 if in_edge == "rise" else 1}[pin] for pin in r.cell.inputs}
+        after = {pin: {**side, arc.related: 1 if in_edge == "rise" else 0}[pin] for pin in r.cell.inputs}
         try:
             return r.leakage[arcs_mod.when(before)], r.leakage[arcs_mod.when(after)]
         except KeyError as missing:

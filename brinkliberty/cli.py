@@ -19,8 +19,9 @@ def cmd_characterise(args):
     config = characterise.load_config(args.config, root)
     run_id = args.run or f"{config.name}-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
     workers = args.workers or config.workers or os.cpu_count()
-    runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
-    work = characterise.Characteriser(config, runner, root)
+    # the kit is read before the run folder exists, so a bad cell or kit writes nothing
+    work = characterise.Characteriser(config, None, root)
+    runner = work.runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
     libraries = work.run()
     header = work.kit.header()
     summary = {"run": run_id, "config": config.path, "corners": {}}

@@ -50,7 +50,11 @@ class Writer:
             self.emit(depth + 1, "}")
         if supply == "KAPWR":
             self.emit(depth + 1, 'always_on : "true";')
+        enable = isolation_enable(cell)
+        if enable:
+            self.emit(depth + 1, 'is_isolation_cell : "true";')
         self.emit(depth + 1, f"area : {number(cell.area)};")
+        self.emit(depth + 1, f'cell_footprint : "{footprint(cell.name)}";')
         self.emit(depth + 1, f"cell_leakage_power : {number(np.mean(list(result.leakage.values())) * NW)};")
         for pin in sorted(cell.supplies):
             self.emit(depth + 1, f'pg_pin ("{pin}") {{')
@@ -75,6 +79,8 @@ class Writer:
             self.emit(depth + 2, f'driver_waveform_fall : "{self.drivers["fall"].name}";')
             self.emit(depth + 2, f'driver_waveform_rise : "{self.drivers["rise"].name}";')
             self.emit(depth + 2, f"fall_capacitance : {number(caps['fall'] * PF)};")
+            if enable:
+                self.emit(depth + 2, f'isolation_cell_{"enable" if pin == enable else "data"}_pin : "true";')
             self.emit(depth + 2, f"max_transition : {number(self.max_transition * NS)};")
             self.emit(depth + 2, f'related_ground_pin : "{ground}";')
             self.emit(depth + 2, f'related_power_pin : "{supply}";')
@@ -83,7 +89,8 @@ class Writer:
         for pin in cell.outputs:
             arcs = [arc for arc in result.arcs if arc.pin == pin and not any(
                 (arc.name, edge) in result.left_out for edge in ("rise", "fall"))]
-            loads = [result.tables[(arc.name, edge)].loads[-1] for arc in arcs for edge in ("rise", "fall")]
+            loads = [load_at_limit(result.tables[(arc.name, edge)], self.max_transition)
+                     for arc in arcs for edge in ("rise", "fall")]
             self.emit(depth + 1, f'pin ("{pin}") {{')
             self.emit(depth + 2, 'direction : "output";')
             self.emit(depth + 2, f'function : "{liberty_function(cell.functions[pin])}";')
@@ -192,6 +199,40 @@ class Writer:
         self.emit(2, f'index_1("{", ".join(str(i + 1) for i in range(n1))}");')
         self.emit(2, f'index_2("{", ".join(str(i + 1) for i in range(n2))}");')
         self.emit(1, "}")
+
+
+def load_at_limit(table, max_transition):
+    """The largest load at which no slew of the table drives the output past max_transition.
+
+    The grid's last load is where the probe's fast edge reaches max_transition; slower inputs reach it a
+    little earlier, so the limit is read back from the table, in straight lines within its interval.
+    """
+    found = table.loads[-1]
+    for row in np.asarray(table.transition):
+        over = np.nonzero(row > max_transition)[0]
+        if not len(over):
+            continue
+        at = over[0]
+        if at == 0:
+            raise ValueError(f"the output passes max_transition at the smallest load {table.loads[0]:.3g} F")
+        share = (max_transition - row[at - 1]) / (row[at] - row[at - 1])
+        found = min(found, table.loads[at - 1] + share * (table.loads[at] - table.loads[at - 1]))
+    return found
+
+
+def footprint(name):
+    """The kit's footprint: the cell's name less its drive strength and its lpflow_ family prefix."""
+    return re.sub(r"_\d+$", "", name).replace("__lpflow_", "__")
+
+
+def isolation_enable(cell):
+    """The enable pin of an isolation cell (SLEEP or SLEEP_B), or None for any other cell."""
+    if "iso" not in cell.name.split("__")[-1]:
+        return None
+    found = [pin for pin in cell.inputs if pin in ("SLEEP", "SLEEP_B")]
+    if len(found) != 1 or len(cell.inputs) != 2:
+        raise ValueError(f"{cell.name}: an isolation cell needs one data pin and one SLEEP or SLEEP_B pin")
+    return found[0]
 
 
 def primary_supply(cell):

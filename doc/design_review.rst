@@ -31,8 +31,11 @@ First review
        Yosys's ``abc -liberty`` abort, so the mapping fails the first time a grid gains a point.
      - high
      - One template per table shape, named by its sizes (``del_1_8_7``, ``power_7_8``).
-     - ``tests/test_tools.py`` with ``tests/cases/dr2_*``: an 8 by 7 delay table and a 7 by 8 power table
-       mapped by Yosys; the written libraries, whose refined tables have up to 13 points an axis, mapped too.
+     - ``tests/test_tools.py`` with ``tests/cases/dr2_*``: abc aborts on an 8 by 7 table that names a 7 by 7
+       template, and maps the 8 by 7 and 7 by 8 tables that name their own sizes beside an AND2. The
+       written libraries, whose refined tables reach 13 points an axis, map too. The first case, an
+       inverter and a buffer alone, fails because abc refuses any library of two cell classes; it stays
+       in as a listed miss.
    * - DR-3
      - The chain's abstract views carry a wire estimate on every net that the transistor-level chain
        lacks, so about 3 fF of wire on a 3 fF net loads them 80 to 130% more than the reference, and the

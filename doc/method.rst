@@ -110,8 +110,9 @@ Measurements
      - energy drawn from the power pins over the window, less the load's C V\ :sup:`2` for an output rise,
        less the leakage of the state before the output's 50% crossing and of the state after it
 
-A table without ``when`` holds the slowest side state where several sensitise an arc. The two cells built so
-far have one input each.
+A table without ``when`` holds the slowest side state where several sensitise an arc. In the five cells built
+so far each arc has one sensitising side state (the other input at its enabling level), so each table is that
+state's.
 
 Decks and runs
 --------------

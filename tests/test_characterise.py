@@ -117,3 +117,31 @@ def test_window_covers_the_input_edge_and_three_responses(work):
     times, _ = drivers["fall"].pwl(1e-6)
     assert work.window(drivers, est, "fall", 1e-6, 1e-15) == pytest.approx(times[-1] + 3 * (2e-6 + 1e-6))
     assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("related, side, edge, wanted", [
+    ("A", {"SLEEP": 0}, "rise", (1.0, 3.0)),
+    ("SLEEP", {"A": 1}, "rise", (3.0, 4.0)),
+    ("SLEEP", {"A": 1}, "fall", (4.0, 3.0)),
+])
+def test_leakage_pair_finds_states_whatever_the_side_order(work, related, side, edge, wanted):
+    # the DC job keys states in the cell's input order; an arc builds them side first
+    cell = SimpleNamespace(inputs=["A", "SLEEP"])
+    result = SimpleNamespace(cell=cell, leakage={"!A&!SLEEP": 1.0, "!A&SLEEP": 2.0, "A&!SLEEP": 3.0, "A&SLEEP": 4.0})
+    arc_ = SimpleNamespace(related=related)
+    assert work._leakage_pair(result, arc_, edge, side) == wanted
+
+
+@pytest.mark.parametrize("cell, kit", [("sky130_fd_sc_hd__nocell_1", "sky130hd"), ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "nokit")])
+def test_bad_cell_or_kit_writes_nothing(tmp_path, cell, kit):
+    from brinkliberty import cli
+    from brinkliberty.kit import KitError
+
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "brinkliberty.limits.toml").write_text((ROOT / "signoff" / "brinkliberty.limits.toml").read_text())
+    text = (ROOT / "config" / "ci.toml").read_text()
+    text = text.replace('kit = "sky130hd"', f'kit = "{kit}"').replace('"sky130_fd_sc_hd__lpflow_clkbufkapwr_2"', f'"{cell}"')
+    (tmp_path / "bad.toml").write_text(text)
+    with pytest.raises(KitError):
+        cli.main(["characterise", str(tmp_path / "bad.toml"), "--root", str(tmp_path)])
+    assert not (tmp_path / "build").exists()

@@ -1,5 +1,6 @@
 """The Liberty writer, read back with liberty-parser."""
 import re
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,7 @@ def fake_result(kit, caps):
     for edge in ("rise", "fall"):
         result.tables[("A_Y", edge)] = characterise.Table(slews, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
     drivers = characterise.driver_waveforms(corner, slews)
-    writer = liberty.Writer(kit.header(), corner, slews, 8e-6, drivers, ["test library"])
+    writer = liberty.Writer(kit.header(), corner, slews, 20e-6, drivers, ["test library"])
     return parse_liberty(writer.write([result])), writer
 
 
@@ -116,3 +117,33 @@ def test_driver_table_slews_equal_their_index(corner):
         for slew, times in zip(slews, group.get_array("values")):
             first, second = np.interp(marks, shares, times)
             assert second - first == pytest.approx(slew, rel=2e-5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_keeps_every_slew_within_max_transition(order):
+    # row one crosses 10 between 3 and 12 at loads 2 and 4 fF: 2 + 2 * 7 / 9 fF; row two stays below
+    rows = [[1.0, 3.0, 12.0], [1.0, 2.0, 9.0]]
+    rows = rows if order == 0 else rows[::-1]
+    table = characterise.Table([1.0, 2.0], [1e-15, 2e-15, 4e-15], None, np.array(rows), None)
+    assert liberty.load_at_limit(table, 10.0) == pytest.approx(2e-15 + 2e-15 * 7 / 9)
+    assert liberty.load_at_limit(table, 20.0) == pytest.approx(4e-15)
+
+
+def test_max_transition_passed_at_the_smallest_load_fails():
+    table = characterise.Table([1.0], [1e-15, 2e-15], None, np.array([[11.0, 12.0]]), None)
+    with pytest.raises(ValueError):
+        liberty.load_at_limit(table, 10.0)
+
+
+def test_footprint_drops_the_drive_strength():
+    assert liberty.footprint("sky130_fd_sc_hd__lpflow_clkinvkapwr_8") == "sky130_fd_sc_hd__clkinvkapwr"
+    assert liberty.footprint("sky130_fd_sc_hd__inv_12") == "sky130_fd_sc_hd__inv"
+
+
+def test_isolation_pins(kit):
+    assert liberty.isolation_enable(kit.cell("sky130_fd_sc_hd__lpflow_inputiso1n_1")) == "SLEEP_B"
+    assert liberty.isolation_enable(kit.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")) == "SLEEP"
+    assert liberty.isolation_enable(kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")) is None
+    odd = SimpleNamespace(name="sky130_fd_sc_hd__lpflow_inputiso0p_1", inputs=["A", "B", "SLEEP"])
+    with pytest.raises(ValueError):
+        liberty.isolation_enable(odd)

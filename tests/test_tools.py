@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from brinkliberty import tools
+from brinkliberty import characterise, tools
 from brinkliberty.tools import ToolError
 
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
@@ -122,8 +122,8 @@ def test_abc_maps_onto_refined_8x7_tables_beside_a_third_cell_class(cases, tmp_p
     assert tables(text, "power_7_8") == [(7, 8, 7, {8})] * 2
 
     cells = tools.mapped_cells(liberty, output=tmp_path)
-    assert INVERTER in cells
-    assert cells <= {INVERTER, BUFFER}, cells
+    assert INVERTER in cells and "sky130_fd_sc_hd__and2_1" in cells
+    assert cells <= tools.liberty_cell_names(liberty), cells
 
 
 # Yosys on the written libraries
@@ -133,7 +133,7 @@ def test_abc_maps_onto_refined_8x7_tables_beside_a_third_cell_class(cases, tmp_p
 def test_yosys_maps_onto_written_library(root, corner, tmp_path):
     liberty = written(root, corner)
     ours = tools.liberty_cell_names(liberty)
-    assert ours == {INVERTER, BUFFER}
+    assert ours == set(characterise.load_config(root / "config" / "ci.toml", root).cells)
 
     cells = tools.mapped_cells(liberty, output=tmp_path)
     assert INVERTER in cells

@@ -2,7 +2,7 @@
 
 brinkliberty characterises sky130_fd_sc_hd cells below threshold and writes Liberty that OpenSTA and Yosys read. Every input edge in every deck is the sub-threshold step response of "Timing Modeling for Digital Sub-threshold Circuits" (Section II-A), derived afresh from its equations (1) and (2), and the same shape is written into each library as its `normalized_driver_waveform`. Every number in the libraries comes from our own ngspice runs on the kit's transistor netlists.
 
-Today the libraries hold two cells, `sky130_fd_sc_hd__lpflow_clkbufkapwr_2` and `sky130_fd_sc_hd__lpflow_clkinvkapwr_8`, at the specification's three corners:
+Today the libraries hold the five combinational cells of the first cell list (`lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8`, `lpflow_inputiso0p_1`, `lpflow_inputiso1n_1` and `lpflow_isobufsrc_4`, each prefixed `sky130_fd_sc_hd__`) at the specification's three corners. The latch, `lpflow_inputisolatch_1`, is not built yet.
 
 | corner | vdd | slew thresholds (fall, rise) | library |
 |---|---|---|---|
