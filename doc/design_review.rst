@@ -125,9 +125,9 @@ Second reading
      - Write the LVF moments on the dense nominal grid as interpolated ratios times the nominal table, and
        let the logic-level propagation read mean and sigma from the written Liberty.
      - Not built yet (``part:variation:tables``, ``part:variation:propagation``). The case holds on our
-       own nominal table of clkinvkapwr_8 at tt_025C_0v40 with 1.13 fF (run ci-20261219T200428Z): read in
-       straight lines from slews of 0.61, 7.47 and 91.5 us only, the delay comes out 9% low at 3.24 us and
-       20% low at 28.5 us.
+       own nominal table of clkinvkapwr_8 at tt_025C_0v40 with 0.68 fF (``cell_fall`` in
+       ``liberty/``, run ci-20261219T201427Z): read in straight lines from slews of 0.41, 5.0 and 61 us
+       only, the delay comes out 8% low at 2.2 us and 18% low at 19 us.
    * - R-2
      - The plan let the chain sigma bound widen to 30% when the 200-run band is wide, which would pass a
        model 25% off and, at sigma over mean of 0.9, the printed-ratio fault (17% shift). The 5% mean bound
