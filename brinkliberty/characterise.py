@@ -18,6 +18,8 @@ from .jobs import Job
 from .kit import Kit
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
+# inner nodes of stacks go on drawing charge long after the output has settled
+ENERGY_RESPONSES = 300
 
 
 class CellFailure(Exception):
@@ -94,11 +96,12 @@ def driver_waveforms(corner, slews):
                                           derate=corner.derate) for edge in waveform.EDGES}
 
 
-def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None):
+def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None):
     times, shares = drivers[in_edge].pwl(slew)
     lower, upper = corner.thresholds[out_edge]
     first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     return {"key": key, "in_edge": in_edge, "out_edge": out_edge, "slew": slew, "load": load, "stop": stop,
+            "energy_stop": energy_stop,
             "times": times, "shares": shares, "input_pct": corner.input_pct, "output_pct": corner.output_pct,
             "first_pct": first, "second_pct": second, "state": state or {}, "doublings": 0}
 
@@ -138,11 +141,13 @@ def run_sets(runner, kit, config, sets):
                 continue
             for key, result in job.results.items():
                 point = s.points[key]
-                if _complete(result, s.cell):
+                if _complete(result, s.cell, point["energy_stop"]):
                     s.results[key] = result
                     pending[id(s)].remove(key)
                 elif attempt < limits.WINDOW_DOUBLINGS:
                     point["stop"] *= 2
+                    if point["energy_stop"]:
+                        point["energy_stop"] *= 2
                     point["doublings"] += 1
         for s in sets:
             if pending[id(s)] and attempt == limits.WINDOW_DOUBLINGS and not s.failed:
@@ -150,8 +155,10 @@ def run_sets(runner, kit, config, sets):
     return sets
 
 
-def _complete(result, cell):
-    names = ["tin", "tmid", "tfirst", "tsecond", "qin"] + [f"q_{decks.node(pin)}" for pin in decks.power_pins(cell)]
+def _complete(result, cell, energy):
+    names = ["tin", "tmid", "tfirst", "tsecond", "qin"]
+    if energy:
+        names += ["etmid"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
     return all(result.get(name) is not None for name in names)
 
 
@@ -316,9 +323,9 @@ class Characteriser:
             r.loads = [waveform._round(c) for c in measure.geometric(smallest, max(heaviest, 2 * smallest), self.config.grid)]
         return slews, top
 
-    def window(self, drivers, estimate, in_edge, slew, load):
+    def window(self, drivers, estimate, in_edge, slew, load, responses=3):
         times, _ = drivers[in_edge].pwl(slew)
-        return times[-1] + 3 * (estimate.delay(load) + estimate.slew(load))
+        return times[-1] + responses * (estimate.delay(load) + estimate.slew(load))
 
     # tables
 
@@ -375,7 +382,9 @@ class Characteriser:
                         continue
                     key = f"p{len(w['done']) + len(points)}"
                     stop = self.window(w["drivers"], estimate, in_edge, slew, load)
-                    points.append(make_point(key, corner, w["drivers"], in_edge, out_edge, slew, load, stop, side))
+                    energy_stop = self.window(w["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES)
+                    points.append(make_point(key, corner, w["drivers"], in_edge, out_edge, slew, load, stop, side,
+                                             energy_stop))
                 if points:
                     name = f"{r.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(w['done'])}"
                     sets.append(PointSet(name, "arc", r.cell, corner, arc, side, points))

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, liberty, pending, report
+from . import characterise, liberty, pending, report, second
 from .jobs import Runner
 
 
@@ -90,7 +90,7 @@ def cmd_check(args):
     for key, why in pending.unlisted(pending.left_out_items(summary), rows):
         problems.append(f"left out but not listed in signoff/pending: {key} ({why})")
     try:
-        counts = report.runs_per_part(report.manifest(root, summary["run"]))
+        counts = report.runs_per_part(report.manifest(root, summary["run"]), report.manifest(root, summary["run"] + "-second"))
         for part, runs, allowed in report.over_budget(counts, config.ci_counts):
             problems.append(f"CI part {part} took {runs} runs, over its count of {allowed} in {config.path}")
     except report.CostError as error:
@@ -107,12 +107,41 @@ def cmd_report(args):
     summary = _summary(root)
     data = report.manifest(root, summary["run"])
     load, per_transistor = report.setup_costs(root)
-    text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root))
+    others = [report.manifest(root, summary["run"] + "-second")]
+    text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root), others)
     out = Path(args.out) if args.out else root / "build" / "reports" / "cost.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text)
     return 0
+
+
+def cmd_second(args):
+    """Capacitance, leakage and energy of the last run's libraries against a second simulation."""
+    root = Path(args.root)
+    config = characterise.load_config(args.config, root)
+    summary = _summary(root)
+    work = characterise.Characteriser(config, None, root)
+    corners = {corner.name: corner for corner in config.corners}
+    libraries = [(corners[name], root / data["library"], data["slews_s"]) for name, data in summary["corners"].items()]
+    runner = Runner(root, f"{summary['run']}-second", args.workers or config.workers or os.cpu_count(),
+                    {"file": config.path, **config.raw})
+    results = second.run(work.kit, config, runner, libraries)
+    runner.manifest({"second_of": summary["run"]})
+    text = second.markdown(results, summary["run"])
+    out = root / "build" / "reports" / "second.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    listed = {key: reason for key, reason in pending.read(root / "signoff" / "pending") if key.startswith("second:")}
+    unlisted, mended, open_ = second.verdict(results, listed)
+    print(text)
+    for key, (_, stated, found, error, _) in open_:
+        print(f"OPEN {key}: library {stated:.4g}, second simulation {found:.4g} ({100 * error:.1f}%) [{listed[key]}]")
+    for key, (_, stated, found, error, _) in unlisted:
+        print(f"FAIL {key}: library {stated:.4g}, second simulation {found:.4g} ({100 * error:.1f}%)", file=sys.stderr)
+    for key, _ in mended:
+        print(f"FAIL {key} is listed in signoff/pending but now passes: remove its row", file=sys.stderr)
+    return 1 if unlisted or mended else 0
 
 
 def cmd_samples(args):
@@ -129,6 +158,7 @@ def cmd_samples(args):
         raise SystemExit(f"{cost} is missing: run brinkliberty report first")
     (root / "reports" / "cost.md").write_text(cost.read_text())
     (root / "reports" / "grids.md").write_text(report.grids_markdown(summary))
+    (root / "reports" / "second.md").write_text((root / "build" / "reports" / "second.md").read_text())
     verdict = root / "build" / "signoff" / "brinkliberty" / "report.json"
     if not verdict.is_file():
         raise SystemExit(f"{verdict} is missing: run make test first")
@@ -155,6 +185,11 @@ def main(argv=None):
     three.add_argument("--out")
     three.add_argument("--root", default=".")
     three.set_defaults(func=cmd_report)
+    five = sub.add_parser("second", help="capacitance, leakage and energy against a second simulation")
+    five.add_argument("config")
+    five.add_argument("--workers", type=int, default=0)
+    five.add_argument("--root", default=".")
+    five.set_defaults(func=cmd_second)
     four = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
     four.add_argument("--root", default=".")
     four.set_defaults(func=cmd_samples)

@@ -50,7 +50,18 @@ def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc"):
     blocks = [point_block(cell, corner, related, pin, point) for point in points]
     return template("arc").substitute(common(kit, cell, corner, gmin), kind=kind, related=related, pin=pin,
                                       related_node=node(related), pin_node=node(pin), start_volts=f"{start:.6g}",
-                                      side_sources="\n".join(sources), points="\n".join(blocks))
+                                      side_sources="\n".join(sources), meters="\n".join(meters(cell)),
+                                      points="\n".join(blocks))
+
+
+def meters(cell):
+    """A node a power pin whose volts are the charge its source has delivered, in fC, from t = 0 on."""
+    lines = []
+    for supply in power_pins(cell):
+        name = node(supply)
+        lines += [f"bm_{name} 0 m_{name} I = time > 0 ? i(v{name}) : 0", f"cm_{name} m_{name} 0 1e-15",
+                  f"rm_{name} m_{name} 0 1e30"]
+    return lines
 
 
 def point_block(cell, corner, related, pin, point):
@@ -59,18 +70,23 @@ def point_block(cell, corner, related, pin, point):
     pwl = waveform.pwl_volts(point["times"], point["shares"], edge, vdd, start=point.get("start", 0.0))
     # ngspice wants a PWL whose first point is at t = 0 and whose level then holds
     text = " ".join(f"{t:.6e} {v:.6g}" for t, v in pwl)
-    stop = point["stop"]
-    measures, echoes = [], []
-    for supply in power_pins(cell):
-        measures.append(f"meas tran q_{node(supply)} integ i(v{node(supply)}) from=0 to={stop:.6e}")
-        echoes.append(f'echo "@ {point["key"]} q_{node(supply)} = $&q_{node(supply)}"')
+    stop, energy_stop = point["stop"], point.get("energy_stop")
+    measures = []
+    for supply in power_pins(cell) if energy_stop else []:
+        name, key = node(supply), point["key"]
+        # a find at the window's printed end can fall just past its last time point
+        measures += [f"meas tran m0_{name} find v(m_{name}) at=0",
+                     f"meas tran m1_{name} find v(m_{name}) at={energy_stop * (1 - 1e-6):.6e}",
+                     f'echo "@ {key} m0_{name} = $&m0_{name}"', f'echo "@ {key} m1_{name} = $&m1_{name}"']
     return template("arc_point").substitute(
         key=point["key"], in_edge=edge, out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
         load=f"{point['load']:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
         related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point['input_pct'] / 100:.6g}",
         out_volts=f"{vdd * point['output_pct'] / 100:.6g}", first_volts=f"{vdd * point['first_pct'] / 100:.6g}",
-        second_volts=f"{vdd * point['second_pct'] / 100:.6g}", supply_measures="\n".join(measures),
-        supply_echoes="\n".join(echoes))
+        second_volts=f"{vdd * point['second_pct'] / 100:.6g}", energy=template("arc_energy").substitute(
+            key=point["key"], pin_node=node(pin), out_volts=f"{vdd * point['output_pct'] / 100:.6g}",
+            out_edge=point["out_edge"], energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / PRINT_STEPS:.6e}",
+            meter_measures="\n".join(measures)) if energy_stop else "")
 
 
 def dc_deck(kit, cell, corner, gmin, states, kind="dc"):

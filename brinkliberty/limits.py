@@ -41,3 +41,6 @@ def specification(path="signoff/brinkliberty.limits.toml"):
 def arc_tolerance(limits, value, share=1.0):
     """The arc bound at a figure (in seconds): the larger of the percentage and the picoseconds."""
     return share * max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] * 1e-12)
+
+# capacitance, leakage and energy against a second simulation of our own
+SECOND_SIMULATION_PCT = 5.0

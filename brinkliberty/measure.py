@@ -29,12 +29,14 @@ def timing(result, point, derate, where):
 
 
 def energy(result, point, cell, vdd, leak_before, leak_after, where):
-    """Internal energy of an edge: supply energy less the load's C V^2 where the cell charges it, less leakage."""
+    """Internal energy of an edge over its energy window: the supplies' energy from the charge meters, less the
+    load's C V^2 where the cell charges it, less the leakage of the state before and after the output's 50% crossing."""
     drawn = 0.0
     for pin in decks.power_pins(cell):
-        drawn += vdd * -need(result, f"q_{decks.node(pin)}", where)
-    tmid = need(result, "tmid", where)
-    stop = point["stop"]
+        name = decks.node(pin)
+        drawn += vdd * -(need(result, f"m1_{name}", where) - need(result, f"m0_{name}", where)) * 1e-15
+    tmid = need(result, "etmid", where)
+    stop = point["energy_stop"]
     leakage = leak_before * tmid + leak_after * (stop - tmid)
     charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
     return drawn - charged - leakage

@@ -10,7 +10,7 @@ from pathlib import Path
 from .kit import Kit
 
 # how each kind of job counts towards the CI parts of config/ci.toml
-PARTS = {"dc": "dc_states", "probe": "probe_points", "arc": "table_points"}
+PARTS = {"dc": "dc_states", "probe": "probe_points", "arc": "table_points", "second": "second_points"}
 
 
 class CostError(Exception):
@@ -28,10 +28,10 @@ def manifest(root, run_id):
     return data
 
 
-def runs_per_part(data):
-    """{part: runs} of a manifest; every job must be done and of a known kind."""
+def runs_per_part(*manifests):
+    """{part: runs} over manifests; every job must be of a known kind."""
     counts = {part: 0 for part in PARTS.values()}
-    for job in data["jobs"]:
+    for job in (job for data in manifests for job in data["jobs"]):
         if job["kind"] not in PARTS:
             raise CostError(f"job {job['name']} is of unknown kind {job['kind']}")
         counts[PARTS[job["kind"]]] += job["points"]
@@ -95,10 +95,10 @@ def signoff_seconds(root):
     return {key: float(value) for key, value in fields.items()}
 
 
-def cost_markdown(data, budget, load, per_transistor, signoff=None):
-    counts = runs_per_part(data)
+def cost_markdown(data, budget, load, per_transistor, signoff=None, others=()):
+    counts = runs_per_part(data, *others)
     seconds = {part: 0.0 for part in counts}
-    for job in data["jobs"]:
+    for job in (job for manifest in (data, *others) for job in manifest["jobs"]):
         seconds[PARTS[job["kind"]]] += job["seconds"]
     lines = [
         f"# Cost of run {data['run']}",

@@ -9,6 +9,8 @@ vin ${related_node} 0 pwl(0 ${start_volts} 1 ${start_volts})
 ${side_sources}
 xdut ${ports} ${cell}
 cload ${pin_node} 0 1f
+* supply charge meters: the meter's own integration matches the solver's, whatever the step
+${meters}
 .control
 set num_threads=1
 ${points}

@@ -7,13 +7,10 @@ meas tran tmid when v(${pin_node})=${out_volts} ${out_edge}=1
 meas tran tfirst when v(${pin_node})=${first_volts} ${out_edge}=1
 meas tran tsecond when v(${pin_node})=${second_volts} ${out_edge}=1
 meas tran qin integ i(vin) from=0 to=${stop}
-meas tran vend find v(${pin_node}) at=${stop}
-${supply_measures}
 echo "@ ${key} tin = $$&tin"
 echo "@ ${key} tmid = $$&tmid"
 echo "@ ${key} tfirst = $$&tfirst"
 echo "@ ${key} tsecond = $$&tsecond"
 echo "@ ${key} qin = $$&qin"
-${supply_echoes}
-echo "@ ${key} vend = $$&vend"
 destroy all
+${energy}

@@ -107,8 +107,8 @@ Measurements
      - DC power from every source at each input state; the cell figure is the mean over states
    * - internal energy
      - ``rise_power``, ``fall_power``
-     - energy drawn from the power pins over the window, less the load's C V\ :sup:`2` for an output rise,
-       less the leakage of the state before the output's 50% crossing and of the state after it
+     - energy drawn from the power pins over the energy window, less the load's C V\ :sup:`2` for an output
+       rise, less the leakage of the state before the output's 50% crossing and of the state after it
 
 A table without ``when`` holds the slowest side state where several sensitise an arc. In the five cells built
 so far each arc has one sensitising side state (the other input at its enabling level), so each table is that
@@ -127,7 +127,12 @@ integrated from a source after a 10 ps edge in a window of hundreds of microseco
 another), while gear gave 11.8 fF at all three loads.
 
 A point's window is the input edge's full length plus three times the probe's delay and slew at the point's
-load, and its print step is a six-hundredth of the window. A point whose output has not crossed both
+load, and its print step is a six-hundredth of the window. Each point then runs the same edge again over an
+energy window of 300 times the probe's delay and slew, because the inner nodes of stacks and the nwell go on
+drawing charge long after the output has settled: with the short window, the fall energy of isobufsrc_4 from
+SLEEP read 13.6% of its pair's mean size low at 0.30 V. The supplies' charge over the energy window is read
+from meter nodes (a behavioural current source into 1 fF per power pin), whose integration is the solver's
+own, so it does not depend on the step. A point whose output has not crossed both
 thresholds is run again with twice the window, at most four times, and then fails its cell. An ngspice error
 or a non-zero exit fails the job and its cell. Nothing is filled in for a failed run.
 
@@ -135,6 +140,19 @@ Jobs run in a pool of one thread a job, each ngspice with ``set num_threads=1`` 
 in its own folder under ``build/runs/<run>/``. ``manifest.json`` there holds the run id, the commit, the
 configuration, the tool versions and every job with its points and seconds. ``reports/cost.md`` is made
 from it.
+
+Second simulation
+-----------------
+
+``brinkliberty second`` drives every arc of the written libraries again at its table's first slew and load, in
+decks of its own: the energy window is 1000 times the delay and transition with a step held at 2% of them
+throughout and ``meas integ`` instead of meters, the input charge comes from a meter node, and leakage is the
+mean supply current over the last tenth of the same edge held for 400 times the delay and transition, and at
+least 10 ms, so that each state is reached through a transition rather than from an operating point. Each
+capacitance, energy and leakage reached must agree with the library within 5%. An edge's energy is judged
+against the mean size of its rise and fall entries, since one of them can lie near zero. Leakage states that
+no arc's edge ends in are listed in the report as not compared. ``reports/second.md`` gives the worst row of
+each kind and corner for the run named in it.
 
 Checks and figures
 ------------------

@@ -69,16 +69,16 @@ def job(kind, points, seconds=1.0, cell="c", corner="k"):
 
 def test_runs_per_part_and_counts():
     counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10)]))
-    assert counts == {"dc_states": 2, "probe_points": 6, "table_points": 34}
-    budget = {"dc_states": 2, "probe_points": 6, "table_points": 34}
+    assert counts == {"dc_states": 2, "probe_points": 6, "table_points": 34, "second_points": 0}
+    budget = {"dc_states": 2, "probe_points": 6, "table_points": 34, "second_points": 0}
     assert report.over_budget(counts, budget) == []
     assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
 
 
 def test_count_missing_for_a_part_fails():
-    counts = {"dc_states": 1, "probe_points": 1, "table_points": 1}
+    counts = {"dc_states": 1, "probe_points": 1, "table_points": 1, "second_points": 1}
     with pytest.raises(report.CostError):
-        report.over_budget(counts, {"dc_states": 1, "probe_points": 1})
+        report.over_budget(counts, {"dc_states": 1, "probe_points": 1, "table_points": 1})
 
 
 def test_unknown_job_kind_fails():
@@ -102,7 +102,7 @@ def test_seconds_per_point_by_hand():
     found = report.seconds_per_point(data)
     assert found[("c", "k")] == (4.0, 34)
     assert found[("d", "k")] == (2.0, 5)
-    text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "table_points": 39}, 0.5, 0.02)
+    text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "table_points": 39, "second_points": 0}, 0.5, 0.02)
     assert "| nominal point, c, k | 0.118 core-s |" in text
     assert "| table_points | 39 | 39 | 0.10 |" in text
 

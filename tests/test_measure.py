@@ -95,12 +95,13 @@ CELL = SimpleNamespace(name="unit_cell", supplies=SUPPLIES, inputs=["A"])
 
 
 def energy_result():
-    # supplies deliver current, so ngspice integrates negative charge
-    return {"q_kapwr": -2e-15, "q_vpb": 0.0, "q_vpwr": -1e-15, "tmid": 2e-6}
+    # supplies deliver current, so the charge meters (in fC) fall: 2 fC from KAPWR, 1 fC from VPWR
+    return {"m0_kapwr": 0.5, "m1_kapwr": -1.5, "m0_vpb": 0.25, "m1_vpb": 0.25, "m0_vpwr": 0.0, "m1_vpwr": -1.0,
+            "etmid": 2e-6}
 
 
 def energy_point(out_edge):
-    return {"load": 1e-15, "stop": 10e-6, "out_edge": out_edge}
+    return {"load": 1e-15, "energy_stop": 10e-6, "out_edge": out_edge}
 
 
 def test_energy_of_an_output_rise():
@@ -122,7 +123,7 @@ def test_energy_of_an_output_fall():
 
 def test_energy_with_an_unset_supply_charge_raises():
     result = energy_result()
-    result["q_kapwr"] = None
+    result["m1_kapwr"] = None
 
     with pytest.raises(MeasureError):
         measure.energy(result, energy_point("rise"), CELL, 0.30, 1e-12, 3e-12, "unit")

@@ -1,0 +1,248 @@
+"""Capacitance, leakage and internal energy of a written library against a second simulation of our own.
+
+Each arc is driven at its table's first slew and load, in a deck of its own whose window is a hundred
+times the delay and transition and whose step is held at a small share of them throughout, where the
+table decks use a hundred times, a step of a six-hundredth of the window and charge meters. The input charge comes from a meter node instead of meas integ,
+and leakage is the mean supply current over the last tenth of the window, after the edge has settled, so it
+is reached through a transition rather than from an operating point: the same edge is held for a second,
+much longer window, and the leakage is the mean supply current over its last tenth.
+"""
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import arcs as arcs_mod
+from . import characterise, decks, limits, waveform
+from .jobs import Job
+
+NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
+# inner nodes of stacks go on drawing charge long after the output settles, so the energy window is long,
+# and its step is held fine throughout, since a coarse step alone moved some energies by 5 to 15%
+WINDOW_RESPONSES = 1000
+STEP_RESPONSES = 0.02
+HOLD_RESPONSES = 400
+# the nwell current and the inner nodes of stacks settle over milliseconds below threshold
+HOLD_FLOOR_SECONDS = 0.01
+PRINT_STEPS = 3000
+
+
+class SecondError(Exception):
+    pass
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def read_library(path):
+    """{cell: {"pins": {pin: group}, "leakage": {when: watts}, "arcs": {(related, pin, edge): figures}}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SecondError(f"library {path} is missing")
+    library = parse_liberty(path.read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = _text(cell.args[0])
+        pins = {_text(pin.args[0]): pin for pin in cell.get_groups("pin")}
+        leakage = {_text(group["when"]): float(group["value"]) * NW for group in cell.get_groups("leakage_power")}
+        figures = {}
+        for pin, group in pins.items():
+            for timing in group.get_groups("timing"):
+                related = _text(timing["related_pin"])
+                for edge in ("rise", "fall"):
+                    table = timing.get_groups(f"cell_{edge}")[0]
+                    transition = timing.get_groups(f"{edge}_transition")[0]
+                    figures[(related, pin, edge)] = {
+                        "slew": float(table.get_array("index_1")[0][0]) * NS,
+                        "load": float(table.get_array("index_2")[0][0]) * PF,
+                        "delay": float(table.get_array("values")[0][0]) * NS,
+                        "transition": float(transition.get_array("values")[0][0]) * NS}
+            for power in group.get_groups("internal_power"):
+                related = _text(power["related_pin"])
+                for edge in ("rise", "fall"):
+                    table = power.get_groups(f"{edge}_power")[0]
+                    figures.setdefault((related, pin, edge), {})["energy"] = float(table.get_array("values")[0][0]) * PJ
+        found[name] = {"pins": pins, "leakage": leakage, "arcs": figures}
+    return found
+
+
+def points(cell, corner, drivers, stated):
+    """One point per arc and input edge at the table's first slew and load."""
+    found = []
+    for arc in arcs_mod.combinational_arcs(cell):
+        for in_edge in waveform.EDGES:
+            out_edge = arc.output_edge(in_edge)
+            figures = stated["arcs"].get((arc.related, arc.pin, out_edge))
+            if not figures or "energy" not in figures:
+                raise SecondError(f"{cell.name}: the library has no {out_edge} tables of {arc.related} to {arc.pin}")
+            times, _ = drivers[in_edge].pwl(figures["slew"])
+            stop = times[-1] + WINDOW_RESPONSES * (figures["delay"] + figures["transition"])
+            key = f"{arc.related}_{in_edge}"
+            point = characterise.make_point(key, corner, drivers, in_edge, out_edge, figures["slew"], figures["load"],
+                                            stop, arc.sides[0])
+            point["arc"] = arc
+            point["step"] = STEP_RESPONSES * (figures["delay"] + figures["transition"])
+            point["hold"] = max(times[-1] + HOLD_RESPONSES * (figures["delay"] + figures["transition"]), HOLD_FLOOR_SECONDS)
+            found.append(point)
+    return found
+
+
+def deck(kit, cell, corner, gmin, point):
+    vdd = corner.vdd
+    start = 0.0 if point["in_edge"] == "rise" else vdd
+    sources = [f"v{decks.node(side)} {decks.node(side)} 0 {vdd * level:.6g}" for side, level in point["state"].items()]
+    pwl = waveform.pwl_volts(point["times"], point["shares"], point["in_edge"], vdd)
+    stop = point["stop"]
+    hold = point["hold"]
+    measures, echoes, holds, held = [], [], [], []
+    for supply in cell.supplies:
+        name = decks.node(supply)
+        measures.append(f"meas tran q_{name} integ i(v{name}) from=0 to={stop:.6e}")
+        echoes.append(f'echo "@ {point["key"]} q_{name} = $&q_{name}"')
+        holds.append(f"meas tran i_{name} avg i(v{name}) from={0.9 * hold:.6e} to={hold * (1 - 1e-6):.6e}")
+        held.append(f'echo "@ {point["key"]} i_{name} = $&i_{name}"')
+    related, pin = point["arc"].related, point["arc"].pin
+    body = decks.template("second_point").substitute(
+        key=point["key"], in_edge=point["in_edge"], out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
+        load=f"{point['load']:.6e}", stop=f"{stop:.6e}", step=f"{point['step']:.6e}",
+        # a find at the window's printed end can fall just past its last time point
+        last=f"{stop * (1 - 1e-6):.6e}",
+        pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pwl), related_node=decks.node(related), pin_node=decks.node(pin),
+        in_volts=f"{vdd * point['input_pct'] / 100:.6g}", out_volts=f"{vdd * point['output_pct'] / 100:.6g}",
+        supply_measures="\n".join(measures), supply_echoes="\n".join(echoes), hold=f"{hold:.6e}",
+        hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds), hold_echoes="\n".join(held))
+    return decks.template("second").substitute(
+        decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
+        pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body)
+
+
+def figures(result, point, cell, vdd, stated):
+    """(input capacitance, internal energy, leakage after the edge) of one second run."""
+    where = f"{cell.name} {point['key']}"
+    for name in ["tin", "tmid", "qstart", "qend"] + [f"{k}_{decks.node(s)}" for s in cell.supplies for k in "qi"]:
+        if result.get(name) is None:
+            raise SecondError(f"{where}: measure {name} is unset")
+    capacitance = abs(result["qend"] - result["qstart"]) * 1e-15 / vdd
+    arc, in_edge = point["arc"], point["in_edge"]
+    before = {**point["state"], arc.related: 0 if in_edge == "rise" else 1}
+    after = {**point["state"], arc.related: 1 if in_edge == "rise" else 0}
+    order = cell.inputs
+    when_before = arcs_mod.when({pin: before[pin] for pin in order})
+    when_after = arcs_mod.when({pin: after[pin] for pin in order})
+    if when_before not in stated["leakage"] or when_after not in stated["leakage"]:
+        raise SecondError(f"{where}: the library has no leakage for {when_before} or {when_after}")
+    drawn = sum(vdd * -result[f"q_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
+    leak = stated["leakage"][when_before] * result["tmid"] + stated["leakage"][when_after] * (point["stop"] - result["tmid"])
+    charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
+    settled = sum(vdd * -result[f"i_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
+    return capacitance, drawn - charged - leak, (when_after, settled)
+
+
+def compare(rows, bound_pct=None):
+    """[(what, stated, second, error, ok)] with error relative to the row's scale; the worst row last."""
+    bound = (limits.SECOND_SIMULATION_PCT if bound_pct is None else bound_pct) / 100
+    judged = []
+    for what, stated, second, scale in rows:
+        if scale <= 0:
+            raise SecondError(f"{what}: no scale to judge against")
+        error = abs(stated - second) / scale
+        judged.append((what, stated, second, error, error <= bound))
+    return sorted(judged, key=lambda row: row[3])
+
+
+def rows_of(cell, found, stated):
+    """Rows (key, stated, second, scale) for capacitance per edge, energy per edge and leakage per state reached."""
+    rows, leakage = [], {}
+    for point, (capacitance, energy, (when, watts)) in found:
+        arc, in_edge, out_edge = point["arc"], point["in_edge"], point["out_edge"]
+        pin = stated["pins"][arc.related]
+        value = float(pin[f"{in_edge}_capacitance"]) * PF
+        rows.append((f"{cell.name}/{arc.related}/{in_edge}_capacitance", value, capacitance, value))
+        table = stated["arcs"][(arc.related, arc.pin, out_edge)]["energy"]
+        other = stated["arcs"][(arc.related, arc.pin, "fall" if out_edge == "rise" else "rise")]["energy"]
+        # an edge's energy can lie near zero, so it is judged against the mean size of the pair
+        scale = max(abs(table), (abs(table) + abs(other)) / 2)
+        rows.append((f"{cell.name}/{arc.related}_{arc.pin}/{out_edge}_power", table, energy, scale))
+        leakage.setdefault(when, []).append(watts)
+    for when, values in leakage.items():
+        value = stated["leakage"][when]
+        rows.append((f"{cell.name}/leakage/{when}", value, float(np.mean(values)), value))
+    unreached = sorted(set(stated["leakage"]) - set(leakage))
+    return rows, unreached
+
+
+def verdict(results, listed):
+    """(unlisted misses, listed rows that pass, listed misses) over all corners; listed maps 'second:CORNER/ROW' to a reason."""
+    unlisted, mended, open_ = [], [], []
+    keys = set()
+    for corner, (rows, _) in results.items():
+        for row in rows:
+            key = f"second:{corner}/{row[0]}"
+            keys.add(key)
+            if not row[4] and key not in listed:
+                unlisted.append((key, row))
+            elif row[4] and key in listed:
+                mended.append((key, row))
+            elif not row[4]:
+                open_.append((key, row))
+    unknown = sorted(set(listed) - keys)
+    if unknown:
+        raise SecondError(f"signoff/pending lists second-simulation rows that were not judged: {', '.join(unknown)}")
+    return unlisted, mended, open_
+
+
+def run(kit, config, runner, libraries):
+    """{corner: (judged rows, unreached leakage states)} for every cell of each corner's written library."""
+    out = {}
+    jobs = []
+    for corner, path, slews in libraries:
+        stated_all = read_library(path)
+        drivers = characterise.driver_waveforms(corner, slews)
+        for name in config.cells:
+            if name not in stated_all:
+                raise SecondError(f"{path} holds no cell {name}")
+            cell = kit.cell(name)
+            for point in points(cell, corner, drivers, stated_all[name]):
+                job = Job(f"{name}.{corner.name}.second.{point['key']}", "second", name, corner.name,
+                          deck(kit, cell, corner, config.gmin, point), [point["key"]])
+                jobs.append((corner, cell, stated_all[name], point, job))
+    runner.run([job for *_, job in jobs])
+    gathered = {}
+    for corner, cell, stated, point, job in jobs:
+        if job.status != "done":
+            raise SecondError(f"{job.name}: {'; '.join(job.errors[:2])}")
+        found = figures(job.results[point["key"]], point, cell, corner.vdd, stated)
+        gathered.setdefault((corner.name, cell.name), (cell, stated, []))[2].append((point, found))
+    for (corner_name, _), (cell, stated, found) in gathered.items():
+        rows, unreached = rows_of(cell, found, stated)
+        judged, missed = out.setdefault(corner_name, ([], []))
+        judged.extend(rows)
+        missed.extend(f"{cell.name}/leakage/{when}" for when in unreached)
+    return {corner: (compare(rows), missed) for corner, (rows, missed) in out.items()}
+
+
+def markdown(results, run_id):
+    lines = [f"# Second simulation of run {run_id}", "",
+             f"Generated by `brinkliberty second` on the libraries of run {run_id}. Each arc is driven at its "
+             f"table's first slew and load in a deck of its own, with a window of the input edge plus "
+             f"{WINDOW_RESPONSES} times the delay and transition, a step of {STEP_RESPONSES} of them held throughout, input "
+             "charge from a meter node, and leakage as the mean supply current over the last tenth of a second run of "
+             f"the same edge held for {HOLD_RESPONSES} times the delay and transition, and at least "
+             f"{HOLD_FLOOR_SECONDS * 1e3:g} ms. "
+             f"The bound is {limits.SECOND_SIMULATION_PCT}%; an edge's energy is judged against the mean size of "
+             "its rise and fall entries, since one of them can lie near zero.", "",
+             "| corner | figure | rows | worst row | error |", "|---|---|---|---|---|"]
+    for corner, (rows, missed) in sorted(results.items()):
+        for kind in ("capacitance", "power", "leakage"):
+            mine = [row for row in rows if kind in row[0].split("/", 1)[1]]
+            if mine:
+                worst = max(mine, key=lambda row: row[3])
+                lines.append(f"| {corner} | {kind} | {len(mine)} | {worst[0]} | {100 * worst[3]:.2f}% |")
+    over = [f"- {corner}/{row[0]}: library {row[1]:.4g}, second simulation {row[2]:.4g} ({100 * row[3]:.1f}%)"
+            for corner, (rows, _) in sorted(results.items()) for row in rows if not row[4]]
+    lines += ["", "Rows over the bound:", ""] + (over or ["- none"])
+    lines += ["", "Leakage states that no arc's edge ends in, so not compared here:", ""]
+    unreached = [f"{corner}: {state}" for corner, (_, missed) in sorted(results.items()) for state in missed]
+    lines += [f"- {state}" for state in unreached] or ["- none"]
+    return "\n".join(lines) + "\n"

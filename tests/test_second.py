@@ -1,0 +1,95 @@
+"""The second simulation's arithmetic and verdict, on made-up figures."""
+from types import SimpleNamespace
+
+import pytest
+
+from brinkliberty import second
+
+CELL = SimpleNamespace(name="cellA", inputs=["A"], supplies={"VPWR": "power", "VGND": "ground", "VPB": "power"})
+
+
+def result(**changes):
+    found = {"tin": 1e-6, "tmid": 3e-6, "qstart": 0.0, "qend": -2.0, "q_vpwr": -4e-15, "q_vgnd": 3e-15, "q_vpb": 0.0,
+             "i_vpwr": -1e-13, "i_vgnd": 1e-13, "i_vpb": -0.5e-13}
+    found.update(changes)
+    return found
+
+
+def point(out_edge="rise", in_edge="fall"):
+    arc = SimpleNamespace(related="A", pin="Y")
+    return {"key": "A_fall", "arc": arc, "in_edge": in_edge, "out_edge": out_edge, "state": {}, "load": 1e-15, "stop": 10e-6}
+
+
+STATED = {"leakage": {"A": 2e-14, "!A": 3e-14}}
+
+
+def test_figures_by_hand():
+    # meter fell 2 V on 1 fF at 0.40 V: 2 fC over 0.40 V is 5 fF
+    # drawn 0.40 V * 4 fC = 1.6 fJ; load 1 fF * 0.16 V^2 = 0.16 fJ; leakage 20 fW * 3 us + 30 fW * 7 us = 0.27 aJ
+    # settled: 0.40 V * (1e-13 + 0.5e-13) A = 60 fW, in the state the fall of A ends in (!A)
+    capacitance, energy, (when, watts) = second.figures(result(), point(), CELL, 0.40, STATED)
+    assert capacitance == pytest.approx(5e-15)
+    assert energy == pytest.approx(1.6e-15 - 0.16e-15 - 0.27e-18)
+    assert when == "!A" and watts == pytest.approx(60e-15)
+
+
+def test_fall_output_keeps_the_load_charge():
+    _, energy, _ = second.figures(result(), point(out_edge="fall"), CELL, 0.40, STATED)
+    assert energy == pytest.approx(1.6e-15 - 0.27e-18)
+
+
+@pytest.mark.parametrize("name", ["tmid", "qend", "q_vpb", "i_vpwr"])
+def test_unset_measure_fails(name):
+    with pytest.raises(second.SecondError):
+        second.figures(result(**{name: None}), point(), CELL, 0.40, STATED)
+
+
+def test_missing_leakage_state_fails():
+    with pytest.raises(second.SecondError):
+        second.figures(result(), point(), CELL, 0.40, {"leakage": {"A": 2e-14}})
+
+
+@pytest.mark.parametrize("found, ok", [(1.0505, False), (1.0495, True), (0.9495, False), (0.9505, True)])
+def test_compare_just_past_the_bound(found, ok):
+    judged = second.compare([("row", 1.0, found, 1.0)])
+    assert judged[0][4] is ok
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_puts_the_worst_row_last(order):
+    rows = [("small", 1.0, 1.01, 1.0), ("large", 1.0, 1.04, 1.0)]
+    judged = second.compare(rows if order == 0 else rows[::-1])
+    assert judged[-1][0] == "large"
+
+
+def test_compare_without_a_scale_fails():
+    with pytest.raises(second.SecondError):
+        second.compare([("row", 0.0, 0.0, 0.0)])
+
+
+def test_energy_near_zero_is_judged_against_the_pair():
+    pins = {"A": {"fall_capacitance": "0.005", "rise_capacitance": "0.005"}}
+    stated = {"pins": pins, "leakage": {"!A": 3e-14, "A": 2e-14},
+              "arcs": {("A", "Y", "rise"): {"energy": 1e-18}, ("A", "Y", "fall"): {"energy": 1e-15}}}
+    rows, unreached = second.rows_of(CELL, [(point(), (5e-15, 2e-18, ("!A", 3e-14)))], stated)
+    energy = [row for row in rows if row[0].endswith("rise_power")][0]
+    assert energy[3] == pytest.approx((1e-18 + 1e-15) / 2)
+    assert unreached == ["A"]
+
+
+def verdict_results(error):
+    return {"k": ([("cellA/A/fall_capacitance", 1.0, 1.0 + error, error, error <= 0.05)], [])}
+
+
+def test_verdict_sorts_misses_from_listed_rows():
+    key = "second:k/cellA/A/fall_capacitance"
+    assert second.verdict(verdict_results(0.06), {})[0][0][0] == key
+    assert second.verdict(verdict_results(0.06), {key: "listed"})[2][0][0] == key
+    assert second.verdict(verdict_results(0.01), {key: "listed"})[1][0][0] == key
+    with pytest.raises(second.SecondError):
+        second.verdict(verdict_results(0.01), {"second:k/cellA/B/fall_capacitance": "stale"})
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(second.SecondError):
+        second.read_library(tmp_path / "none.lib")

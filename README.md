@@ -37,6 +37,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | command | what it does |
 |---|---|
 | `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the grid of every arc with its between-point refinement, and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
+| `brinkliberty second CONFIG` | capacitance, leakage and energy of the last run's libraries against a second simulation of our own, within 5% |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty report CONFIG` | the cost table of the last run, into `build/reports/cost.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
