@@ -1,13 +1,13 @@
 Design review
 =============
 
-The design was reviewed before any work on it by reviewers who had only the requirements and the plan,
-and a second reading of the plan later added three cases. Each row gives the failing case, its severity,
-the fix (or why there is none) and the test or run that covers it. A row whose part is not built yet says
+These are the faults found in the plan before design work (DR-1 to DR-12) and the three cases of a later,
+second reading of it (R-1 to R-3), in our own words. Each row gives the failing case, its severity, the fix
+(or why there is none) and the test or run that covers it. A row whose part is not built yet says
 so, and that part stands in ``signoff/pending`` under the key given.
 
-First review
-------------
+Faults found in the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
