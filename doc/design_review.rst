@@ -126,7 +126,7 @@ Second reading
        let the logic-level propagation read mean and sigma from the written Liberty.
      - Not built yet (``part:variation:tables``, ``part:variation:propagation``). The case holds on our
        own nominal table of clkinvkapwr_8 at tt_025C_0v40 with 0.68 fF (``cell_fall`` in
-       ``liberty/``, run ci-20261219T201427Z): read in straight lines from slews of 0.41, 5.0 and 61 us
+       ``liberty/``, run ci-20261219T203743Z): read in straight lines from slews of 0.41, 5.0 and 61 us
        only, the delay comes out 8% low at 2.2 us and 18% low at 19 us.
    * - R-2
      - The plan let the chain sigma bound widen to 30% when the 200-run band is wide, which would pass a

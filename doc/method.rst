@@ -122,15 +122,17 @@ files of the ``tt`` section directly (read out of ``libs.tech/combined/sky130.li
 includes the cell's netlist from the kit's SPICE, sets ``gmin=1e-15`` because ngspice's default of 1e-12 S
 would set every sub-threshold leakage figure, and walks its points in the ``.control`` block with
 ``alter``. Every deck also integrates with ``method=gear``. With the default trapezoidal rule, the charge
-integrated from a source after a 10 ps edge in a window of hundreds of microseconds rang from point to point
-(input charge of clkinvkapwr_8 at 0.30 V read 12 fF at one load and 51 fF with the opposite sign at
-another), while gear gave 11.8 fF at all three loads.
+integrated from a source after a 10 ps edge in a window of hundreds of microseconds rang from point to point:
+the probe deck of clkinvkapwr_8 at 0.30 V from the project's first characterisation run, run again with each
+rule, gave an input charge over the swing of 11.8 fF at 1 fF and -505 fF at 10 fF for a falling input under
+the trapezoidal rule, and 11.8 fF at all three loads under gear.
 
 A point's window is the input edge's full length plus three times the probe's delay and slew at the point's
 load, and its print step is a six-hundredth of the window. Each point then runs the same edge again over an
 energy window of 300 times the probe's delay and slew, because the inner nodes of stacks and the nwell go on
-drawing charge long after the output has settled: with the short window, the fall energy of isobufsrc_4 from
-SLEEP read 13.6% of its pair's mean size low at 0.30 V. The supplies' charge over the energy window is read
+drawing charge long after the output has settled: with the short window alone (run ci-20261219T201427Z), the
+second simulation below found the fall energy of isobufsrc_4 from SLEEP off by 13.6% of its pair's mean size
+at 0.30 V. The supplies' charge over the energy window is read
 from meter nodes (a behavioural current source into 1 fF per power pin), whose integration is the solver's
 own, so it does not depend on the step. A point whose output has not crossed both
 thresholds is run again with twice the window, at most four times, and then fails its cell. An ngspice error
