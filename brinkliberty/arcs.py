@@ -79,6 +79,13 @@ def when(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items()) or "1"
 
 
+def edge_states(inputs, related, in_edge, side):
+    """The `when` of the states before and after an input edge, keyed in the cell's input order as the DC job keys them."""
+    before = {**side, related: 0 if in_edge == "rise" else 1}
+    after = {**side, related: 1 if in_edge == "rise" else 0}
+    return when({pin: before[pin] for pin in inputs}), when({pin: after[pin] for pin in inputs})
+
+
 class Arc:
     def __init__(self, related, pin, sense, sides):
         self.related, self.pin, self.sense, self.sides = related, pin, sense, sides

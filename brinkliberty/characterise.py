@@ -409,11 +409,9 @@ class Characteriser:
                 w["failed"] = f"{w['arc'].name}/{w['out']}: {error}"
 
     def _leakage_pair(self, r, arc, in_edge, side):
-        # the DC job keys its states in the cell's input order
-        before = {pin: {**side, arc.related: 0 if in_edge == "rise" else 1}[pin] for pin in r.cell.inputs}
-        after = {pin: {**side, arc.related: 1 if in_edge == "rise" else 0}[pin] for pin in r.cell.inputs}
+        before, after = arcs_mod.edge_states(r.cell.inputs, arc.related, in_edge, side)
         try:
-            return r.leakage[arcs_mod.when(before)], r.leakage[arcs_mod.when(after)]
+            return r.leakage[before], r.leakage[after]
         except KeyError as missing:
             raise CellFailure(f"no leakage for state {missing}")
 

@@ -35,8 +35,11 @@ def energy(result, point, cell, vdd, leak_before, leak_after, where):
     for pin in decks.power_pins(cell):
         name = decks.node(pin)
         drawn += vdd * -(need(result, f"m1_{name}", where) - need(result, f"m0_{name}", where)) * 1e-15
-    tmid = need(result, "etmid", where)
-    stop = point["energy_stop"]
+    return internal_energy(drawn, point, vdd, leak_before, leak_after, need(result, "etmid", where), point["energy_stop"])
+
+
+def internal_energy(drawn, point, vdd, leak_before, leak_after, tmid, stop):
+    """Supply energy over [0, stop] less the load's C V^2 for an output rise, less leakage split at tmid."""
     leakage = leak_before * tmid + leak_after * (stop - tmid)
     charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
     return drawn - charged - leakage

@@ -13,7 +13,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import arcs as arcs_mod
-from . import characterise, decks, limits, waveform
+from . import characterise, decks, limits, measure, waveform
 from .jobs import Job
 
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
@@ -124,19 +124,14 @@ def figures(result, point, cell, vdd, stated):
         if result.get(name) is None:
             raise SecondError(f"{where}: measure {name} is unset")
     capacitance = abs(result["qend"] - result["qstart"]) * 1e-15 / vdd
-    arc, in_edge = point["arc"], point["in_edge"]
-    before = {**point["state"], arc.related: 0 if in_edge == "rise" else 1}
-    after = {**point["state"], arc.related: 1 if in_edge == "rise" else 0}
-    order = cell.inputs
-    when_before = arcs_mod.when({pin: before[pin] for pin in order})
-    when_after = arcs_mod.when({pin: after[pin] for pin in order})
+    when_before, when_after = arcs_mod.edge_states(cell.inputs, point["arc"].related, point["in_edge"], point["state"])
     if when_before not in stated["leakage"] or when_after not in stated["leakage"]:
         raise SecondError(f"{where}: the library has no leakage for {when_before} or {when_after}")
     drawn = sum(vdd * -result[f"q_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
-    leak = stated["leakage"][when_before] * result["tmid"] + stated["leakage"][when_after] * (point["stop"] - result["tmid"])
-    charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
+    energy = measure.internal_energy(drawn, point, vdd, stated["leakage"][when_before], stated["leakage"][when_after],
+                                     result["tmid"], point["stop"])
     settled = sum(vdd * -result[f"i_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
-    return capacitance, drawn - charged - leak, (when_after, settled)
+    return capacitance, energy, (when_after, settled)
 
 
 def compare(rows, bound_pct=None):
