@@ -14,14 +14,15 @@ $(STAMP): pyproject.toml
 	touch $@
 
 library: venv
+	$(PYTHON) -m brinkliberty.cli extract config/full.toml
 	$(PYTHON) -m brinkliberty.cli characterise config/full.toml
 
 # every step runs, so CI prints the signoff verdict even when a test fails
 test: venv
+	$(PYTHON) -m brinkliberty.cli extract config/ci.toml
 	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml
 	status=0; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
-	$(PYTHON) -m brinkliberty.cli second config/ci.toml || status=1; \
 	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \
 	/usr/bin/time -f 'wall=%e user=%U sys=%S' -o build/signoff.time signoff run signoff/brinkliberty.toml || status=1; \
 	$(PYTHON) -m brinkliberty.cli report config/ci.toml > /dev/null || status=1; \

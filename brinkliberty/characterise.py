@@ -1,9 +1,10 @@
 """Characterisation of a cell list at every corner of a configuration.
 
 Per corner, every cell first gets a DC job (truth table and leakage per state) and a probe job (input
-capacitance, and delay and slew at three loads from a fast edge). The probes fix the corner's slew index and
-each cell's load index. Each arc and output edge then runs its grid, and a between-point check at every
-interval centre adds index points until bilinear reading agrees with a direct run.
+capacitance, and delay and slew from a fast edge at loads up to the kit's max_capacitance). A ranges phase
+then finds max_transition as a fixed point over every cell of the configuration, and with it the corner's
+slew index and each cell's load index. Each arc and output edge then runs its grid, and a between-point
+check at every interval centre adds index points until bilinear reading agrees with a direct run.
 """
 import itertools
 import tomllib
@@ -15,10 +16,13 @@ import numpy as np
 from . import arcs as arcs_mod
 from . import decks, limits, measure, waveform
 from .jobs import Job
-from .kit import Kit
+from .kit import EXTRACTED, Kit
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
-# inner nodes of stacks go on drawing charge long after the output has settled
+# significant digits to which max_transition is rounded up
+TOP_DIGITS = 3
+# inner nodes of stacks go on drawing charge long after the output has settled; the corner's floor in
+# absolute time covers the slowest of them (a floating node of isobufsrc_4 settles over about 60 ms at 0.30 V)
 ENERGY_RESPONSES = 300
 
 
@@ -36,7 +40,7 @@ class Corner:
     vshape: dict              # edge: volts
     probe_slew: float
     probe_window: float
-    max_transition: float = None
+    energy_floor: float       # least energy window, for the slowest inner nodes to settle
     input_pct: float = 50.0
     output_pct: float = 50.0
     derate: float = 1.0
@@ -56,7 +60,7 @@ class Config:
     refine_rounds: int
     max_index: int
     points_per_job: int
-    slew_ratio: float
+    range_rounds: int = limits.RANGE_ROUNDS
     ci_counts: dict = field(default_factory=dict)
     raw: dict = field(default_factory=dict)
 
@@ -78,7 +82,7 @@ def load_config(path, root="."):
             thresholds={edge: tuple(entry["slew_pct"][edge]) for edge in waveform.EDGES},
             vshape={edge: entry["vshape_mv"][edge] / 1000 for edge in waveform.EDGES},
             probe_slew=entry["probe_slew_ns"] * 1e-9, probe_window=entry["probe_window_ns"] * 1e-9,
-            max_transition=entry["max_transition_ns"] * 1e-9 if "max_transition_ns" in entry else None))
+            energy_floor=entry["energy_floor_ns"] * 1e-9))
     if not corners:
         raise ValueError(f"{path} names no corner")
     if not raw.get("cells"):
@@ -87,7 +91,8 @@ def load_config(path, root="."):
                   corners=corners, workers=int(raw.get("workers", 0)), gmin=float(raw.get("gmin", limits.GMIN)),
                   grid=int(raw.get("grid", 7)), refine_rounds=int(raw.get("refine_rounds", 3)),
                   max_index=int(raw.get("max_index", 13)), points_per_job=int(raw.get("points_per_job", 24)),
-                  slew_ratio=float(raw.get("slew_ratio", 150)), ci_counts=raw.get("ci_counts", {}), raw=raw)
+                  range_rounds=int(raw.get("range_rounds", limits.RANGE_ROUNDS)), ci_counts=raw.get("ci_counts", {}),
+                  raw=raw)
 
 
 def driver_waveforms(corner, slews):
@@ -116,9 +121,14 @@ class PointSet:
 
 
 def run_sets(runner, kit, config, sets):
-    """Runs every point; a point that has not crossed by its window's end is run again with twice the window."""
+    """Runs every point until its output edge is both crossed and resolved, or the point's set fails.
+
+    A point whose output has not crossed both thresholds by its window's end runs again with twice the window.
+    One whose output edge spans too few print steps, as at slow input edges where the window is mostly input
+    edge, runs again with time points laid around that edge (dense_region).
+    """
     pending = {id(s): list(s.points) for s in sets}
-    for attempt in range(limits.WINDOW_DOUBLINGS + 1):
+    for attempt in range(limits.WINDOW_DOUBLINGS + limits.DENSE_PASSES + 1):
         jobs, owners = [], {}
         for s in sets:
             keys = pending[id(s)]
@@ -141,24 +151,65 @@ def run_sets(runner, kit, config, sets):
                 continue
             for key, result in job.results.items():
                 point = s.points[key]
-                if _complete(result, s.cell, point["energy_stop"]):
+                result = {**result, **point.get("kept", {})}
+                if not _complete(result, s.cell, point["energy_stop"]):
+                    if point["doublings"] < limits.WINDOW_DOUBLINGS:
+                        point["stop"] *= 2
+                        # the timing window holds three responses, so a hundred of them hold the energy window's 300
+                        if point["energy_stop"]:
+                            point["energy_stop"] = max(point["energy_stop"], 100 * point["stop"])
+                        point["doublings"] += 1
+                    else:
+                        s.failed = (f"{s.name} {key}: the output never crossed both thresholds after "
+                                    f"{point['doublings']} doublings of the window")
+                    continue
+                region = dense_region(result, point)
+                if region is None:
                     s.results[key] = result
                     pending[id(s)].remove(key)
-                elif attempt < limits.WINDOW_DOUBLINGS:
-                    point["stop"] *= 2
+                elif point.get("dense_passes", 0) < limits.DENSE_PASSES:
+                    point["dense"] = region
+                    point["dense_passes"] = point.get("dense_passes", 0) + 1
                     if point["energy_stop"]:
-                        point["energy_stop"] *= 2
-                    point["doublings"] += 1
-        for s in sets:
-            if pending[id(s)] and attempt == limits.WINDOW_DOUBLINGS and not s.failed:
-                s.failed = f"{s.name}: {len(pending[id(s)])} points never crossed both thresholds after {attempt} doublings"
+                        point["kept"] = {name: result[name] for name in _energy_names(s.cell)}
+                else:
+                    s.failed = (f"{s.name} {key}: the output edge still spans fewer than {limits.DENSE_MIN_STEPS} "
+                                f"time points after {point['dense_passes']} passes")
+    for s in sets:
+        if pending[id(s)] and not s.failed:
+            s.failed = f"{s.name}: {len(pending[id(s)])} points were never resolved"
     return sets
 
 
+def dense_region(result, point):
+    """None if the output edge spans enough time points, else (start, end, count) of the points to lay.
+
+    ngspice caps its step at the print step, a six-hundredth of the window, and with a slow input that can be a
+    fifth of the output edge, which put slews up to 8% high (inputiso0p_1 SLEEP to X at 0.30 V and a 3.4 ms
+    input). Collinear points added to the input PWL make breakpoints, so the solver steps finely only there. The
+    region reaches several edge widths back, because the output leaves its rail well before the first threshold.
+    """
+    crossings = [result[name] for name in ("tmid", "tfirst", "tsecond")]
+    low, high = min(crossings), max(crossings)
+    width = high - low
+    if not width > 0:
+        return None
+    step = point["stop"] / decks.PRINT_STEPS
+    if point.get("dense"):
+        start, end, count = point["dense"]
+        if start <= max(low - width, 0.0) and end >= high:
+            step = min(step, (end - start) / (count - 1))
+    if width >= limits.DENSE_MIN_STEPS * step:
+        return None
+    return (max(low - limits.DENSE_BEFORE * width, 0.0), high + limits.DENSE_AFTER * width, limits.DENSE_POINTS)
+
+
+def _energy_names(cell):
+    return ["etmid"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
+
+
 def _complete(result, cell, energy):
-    names = ["tin", "tmid", "tfirst", "tsecond", "qin"]
-    if energy:
-        names += ["etmid"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
+    names = ["tin", "tmid", "tfirst", "tsecond", "qin"] + (_energy_names(cell) if energy else [])
     return all(result.get(name) is not None for name in names)
 
 
@@ -180,13 +231,40 @@ class Estimate:
     def slew(self, load):
         return self._at(self.slews, load)
 
-    def load_for_slew(self, slew):
-        slope = (self.slews[-1] - self.slews[-2]) / (self.loads[-1] - self.loads[-2])
-        if slope <= 0:
-            raise CellFailure("output slew does not grow with load in the probe")
-        if slew <= self.slews[-1]:
-            return float(np.interp(slew, self.slews, self.loads))
-        return float(self.loads[-1] + (slew - self.slews[-1]) / slope)
+
+@dataclass
+class Ranges:
+    slews: list
+    max_transition: float
+    loads: dict                 # cell: {output pin: load index}
+    smallest_capacitance: float
+    fastest_slew: float
+    rounds: list                # (input slew, slowest output slew at max_capacitance) per round
+
+    def data(self):
+        return {"slews_s": self.slews, "max_transition_s": self.max_transition, "loads_f": self.loads,
+                "smallest_capacitance_f": self.smallest_capacitance, "fastest_slew_s": self.fastest_slew,
+                "rounds_s": self.rounds, "tolerance": limits.SLEW_CLOSURE_TOLERANCE}
+
+
+def fixed_point_reached(slew, grown, tolerance=None):
+    """True once the slowest output slew grows by less than the tolerance over its input slew."""
+    tolerance = limits.SLEW_CLOSURE_TOLERANCE if tolerance is None else tolerance
+    if not (slew > 0 and grown > 0):
+        raise CellFailure(f"slews {slew} and {grown} s must be positive")
+    return grown < slew * (1 + tolerance)
+
+
+def round_up(value, digits):
+    """value rounded up to the given significant digits."""
+    if not value > 0:
+        raise CellFailure(f"{value} cannot be rounded up to significant digits")
+    scale = 10.0 ** (np.floor(np.log10(value)) - digits + 1)
+    return float(f"{np.ceil(value / scale - 1e-9) * scale:.{digits}g}")
+
+
+def _load_key(edge, load):
+    return f"{edge}{load * 1e15:.6g}f".replace(".", "p")
 
 
 @dataclass
@@ -211,19 +289,22 @@ class CellResult:
     tables: dict = field(default_factory=dict)        # (arc name, out edge): Table
     arcs: list = field(default_factory=list)
     estimates: dict = field(default_factory=dict)     # (arc name, out edge): Estimate
-    loads: list = field(default_factory=list)
+    max_capacitance: dict = field(default_factory=dict)   # output pin: farads, the kit's
+    loads: dict = field(default_factory=dict)             # output pin: load index
     failures: list = field(default_factory=list)
     left_out: dict = field(default_factory=dict)      # (arc name, out edge): reason
+    left_out_power: dict = field(default_factory=dict)   # (arc name, out edge): reason
     points: int = 0
 
 
 class Characteriser:
     def __init__(self, config, runner, root="."):
         self.config, self.runner, self.root = config, runner, Path(root)
-        self.kit = Kit(config.kit)
+        self.kit = Kit(config.kit, extracted=self.root / EXTRACTED)
         self.spec = limits.specification(self.root / config.raw.get("limits", "signoff/brinkliberty.limits.toml"))
         self.cells = [self.kit.cell(name) for name in config.cells]
         self.libraries = {}
+        self.failed_corners = {}      # corner: why its ranges failed
 
     # DC: truth table and leakage
 
@@ -262,6 +343,10 @@ class Characteriser:
 
     # probe: capacitance and the estimates that size the grid and the windows
 
+    def probe_loads(self, result):
+        """The probe's fixed loads and the kit's max_capacitance of each output pin of the cell."""
+        return sorted(set(PROBE_LOADS) | {waveform._round(c) for c in result.max_capacitance.values()})
+
     def probe(self, results):
         sets = []
         for result in results:
@@ -271,11 +356,10 @@ class Characteriser:
             for arc in result.arcs:
                 side = arc.sides[0]
                 points = []
-                for in_edge, load in itertools.product(waveform.EDGES, PROBE_LOADS):
+                for in_edge, load in itertools.product(waveform.EDGES, self.probe_loads(result)):
                     stop = 4 * corner.probe_window * (1 + load / 5e-15)
-                    key = f"{in_edge}{int(round(load * 1e15))}f"
-                    points.append(make_point(key, corner, drivers, in_edge, arc.output_edge(in_edge), corner.probe_slew,
-                                             load, stop, side))
+                    points.append(make_point(_load_key(in_edge, load), corner, drivers, in_edge,
+                                             arc.output_edge(in_edge), corner.probe_slew, load, stop, side))
                 sets.append(PointSet(f"{result.cell.name}.{corner.name}.probe.{arc.name}", "probe", result.cell, corner,
                                      arc, side, points))
         run_sets(self.runner, self.kit, self.config, sets)
@@ -294,34 +378,92 @@ class Characteriser:
     def _probe_figures(self, result, s):
         corner, arc = result.corner, s.arc
         caps = result.capacitance.setdefault(arc.related, {})
+        loads = self.probe_loads(result)
         for in_edge in waveform.EDGES:
             out_edge = arc.output_edge(in_edge)
             delays, slews = [], []
-            for load in PROBE_LOADS:
-                key = f"{in_edge}{int(round(load * 1e15))}f"
+            for load in loads:
+                key = _load_key(in_edge, load)
                 delay, slew = measure.timing(s.results[key], s.points[key], corner.derate, f"{s.name} {key}")
                 delays.append(delay)
                 slews.append(slew)
-            result.estimates[(arc.name, out_edge)] = Estimate(PROBE_LOADS, delays, slews)
-            first = f"{in_edge}{int(round(PROBE_LOADS[0] * 1e15))}f"
+            result.estimates[(arc.name, out_edge)] = Estimate(loads, delays, slews)
+            first = _load_key(in_edge, loads[0])
             farads = measure.input_capacitance(s.results[first], corner.vdd, f"{s.name} {first}")
             caps[in_edge] = max(caps.get(in_edge, 0.0), farads)
 
-    # grids
+    # ranges: max_transition, the slew index and the load indexes of a corner
 
-    def grids(self, corner, results):
-        """The corner's slew index and each cell's load index, from the probes."""
-        live = [r for r in results if not r.failures]
-        if not live:
-            raise CellFailure(f"{corner.name}: no cell survived its probe")
-        smallest = min(farads for r in live for caps in r.capacitance.values() for farads in caps.values())
-        fastest = min(est.slew(smallest) for r in live for est in r.estimates.values())
-        top = corner.max_transition or fastest * self.config.slew_ratio
-        slews = [waveform._round(s) for s in measure.geometric(fastest, top, self.config.grid)]
-        for r in live:
-            heaviest = min(est.load_for_slew(top) for est in r.estimates.values())
-            r.loads = [waveform._round(c) for c in measure.geometric(smallest, max(heaviest, 2 * smallest), self.config.grid)]
-        return slews, top
+    def ranges(self, corner, results):
+        """The corner's Ranges from every cell of the configuration; any failed cell fails them all.
+
+        max_transition is the slowest output slew that any arc gives at its pin's max_capacitance when its own
+        input arrives at that same slew. Output slew grows slowly with input slew, so the fixed point is
+        reached by running every arc at the last round's slowest slew until it grows by less than the
+        tolerance, and is then rounded up.
+        """
+        failed = [f"{r.cell.name}: {r.failures[0]}" for r in results if r.failures]
+        if failed:
+            raise CellFailure(f"{corner.name}: the ranges need every cell of the configuration, and "
+                              f"{len(failed)} failed ({failed[0]})")
+        smallest = min(farads for r in results for caps in r.capacitance.values() for farads in caps.values())
+        fastest = min(est.slew(smallest) for r in results for est in r.estimates.values())
+        slowest = max(est.slew(r.max_capacitance[arc.pin]) for r in results for arc in r.arcs
+                      for est in (r.estimates[(arc.name, edge)] for edge in waveform.EDGES))
+        rounds = []
+        for number in range(self.config.range_rounds):
+            grown = self._slowest_at_limit(corner, results, slowest, number)
+            rounds.append((slowest, grown))
+            if fixed_point_reached(slowest, grown):
+                break
+            slowest = grown
+        else:
+            raise CellFailure(f"{corner.name}: the slew fixed point still moved after {len(rounds)} rounds "
+                              f"({rounds[-1][0]:.4g} s to {rounds[-1][1]:.4g} s)")
+        top = round_up(max(grown, slowest) * (1 + limits.SLEW_CLOSURE_TOLERANCE), TOP_DIGITS)
+        if not fastest < top:
+            raise CellFailure(f"{corner.name}: the fastest output slew {fastest:.4g} s is not below max_transition {top:.4g} s")
+        slews = [waveform._round(value) for value in measure.geometric(fastest, top, self.config.grid)]
+        loads = {}
+        for r in results:
+            r.loads = {}
+            for pin, heaviest in r.max_capacitance.items():
+                if not smallest < heaviest:
+                    raise CellFailure(f"{r.cell.name}: max_capacitance {heaviest:.4g} F of {pin} is not above the "
+                                      f"smallest input capacitance {smallest:.4g} F")
+                r.loads[pin] = [waveform._round(c) for c in measure.geometric(smallest, heaviest, self.config.grid)]
+            loads[r.cell.name] = r.loads
+        return Ranges(slews=slews, max_transition=top, loads=loads, smallest_capacitance=smallest,
+                      fastest_slew=fastest, rounds=rounds)
+
+    def _slowest_at_limit(self, corner, results, slew, number):
+        """The slowest output slew of every arc, edge and side state at its pin's max_capacitance, input at `slew`."""
+        drivers = driver_waveforms(corner, [slew])
+        sets = []
+        for r in results:
+            for arc in r.arcs:
+                load = r.max_capacitance[arc.pin]
+                for side_number, side in enumerate(arc.sides):
+                    points = []
+                    for out_edge in waveform.EDGES:
+                        in_edge = arc.input_edge(out_edge)
+                        stop = self.window(drivers, r.estimates[(arc.name, out_edge)], in_edge, slew, load)
+                        points.append(make_point(out_edge, corner, drivers, in_edge, out_edge, slew, load, stop, side))
+                    sets.append(PointSet(f"{r.cell.name}.{corner.name}.range{number}.{arc.name}.s{side_number}", "range",
+                                         r.cell, corner, arc, side, points))
+        run_sets(self.runner, self.kit, self.config, sets)
+        by_cell = {r.cell.name: r for r in results}
+        slews = []
+        for s in sets:
+            by_cell[s.cell.name].points += len(s.points)
+            if s.failed:
+                raise CellFailure(f"{corner.name}: ranges: {s.failed}")
+            for key, point in s.points.items():
+                try:
+                    slews.append(measure.timing(s.results[key], point, corner.derate, f"{s.name} {key}")[1])
+                except measure.MeasureError as error:
+                    raise CellFailure(f"{corner.name}: ranges: {error}")
+        return max(slews)
 
     def window(self, drivers, estimate, in_edge, slew, load, responses=3):
         times, _ = drivers[in_edge].pwl(slew)
@@ -337,7 +479,7 @@ class Characteriser:
                 continue
             for arc in r.arcs:
                 for out_edge in waveform.EDGES:
-                    work.append({"result": r, "arc": arc, "out": out_edge, "slews": list(slews), "loads": list(r.loads),
+                    work.append({"result": r, "arc": arc, "out": out_edge, "slews": list(slews), "loads": list(r.loads[arc.pin]),
                                  "done": {}, "checked": {}, "drivers": drivers})
         # grid points, then rounds of centre checks and added points
         self._simulate(corner, work, lambda w: [(s, c) for s in w["slews"] for c in w["loads"]])
@@ -382,7 +524,8 @@ class Characteriser:
                         continue
                     key = f"p{len(w['done']) + len(points)}"
                     stop = self.window(w["drivers"], estimate, in_edge, slew, load)
-                    energy_stop = self.window(w["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES)
+                    energy_stop = max(self.window(w["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES),
+                                      corner.energy_floor)
                     points.append(make_point(key, corner, w["drivers"], in_edge, out_edge, slew, load, stop, side,
                                              energy_stop))
                 if points:
@@ -473,14 +616,20 @@ class Characteriser:
     def run(self):
         by_corner = {}
         for corner in self.config.corners:
-            by_corner[corner.name] = [CellResult(cell=cell, corner=corner) for cell in self.cells]
+            by_corner[corner.name] = [CellResult(cell=cell, corner=corner, max_capacitance=self.kit.max_capacitance(cell.name))
+                                      for cell in self.cells]
         everything = [r for results in by_corner.values() for r in results]
         self.dc(everything)
         self.probe([r for r in everything if not r.failures])
         for corner in self.config.corners:
             results = by_corner[corner.name]
-            slews, top = self.grids(corner, results)
-            self.tables(corner, results, slews)
-            self.libraries[corner.name] = {"corner": corner, "results": results, "slews": slews, "max_transition": top,
-                                           "drivers": driver_waveforms(corner, slews)}
+            try:
+                ranges = self.ranges(corner, results)
+            except CellFailure as error:
+                self.failed_corners[corner.name] = str(error)
+                continue
+            self.tables(corner, results, ranges.slews)
+            self.libraries[corner.name] = {"corner": corner, "results": results, "ranges": ranges,
+                                           "slews": ranges.slews, "max_transition": ranges.max_transition,
+                                           "drivers": driver_waveforms(corner, ranges.slews)}
         return self.libraries

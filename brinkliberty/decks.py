@@ -2,10 +2,20 @@
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 from . import waveform
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PRINT_STEPS = 600
+# ngspice's alter refuses a PWL of 500 points or more
+ALTER_POINTS = 499
+# energy window: marks every ENERGY_UNIFORM-th of the timing window, then growing by ENERGY_RATIO a mark, under a
+# print step of an ENERGY_PRINT_STEPS-th of the window; against marks every 200th and a 6000th, this put the
+# supply charge of 54 points within 0.9%, at a quarter of the time
+ENERGY_UNIFORM = 50
+ENERGY_RATIO = 1.1
+ENERGY_PRINT_STEPS = 100
 
 
 def template(name):
@@ -67,10 +77,16 @@ def meters(cell):
 def point_block(cell, corner, related, pin, point):
     vdd = corner.vdd
     edge = point["in_edge"]
-    pwl = waveform.pwl_volts(point["times"], point["shares"], edge, vdd, start=point.get("start", 0.0))
+    times, shares = point["times"], point["shares"]
+    if point.get("dense"):
+        start, end, count = point["dense"]
+        times, shares = waveform.with_time_points(times, shares, np.linspace(start, end, count))
+    pwl = waveform.pwl_volts(times, shares, edge, vdd, start=point.get("start", 0.0))
     # ngspice wants a PWL whose first point is at t = 0 and whose level then holds
-    text = " ".join(f"{t:.6e} {v:.6g}" for t, v in pwl)
-    stop, energy_stop = point["stop"], point.get("energy_stop")
+    text = pwl_text(pwl)
+    # a point run again for its timing keeps the energy of its first run
+    stop = point["stop"]
+    energy_stop = None if point.get("kept") else point.get("energy_stop")
     measures = []
     for supply in power_pins(cell) if energy_stop else []:
         name, key = node(supply), point["key"]
@@ -85,8 +101,30 @@ def point_block(cell, corner, related, pin, point):
         out_volts=f"{vdd * point['output_pct'] / 100:.6g}", first_volts=f"{vdd * point['first_pct'] / 100:.6g}",
         second_volts=f"{vdd * point['second_pct'] / 100:.6g}", energy=template("arc_energy").substitute(
             key=point["key"], pin_node=node(pin), out_volts=f"{vdd * point['output_pct'] / 100:.6g}",
-            out_edge=point["out_edge"], energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / PRINT_STEPS:.6e}",
-            meter_measures="\n".join(measures)) if energy_stop else "")
+            out_edge=point["out_edge"], energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
+            marks=pwl_text(energy_marks(stop, energy_stop)), meter_measures="\n".join(measures)) if energy_stop else "")
+
+
+def pwl_text(points):
+    if len(points) > ALTER_POINTS:
+        raise ValueError(f"a PWL of {len(points)} points is more than ngspice's alter takes ({ALTER_POINTS})")
+    return " ".join(f"{t:.9e} {v:.9g}" for t, v in points)
+
+
+def energy_marks(stop, energy_stop):
+    """PWL corners of the mark source for an energy window: every corner is a time point of the solver.
+
+    The energy window is long (inner nodes settle over milliseconds below threshold), so its print step alone
+    would put few points on the edge; the marks hold the step to a fraction of the timing window over it and
+    let it grow geometrically through the tail.
+    """
+    if not 0 < stop < energy_stop:
+        raise ValueError(f"the energy window {energy_stop} s does not outlast the timing window {stop} s")
+    times = list(np.linspace(0.0, stop, ENERGY_UNIFORM + 1))
+    while times[-1] * ENERGY_RATIO < energy_stop:
+        times.append(times[-1] * ENERGY_RATIO)
+    times.append(energy_stop)
+    return [(t, 1e-3 * (number % 2)) for number, t in enumerate(times)]
 
 
 def dc_deck(kit, cell, corner, gmin, states, kind="dc"):

@@ -11,7 +11,8 @@ from pathlib import Path
 RESULT = re.compile(r"^@ (\S+) ([^\s=]+) ?= ?(.*)$")
 # ngspice reports a measure that found no crossing this way; such a point is retried, not failed here
 MEASURE_NOISE = re.compile(r"measure|no such variable|failed!|out of interval|meas tran", re.I)
-ERROR = re.compile(r"\berror\b|\bfatal\b|singular|timestep too small|aborted", re.I)
+# an alter with too many numbers is refused with only this line, and the point would run on its old edge
+ERROR = re.compile(r"\berror\b|\bfatal\b|singular|timestep too small|aborted|too many args", re.I)
 
 
 class JobError(Exception):

@@ -1,4 +1,4 @@
-"""What brinkliberty reads from the sky130_fd_sc_hd kit: models, netlists, functions, LEF and the Liberty header."""
+"""What brinkliberty reads from the sky130_fd_sc_hd kit: models, extracted netlists, functions, LEF and the Liberty header."""
 import os
 import re
 from dataclasses import dataclass, field
@@ -8,6 +8,8 @@ KIT_NAME = "sky130hd"
 LIBRARY = "sky130_fd_sc_hd"
 PRIMITIVES = {"and", "or", "nand", "nor", "xor", "xnor", "not", "buf"}
 SUPPLY_NAMES = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
+EXTRACTED = Path("build") / "extracted"
+EXTRACT_COMMAND = "signoff extract signoff/brinkliberty.toml"
 
 
 class KitError(Exception):
@@ -18,7 +20,7 @@ class KitError(Exception):
 class Cell:
     name: str
     ports: list            # netlist port order
-    netlist: str           # the .subckt text, as the kit has it
+    netlist: str           # the .subckt text, as extracted
     transistors: int
     inputs: list
     outputs: list
@@ -27,14 +29,14 @@ class Cell:
     power_pins: list
     ground_pins: list
     supplies: dict = field(default_factory=dict)   # pin: "power" or "ground" (LEF USE)
-
-    @property
-    def signals(self):
-        return self.inputs + self.outputs
+    capacitors: int = 0
+    source: str = ""       # the netlist file read
 
 
 class Kit:
-    def __init__(self, name=KIT_NAME, root=None):
+    """The kit under PDK_ROOT, and the C-extracted cell netlists that `signoff extract` writes into `extracted`."""
+
+    def __init__(self, name=KIT_NAME, root=None, extracted=EXTRACTED):
         if name != KIT_NAME:
             raise KitError(f"unknown kit {name!r}: brinkliberty characterises {KIT_NAME} only")
         root = root or os.environ.get("PDK_ROOT")
@@ -44,12 +46,12 @@ class Kit:
         self.pdk = Path(root) / "sky130A"
         self.ref = self.pdk / "libs.ref" / LIBRARY
         self.combined = self.pdk / "libs.tech" / "combined"
-        self.spice = self.ref / "spice" / f"{LIBRARY}.spice"
+        self.extracted = Path(extracted)
         self.verilog = self.ref / "verilog" / f"{LIBRARY}.v"
         self.lef = self.ref / "lef" / f"{LIBRARY}.lef"
         self.techlef = self.ref / "techlef" / f"{LIBRARY}__nom.tlef"
         self.typical_lib = self.ref / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
-        for path in (self.spice, self.verilog, self.lef, self.typical_lib, self.combined / "sky130.lib.spice"):
+        for path in (self.verilog, self.lef, self.typical_lib, self.combined / "sky130.lib.spice"):
             if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
         self._texts = {}
@@ -60,7 +62,7 @@ class Kit:
         return self._texts[path]
 
     def files(self):
-        return {"spice": str(self.spice), "verilog": str(self.verilog), "lef": str(self.lef),
+        return {"netlists": str(self.extracted), "verilog": str(self.verilog), "lef": str(self.lef),
                 "liberty_header": str(self.typical_lib), "models": str(self.combined / "sky130.lib.spice")}
 
     # device models
@@ -91,7 +93,7 @@ class Kit:
     # cells
 
     def cell(self, name):
-        ports, netlist, count = self._netlist(name)
+        ports, netlist, count, capacitors, path = self._netlist(name)
         inputs, outputs, functions = self._function(name)
         area, supplies = self._lef(name)
         for pin in inputs + outputs:
@@ -106,27 +108,41 @@ class Kit:
         return Cell(name=name, ports=ports, netlist=netlist, transistors=count, inputs=inputs, outputs=outputs,
                     functions=functions, area=area,
                     power_pins=[p for p, use in supplies.items() if use == "power"],
-                    ground_pins=[p for p, use in supplies.items() if use == "ground"], supplies=supplies)
+                    ground_pins=[p for p, use in supplies.items() if use == "ground"], supplies=supplies,
+                    capacitors=capacitors, source=str(path))
+
+    def netlist_path(self, name):
+        return self.extracted / f"{name}.spice"
 
     def _netlist(self, name):
-        text = self._text(self.spice)
-        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+        """Ports, .subckt text, transistor and capacitor counts of a cell's C-extracted netlist.
+
+        There is no fall-back to the kit's plain netlist, which lacks the wiring capacitance and the drain
+        and source areas that signoff simulates.
+        """
+        path = self.netlist_path(name)
+        if not path.is_file():
+            raise KitError(f"no extracted netlist of {name} at {path}: run {EXTRACT_COMMAND} {name}")
+        text = self._text(path)
+        match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends\b", text, re.M | re.S | re.I)
         if not match:
-            raise KitError(f"no cell {name} in {self.spice}")
+            raise KitError(f"{path} holds no subcircuit {name}")
         ports = match.group(1).split()
         body = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
-        count = 0
+        transistors = capacitors = 0
         for line in body:
             fields = line.split()
-            if not fields[0].upper().startswith("X") or len(fields) < 6:
-                raise KitError(f"{name}: garbled netlist line {line!r}")
-            if not fields[5].startswith("sky130_fd_pr__") or not all("=" in f for f in fields[6:]):
-                raise KitError(f"{name}: garbled netlist line {line!r}")
-            count += 1
-        if not count or not ports:
-            raise KitError(f"{name}: the netlist holds no transistor")
+            kind = fields[0][0].upper()
+            if kind == "X" and _transistor(fields):
+                transistors += 1
+            elif kind == "C" and _capacitor(fields):
+                capacitors += 1
+            else:
+                raise KitError(f"{name}: garbled netlist line {line!r} in {path}")
+        if not transistors or not ports:
+            raise KitError(f"{name}: the netlist {path} holds no transistor")
         netlist = f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n"
-        return ports, netlist, count
+        return ports, netlist, transistors, capacitors, path
 
     def _function(self, name):
         """Pins and Liberty functions from the kit's functional Verilog without power pins."""
@@ -182,6 +198,31 @@ class Kit:
                 supplies[pin] = use.lower()
         return float(size.group(1)) * float(size.group(2)), supplies
 
+    # the kit's limits
+
+    def max_capacitance(self, name):
+        """{output pin: farads} of a cell's max_capacitance in the kit's typical Liberty."""
+        text = self._text(self.typical_lib)
+        start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text, re.M)
+        if not start:
+            raise KitError(f"no cell {name} in {self.typical_lib}")
+        end = re.search(r"^\s*cell\s*\(", text[start.end():], re.M)
+        body = text[start.end():start.end() + end.start()] if end else text[start.end():]
+        unit = self.header()["capacitive_load_unit"]
+        scale = unit[0] * {"pf": 1e-12, "ff": 1e-15}[unit[1].lower()]
+        found = {}
+        pins = re.split(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)', body, flags=re.M)
+        for pin, group in zip(pins[1::2], pins[2::2]):
+            values = re.findall(r"^\s*max_capacitance\s*:\s*([-+\d.eE]+)\s*;", group, re.M)
+            if values:
+                farads = float(values[0]) * scale
+                if not farads > 0:
+                    raise KitError(f"{name}: pin {pin} has a max_capacitance of {values[0]} in {self.typical_lib}")
+                found[pin] = farads
+        if not found:
+            raise KitError(f"{name}: no max_capacitance in {self.typical_lib}")
+        return found
+
     # Liberty header conventions
 
     def header(self):
@@ -207,6 +248,20 @@ class Kit:
         found["index_count"] = int(template.group(2))
         found["violation_delay_degrade_pct"] = 10.0
         return found
+
+
+def _transistor(fields):
+    return (len(fields) >= 6 and fields[5].startswith("sky130_fd_pr__") and len(fields) > 6
+            and all(re.fullmatch(r"\w+=\S+", f) for f in fields[6:]))
+
+
+def _capacitor(fields):
+    if len(fields) != 4:
+        return False
+    try:
+        return float(fields[3]) > 0
+    except ValueError:
+        return False
 
 
 def _atom(expression):

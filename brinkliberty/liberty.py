@@ -89,20 +89,21 @@ class Writer:
         for pin in cell.outputs:
             arcs = [arc for arc in result.arcs if arc.pin == pin and not any(
                 (arc.name, edge) in result.left_out for edge in ("rise", "fall"))]
-            loads = [load_at_limit(result.tables[(arc.name, edge)], self.max_transition)
-                     for arc in arcs for edge in ("rise", "fall")]
             self.emit(depth + 1, f'pin ("{pin}") {{')
             self.emit(depth + 2, 'direction : "output";')
             self.emit(depth + 2, f'function : "{liberty_function(cell.functions[pin])}";')
             for arc in arcs:
+                # a table whose second simulation missed is left out
+                edges = [edge for edge in ("fall", "rise") if (arc.name, edge) not in result.left_out_power]
+                if not edges:
+                    continue
                 self.emit(depth + 2, "internal_power () {")
                 self.emit(depth + 3, f'related_pin : "{arc.related}";')
-                for edge in ("fall", "rise"):
+                for edge in edges:
                     t = result.tables[(arc.name, edge)]
                     self.table(depth + 3, "power", f"{edge}_power", t.slews, t.loads, t.energy, PJ)
                 self.emit(depth + 2, "}")
-            if loads:
-                self.emit(depth + 2, f"max_capacitance : {number(min(loads) * PF)};")
+            self.emit(depth + 2, f"max_capacitance : {number(result.max_capacitance[pin] * PF)};")
             self.emit(depth + 2, f"max_transition : {number(self.max_transition * NS)};")
             self.emit(depth + 2, f'power_down_function : "(!{supply}+{ground})";')
             self.emit(depth + 2, f'related_ground_pin : "{ground}";')
@@ -201,23 +202,29 @@ class Writer:
         self.emit(1, "}")
 
 
-def load_at_limit(table, max_transition):
-    """The largest load at which no slew of the table drives the output past max_transition.
+def closure_misses(text, tolerance):
+    """[(cell, table, worst value, max_transition)] for every transition table of a Liberty text with a value past
+    the library's default_max_transition times one plus the tolerance, so an output slew outside every slew index."""
+    from liberty.parser import parse_liberty
 
-    The grid's last load is where the probe's fast edge reaches max_transition; slower inputs reach it a
-    little earlier, so the limit is read back from the table, in straight lines within its interval.
-    """
-    found = table.loads[-1]
-    for row in np.asarray(table.transition):
-        over = np.nonzero(row > max_transition)[0]
-        if not len(over):
-            continue
-        at = over[0]
-        if at == 0:
-            raise ValueError(f"the output passes max_transition at the smallest load {table.loads[0]:.3g} F")
-        share = (max_transition - row[at - 1]) / (row[at] - row[at - 1])
-        found = min(found, table.loads[at - 1] + share * (table.loads[at] - table.loads[at - 1]))
-    return found
+    library = parse_liberty(text)
+    limit = float(library["default_max_transition"])
+    if not limit > 0:
+        raise ValueError(f"default_max_transition {limit} is not positive")
+    misses, tables = [], 0
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for edge in ("rise", "fall"):
+                    for table in timing.get_groups(f"{edge}_transition"):
+                        tables += 1
+                        worst = float(np.max(table.get_array("values")))
+                        if worst > limit * (1 + tolerance):
+                            misses.append((str(cell.args[0]).strip('"'), f"{pin.args[0]}/{timing['related_pin']}/{edge}",
+                                           worst, limit))
+    if not tables:
+        raise ValueError("the library holds no transition table")
+    return misses
 
 
 def footprint(name):

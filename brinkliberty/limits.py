@@ -10,11 +10,25 @@ from pathlib import Path
 REFINE_SHARE_OF_ARC_BOUND = 0.5
 # truth table: an output within this share of the swing from a rail reads as that rail
 RAIL_SHARE = 0.1
-# DR-1: leakage at gmin 1e-15 and 1e-18 agrees within this
+# DR-1: leakage at GMIN and at a thousandth of it agrees within this. On the extracted netlists every device
+# has junction areas, and 1e-15 S across each put leakage 5 to 12% high, so GMIN is 1e-18
 LEAKAGE_GMIN_PCT = 5.0
-GMIN = 1e-15
+GMIN = 1e-18
 # a point's window doubles at most this many times before the point fails
 WINDOW_DOUBLINGS = 4
+# an output edge, between its thresholds and 50%, must span at least this many time points; a point that spans
+# fewer runs again with DENSE_POINTS collinear input PWL points from DENSE_BEFORE edge widths before the edge to
+# DENSE_AFTER after it, at most DENSE_PASSES times. ngspice's alter takes about a thousand numbers at most.
+DENSE_MIN_STEPS = 30
+DENSE_POINTS = 300
+DENSE_BEFORE = 5
+DENSE_AFTER = 1
+DENSE_PASSES = 2
+# max_transition: the fixed point stops when the slowest output slew grows by less than this share, and every
+# written transition table must lie within max_transition times one plus this share
+SLEW_CLOSURE_TOLERANCE = 0.001
+# rounds of the fixed point before the corner's ranges fail
+RANGE_ROUNDS = 8
 # accuracy gates that may never stand in signoff/pending
 ACCURACY_GATES = {
     "kit median": ("reference", "kit_median", "kit median"),

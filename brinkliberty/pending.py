@@ -46,14 +46,29 @@ def left_out_items(summary, name="brinkliberty"):
     """The keys that a run's left-out cells and arcs need on the list."""
     needed = []
     for corner, data in summary["corners"].items():
+        if "failed" in data:
+            needed.append((f"{name}:liberty:{corner}/present", data["failed"]))
+            continue
         for cell, found in data["cells"].items():
             if found["failures"]:
                 needed.append((f"{name}:liberty:{cell}/{corner}/present", found["failures"][0]))
             for arc, why in found["left_out"].items():
                 needed.append((f"arc:{cell}/{corner}/{arc}", why))
+            for table, why in found.get("left_out_power", {}).items():
+                needed.append((f"second:{corner}/{cell}/{table}_power", why))
     return needed
 
 
 def unlisted(needed, rows):
     keys = {key for key, _ in rows}
     return [(key, why) for key, why in needed if key not in keys]
+
+
+# rows of these kinds are written for what a run left out, so a row that a run no longer needs must go
+RUN_KINDS = ("arc:", "second:")
+
+
+def stale(needed, rows):
+    """Keys of rows for left-out arcs and second-simulation misses that the run did not leave out."""
+    wanted = {key for key, _ in needed}
+    return [key for key, _ in rows if key.startswith(RUN_KINDS) and key not in wanted]

@@ -1,11 +1,10 @@
 """Capacitance, leakage and internal energy of a written library against a second simulation of our own.
 
-Each arc is driven at its table's first slew and load, in a deck of its own whose window is a hundred
-times the delay and transition and whose step is held at a small share of them throughout, where the
-table decks use a hundred times, a step of a six-hundredth of the window and charge meters. The input charge comes from a meter node instead of meas integ,
-and leakage is the mean supply current over the last tenth of the window, after the edge has settled, so it
-is reached through a transition rather than from an operating point: the same edge is held for a second,
-much longer window, and the leakage is the mean supply current over its last tenth.
+Each arc is driven at its table's first slew and load in a deck of its own. The table decks read the supply
+charge from meter nodes over an energy window with a print step of a six-hundredth of it; here the window is
+longer, the step is held small throughout, the supply charge comes from meas integ and the input charge from a
+meter node. Leakage is reached through a transition: the same edge is held for a second, much longer window,
+and the leakage is the mean supply current over its last tenth.
 """
 from pathlib import Path
 
@@ -17,13 +16,17 @@ from . import characterise, decks, limits, measure, waveform
 from .jobs import Job
 
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
-# inner nodes of stacks go on drawing charge long after the output settles, so the energy window is long,
-# and its step is held fine throughout, since a coarse step alone moved some energies by 5 to 15%
+# the energy window is the longer of a thousand responses and the corner's floor; time marks hold the step at a
+# fiftieth of a response over the edge and its first FINE_RESPONSES, then let it grow by MARK_RATIO a mark
 WINDOW_RESPONSES = 1000
 STEP_RESPONSES = 0.02
+FINE_RESPONSES = 40
+MARK_RATIO = 1.02
 HOLD_RESPONSES = 400
-# the nwell current and the inner nodes of stacks settle over milliseconds below threshold
-HOLD_FLOOR_SECONDS = 0.01
+# a node that an edge leaves floating (a_27_297 of isobufsrc_4 after SLEEP rises) takes tens of milliseconds to
+# reach its operating point below threshold: its state's leakage at 0.40 V read 22% high held 30 ms and 0.2%
+# high held 0.3 s, so the hold is at least HOLD_FLOORS energy floors of the corner
+HOLD_FLOORS = 3
 PRINT_STEPS = 3000
 
 
@@ -68,22 +71,30 @@ def read_library(path):
 
 
 def points(cell, corner, drivers, stated):
-    """One point per arc and input edge at the table's first slew and load."""
+    """One point per arc and input edge at the table's first slew and load.
+
+    An arc whose timing the library leaves out whole is left out here too; one with a single edge is an error.
+    """
     found = []
     for arc in arcs_mod.combinational_arcs(cell):
+        written = [edge for edge in waveform.EDGES if (arc.related, arc.pin, edge) in stated["arcs"]]
+        if not written:
+            continue
         for in_edge in waveform.EDGES:
             out_edge = arc.output_edge(in_edge)
             figures = stated["arcs"].get((arc.related, arc.pin, out_edge))
             if not figures or "energy" not in figures:
                 raise SecondError(f"{cell.name}: the library has no {out_edge} tables of {arc.related} to {arc.pin}")
             times, _ = drivers[in_edge].pwl(figures["slew"])
-            stop = times[-1] + WINDOW_RESPONSES * (figures["delay"] + figures["transition"])
+            response = figures["delay"] + figures["transition"]
+            stop = max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor)
             key = f"{arc.related}_{in_edge}"
             point = characterise.make_point(key, corner, drivers, in_edge, out_edge, figures["slew"], figures["load"],
                                             stop, arc.sides[0])
             point["arc"] = arc
-            point["step"] = STEP_RESPONSES * (figures["delay"] + figures["transition"])
-            point["hold"] = max(times[-1] + HOLD_RESPONSES * (figures["delay"] + figures["transition"]), HOLD_FLOOR_SECONDS)
+            point["step"] = STEP_RESPONSES * response
+            point["fine"] = times[-1] + FINE_RESPONSES * response
+            point["hold"] = max(times[-1] + HOLD_RESPONSES * response, HOLD_FLOORS * corner.energy_floor)
             found.append(point)
     return found
 
@@ -105,7 +116,7 @@ def deck(kit, cell, corner, gmin, point):
     related, pin = point["arc"].related, point["arc"].pin
     body = decks.template("second_point").substitute(
         key=point["key"], in_edge=point["in_edge"], out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
-        load=f"{point['load']:.6e}", stop=f"{stop:.6e}", step=f"{point['step']:.6e}",
+        load=f"{point['load']:.6e}", stop=f"{stop:.6e}", step=f"{stop / PRINT_STEPS:.6e}",
         # a find at the window's printed end can fall just past its last time point
         last=f"{stop * (1 - 1e-6):.6e}",
         pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pwl), related_node=decks.node(related), pin_node=decks.node(pin),
@@ -114,7 +125,18 @@ def deck(kit, cell, corner, gmin, point):
         hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds), hold_echoes="\n".join(held))
     return decks.template("second").substitute(
         decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
-        pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body)
+        pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body,
+        marks=marks_text(point["step"], point["fine"], stop))
+
+
+def marks_text(step, fine, stop):
+    """The mark source's PWL in continuation lines: corners every `step` up to `fine`, then growing to `stop`."""
+    times = list(np.arange(0.0, fine, step))
+    while times[-1] * MARK_RATIO < stop:
+        times.append(times[-1] * MARK_RATIO)
+    times.append(stop)
+    pairs = [f"{t:.9e} {1e-3 * (number % 2):g}" for number, t in enumerate(times)]
+    return "\n".join("+ " + " ".join(pairs[at:at + 8]) for at in range(0, len(pairs), 8))
 
 
 def figures(result, point, cell, vdd, stated):
@@ -167,24 +189,29 @@ def rows_of(cell, found, stated):
     return rows, unreached
 
 
-def verdict(results, listed):
-    """(unlisted misses, listed rows that pass, listed misses) over all corners; listed maps 'second:CORNER/ROW' to a reason."""
-    unlisted, mended, open_ = [], [], []
-    keys = set()
+def leave_out(results, libraries):
+    """Marks what each miss of the second simulation leaves out of the written libraries.
+
+    An energy miss leaves that internal_power table out. A capacitance or leakage miss is a figure of the cell
+    itself, so it leaves the cell out. Returns [(pending key, reason)] of everything left out.
+    """
+    found = []
     for corner, (rows, _) in results.items():
-        for row in rows:
-            key = f"second:{corner}/{row[0]}"
-            keys.add(key)
-            if not row[4] and key not in listed:
-                unlisted.append((key, row))
-            elif row[4] and key in listed:
-                mended.append((key, row))
-            elif not row[4]:
-                open_.append((key, row))
-    unknown = sorted(set(listed) - keys)
-    if unknown:
-        raise SecondError(f"signoff/pending lists second-simulation rows that were not judged: {', '.join(unknown)}")
-    return unlisted, mended, open_
+        by_cell = {r.cell.name: r for r in libraries[corner]["results"]}
+        for what, stated, second, error, ok in rows:
+            if ok:
+                continue
+            reason = (f"{100 * error:.2f}% from the second simulation, over its bound of {limits.SECOND_SIMULATION_PCT:g}%: "
+                      f"library {stated:.4g}, second simulation {second:.4g}")
+            cell, rest = what.split("/", 1)
+            result = by_cell[cell]
+            if rest.endswith("_power"):
+                arc, edge = rest.rsplit("/", 1)
+                result.left_out_power[(arc, edge.removesuffix("_power"))] = reason
+            else:
+                result.failures.append(f"second: {rest} {reason}")
+            found.append((f"second:{corner}/{what}", reason))
+    return found
 
 
 def run(kit, config, runner, libraries):
@@ -194,9 +221,9 @@ def run(kit, config, runner, libraries):
     for corner, path, slews in libraries:
         stated_all = read_library(path)
         drivers = characterise.driver_waveforms(corner, slews)
-        for name in config.cells:
-            if name not in stated_all:
-                raise SecondError(f"{path} holds no cell {name}")
+        if not stated_all:
+            raise SecondError(f"{path} holds no cell")
+        for name in stated_all:
             cell = kit.cell(name)
             for point in points(cell, corner, drivers, stated_all[name]):
                 job = Job(f"{name}.{corner.name}.second.{point['key']}", "second", name, corner.name,
@@ -219,12 +246,14 @@ def run(kit, config, runner, libraries):
 
 def markdown(results, run_id):
     lines = [f"# Second simulation of run {run_id}", "",
-             f"Generated by `brinkliberty second` on the libraries of run {run_id}. Each arc is driven at its "
+             f"Generated by `brinkliberty characterise` (its second simulation) on the libraries of run {run_id}. Each arc is driven at its "
              f"table's first slew and load in a deck of its own, with a window of the input edge plus "
-             f"{WINDOW_RESPONSES} times the delay and transition, a step of {STEP_RESPONSES} of them held throughout, input "
-             "charge from a meter node, and leakage as the mean supply current over the last tenth of a second run of "
+             f"{WINDOW_RESPONSES} times the delay and transition, and at least the corner's energy floor, time points "
+             f"every {STEP_RESPONSES} of them over the edge and its first {FINE_RESPONSES} responses and growing by "
+             f"{100 * (MARK_RATIO - 1):g}% a point after that, supply charge by meas integ, input charge from a meter "
+             "node, and leakage as the mean supply current over the last tenth of a second run of "
              f"the same edge held for {HOLD_RESPONSES} times the delay and transition, and at least "
-             f"{HOLD_FLOOR_SECONDS * 1e3:g} ms. "
+             f"{HOLD_FLOORS} times the corner's energy floor. "
              f"The bound is {limits.SECOND_SIMULATION_PCT}%; an edge's energy is judged against the mean size of "
              "its rise and fall entries, since one of them can lie near zero.", "",
              "| corner | figure | rows | worst row | error |", "|---|---|---|---|---|"]

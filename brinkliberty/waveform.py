@@ -118,6 +118,17 @@ def _round(value, digits=DIGITS):
     return float(f"{value:.{digits}g}")
 
 
+def with_time_points(times, shares, extra):
+    """The same piecewise-linear edge with more corners at the times `extra`, each on the edge's own line."""
+    times, shares = np.asarray(times, float), np.asarray(shares, float)
+    extra = np.asarray(extra, float)
+    if np.any(np.diff(times) <= 0):
+        raise WaveformError("edge times must rise")
+    extra = extra[(extra > 0) & (np.min(np.abs(extra[:, None] - times[None, :]), axis=1) > 1e-9 * times[-1])]
+    merged = np.unique(np.concatenate([times, extra]))
+    return list(merged), list(np.interp(merged, times, shares))
+
+
 def pwl_volts(times, shares, edge, vdd, start=0.0):
     """PWL points (time, volts) of an input edge that begins at `start`."""
     volts = [vdd * s if edge == "rise" else vdd * (1 - s) for s in shares]

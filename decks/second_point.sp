@@ -1,7 +1,7 @@
 * point ${key}: ${in_edge} input, slew ${slew}, load ${load}, window ${stop}
 alter @vin[pwl] = [ ${pwl} ]
 alter cload ${load}
-tran ${step} ${stop} 0 ${step}
+tran ${step} ${stop}
 meas tran tin when v(${related_node})=${in_volts} ${in_edge}=1
 meas tran tmid when v(${pin_node})=${out_volts} ${out_edge}=1
 meas tran qstart find v(qmeter) at=0

@@ -1,8 +1,9 @@
 Design review
 =============
 
-These are the faults found in the plan before design work (DR-1 to DR-12) and the three cases of a later,
-second reading of it (R-1 to R-3), in our own words. Each row gives the failing case, its severity, the fix
+These are the faults found in the plan before design work (DR-1 to DR-12), the three cases of a later,
+second reading of it (R-1 to R-3), and the faults found in the plan's first revision (DR-13 to DR-17), in
+our own words. Each row gives the failing case, its severity, the fix
 (or why there is none) and the test or run that covers it. A row whose part is not built yet says
 so, and that part stands in ``signoff/pending`` under the key given.
 
@@ -23,9 +24,11 @@ Faults found in the plan
        reads about 0.3 pA with it and 15 fA without, so leakage, and the energy that subtracts leakage,
        come out some twenty times high and still look plausible.
      - medium
-     - Every deck sets ``gmin=1e-15``, and so does ``[spice]`` in ``signoff/brinkliberty.toml``.
-     - ``tests/test_jobs.py``: clkbufkapwr_2 leakage at 0.30 V at gmin 1e-15 and 1e-18 within 5%;
-       signoff's leakage items, which also run at 1e-15.
+     - Every deck sets a gmin of 1e-15 or below, and so does ``[spice]`` in ``signoff/brinkliberty.toml``. On
+       the extracted netlists, whose devices carry junction areas, 1e-15 still put leakage 5 to 12% high, so
+       the value is now 1e-18.
+     - ``tests/test_jobs.py``: clkbufkapwr_2 leakage at 0.30 V at gmin 1e-18 and 1e-21 within 5% (on the
+       extracted netlist it failed at 1e-15, 10.7% high); signoff's leakage items, which run at 1e-18.
    * - DR-2
      - A refined table that keeps the name of a 7 by 7 template reads silently in OpenSTA but makes
        Yosys's ``abc -liberty`` abort, so the mapping fails the first time a grid gains a point.
@@ -150,3 +153,69 @@ Second reading
        (inputisolatch_1 at 0.40 V, 2 fF, 1 us ramps) finds the shortest writing pulse between 7.3 and 8.7 us
        for D = 1, where Q comes 58.0 us after SLEEP_B against 21.5 us after a 300 us pulse, and between 14.8
        and 17.6 us for D = 0, where Q comes after 150.6 us against 27.5 us.
+
+Review of the first revision
+----------------------------
+
+The first revision moved characterisation to the extracted netlists, stretched every load index to the kit's
+``max_capacitance`` with a library-wide slew closure, and made failures loud. These rows come from cases worked
+at 0.30 V on the plain netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-13
+     - Vshape fitted to one rising output at 0.30 V moves from 62.0 mV at 10-50% to 38.9 mV at 40-80%, so a sweep
+       that scores every pair of extraction points with the Vshape of the current pair favours that pair.
+     - medium
+     - Every pair is scored with its own Vshape, refitted from the stored transistor-level waveforms; the
+       choice is committed, and CI fails if its sweep would pick another pair.
+     - Not built yet (``part:sweep:extraction_points``).
+   * - DR-14
+     - At 0.30 V the slowest outputs at each cell's kit ``max_capacitance`` are about 5 ms for the inputiso cells
+       and 4.1 ms for clkbufkapwr_2, so ranges taken from the cells of a partial run, or from the cells that
+       survive a failure, would set ``max_transition`` lower and move every other table.
+     - medium
+     - A corner's ranges come from every cell of the configuration, in a phase of their own, and are stored
+       with the run id; any cell that fails its DC job, probe or fixed point fails the corner's ranges, and
+       that corner's library is not written.
+     - ``tests/test_characterise.py``: a failed cell fails the ranges, in both orders; the ranges take the
+       smallest pin, the fastest slew and each cell's own ``max_capacitance``, in both orders. The ranges are
+       in the run's ``summary.json`` and ``ranges.json``. Reuse by a partial run comes with partial runs
+       (``part:run:partial``).
+   * - DR-15
+     - The budget still held an estimate where the first CI sample had measured 15.4 core-minutes, while the new
+       ranges widen the 0.30 V slew span from 150 to about 600 times and the loads to about 1,200 times
+       (8.29 us to 5.01 ms, 1.2 fF to 1.42 pF in run ci-20261219T230501Z), and tables already stopped at the
+       13-point cap.
+     - medium
+     - ``max_index`` (19) and ``refine_rounds`` (5) and the run counts in ``config/ci.toml`` are set from a
+       measured run on the new ranges: 15,709 table points and 55.5 core-minutes of ngspice in all (run
+       ci-20261219T230501Z).
+     - ``reports/grids.md`` (every table at the cap with its remaining error) and ``reports/cost.md``;
+       ``brinkliberty check`` fails a CI part over its count.
+   * - DR-16
+     - A closure taken from a 10 ps probe misses by a hair: driving inputiso0p_1 at 169 fF with an input at
+       ``max_transition`` slows its output from 4.983 to 4.991 ms, so a strict closure test fails every
+       0.30 V library.
+     - low
+     - The fixed point runs every arc at the last round's slowest slew until the slowest output grows by less
+       than 0.1%; the top is raised by 0.1% and rounded up to three digits. That tolerance is stated once,
+       in ``brinkliberty/limits.py``.
+     - ``tests/test_liberty.py``: every written library's transition tables lie within
+       ``default_max_transition`` and 0.1%, with cases just inside and just past it;
+       ``tests/test_characterise.py``: the fixed point stops just below the tolerance and not just above it.
+   * - DR-17
+     - Libraries moved into place only at the end of a run: an interrupted second run leaves the first run's
+       libraries and summary in ``build/lib``, where signoff passes them.
+     - low
+     - A run moves ``build/lib`` aside at its start, stages into a run-named folder, renames it at the end
+       and writes ``summary.json`` last.
+     - Not built yet (``part:run:staged_libraries``).
+

@@ -2,8 +2,8 @@ Method
 ======
 
 brinkliberty drives every input of every deck with the step response of an ideal sub-threshold inverter,
-measures delay, slew, capacitance, leakage and internal energy on the kit's transistor netlists in ngspice,
-and writes one Liberty library per corner. The same input shape is written into each library as its
+measures delay, slew, capacitance, leakage and internal energy in ngspice on the kit's cell layouts,
+extracted with their capacitances, and writes one Liberty library per corner. The same input shape is written into each library as its
 ``normalized_driver_waveform``, so a tool that re-simulates the library, such as ``signoff``, drives the
 cell exactly as we did.
 
@@ -54,28 +54,46 @@ same table, taking the nearest row and scaling its times by the wanted slew, as 
 The thresholds and Vshape values are the reference's (its Section II-C). Neither is fitted on sky130 yet.
 Delay is taken from 50% of the input to 50% of the output at every corner.
 
+Netlists
+--------
+
+Every deck includes the cell's netlist as ``signoff extract signoff/brinkliberty.toml CELL`` writes it into
+``build/extracted/CELL.spice``: the kit's layout, extracted by Magic with its wiring capacitance and the
+drain and source areas of every device (``parasitics = "c"``). This is the very netlist that ``signoff``
+simulates, and other extractions differ from it by more than the 5% that an arc may differ. The kit's plain
+SPICE netlist lacks both, and put pin capacitances 12 to 38% below the kit's own tables. ``brinkliberty
+extract CONFIG`` runs the extraction for a configuration's cells, and a missing extracted netlist is an
+error, never a fall-back to the plain one.
+
 Grids
 -----
 
 Each corner starts with a DC job per cell, which confirms the function at every input state (each output
 within 10% of the right rail) and gives the leakage of each state, and a probe job, which drives each arc
-with a 10 ps edge at 1, 10 and 100 fF. The probes give each input's capacitance and each output edge's
-delay and slew against load.
+with a 10 ps edge at 1, 10 and 100 fF and at the kit's ``max_capacitance`` of the cell. The probes give each
+input's capacitance and each output edge's delay and slew against load.
 
-The slew index runs geometrically over seven points from the fastest output slew that any cell gives at
-the smallest input capacitance of the library to ``max_transition``. At 1.80 V ``max_transition`` is the
-kit's 1.5 ns. Below threshold it is 150 times the fastest slew, which is the kit's own ratio of its
-``default_max_transition`` to its first slew index (1.5 ns over 10 ps). The load index of each cell runs
-geometrically over seven points from the smallest input capacitance to the load at which the cell's slower
-output edge reaches ``max_transition``, extrapolated in a straight line from the probe. That load is also
-the output's ``max_capacitance``.
+The ranges of a corner come next, in a phase of their own, from every cell of the configuration. Each
+cell's load index runs geometrically over seven points from the smallest input capacitance of the library
+to the kit's ``max_capacitance`` of that cell, which the library also writes, so a netlist that is legal at
+1.80 V is legal below threshold and no real fanout is extrapolated. ``max_transition`` is the slowest output
+slew that any arc of the library gives at its pin's ``max_capacitance`` when its own input arrives at that
+same slew. This is a fixed point: every arc is run at the last round's slowest slew until the slowest output
+grows by less than 0.1%, and the result is raised by 0.1% and rounded up to three digits. The slew index then
+runs geometrically from the fastest output slew at the smallest input capacitance up to ``max_transition``,
+so every output slew of the library lies inside every input index. A test reads each written library and
+checks that no transition table holds a value above ``default_max_transition`` by more than that 0.1%. If
+any cell fails its DC job, its probe or the fixed point at a corner, that corner's ranges fail and its
+library is not written, because ranges taken from the cells that survive would move every other table.
+The ranges are stored with the run id in the run's ``summary.json`` and ``ranges.json``.
 
 Every interval centre of a table is then simulated directly and compared with bilinear reading of the
 delay and transition tables, as a timing engine reads them. Where a centre differs by more than half the
 arc bound (the specification's 5% or 2 ps, whichever is larger), the slew and load at that centre join the
-index, and the new intervals are checked in turn, for at most three rounds and at most 13 points an axis.
-A table whose worst centre after the last round still exceeds the whole bound is left out of the library
-and listed. ``reports/grids.md`` gives every table's size and its worst centre.
+index, and the new intervals are checked in turn, up to a count of rounds and of points an axis set in the
+configuration. A table whose worst centre after the last round still exceeds the whole bound is left out of
+the library and listed. ``reports/grids.md`` gives the ranges, every table's size and its worst centre, and
+the tables that reached the cap.
 
 Measurements
 ------------
@@ -119,24 +137,53 @@ Decks and runs
 
 The deck templates in ``decks/`` are plain SPICE with ``${name}`` fields. Every deck includes the model
 files of the ``tt`` section directly (read out of ``libs.tech/combined/sky130.lib.spice`` at run time),
-includes the cell's netlist from the kit's SPICE, sets ``gmin=1e-15`` because ngspice's default of 1e-12 S
-would set every sub-threshold leakage figure, and walks its points in the ``.control`` block with
-``alter``. Every deck also integrates with ``method=gear``. With the default trapezoidal rule, the charge
+includes the cell's extracted netlist, sets ``gmin=1e-18`` because ngspice's default of 1e-12 S would set
+every sub-threshold leakage figure, and walks its points in the ``.control`` block with ``alter``. On the
+extracted netlists every device carries its junction areas, and at gmin 1e-15 the conductance across those
+junctions still put leakage 5 to 12% high (clkbufkapwr_2 at 0.30 V: 2.794 fW against 2.523 fW at 1e-18,
+1e-21 and 1e-24, which agree to 0.04%), most of it in the nwell's VPB current. Every deck also integrates with ``method=gear``. With the default trapezoidal rule, the charge
 integrated from a source after a 10 ps edge in a window of hundreds of microseconds rang from point to point:
 the probe deck of clkinvkapwr_8 at 0.30 V from the project's first characterisation run, run again with each
 rule, gave an input charge over the swing of 11.8 fF at 1 fF and -505 fF at 10 fF for a falling input under
 the trapezoidal rule, and 11.8 fF at all three loads under gear.
 
 A point's window is the input edge's full length plus three times the probe's delay and slew at the point's
-load, and its print step is a six-hundredth of the window. Each point then runs the same edge again over an
-energy window of 300 times the probe's delay and slew, because the inner nodes of stacks and the nwell go on
-drawing charge long after the output has settled: with the short window alone (run ci-20261219T201427Z), the
-second simulation below found the fall energy of isobufsrc_4 from SLEEP off by 13.6% of its pair's mean size
-at 0.30 V. The supplies' charge over the energy window is read
-from meter nodes (a behavioural current source into 1 fF per power pin), whose integration is the solver's
-own, so it does not depend on the step. A point whose output has not crossed both
-thresholds is run again with twice the window, at most four times, and then fails its cell. An ngspice error
-or a non-zero exit fails the job and its cell. Nothing is filled in for a failed run.
+load, and its print step is a six-hundredth of the window. ngspice never steps further than the print step,
+so at a slow input, where most of the window is input edge, the output edge can span only a few steps: the
+fall transition of inputiso0p_1 from SLEEP at 0.30 V with a 3.4 ms input and 1.2 fF read 50.65 us at that
+step, 47.18 us at a quarter of it and 46.85 us at a sixty-fourth, while its delay moved by 0.07%. A point
+whose output edge (between its two thresholds and 50%) spans fewer than 30 print steps therefore runs again
+with 300 more corners in its input PWL, each on the edge's own line so the waveform is unchanged, from five
+edge widths before the edge to one after it. ngspice lands a time point on every corner, so the solver steps
+finely there only. That point then gave 46.87 us at about the cost of one more run at the plain step. The
+region reaches back because the output leaves its rail well before its first threshold; laid over the edge
+alone, the same point gave 47.37 us.
+
+Each point then runs the same edge again over an energy window, the longer of 300 times the probe's delay
+and slew and a floor in absolute time for its corner (0.1 s at 0.30 and 0.40 V, 1 ms at 1.80 V). The floor
+is there because two arcs settle far more slowly than their response. In isobufsrc_4, SLEEP rising turns off
+the pfets that hold node ``a_27_297``, which then floats and decays in log time, drawing its charge mostly
+through VPB. In inputiso0p_1, A falling leaves the inner node of the nfet stack charging up in log time
+through VPWR. Long runs with log-spaced time points (``doc/probes/energy_tail.py``) find every energy of
+these two cells within 0.5% of its settled figure from 0.43 ms on at 1.80 V, 43 ms at 0.40 V and 61 ms at
+0.30 V, the first of them always last, and a window of 300 responses reads that edge 30% low at 1.80 V
+(3.97 against 5.70 fJ). The supplies' charge over the energy window is read from meter nodes (a behavioural current source
+into 1 fF per power pin), whose integration is the solver's own.
+
+The energy figure is as sensitive to the step as the slew is. Over a window of 300 responses at a step of a
+six-hundredth of it, the same probe finds energies up to 4.3% off (inputiso0p_1 A rising at 1.80 V), and
+isobufsrc_4 A rising at 1.80 V 2.4% low. This, not the window, is why that arc missed the second simulation by
+5.02% on the plain netlists (run ci-20261219T203743Z). So the energy transient carries a second PWL source whose only load is a resistor and
+whose corners are time points of the solver: 200 of them evenly over the timing window, then a corner every
+10% further in time up to the window's end. The step is then a two-hundredth of the timing window over the
+edge and grows geometrically through the tail. Beyond about 0.1 s at the low corners the
+figure drifts by a few tenths of a percent and more, because the leakage that it subtracts comes from an
+operating point, whose VPB current of about 1 fA is not converged to that share at ngspice's default current
+tolerance of 1 pA, so the floor stays at 0.1 s.
+
+A point whose output has not crossed both thresholds is run again with twice the window, at most four times,
+and then fails its cell. An ngspice error or a non-zero exit fails the job and its cell. Nothing is filled in
+for a failed run.
 
 Jobs run in a pool of one thread a job, each ngspice with ``set num_threads=1`` and ``OMP_NUM_THREADS=1``,
 in its own folder under ``build/runs/<run>/``. ``manifest.json`` there holds the run id, the commit, the
@@ -146,15 +193,22 @@ from it.
 Second simulation
 -----------------
 
-``brinkliberty second`` drives every arc of the written libraries again at its table's first slew and load, in
-decks of its own: the energy window is 1000 times the delay and transition with a step held at 2% of them
-throughout and ``meas integ`` instead of meters, the input charge comes from a meter node, and leakage is the
-mean supply current over the last tenth of the same edge held for 400 times the delay and transition, and at
-least 10 ms, so that each state is reached through a transition rather than from an operating point. Each
+After the tables, ``brinkliberty characterise`` writes each library to the run's folder and drives every arc
+again at its table's first slew and load, in decks of its own. The energy window is the longer of 1000 times
+the delay and transition and the corner's floor, with time marks every 2% of the delay and transition over
+the edge and its first 40 responses and growing by 2% a mark after that, and the supply charge comes from
+``meas integ`` instead of meters. The input charge comes from a meter node, and leakage is the mean supply
+current over the last tenth of the same edge held for 400 times the delay and transition, and at least
+10 ms, so that each state is reached through a transition rather than from an operating point. Each
 capacitance, energy and leakage reached must agree with the library within 5%. An edge's energy is judged
-against the mean size of its rise and fall entries, since one of them can lie near zero. Leakage states that
-no arc's edge ends in are listed in the report as not compared. ``reports/second.md`` gives the worst row of
-each kind and corner for the run named in it.
+against the mean size of its rise and fall entries, since one of them can lie near zero.
+
+A miss leaves its figure out of the library that is then written to ``build/lib``: an energy miss leaves out
+that ``internal_power`` table, and a capacitance or leakage miss, which belongs to the cell itself, leaves out
+the cell. Each stands in ``signoff/pending`` with its measured error until it passes, and ``brinkliberty
+check`` fails a run whose left-out parts have no row, and a row for a part that the run wrote. Leakage states
+that no arc's edge ends in are listed in the report as not compared. ``reports/second.md`` gives the worst row
+of each kind and corner for the run named in it.
 
 Checks and figures
 ------------------

@@ -59,5 +59,13 @@ def root():
 
 @pytest.fixture(scope="session")
 def kit():
-    from brinkliberty.kit import Kit
-    return Kit()
+    """The kit with the C-extracted netlists of the CI sample, extracted first where they are missing."""
+    import subprocess
+    import tomllib
+
+    from brinkliberty.kit import EXTRACT_COMMAND, EXTRACTED, Kit
+
+    cells = tomllib.loads((ROOT / "config" / "ci.toml").read_text())["cells"]
+    if any(not (ROOT / EXTRACTED / f"{cell}.spice").is_file() for cell in cells):
+        subprocess.run(EXTRACT_COMMAND.split() + cells, cwd=ROOT, check=True)
+    return Kit(extracted=ROOT / EXTRACTED)

@@ -63,44 +63,111 @@ def estimate(slew_at_1f, slope):
     return characterise.Estimate(loads, [2 * slew_at_1f] * 3, [slew_at_1f + slope * (c - loads[0]) for c in loads])
 
 
-def fake(caps, slew_at_1f, slope):
-    return SimpleNamespace(failures=[], capacitance={"A": caps}, estimates={("A_Y", "rise"): estimate(slew_at_1f, slope)},
-                           loads=[])
+def fake(caps, slew_at_1f, slope, heaviest=100e-15, failures=None):
+    return SimpleNamespace(failures=failures or [], capacitance={"A": caps}, arcs=[SimpleNamespace(name="A_Y", pin="Y")],
+                           estimates={("A_Y", edge): estimate(slew_at_1f, slope) for edge in ("rise", "fall")},
+                           max_capacitance={"Y": heaviest}, loads={}, points=0, cell=SimpleNamespace(name=f"cell{slope:g}"))
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_grid_takes_smallest_pin_and_fastest_slew(work, order):
+def test_ranges_take_smallest_pin_fastest_slew_and_each_max_capacitance(work, monkeypatch, order):
     corner = work.config.corners[0]
-    a = fake({"rise": 2e-15, "fall": 3e-15}, 1e-6, 1e6)
-    b = fake({"rise": 5e-15, "fall": 4e-15}, 4e-6, 2e6)
-    results = [a, b] if order == 0 else [b, a]
-    slews, top = work.grids(corner, results)
-    # smallest pin 2 fF; a's slew there is 1 us + 1e6 s/F * 1 fF = 1.001 us, the fastest; top is 150 times it
-    assert slews[0] == pytest.approx(1.001e-6, rel=1e-5)
-    assert top == pytest.approx(150 * 1.001e-6, rel=1e-6)
-    assert len(slews) == 7 and slews[-1] == pytest.approx(top, rel=1e-5)
-    # a reaches the top slew at 1 fF + (150.15 us - 1 us) / 1e6 s/F
-    assert a.loads[0] == pytest.approx(2e-15) and a.loads[-1] == pytest.approx(1e-15 + 149.15e-6 / 1e6, rel=1e-5)
+    a = fake({"rise": 2e-15, "fall": 3e-15}, 1e-6, 1e6, heaviest=50e-15)
+    b = fake({"rise": 5e-15, "fall": 4e-15}, 4e-6, 2e6, heaviest=80e-15)
+    monkeypatch.setattr(work, "_slowest_at_limit", lambda corner, results, slew, number: slew)
+    ranges = work.ranges(corner, [a, b] if order == 0 else [b, a])
+    # smallest pin 2 fF; a's slew there is 1 us + 1e6 s/F * 1 fF = 1.001 us, the fastest
+    assert ranges.slews[0] == pytest.approx(1.001e-6, rel=1e-5)
+    # b at its 80 fF: 4 us + 2e6 * 79 fF = 4.158 us is the slowest; it does not grow, so it is the fixed point
+    assert ranges.rounds == [(pytest.approx(4.158e-6), pytest.approx(4.158e-6))]
+    assert ranges.max_transition == pytest.approx(4.17e-6)
+    assert len(ranges.slews) == 7 and ranges.slews[-1] == pytest.approx(ranges.max_transition, rel=1e-5)
+    assert a.loads["Y"][0] == pytest.approx(2e-15) and a.loads["Y"][-1] == pytest.approx(50e-15)
+    assert b.loads["Y"][0] == pytest.approx(2e-15) and b.loads["Y"][-1] == pytest.approx(80e-15)
+    assert len(a.loads["Y"]) == 7
 
 
-def test_grid_at_the_kit_corner_keeps_the_kit_max_transition(work):
-    corner = work.config.corners[2]
-    slews, top = work.grids(corner, [fake({"rise": 2e-15, "fall": 2e-15}, 5e-12, 1e3)])
-    assert top == pytest.approx(1.5e-9)
+def test_ranges_iterate_to_the_fixed_point(work, monkeypatch):
+    # output slew at max_capacitance grows as 1 ms + 0.2 of the input slew: the fixed point is 1.25 ms
+    monkeypatch.setattr(work, "_slowest_at_limit", lambda corner, results, slew, number: 1e-3 + 0.2 * slew)
+    ranges = work.ranges(work.config.corners[0], [fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)])
+    last_in, last_out = ranges.rounds[-1]
+    assert last_out < last_in * 1.001 and len(ranges.rounds) > 2
+    assert 1.2485e-3 < last_out < 1.25e-3
+    assert ranges.max_transition == pytest.approx(1.26e-3)
 
 
-def test_estimate_extrapolates_linearly_and_rejects_a_falling_slew():
+def test_ranges_that_never_settle_fail_the_corner(work, monkeypatch):
+    monkeypatch.setattr(work, "_slowest_at_limit", lambda corner, results, slew, number: 1.01 * slew)
+    with pytest.raises(characterise.CellFailure, match="still moved"):
+        work.ranges(work.config.corners[0], [fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_failed_cell_fails_the_corner_ranges_instead_of_shrinking_them(work, order):
+    good = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)
+    bad = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 3e6, failures=["probe: ngspice exited with 1"])
+    with pytest.raises(characterise.CellFailure, match="every cell"):
+        work.ranges(work.config.corners[0], [good, bad] if order == 0 else [bad, good])
+
+
+@pytest.mark.parametrize("grown, reached", [(1.000999, True), (1.001001, False), (0.9, True)])
+def test_fixed_point_stops_below_the_tolerance(grown, reached):
+    assert characterise.fixed_point_reached(1.0, grown) is reached
+
+
+@pytest.mark.parametrize("value, wanted", [(4.9972e-3, 5.0e-3), (1.7943e-9, 1.8e-9), (1.23e-6, 1.23e-6),
+                                           (1.231e-6, 1.24e-6)])
+def test_round_up_to_three_digits(value, wanted):
+    assert characterise.round_up(value, 3) == pytest.approx(wanted, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-6, float("nan")])
+def test_round_up_refuses_a_value_that_is_not_positive(value):
+    with pytest.raises(characterise.CellFailure):
+        characterise.round_up(value, 3)
+
+
+def fake_sets(slews_by_cell):
+    """A run_sets stand-in that gives each cell's points the output slew it is handed."""
+    def run(runner, kit, config, sets):
+        for s in sets:
+            for key in s.points:
+                s.results[key] = {"tin": 0.0, "tmid": 1e-6, "tfirst": 1e-6, "tsecond": 1e-6 + slews_by_cell[s.cell.name]}
+        return sets
+    return run
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_at_limit_takes_the_slowest_cell(work, monkeypatch, order):
+    corner = work.config.corners[1]
+    a = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)
+    b = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 2e6)
+    a.arcs[0] = SimpleNamespace(name="A_Y", pin="Y", sides=[{}], input_edge=lambda edge: edge)
+    b.arcs[0] = a.arcs[0]
+    monkeypatch.setattr(characterise, "run_sets", fake_sets({a.cell.name: 3e-6, b.cell.name: 7e-6}))
+    assert work._slowest_at_limit(corner, [a, b] if order == 0 else [b, a], 1e-6, 0) == pytest.approx(7e-6)
+
+
+def test_slowest_at_limit_fails_on_an_unset_measure(work, monkeypatch):
+    corner = work.config.corners[1]
+    a = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)
+    a.arcs[0] = SimpleNamespace(name="A_Y", pin="Y", sides=[{}], input_edge=lambda edge: edge)
+
+    def unset(runner, kit, config, sets):
+        for s in sets:
+            for key in s.points:
+                s.results[key] = {"tin": 0.0, "tmid": 1e-6, "tfirst": 1e-6, "tsecond": None}
+        return sets
+    monkeypatch.setattr(characterise, "run_sets", unset)
+    with pytest.raises(characterise.CellFailure, match="tsecond"):
+        work._slowest_at_limit(corner, [a], 1e-6, 0)
+
+
+def test_estimate_extrapolates_linearly():
     est = estimate(1e-6, 1e9)
-    assert est.load_for_slew(1e-6 + 1e9 * 199e-15) == pytest.approx(200e-15)
     assert est.slew(200e-15) == pytest.approx(1e-6 + 1e9 * 199e-15)
-    falling = characterise.Estimate(characterise.PROBE_LOADS, [1, 1, 1], [3e-6, 2e-6, 1e-6])
-    with pytest.raises(characterise.CellFailure):
-        falling.load_for_slew(5e-6)
-
-
-def test_no_surviving_cell_fails_the_corner(work):
-    with pytest.raises(characterise.CellFailure):
-        work.grids(work.config.corners[0], [SimpleNamespace(failures=["dc: bad"])])
+    assert est.slew(50e-15) == pytest.approx(1e-6 + 1e9 * 49e-15)
 
 
 def test_unknown_corner_in_a_configuration_fails(tmp_path):

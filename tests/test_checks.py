@@ -59,6 +59,21 @@ def test_left_out_cell_and_arc_need_rows():
     assert pending.left_out_items(summary()) == []
 
 
+def test_a_failed_corner_and_a_left_out_power_table_need_rows():
+    data = summary()
+    data["corners"]["tt_025C_0v30"]["cells"]["cellA"]["left_out_power"] = {"A_Y/rise": "5.1% from the second simulation"}
+    data["corners"]["tt_025C_0v40"] = {"failed": "the ranges need every cell"}
+    needed = [key for key, _ in pending.left_out_items(data)]
+    assert needed == ["second:tt_025C_0v30/cellA/A_Y/rise_power", "brinkliberty:liberty:tt_025C_0v40/present"]
+
+
+def test_a_row_for_a_part_the_run_wrote_is_stale():
+    needed = [("arc:cellA/k/A_Y/fall", "why")]
+    rows = [("arc:cellA/k/A_Y/fall", "kept"), ("second:k/cellA/A_Y/rise_power", "mended since"),
+            ("part:chain:views", "not built"), ("brinkliberty:liberty:k/present", "signoff's own")]
+    assert pending.stale(needed, rows) == ["second:k/cellA/A_Y/rise_power"]
+
+
 def manifest(jobs):
     return {"run": "r1", "workers": 2, "wall_seconds": 3.0, "tools": {"ngspice": "45"}, "jobs": jobs}
 
@@ -69,14 +84,14 @@ def job(kind, points, seconds=1.0, cell="c", corner="k"):
 
 def test_runs_per_part_and_counts():
     counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10)]))
-    assert counts == {"dc_states": 2, "probe_points": 6, "table_points": 34, "second_points": 0}
-    budget = {"dc_states": 2, "probe_points": 6, "table_points": 34, "second_points": 0}
+    assert counts == {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0}
+    budget = {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0}
     assert report.over_budget(counts, budget) == []
     assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
 
 
 def test_count_missing_for_a_part_fails():
-    counts = {"dc_states": 1, "probe_points": 1, "table_points": 1, "second_points": 1}
+    counts = {"dc_states": 1, "probe_points": 1, "range_points": 1, "table_points": 1, "second_points": 1}
     with pytest.raises(report.CostError):
         report.over_budget(counts, {"dc_states": 1, "probe_points": 1, "table_points": 1})
 
@@ -102,7 +117,8 @@ def test_seconds_per_point_by_hand():
     found = report.seconds_per_point(data)
     assert found[("c", "k")] == (4.0, 34)
     assert found[("d", "k")] == (2.0, 5)
-    text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "table_points": 39, "second_points": 0}, 0.5, 0.02)
+    text = report.cost_markdown(data, {"dc_states": 0, "probe_points": 6, "range_points": 0, "table_points": 39,
+                                       "second_points": 0}, 0.5, 0.02)
     assert "| nominal point, c, k | 0.118 core-s |" in text
     assert "| table_points | 39 | 39 | 0.10 |" in text
 
@@ -126,3 +142,24 @@ def test_signoff_report_without_arcs_fails():
         report.arc_errors({"checks": {}})
     with pytest.raises(report.CostError):
         report.arc_errors({"checks": {"arcs": {"items": [signoff_item("c/k/delay/A-Y/rise", 1.0, [])]}}})
+
+
+def grid_summary():
+    table = {"slews": [1e-6] * 13, "loads": [1e-15, 2e-15], "worst_centre": 0.8, "worst_centre_text": ""}
+    small = {"slews": [1e-6] * 7, "loads": [1e-15] * 7, "worst_centre": 0.2, "worst_centre_text": ""}
+    cell = {"capacitance_f": {"A": {"rise": 1e-15, "fall": 2e-15}}, "max_capacitance_f": {"Y": 1e-13},
+            "tables": {"A_Y/rise": table, "A_Y/fall": small}}
+    return {"run": "r1", "config": "config/ci.toml", "corners": {
+        "tt_025C_0v30": {"slews_s": [1e-6, 5e-3], "max_transition_s": 5e-3, "ranges": {"rounds_s": [[4.9e-3, 4.95e-3]]},
+                         "cells": {"sky130_fd_sc_hd__inv_1": cell}},
+        "tt_025C_0v40": {"failed": "the ranges need every cell"}}}
+
+
+def test_grid_report_lists_tables_at_the_cap_and_failed_corners():
+    text = report.grids_markdown(grid_summary(), 13)
+    capped = text.split("reached the cap of 13")[1]
+    assert "| tt_025C_0v30 | inv_1 | A_Y/rise | 13 by 2 | 0.80 |" in capped
+    assert "A_Y/fall" not in capped
+    assert "| tt_025C_0v40 | no library: the ranges need every cell |" in text
+    assert "0.0049 to 0.00495" in text
+    assert "None." in report.grids_markdown(grid_summary(), 14)

@@ -128,11 +128,12 @@ def cell_leakage(tmp_path, kit, cell, corner, gmin):
 
 @pytest.mark.sim
 def test_leakage_does_not_depend_on_gmin_below_the_default(tmp_path, kit, buffer, corner):
-    used = cell_leakage(tmp_path, kit, buffer, corner, 1e-15)
-    lower = cell_leakage(tmp_path, kit, buffer, corner, 1e-18)
+    # on the extracted netlist, 1e-15 S gave 2.794 fW against 2.523 fW at 1e-18 and below, 10.7% high
+    used = cell_leakage(tmp_path, kit, buffer, corner, limits.GMIN)
+    lower = cell_leakage(tmp_path, kit, buffer, corner, limits.GMIN / 1000)
     default = cell_leakage(tmp_path, kit, buffer, corner, 1e-12)
-    print(f"{BUFFER} at {CORNER}: {used:.4g} W at gmin 1e-15, {lower:.4g} W at 1e-18, {default:.4g} W at 1e-12")
+    print(f"{BUFFER} at {CORNER}: {used:.4g} W at gmin {limits.GMIN:g}, {lower:.4g} W at a thousandth, "
+          f"{default:.4g} W at 1e-12")
 
     assert abs(used / lower - 1) * 100 <= limits.LEAKAGE_GMIN_PCT
-    # the default gmin is no longer small beside the cell's own leakage
     assert abs(default / used - 1) * 100 > 10 * limits.LEAKAGE_GMIN_PCT

@@ -62,6 +62,27 @@ def test_an_unknown_cell_raises(kit):
         kit.cell("sky130_fd_sc_hd__nocell_1")
 
 
+def test_the_extracted_netlist_is_read_with_its_capacitors(kit):
+    cell = kit.cell(BUFFER)
+
+    assert cell.source.endswith(f"build/extracted/{BUFFER}.spice")
+    assert cell.capacitors > 0
+    assert "Cw0 A KAPWR" in cell.netlist
+
+
+@pytest.mark.parametrize("name, farads", [(BUFFER, 0.281992e-12), (INVERTER, 1.42457e-12),
+                                          ("sky130_fd_sc_hd__lpflow_isobufsrc_4", 0.254527e-12)])
+def test_max_capacitance_is_the_kits(kit, name, farads):
+    pins = kit.max_capacitance(name)
+
+    assert list(pins.values()) == [pytest.approx(farads, rel=1e-6)]
+
+
+def test_max_capacitance_of_an_unknown_cell_raises(kit):
+    with pytest.raises(KitError):
+        kit.max_capacitance("sky130_fd_sc_hd__nocell_1")
+
+
 def test_an_unknown_model_section_raises(kit):
     with pytest.raises(KitError):
         kit.model_lines("nosection")
@@ -73,12 +94,15 @@ def test_a_kit_tree_without_its_files_raises(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-# a made-up inverter in a minimal kit tree
+# a made-up inverter in a minimal kit tree, extracted as signoff writes it
 SPICE = """\
+* sky130_fd_sc_hd__unit_inv_1, extracted by Magic
 .subckt sky130_fd_sc_hd__unit_inv_1 A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=630000u l=150000u
-.ends
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1092 pd=1.36 as=0.1092 ps=1.36 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15
+Cw0 A VGND 4.505e-17
+Cw1 A Y 1.266e-17
+.ends sky130_fd_sc_hd__unit_inv_1
 """
 VERILOG = """\
 module sky130_fd_sc_hd__unit_inv_1 (
@@ -134,7 +158,7 @@ def fake_tree(root, spice=SPICE):
     library = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
     combined = root / "sky130A" / "libs.tech" / "combined"
     files = {
-        library / "spice" / "sky130_fd_sc_hd.spice": spice,
+        root / "extracted" / "sky130_fd_sc_hd__unit_inv_1.spice": spice,
         library / "verilog" / "sky130_fd_sc_hd.v": VERILOG,
         library / "lef" / "sky130_fd_sc_hd.lef": LEF,
         library / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib": "library (unit) {\n}\n",
@@ -151,11 +175,15 @@ def snapshot(root):
     return {path: path.read_bytes() for path in root.rglob("*") if path.is_file()}
 
 
+def fake_kit(root, spice=SPICE):
+    return Kit(root=fake_tree(root, spice), extracted=root / "extracted")
+
+
 def test_fake_tree_reads_its_inverter(tmp_path):
-    cell = Kit(root=fake_tree(tmp_path)).cell("sky130_fd_sc_hd__unit_inv_1")
+    cell = fake_kit(tmp_path).cell("sky130_fd_sc_hd__unit_inv_1")
 
     assert cell.functions == {"Y": "!A"}
-    assert cell.transistors == 2
+    assert (cell.transistors, cell.capacitors) == (2, 2)
     assert cell.area == pytest.approx(1.38 * 2.72, rel=1e-9)
     assert Kit(root=tmp_path).model_lines("tt")[-1] == \
         f'.include "{tmp_path / "sky130A" / "libs.tech" / "combined" / "unit_models.spice"}"'
@@ -164,12 +192,16 @@ def test_fake_tree_reads_its_inverter(tmp_path):
 @pytest.mark.parametrize("bad_line", [
     "X1 Y A VPWR VPB",
     "R1 Y A 1k",
-    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w630000u l=150000u",
-    "X1 Y A VPWR VPB pfet w=630000u l=150000u",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w0.63 l=0.15",
+    "X1 Y A VPWR VPB pfet w=0.63 l=0.15",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\nCw2 A VPB",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\nCw2 A VPB 1.2e-1x7",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\nCw2 A VPB -1e-17",
+    "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\nCw2 A VPB 1e-17 2e-17",
 ])
 def test_a_garbled_netlist_raises_and_writes_nothing(tmp_path, bad_line):
-    spice = SPICE.replace("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=630000u l=150000u", bad_line)
-    kit = Kit(root=fake_tree(tmp_path, spice))
+    spice = SPICE.replace("X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15", bad_line)
+    kit = fake_kit(tmp_path, spice)
     before = snapshot(tmp_path)
 
     with pytest.raises(KitError, match="garbled"):
@@ -177,9 +209,20 @@ def test_a_garbled_netlist_raises_and_writes_nothing(tmp_path, bad_line):
     assert snapshot(tmp_path) == before
 
 
+def test_a_missing_extracted_netlist_raises_and_never_falls_back(tmp_path):
+    kit = fake_kit(tmp_path)
+    (tmp_path / "extracted" / "sky130_fd_sc_hd__unit_inv_1.spice").unlink()
+    plain = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    plain.parent.mkdir(parents=True)
+    plain.write_text(SPICE)
+
+    with pytest.raises(KitError, match="signoff extract"):
+        kit.cell("sky130_fd_sc_hd__unit_inv_1")
+
+
 @pytest.mark.parametrize("section", ["unit_missing", "unit_garbled"])
 def test_a_garbled_model_section_raises_and_writes_nothing(tmp_path, section):
-    kit = Kit(root=fake_tree(tmp_path))
+    kit = fake_kit(tmp_path)
     before = snapshot(tmp_path)
 
     with pytest.raises(KitError):

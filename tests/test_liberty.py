@@ -7,17 +7,17 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from brinkliberty import arcs, characterise, liberty
+from brinkliberty import arcs, characterise, liberty, limits
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
 
 
-def fake_result(kit, caps):
+def fake_result(kit, caps, left_out_power=()):
     config = characterise.load_config(ROOT / "config" / "ci.toml", ROOT)
     corner = config.corners[1]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
-    result = characterise.CellResult(cell=cell, corner=corner)
+    result = characterise.CellResult(cell=cell, corner=corner, max_capacitance={"Y": 1.42457e-12})
     result.leakage = {"A": 2e-14, "!A": 4e-14}
     result.capacitance = {"A": caps}
     result.arcs = arcs.combinational_arcs(cell)
@@ -25,6 +25,7 @@ def fake_result(kit, caps):
     grid = np.arange(6.0).reshape(3, 2)
     for edge in ("rise", "fall"):
         result.tables[("A_Y", edge)] = characterise.Table(slews, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
+    result.left_out_power = {key: "missed" for key in left_out_power}
     drivers = characterise.driver_waveforms(corner, slews)
     writer = liberty.Writer(kit.header(), corner, slews, 20e-6, drivers, ["test library"])
     return parse_liberty(writer.write([result])), writer
@@ -119,20 +120,53 @@ def test_driver_table_slews_equal_their_index(corner):
             assert second - first == pytest.approx(slew, rel=2e-5)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_max_capacitance_keeps_every_slew_within_max_transition(order):
-    # row one crosses 10 between 3 and 12 at loads 2 and 4 fF: 2 + 2 * 7 / 9 fF; row two stays below
-    rows = [[1.0, 3.0, 12.0], [1.0, 2.0, 9.0]]
-    rows = rows if order == 0 else rows[::-1]
-    table = characterise.Table([1.0, 2.0], [1e-15, 2e-15, 4e-15], None, np.array(rows), None)
-    assert liberty.load_at_limit(table, 10.0) == pytest.approx(2e-15 + 2e-15 * 7 / 9)
-    assert liberty.load_at_limit(table, 20.0) == pytest.approx(4e-15)
+@pytest.mark.parametrize("left_out, kept", [((), ["fall_power", "rise_power"]), ((("A_Y", "rise"),), ["fall_power"]),
+                                            ((("A_Y", "fall"),), ["rise_power"]),
+                                            ((("A_Y", "rise"), ("A_Y", "fall")), [])])
+def test_a_power_table_left_out_is_not_written(kit, left_out, kept):
+    lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15}, left_out)
+    out = [pin for pin in lib.get_groups("cell")[0].get_groups("pin") if str(pin["direction"]).strip('"') == "output"][0]
+    tables = [table.group_name for group in out.get_groups("internal_power") for table in group.groups]
+    assert sorted(tables) == kept
+    assert len(out.get_groups("timing")[0].groups) == 4
 
 
-def test_max_transition_passed_at_the_smallest_load_fails():
-    table = characterise.Table([1.0], [1e-15, 2e-15], None, np.array([[11.0, 12.0]]), None)
-    with pytest.raises(ValueError):
-        liberty.load_at_limit(table, 10.0)
+def test_max_capacitance_is_the_kits(kit):
+    lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
+    out = [pin for pin in lib.get_groups("cell")[0].get_groups("pin") if str(pin["direction"]).strip('"') == "output"][0]
+    assert float(out["max_capacitance"]) == pytest.approx(1.42457)
+
+
+def closure_case(kit, top, where="last"):
+    """The fake library whose transition tables hold `top` of max_transition at their first or last entry."""
+    _, writer = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
+    text = "\n".join(writer.lines) + "\n"
+    # the fake's transition tables hold 2000 to 12000 ns under a max_transition of 20000 ns
+    assert "default_max_transition : 20000;" in text
+    return re.sub(r"(fall|rise)_transition \(\"del_1_3_2\"\) \{(.*?)\}",
+                  lambda m: m.group(0).replace(*(("12000", f"{20000 * top:.8g}") if where == "last"
+                                                 else ('"2000,', f'"{20000 * top:.8g},'))), text, flags=re.S)
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+@pytest.mark.parametrize("top, misses", [(1.0, 0), (1.00099, 0), (1.00101, 2)])
+def test_closure_holds_within_its_tolerance(kit, top, misses, where):
+    found = liberty.closure_misses(closure_case(kit, top, where), limits.SLEW_CLOSURE_TOLERANCE)
+    assert len(found) == misses
+    assert all(worst == pytest.approx(20000 * top, rel=1e-9) for _, _, worst, _ in found)
+
+
+@pytest.mark.parametrize("text", ["library (x) {\n default_max_transition : 1;\n}\n", "not liberty at all {"])
+def test_closure_of_a_library_without_tables_or_garbled_fails(text):
+    with pytest.raises(Exception):
+        liberty.closure_misses(text, limits.SLEW_CLOSURE_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_written_library_output_slews_lie_inside_every_slew_index(corner):
+    path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+    assert path.is_file(), f"{path} is missing: run brinkliberty characterise config/ci.toml first"
+    assert liberty.closure_misses(path.read_text(), limits.SLEW_CLOSURE_TOLERANCE) == []
 
 
 def test_footprint_drops_the_drive_strength():

@@ -77,19 +77,69 @@ def test_energy_near_zero_is_judged_against_the_pair():
     assert unreached == ["A"]
 
 
-def verdict_results(error):
-    return {"k": ([("cellA/A/fall_capacitance", 1.0, 1.0 + error, error, error <= 0.05)], [])}
+def library_of(cell_name):
+    result = SimpleNamespace(cell=SimpleNamespace(name=cell_name), failures=[], left_out_power={})
+    return {"k": {"results": [result]}}, result
 
 
-def test_verdict_sorts_misses_from_listed_rows():
-    key = "second:k/cellA/A/fall_capacitance"
-    assert second.verdict(verdict_results(0.06), {})[0][0][0] == key
-    assert second.verdict(verdict_results(0.06), {key: "listed"})[2][0][0] == key
-    assert second.verdict(verdict_results(0.01), {key: "listed"})[1][0][0] == key
-    with pytest.raises(second.SecondError):
-        second.verdict(verdict_results(0.01), {"second:k/cellA/B/fall_capacitance": "stale"})
+@pytest.mark.parametrize("row, power", [("cellA/A_Y/rise_power", ("A_Y", "rise")), ("cellA/A/fall_capacitance", None),
+                                        ("cellA/leakage/!A", None)])
+def test_a_miss_leaves_its_table_or_its_cell_out(row, power):
+    libraries, result = library_of("cellA")
+    judged = {"k": (second.compare([(row, 1.0, 1.0505, 1.0), ("cellA/A_Y/fall_power", 1.0, 1.0495, 1.0)]), [])}
+    found = second.leave_out(judged, libraries)
+    assert [key for key, _ in found] == [f"second:k/{row}"]
+    assert "5.05% from the second simulation" in found[0][1]
+    if power:
+        assert result.left_out_power == {power: found[0][1]} and result.failures == []
+    else:
+        assert result.left_out_power == {} and result.failures == [f"second: {row.split('/', 1)[1]} {found[0][1]}"]
+
+
+def test_rows_within_the_bound_leave_nothing_out():
+    libraries, result = library_of("cellA")
+    judged = {"k": (second.compare([("cellA/A_Y/rise_power", 1.0, 1.0495, 1.0)]), [])}
+    assert second.leave_out(judged, libraries) == []
+    assert result.left_out_power == {} and result.failures == []
 
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(second.SecondError):
         second.read_library(tmp_path / "none.lib")
+
+
+def arc_figures(energy=True):
+    figures = {"slew": 1e-6, "load": 1e-15, "delay": 2e-6, "transition": 1e-6}
+    return {**figures, "energy": 1e-15} if energy else figures
+
+
+def two_input_cell():
+    return SimpleNamespace(name="cellB", inputs=["A", "B"], outputs=["Y"], functions={"Y": "(A&B)"},
+                           supplies={"VPWR": "power", "VGND": "ground"})
+
+
+@pytest.fixture
+def corner_and_drivers(root):
+    from brinkliberty import characterise
+    config = characterise.load_config(root / "config" / "ci.toml", root)
+    corner = config.corners[1]
+    return corner, characterise.driver_waveforms(corner, [1e-6])
+
+
+def test_an_arc_left_out_whole_is_skipped(corner_and_drivers):
+    corner, drivers = corner_and_drivers
+    stated = {"arcs": {("A", "Y", "rise"): arc_figures(), ("A", "Y", "fall"): arc_figures()}}
+    keys = [point["key"] for point in second.points(two_input_cell(), corner, drivers, stated)]
+    assert keys == ["A_fall", "A_rise"]
+
+
+@pytest.mark.parametrize("missing", [("B", "Y", "rise"), ("B", "Y", "fall")])
+def test_an_arc_with_one_edge_or_no_energy_fails(corner_and_drivers, missing):
+    corner, drivers = corner_and_drivers
+    tables = {(pin, "Y", edge): arc_figures() for pin in "AB" for edge in ("rise", "fall")}
+    del tables[missing]
+    with pytest.raises(second.SecondError):
+        second.points(two_input_cell(), corner, drivers, {"arcs": tables})
+    tables[missing] = arc_figures(energy=False)
+    with pytest.raises(second.SecondError):
+        second.points(two_input_cell(), corner, drivers, {"arcs": tables})

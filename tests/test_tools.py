@@ -1,4 +1,5 @@
 """OpenSTA reads the written libraries cleanly and Yosys maps a small design onto them."""
+import json
 import os
 import re
 import shutil
@@ -133,7 +134,10 @@ def test_abc_maps_onto_refined_8x7_tables_beside_a_third_cell_class(cases, tmp_p
 def test_yosys_maps_onto_written_library(root, corner, tmp_path):
     liberty = written(root, corner)
     ours = tools.liberty_cell_names(liberty)
-    assert ours == set(characterise.load_config(root / "config" / "ci.toml", root).cells)
+    # a cell that the run left out is absent; brinkliberty check holds it to its row in signoff/pending
+    summary = json.loads((root / "build" / "lib" / "summary.json").read_text())
+    left_out = {cell for cell, found in summary["corners"][corner]["cells"].items() if found["failures"]}
+    assert ours == set(characterise.load_config(root / "config" / "ci.toml", root).cells) - left_out
 
     cells = tools.mapped_cells(liberty, output=tmp_path)
     assert INVERTER in cells

@@ -1,6 +1,6 @@
 # brinkliberty
 
-brinkliberty characterises sky130_fd_sc_hd cells below threshold and writes Liberty that OpenSTA and Yosys read. Every input edge in every deck is the sub-threshold step response of "Timing Modeling for Digital Sub-threshold Circuits" (Section II-A), derived afresh from its equations (1) and (2), and the same shape is written into each library as its `normalized_driver_waveform`. Every number in the libraries comes from our own ngspice runs on the kit's transistor netlists.
+brinkliberty characterises sky130_fd_sc_hd cells below threshold and writes Liberty that OpenSTA and Yosys read. Every input edge in every deck is the sub-threshold step response of "Timing Modeling for Digital Sub-threshold Circuits" (Section II-A), derived afresh from its equations (1) and (2), and the same shape is written into each library as its `normalized_driver_waveform`. Every number in the libraries comes from our own ngspice runs on the kit's cell layouts, C-extracted by `signoff extract`, which is the very netlist that `signoff` simulates.
 
 Today the libraries hold the five combinational cells of the first cell list (`lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8`, `lpflow_inputiso0p_1`, `lpflow_inputiso1n_1` and `lpflow_isobufsrc_4`, each prefixed `sky130_fd_sc_hd__`) at the specification's three corners. The latch, `lpflow_inputisolatch_1`, is not built yet.
 
@@ -24,10 +24,10 @@ Both create a virtual environment in `.venv` and install numpy, scipy, scikit-le
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation |
-| the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), cell netlists, functional Verilog, LEF and the typical Liberty's header |
+| the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), cell layouts, functional Verilog, LEF, and the typical Liberty's header and `max_capacitance` |
 | OpenSTA (`sta`) | reads every written library in the tests |
 | Yosys | maps a small design onto each library in the tests |
-| `signoff` | the project's sign-off: `signoff run signoff/brinkliberty.toml` re-simulates the libraries' arcs, capacitances, leakage and energy, checks that OpenSTA and Yosys read them, and compares the 1.80 V tables with the kit's |
+| `signoff` | the project's sign-off: `signoff run signoff/brinkliberty.toml` re-simulates the libraries' arcs, capacitances, leakage and energy, checks that OpenSTA and Yosys read them, and compares the 1.80 V tables with the kit's; `signoff extract` writes the cell netlists that we characterise |
 | Python 3.11 | the package itself |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list, and no release is cut while `signoff/pending` holds a row.
@@ -36,10 +36,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 
 | command | what it does |
 |---|---|
-| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the grid of every arc with its between-point refinement, and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
-| `brinkliberty second CONFIG` | capacitance, leakage and energy of the last run's libraries against a second simulation of our own, within 5% |
+| `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
+| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty report CONFIG` | the cost table of the last run, into `build/reports/cost.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
+
+A run prints every cell, arc, table or corner that it left out, with its reason, at its end.
 
 The method, its definitions and its figures are in `doc/method.rst`, and the review of the design in `doc/design_review.rst`.
