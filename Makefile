@@ -2,6 +2,8 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 STAMP := .venv/.installed
+# worker processes, one ngspice each; 0 takes one a core
+WORKERS ?= 0
 
 .PHONY: library test venv samples clean
 
@@ -15,12 +17,12 @@ $(STAMP): pyproject.toml
 
 library: venv
 	$(PYTHON) -m brinkliberty.cli extract config/full.toml
-	$(PYTHON) -m brinkliberty.cli characterise config/full.toml
+	$(PYTHON) -m brinkliberty.cli characterise config/full.toml --workers $(WORKERS)
 
 # every step runs, so CI prints the signoff verdict even when a test fails
 test: venv
 	$(PYTHON) -m brinkliberty.cli extract config/ci.toml
-	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml
+	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml --workers $(WORKERS)
 	status=0; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
 	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \

@@ -7,7 +7,7 @@ slew index and each cell's load index. Each arc and output edge then runs its gr
 check at every interval centre adds index points until bilinear reading agrees with a direct run.
 """
 import itertools
-import tomllib
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,71 +28,6 @@ ENERGY_RESPONSES = 300
 
 class CellFailure(Exception):
     pass
-
-
-@dataclass
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temp: float
-    thresholds: dict          # edge: (lower_pct, upper_pct)
-    vshape: dict              # edge: volts
-    probe_slew: float
-    probe_window: float
-    energy_floor: float       # least energy window, for the slowest inner nodes to settle
-    input_pct: float = 50.0
-    output_pct: float = 50.0
-    derate: float = 1.0
-    fitted_vshape: bool = False
-
-
-@dataclass
-class Config:
-    name: str
-    path: str
-    kit: str
-    cells: list
-    corners: list
-    workers: int
-    gmin: float
-    grid: int
-    refine_rounds: int
-    max_index: int
-    points_per_job: int
-    range_rounds: int = limits.RANGE_ROUNDS
-    ci_counts: dict = field(default_factory=dict)
-    raw: dict = field(default_factory=dict)
-
-
-def load_config(path, root="."):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"configuration {path} is missing")
-    raw = tomllib.loads(path.read_text())
-    spec = limits.specification(Path(root) / raw.get("limits", "signoff/brinkliberty.limits.toml"))
-    corners = []
-    known = {corner["name"]: corner for corner in spec["corner"]}
-    for name, entry in raw.get("corners", {}).items():
-        if name not in known:
-            raise ValueError(f"{path}: corner {name} is not one of the specification's ({', '.join(known)})")
-        base = known[name]
-        corners.append(Corner(
-            name=name, section=base["process"], vdd=float(base["vdd"]), temp=float(base["temp"]),
-            thresholds={edge: tuple(entry["slew_pct"][edge]) for edge in waveform.EDGES},
-            vshape={edge: entry["vshape_mv"][edge] / 1000 for edge in waveform.EDGES},
-            probe_slew=entry["probe_slew_ns"] * 1e-9, probe_window=entry["probe_window_ns"] * 1e-9,
-            energy_floor=entry["energy_floor_ns"] * 1e-9))
-    if not corners:
-        raise ValueError(f"{path} names no corner")
-    if not raw.get("cells"):
-        raise ValueError(f"{path} names no cell")
-    return Config(name=raw.get("name", path.stem), path=str(path), kit=raw.get("kit", "sky130hd"), cells=raw["cells"],
-                  corners=corners, workers=int(raw.get("workers", 0)), gmin=float(raw.get("gmin", limits.GMIN)),
-                  grid=int(raw.get("grid", 7)), refine_rounds=int(raw.get("refine_rounds", 3)),
-                  max_index=int(raw.get("max_index", 13)), points_per_job=int(raw.get("points_per_job", 24)),
-                  range_rounds=int(raw.get("range_rounds", limits.RANGE_ROUNDS)), ci_counts=raw.get("ci_counts", {}),
-                  raw=raw)
 
 
 def driver_waveforms(corner, slews):
@@ -127,32 +62,32 @@ def run_sets(runner, kit, config, sets):
     One whose output edge spans too few print steps, as at slow input edges where the window is mostly input
     edge, runs again with time points laid around that edge (dense_region).
     """
-    pending = {id(s): list(s.points) for s in sets}
+    pending = {id(point_set): list(point_set.points) for point_set in sets}
     for attempt in range(limits.WINDOW_DOUBLINGS + limits.DENSE_PASSES + 1):
         jobs, owners = [], {}
-        for s in sets:
-            keys = pending[id(s)]
-            if not keys or s.failed:
+        for point_set in sets:
+            keys = pending[id(point_set)]
+            if not keys or point_set.failed:
                 continue
             for at in range(0, len(keys), config.points_per_job):
-                chunk = [s.points[key] for key in keys[at:at + config.points_per_job]]
-                deck = decks.arc_deck(kit, s.cell, s.corner, config.gmin, s.arc.related, s.arc.pin, s.side, chunk, s.kind)
-                name = f"{s.name}.{at // config.points_per_job}.try{attempt}"
-                job = Job(name, s.kind, s.cell.name, s.corner.name, deck, [p["key"] for p in chunk])
+                chunk = [point_set.points[key] for key in keys[at:at + config.points_per_job]]
+                deck = decks.arc_deck(kit, point_set.cell, point_set.corner, config.gmin, point_set.arc.related, point_set.arc.pin, point_set.side, chunk, point_set.kind)
+                name = f"{point_set.name}.{at // config.points_per_job}.try{attempt}"
+                job = Job(name, point_set.kind, point_set.cell.name, point_set.corner.name, deck, [p["key"] for p in chunk])
                 jobs.append(job)
-                owners[name] = s
+                owners[name] = point_set
         if not jobs:
             break
         runner.run(jobs)
         for job in jobs:
-            s = owners[job.name]
+            point_set = owners[job.name]
             if job.status != "done":
-                s.failed = f"{job.name}: {'; '.join(job.errors[:2])}"
+                point_set.failed = f"{job.name}: {'; '.join(job.errors[:2])}"
                 continue
             for key, result in job.results.items():
-                point = s.points[key]
+                point = point_set.points[key]
                 result = {**result, **point.get("kept", {})}
-                if not _complete(result, s.cell, point["energy_stop"]):
+                if not _complete(result, point_set.cell, point["energy_stop"]):
                     if point["doublings"] < limits.WINDOW_DOUBLINGS:
                         point["stop"] *= 2
                         # the timing window holds three responses, so a hundred of them hold the energy window's 300
@@ -160,24 +95,24 @@ def run_sets(runner, kit, config, sets):
                             point["energy_stop"] = max(point["energy_stop"], 100 * point["stop"])
                         point["doublings"] += 1
                     else:
-                        s.failed = (f"{s.name} {key}: the output never crossed both thresholds after "
+                        point_set.failed = (f"{point_set.name} {key}: the output never crossed both thresholds after "
                                     f"{point['doublings']} doublings of the window")
                     continue
                 region = dense_region(result, point)
                 if region is None:
-                    s.results[key] = result
-                    pending[id(s)].remove(key)
+                    point_set.results[key] = result
+                    pending[id(point_set)].remove(key)
                 elif point.get("dense_passes", 0) < limits.DENSE_PASSES:
                     point["dense"] = region
                     point["dense_passes"] = point.get("dense_passes", 0) + 1
                     if point["energy_stop"]:
-                        point["kept"] = {name: result[name] for name in _energy_names(s.cell)}
+                        point["kept"] = {name: result[name] for name in _energy_names(point_set.cell)}
                 else:
-                    s.failed = (f"{s.name} {key}: the output edge still spans fewer than {limits.DENSE_MIN_STEPS} "
+                    point_set.failed = (f"{point_set.name} {key}: the output edge still spans fewer than {limits.DENSE_MIN_STEPS} "
                                 f"time points after {point['dense_passes']} passes")
-    for s in sets:
-        if pending[id(s)] and not s.failed:
-            s.failed = f"{s.name}: {len(pending[id(s)])} points were never resolved"
+    for point_set in sets:
+        if pending[id(point_set)] and not point_set.failed:
+            point_set.failed = f"{point_set.name}: {len(pending[id(point_set)])} points were never resolved"
     return sets
 
 
@@ -189,7 +124,7 @@ def dense_region(result, point):
     input). Collinear points added to the input PWL make breakpoints, so the solver steps finely only there. The
     region reaches several edge widths back, because the output leaves its rail well before the first threshold.
     """
-    crossings = [result[name] for name in ("tmid", "tfirst", "tsecond")]
+    crossings = [result[name] for name in ("t_output", "t_slew_start", "t_slew_end")]
     low, high = min(crossings), max(crossings)
     width = high - low
     if not width > 0:
@@ -205,11 +140,11 @@ def dense_region(result, point):
 
 
 def _energy_names(cell):
-    return ["etmid"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
+    return ["t_output_energy"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
 
 
 def _complete(result, cell, energy):
-    names = ["tin", "tmid", "tfirst", "tsecond", "qin"] + (_energy_names(cell) if energy else [])
+    names = ["t_input", "t_output", "t_slew_start", "t_slew_end", "q_input"] + (_energy_names(cell) if energy else [])
     return all(result.get(name) is not None for name in names)
 
 
@@ -246,6 +181,17 @@ class Ranges:
                 "smallest_capacitance_f": self.smallest_capacitance, "fastest_slew_s": self.fastest_slew,
                 "rounds_s": self.rounds, "tolerance": limits.SLEW_CLOSURE_TOLERANCE}
 
+    @classmethod
+    def from_data(cls, data):
+        try:
+            return cls(slews=list(data["slews_s"]), max_transition=float(data["max_transition_s"]),
+                       loads={cell: {pin: list(index) for pin, index in pins.items()}
+                              for cell, pins in data["loads_f"].items()},
+                       smallest_capacitance=float(data["smallest_capacitance_f"]),
+                       fastest_slew=float(data["fastest_slew_s"]), rounds=[tuple(r) for r in data["rounds_s"]])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise CellFailure(f"stored ranges are garbled: {error!r}")
+
 
 def fixed_point_reached(slew, grown, tolerance=None):
     """True once the slowest output slew grows by less than the tolerance over its input slew."""
@@ -263,6 +209,14 @@ def round_up(value, digits):
     return float(f"{np.ceil(value / scale - 1e-9) * scale:.{digits}g}")
 
 
+def _grid_points(grid):
+    return [(slew, load) for slew in grid["slews"] for load in grid["loads"]]
+
+
+def phase(text, cells):
+    print(f"== {text} ({cells} cell-corners)", file=sys.stderr, flush=True)
+
+
 def _load_key(edge, load):
     return f"{edge}{load * 1e15:.6g}f".replace(".", "p")
 
@@ -276,13 +230,12 @@ class Table:
     energy: np.ndarray
     worst_centre: float = 0.0          # worst between-point error, as a multiple of the arc bound
     worst_centre_text: str = ""
-    state_delays: dict = field(default_factory=dict)
 
 
 @dataclass
 class CellResult:
     cell: object
-    corner: Corner
+    corner: object
     leakage: dict = field(default_factory=dict)       # when: watts
     truth: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)   # pin: {rise, fall}
@@ -363,20 +316,20 @@ class Characteriser:
                 sets.append(PointSet(f"{result.cell.name}.{corner.name}.probe.{arc.name}", "probe", result.cell, corner,
                                      arc, side, points))
         run_sets(self.runner, self.kit, self.config, sets)
-        by_cell = {(r.cell.name, r.corner.name): r for r in results}
-        for s in sets:
-            result = by_cell[(s.cell.name, s.corner.name)]
-            result.points += len(s.points)
-            if s.failed:
-                result.failures.append(f"probe: {s.failed}")
+        by_cell = {(result.cell.name, result.corner.name): result for result in results}
+        for point_set in sets:
+            result = by_cell[(point_set.cell.name, point_set.corner.name)]
+            result.points += len(point_set.points)
+            if point_set.failed:
+                result.failures.append(f"probe: {point_set.failed}")
                 continue
             try:
-                self._probe_figures(result, s)
+                self._probe_figures(result, point_set)
             except (measure.MeasureError, CellFailure) as error:
                 result.failures.append(f"probe: {error}")
 
-    def _probe_figures(self, result, s):
-        corner, arc = result.corner, s.arc
+    def _probe_figures(self, result, point_set):
+        corner, arc = result.corner, point_set.arc
         caps = result.capacitance.setdefault(arc.related, {})
         loads = self.probe_loads(result)
         for in_edge in waveform.EDGES:
@@ -384,12 +337,12 @@ class Characteriser:
             delays, slews = [], []
             for load in loads:
                 key = _load_key(in_edge, load)
-                delay, slew = measure.timing(s.results[key], s.points[key], corner.derate, f"{s.name} {key}")
+                delay, slew = measure.timing(point_set.results[key], point_set.points[key], corner.derate, f"{point_set.name} {key}")
                 delays.append(delay)
                 slews.append(slew)
             result.estimates[(arc.name, out_edge)] = Estimate(loads, delays, slews)
             first = _load_key(in_edge, loads[0])
-            farads = measure.input_capacitance(s.results[first], corner.vdd, f"{s.name} {first}")
+            farads = measure.input_capacitance(point_set.results[first], corner.vdd, f"{point_set.name} {first}")
             caps[in_edge] = max(caps.get(in_edge, 0.0), farads)
 
     # ranges: max_transition, the slew index and the load indexes of a corner
@@ -402,14 +355,18 @@ class Characteriser:
         reached by running every arc at the last round's slowest slew until it grows by less than the
         tolerance, and is then rounded up.
         """
-        failed = [f"{r.cell.name}: {r.failures[0]}" for r in results if r.failures]
+        failed = [f"{result.cell.name}: {result.failures[0]}" for result in results if result.failures]
         if failed:
             raise CellFailure(f"{corner.name}: the ranges need every cell of the configuration, and "
                               f"{len(failed)} failed ({failed[0]})")
-        smallest = min(farads for r in results for caps in r.capacitance.values() for farads in caps.values())
-        fastest = min(est.slew(smallest) for r in results for est in r.estimates.values())
-        slowest = max(est.slew(r.max_capacitance[arc.pin]) for r in results for arc in r.arcs
-                      for est in (r.estimates[(arc.name, edge)] for edge in waveform.EDGES))
+
+        # starting figures from the probes
+        smallest = min(farads for result in results for caps in result.capacitance.values() for farads in caps.values())
+        fastest = min(estimate.slew(smallest) for result in results for estimate in result.estimates.values())
+        slowest = max(estimate.slew(result.max_capacitance[arc.pin]) for result in results for arc in result.arcs
+                      for estimate in (result.estimates[(arc.name, edge)] for edge in waveform.EDGES))
+
+        # fixed point
         rounds = []
         for number in range(self.config.range_rounds):
             grown = self._slowest_at_limit(corner, results, slowest, number)
@@ -423,16 +380,18 @@ class Characteriser:
         top = round_up(max(grown, slowest) * (1 + limits.SLEW_CLOSURE_TOLERANCE), TOP_DIGITS)
         if not fastest < top:
             raise CellFailure(f"{corner.name}: the fastest output slew {fastest:.4g} s is not below max_transition {top:.4g} s")
+
+        # indexes
         slews = [waveform._round(value) for value in measure.geometric(fastest, top, self.config.grid)]
         loads = {}
-        for r in results:
-            r.loads = {}
-            for pin, heaviest in r.max_capacitance.items():
+        for result in results:
+            result.loads = {}
+            for pin, heaviest in result.max_capacitance.items():
                 if not smallest < heaviest:
-                    raise CellFailure(f"{r.cell.name}: max_capacitance {heaviest:.4g} F of {pin} is not above the "
+                    raise CellFailure(f"{result.cell.name}: max_capacitance {heaviest:.4g} F of {pin} is not above the "
                                       f"smallest input capacitance {smallest:.4g} F")
-                r.loads[pin] = [waveform._round(c) for c in measure.geometric(smallest, heaviest, self.config.grid)]
-            loads[r.cell.name] = r.loads
+                result.loads[pin] = [waveform._round(c) for c in measure.geometric(smallest, heaviest, self.config.grid)]
+            loads[result.cell.name] = result.loads
         return Ranges(slews=slews, max_transition=top, loads=loads, smallest_capacitance=smallest,
                       fastest_slew=fastest, rounds=rounds)
 
@@ -440,27 +399,27 @@ class Characteriser:
         """The slowest output slew of every arc, edge and side state at its pin's max_capacitance, input at `slew`."""
         drivers = driver_waveforms(corner, [slew])
         sets = []
-        for r in results:
-            for arc in r.arcs:
-                load = r.max_capacitance[arc.pin]
+        for result in results:
+            for arc in result.arcs:
+                load = result.max_capacitance[arc.pin]
                 for side_number, side in enumerate(arc.sides):
                     points = []
                     for out_edge in waveform.EDGES:
                         in_edge = arc.input_edge(out_edge)
-                        stop = self.window(drivers, r.estimates[(arc.name, out_edge)], in_edge, slew, load)
+                        stop = self.window(drivers, result.estimates[(arc.name, out_edge)], in_edge, slew, load)
                         points.append(make_point(out_edge, corner, drivers, in_edge, out_edge, slew, load, stop, side))
-                    sets.append(PointSet(f"{r.cell.name}.{corner.name}.range{number}.{arc.name}.s{side_number}", "range",
-                                         r.cell, corner, arc, side, points))
+                    sets.append(PointSet(f"{result.cell.name}.{corner.name}.range{number}.{arc.name}.s{side_number}", "range",
+                                         result.cell, corner, arc, side, points))
         run_sets(self.runner, self.kit, self.config, sets)
-        by_cell = {r.cell.name: r for r in results}
+        by_cell = {result.cell.name: result for result in results}
         slews = []
-        for s in sets:
-            by_cell[s.cell.name].points += len(s.points)
-            if s.failed:
-                raise CellFailure(f"{corner.name}: ranges: {s.failed}")
-            for key, point in s.points.items():
+        for point_set in sets:
+            by_cell[point_set.cell.name].points += len(point_set.points)
+            if point_set.failed:
+                raise CellFailure(f"{corner.name}: ranges: {point_set.failed}")
+            for key, point in point_set.points.items():
                 try:
-                    slews.append(measure.timing(s.results[key], point, corner.derate, f"{s.name} {key}")[1])
+                    slews.append(measure.timing(point_set.results[key], point, corner.derate, f"{point_set.name} {key}")[1])
                 except measure.MeasureError as error:
                     raise CellFailure(f"{corner.name}: ranges: {error}")
         return max(slews)
@@ -473,138 +432,144 @@ class Characteriser:
 
     def tables(self, corner, results, slews):
         drivers = driver_waveforms(corner, slews)
-        work = []      # (result, arc, out edge, grid state)
-        for r in results:
-            if r.failures:
+        grids = []      # per arc and output edge: its indexes, simulated points and checked centres
+        for result in results:
+            if result.failures:
                 continue
-            for arc in r.arcs:
+            for arc in result.arcs:
                 for out_edge in waveform.EDGES:
-                    work.append({"result": r, "arc": arc, "out": out_edge, "slews": list(slews), "loads": list(r.loads[arc.pin]),
-                                 "done": {}, "checked": {}, "drivers": drivers})
+                    grids.append({"result": result, "arc": arc, "out": out_edge, "slews": list(slews),
+                                  "loads": list(result.loads[arc.pin]), "done": {}, "checked": {}, "drivers": drivers})
+
         # grid points, then rounds of centre checks and added points
-        self._simulate(corner, work, lambda w: [(s, c) for s in w["slews"] for c in w["loads"]])
-        for round_ in range(self.config.refine_rounds + 1):
-            self._simulate(corner, work, self._centres)
+        self._simulate(corner, grids, _grid_points)
+        for number in range(self.config.refine_rounds + 1):
+            self._simulate(corner, grids, self._centres)
             growing = False
-            for w in work:
-                if w.get("failed"):
+            for grid in grids:
+                if grid.get("failed"):
                     continue
-                added = self._refine(w, last=round_ == self.config.refine_rounds)
-                growing |= added
+                growing |= self._refine(grid, last=number == self.config.refine_rounds)
             if not growing:
                 break
-            self._simulate(corner, work, lambda w: [(s, c) for s in w["slews"] for c in w["loads"]])
-        for w in work:
-            r = w["result"]
-            if w.get("failed"):
-                r.failures.append(w["failed"])
+            self._simulate(corner, grids, _grid_points)
+
+        # tables, and those still missing at a centre left out
+        for grid in grids:
+            result = grid["result"]
+            if grid.get("failed"):
+                result.failures.append(grid["failed"])
                 continue
-            table = self._table(w)
-            r.tables[(w["arc"].name, w["out"])] = table
+            table = self._table(grid)
+            result.tables[(grid["arc"].name, grid["out"])] = table
             if table.worst_centre > 1.0:
-                r.left_out[(w["arc"].name, w["out"])] = table.worst_centre_text
+                result.left_out[(grid["arc"].name, grid["out"])] = table.worst_centre_text
 
-    def _centres(self, w):
-        s, c = w["slews"], w["loads"]
-        return [((s[i] + s[i + 1]) / 2, (c[j] + c[j + 1]) / 2) for i in range(len(s) - 1) for j in range(len(c) - 1)
-                if ((s[i] + s[i + 1]) / 2, (c[j] + c[j + 1]) / 2) not in w["checked"]]
+    def _centres(self, grid):
+        slews, loads = grid["slews"], grid["loads"]
+        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        return [centre for centre in centres if centre not in grid["checked"]]
 
-    def _simulate(self, corner, work, wanted):
+    def _simulate(self, corner, grids, wanted):
         sets, owners = [], []
-        for w in work:
-            if w.get("failed"):
+        for grid in grids:
+            if grid.get("failed"):
                 continue
-            r, arc, out_edge = w["result"], w["arc"], w["out"]
+            result, arc, out_edge = grid["result"], grid["arc"], grid["out"]
             in_edge = arc.input_edge(out_edge)
-            estimate = r.estimates[(arc.name, out_edge)]
+            estimate = result.estimates[(arc.name, out_edge)]
             for number, side in enumerate(arc.sides):
                 points = []
-                for slew, load in wanted(w):
-                    if (slew, load, number) in w["done"]:
+                for slew, load in wanted(grid):
+                    if (slew, load, number) in grid["done"]:
                         continue
-                    key = f"p{len(w['done']) + len(points)}"
-                    stop = self.window(w["drivers"], estimate, in_edge, slew, load)
-                    energy_stop = max(self.window(w["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES),
+                    key = f"p{len(grid['done']) + len(points)}"
+                    stop = self.window(grid["drivers"], estimate, in_edge, slew, load)
+                    energy_stop = max(self.window(grid["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES),
                                       corner.energy_floor)
-                    points.append(make_point(key, corner, w["drivers"], in_edge, out_edge, slew, load, stop, side,
+                    points.append(make_point(key, corner, grid["drivers"], in_edge, out_edge, slew, load, stop, side,
                                              energy_stop))
                 if points:
-                    name = f"{r.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(w['done'])}"
-                    sets.append(PointSet(name, "arc", r.cell, corner, arc, side, points))
-                    owners.append((w, number))
+                    name = f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
+                    sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points))
+                    owners.append((grid, number))
         if not sets:
             return
         run_sets(self.runner, self.kit, self.config, sets)
-        for s, (w, number) in zip(sets, owners):
-            r = w["result"]
-            r.points += len(s.points)
-            if s.failed:
-                w["failed"] = f"{w['arc'].name}/{w['out']}: {s.failed}"
+
+        # figures of every point, or the arc edge fails
+        for point_set, (grid, number) in zip(sets, owners):
+            result = grid["result"]
+            result.points += len(point_set.points)
+            if point_set.failed:
+                grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {point_set.failed}"
                 continue
             try:
-                leak = self._leakage_pair(r, w["arc"], w["arc"].input_edge(w["out"]), s.side)
-                for key, point in s.points.items():
-                    where = f"{s.name} {key}"
-                    delay, slew = measure.timing(s.results[key], point, corner.derate, where)
-                    joules = measure.energy(s.results[key], point, r.cell, corner.vdd, *leak, where)
-                    w["done"][(point["slew"], point["load"], number)] = (delay, slew, joules)
+                leakage = self._leakage_pair(result, grid["arc"], grid["arc"].input_edge(grid["out"]), point_set.side)
+                for key, point in point_set.points.items():
+                    where = f"{point_set.name} {key}"
+                    delay, slew = measure.timing(point_set.results[key], point, corner.derate, where)
+                    joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage, where)
+                    grid["done"][(point["slew"], point["load"], number)] = (delay, slew, joules)
             except (measure.MeasureError, CellFailure) as error:
-                w["failed"] = f"{w['arc'].name}/{w['out']}: {error}"
+                grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
 
-    def _leakage_pair(self, r, arc, in_edge, side):
-        before, after = arcs_mod.edge_states(r.cell.inputs, arc.related, in_edge, side)
+    def _leakage_pair(self, result, arc, in_edge, side):
+        before, after = arcs_mod.edge_states(result.cell.inputs, arc.related, in_edge, side)
         try:
-            return r.leakage[before], r.leakage[after]
+            return result.leakage[before], result.leakage[after]
         except KeyError as missing:
             raise CellFailure(f"no leakage for state {missing}")
 
-    def _figure(self, w, slew, load):
+    def _figure(self, grid, slew, load):
         """(delay, slew, energy) of the slowest side state at a simulated point."""
-        found = [w["done"][(slew, load, number)] for number in range(len(w["arc"].sides))]
-        slowest = max(found, key=lambda figures: figures[0])
-        return slowest
+        found = [grid["done"][(slew, load, number)] for number in range(len(grid["arc"].sides))]
+        return max(found, key=lambda figures: figures[0])
 
-    def _refine(self, w, last):
+    def _refine(self, grid, last):
         """Checks centres against bilinear reading; adds index points where they miss by more than half the bound."""
-        limits_ = self.spec["limits"]
-        s, c = w["slews"], w["loads"]
-        delay = np.array([[self._figure(w, a, b)[0] for b in c] for a in s])
-        trans = np.array([[self._figure(w, a, b)[1] for b in c] for a in s])
-        add_s, add_c = set(), set()
-        for i, j in itertools.product(range(len(s) - 1), range(len(c) - 1)):
-            centre = ((s[i] + s[i + 1]) / 2, (c[j] + c[j + 1]) / 2)
-            if (*centre, 0) not in w["done"]:
+        bounds = self.spec["limits"]
+        slews, loads = grid["slews"], grid["loads"]
+        delay = np.array([[self._figure(grid, slew, load)[0] for load in loads] for slew in slews])
+        transition = np.array([[self._figure(grid, slew, load)[1] for load in loads] for slew in slews])
+
+        # each centre against the tables
+        new_slews, new_loads = set(), set()
+        for i, j in itertools.product(range(len(slews) - 1), range(len(loads) - 1)):
+            centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            if (*centre, 0) not in grid["done"]:
                 continue
-            direct = self._figure(w, *centre)
+            direct = self._figure(grid, *centre)
             worst = 0.0
-            for values, found in ((delay, direct[0]), (trans, direct[1])):
-                table = measure.interpolate(s, c, values, *centre)
-                worst = max(worst, abs(table - found) / limits.arc_tolerance(limits_, found))
-            w["checked"][centre] = worst
+            for values, found in ((delay, direct[0]), (transition, direct[1])):
+                read = measure.interpolate(slews, loads, values, *centre)
+                worst = max(worst, abs(read - found) / limits.arc_tolerance(bounds, found))
+            grid["checked"][centre] = worst
             if worst > limits.REFINE_SHARE_OF_ARC_BOUND:
-                add_s.add(waveform._round(centre[0]))
-                add_c.add(waveform._round(centre[1]))
-        if last or not (add_s or add_c):
+                new_slews.add(waveform._round(centre[0]))
+                new_loads.add(waveform._round(centre[1]))
+        if last or not (new_slews or new_loads):
             return False
-        room_s = self.config.max_index - len(s)
-        room_c = self.config.max_index - len(c)
-        add_s = sorted(add_s - set(s))[:max(room_s, 0)]
-        add_c = sorted(add_c - set(c))[:max(room_c, 0)]
-        if not add_s and not add_c:
+
+        # new index points, up to the cap
+        new_slews = sorted(new_slews - set(slews))[:max(self.config.max_index - len(slews), 0)]
+        new_loads = sorted(new_loads - set(loads))[:max(self.config.max_index - len(loads), 0)]
+        if not new_slews and not new_loads:
             return False
-        w["slews"] = sorted(s + add_s)
-        w["loads"] = sorted(c + add_c)
+        grid["slews"] = sorted(slews + new_slews)
+        grid["loads"] = sorted(loads + new_loads)
         # the old centres no longer lie at centres of the new grid
-        w["checked"] = {}
+        grid["checked"] = {}
         return True
 
-    def _table(self, w):
-        s, c = w["slews"], w["loads"]
-        figures = [[self._figure(w, a, b) for b in c] for a in s]
-        table = Table(slews=s, loads=c, delay=np.array([[f[0] for f in row] for row in figures]),
-                      transition=np.array([[f[1] for f in row] for row in figures]),
-                      energy=np.array([[f[2] for f in row] for row in figures]))
-        worst = max(w["checked"].items(), key=lambda item: item[1], default=(None, 0.0))
+    def _table(self, grid):
+        slews, loads = grid["slews"], grid["loads"]
+        figures = [[self._figure(grid, slew, load) for load in loads] for slew in slews]
+        table = Table(slews=slews, loads=loads, delay=np.array([[point[0] for point in row] for row in figures]),
+                      transition=np.array([[point[1] for point in row] for row in figures]),
+                      energy=np.array([[point[2] for point in row] for row in figures]))
+        worst = max(grid["checked"].items(), key=lambda item: item[1], default=(None, 0.0))
         table.worst_centre = worst[1]
         if worst[0]:
             table.worst_centre_text = (f"worst between-point error {worst[1]:.2f} of the arc bound at slew "
@@ -613,21 +578,37 @@ class Characteriser:
 
     # the whole flow
 
-    def run(self):
+    def reuse(self, ranges, results):
+        """Stored ranges for a partial run: its cells take the load indexes that the full run gave them."""
+        for result in results:
+            if result.cell.name not in ranges.loads:
+                raise CellFailure(f"the stored ranges hold no load index of {result.cell.name}")
+            result.loads = ranges.loads[result.cell.name]
+        return ranges
+
+    def run(self, stored=None):
+        """Libraries of every corner; a partial run passes the full run's ranges by corner as `stored`."""
         by_corner = {}
         for corner in self.config.corners:
             by_corner[corner.name] = [CellResult(cell=cell, corner=corner, max_capacitance=self.kit.max_capacitance(cell.name))
                                       for cell in self.cells]
         everything = [r for results in by_corner.values() for r in results]
+        phase("DC: truth table and leakage", len(everything))
         self.dc(everything)
+        phase("probe: capacitance and estimates", len(everything))
         self.probe([r for r in everything if not r.failures])
         for corner in self.config.corners:
             results = by_corner[corner.name]
             try:
-                ranges = self.ranges(corner, results)
+                if stored is None:
+                    phase(f"ranges at {corner.name}: max_transition fixed point", len(results))
+                    ranges = self.ranges(corner, results)
+                else:
+                    ranges = self.reuse(stored[corner.name], results)
             except CellFailure as error:
                 self.failed_corners[corner.name] = str(error)
                 continue
+            phase(f"tables at {corner.name}, with their energy", len(results))
             self.tables(corner, results, ranges.slews)
             self.libraries[corner.name] = {"corner": corner, "results": results, "ranges": ranges,
                                            "slews": ranges.slews, "max_transition": ranges.max_transition,

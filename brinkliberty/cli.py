@@ -1,21 +1,31 @@
 """The brinkliberty command line."""
 import argparse
+import dataclasses
 import json
 import os
+import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import characterise, kit, liberty, pending, report, second
-from .jobs import Runner
+from .config import ConfigError, load_config
+from .jobs import JobError, Runner
 
 
-def library_path(root, corner):
-    return Path(root) / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+LIB = Path("build") / "lib"
+# where a full run sets the last libraries aside; no signoff glob under build/lib reaches it
+ASIDE = Path("build") / "lib.previous"
+RANGES = Path("build") / "ranges"
+PARTIAL = Path("build") / "partial"
 
 
-def write_libraries(work, config, run_id, libraries, folder):
+class RunError(Exception):
+    pass
+
+
+def write_libraries(work, config, run_id, libraries, folder, partial=None):
     """{corner: path} of one Liberty file per corner under folder, from the results as they stand."""
     header = work.kit.header()
     paths = {}
@@ -28,6 +38,8 @@ def write_libraries(work, config, run_id, libraries, folder):
                   f"Kit files read: {work.kit.verilog.name}, {work.kit.lef.name}, header conventions and "
                   f"max_capacitance of {work.kit.typical_lib.name}.",
                   "Vshape is the reference's starting value, not yet fitted on sky130."]
+        if partial:
+            banner.insert(2, partial)
         writer = liberty.Writer(header, lib["corner"], lib["slews"], lib["max_transition"], lib["drivers"], banner)
         path = folder / name / f"brinkliberty_sky130_fd_sc_hd__{name}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -37,35 +49,40 @@ def write_libraries(work, config, run_id, libraries, folder):
     return paths
 
 
-def cmd_characterise(args):
-    root = Path(args.root)
-    config = characterise.load_config(args.config, root)
-    run_id = args.run or f"{config.name}-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
-    workers = args.workers or config.workers or os.cpu_count()
-    # the kit is read before the run folder exists, so a bad cell or kit writes nothing
-    work = characterise.Characteriser(config, None, root)
-    runner = work.runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
-    libraries = work.run()
+def stored_ranges(root, config, corners):
+    """{corner: Ranges} of the last full run of this configuration, for a partial run."""
+    path = Path(root) / RANGES / f"{config.name}.json"
+    if not path.is_file():
+        raise RunError(f"a partial run reuses the ranges of the last full run of {config.path}, and {path} is "
+                       f"missing: run brinkliberty characterise {config.path} in full first")
+    data = json.loads(path.read_text())
+    missing = [corner for corner in corners if corner not in data.get("corners", {})]
+    if missing:
+        raise RunError(f"{path} (run {data.get('run')}) holds no ranges of {', '.join(missing)}: run "
+                       f"brinkliberty characterise {config.path} in full first")
+    try:
+        return data["run"], {corner: characterise.Ranges.from_data(data["corners"][corner]) for corner in corners}
+    except characterise.CellFailure as error:
+        raise RunError(f"{path}: {error}")
 
-    # second simulation of the staged libraries; a miss leaves its table or cell out
-    staged = write_libraries(work, config, run_id, libraries, runner.folder / "staged")
-    judged = second.run(work.kit, config, runner, [(libraries[name]["corner"], path, libraries[name]["slews"])
-                                                   for name, path in staged.items()])
-    second_out = second.leave_out(judged, libraries)
-    reports = root / "build" / "reports"
-    reports.mkdir(parents=True, exist_ok=True)
-    (reports / "second.md").write_text(second.markdown(judged, run_id))
-    paths = write_libraries(work, config, run_id, libraries, root / "build" / "lib")
 
+def selected(wanted, known, what, config):
+    unknown = [name for name in wanted if name not in known]
+    if unknown:
+        raise RunError(f"{config.path} has no {what} {', '.join(unknown)}")
+    return [name for name in known if name in wanted]
+
+
+def summary_of(run_id, config, libraries, failed_corners, paths, root):
     summary = {"run": run_id, "config": config.path, "corners": {}}
-    for name, why in work.failed_corners.items():
+    for name, why in failed_corners.items():
         summary["corners"][name] = {"failed": why}
     for name, lib in libraries.items():
         summary["corners"][name] = {
             "library": str(paths[name].relative_to(root)),
             "max_transition_s": lib["max_transition"],
             "slews_s": lib["slews"],
-            "ranges": {"run": run_id, **lib["ranges"].data()},
+            "ranges": lib["ranges"].data(),
             "cells": {r.cell.name: {
                 "failures": r.failures,
                 "left_out": {f"{arc}/{edge}": why for (arc, edge), why in r.left_out.items()},
@@ -80,26 +97,92 @@ def cmd_characterise(args):
                            for (arc, edge), t in r.tables.items()},
             } for r in lib["results"]},
         }
+    return summary
+
+
+def left_out_verdict(root, summary):
+    """Prints every part the run left out with its reason; 1 if any of them has no row in signoff/pending."""
+    needed = pending.left_out_items(summary)
+    rows = pending.read(Path(root) / "signoff" / "pending")
+    listed = {key for key, _ in rows}
+    for key, why in needed:
+        print(f"left out {key}: {why}" + ("" if key in listed else " [no row in signoff/pending]"), file=sys.stderr)
+    return 1 if pending.unlisted(needed, rows) else 0
+
+
+def set_aside(root):
+    """Moves the last libraries out of build/lib, so that an interrupted run leaves none there."""
+    lib, aside = Path(root) / LIB, Path(root) / ASIDE
+    if aside.exists():
+        shutil.rmtree(aside)
+    if lib.exists():
+        lib.rename(aside)
+
+
+def cmd_characterise(args):
+    root = Path(args.root)
+    config = load_config(args.config, root)
+    partial = bool(args.cell or args.corner)
+    run_id = args.run or f"{config.name}-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
+    workers = args.workers or config.workers or os.cpu_count()
+    stored, partial_line = None, None
+    if partial:
+        cells = selected(args.cell, config.cells, "cell", config) if args.cell else config.cells
+        corners = selected(args.corner, [c.name for c in config.corners], "corner", config) if args.corner else \
+            [c.name for c in config.corners]
+        ranges_run, stored = stored_ranges(root, config, corners)
+        config = dataclasses.replace(config, cells=cells, corners=[c for c in config.corners if c.name in corners])
+        partial_line = (f"Partial run of {', '.join(cells)} at {', '.join(corners)}, on the ranges of full run "
+                        f"{ranges_run}; not the full library.")
+    # the kit is read before the run folder exists, so a bad cell or kit writes nothing
+    work = characterise.Characteriser(config, None, root)
+    runner = work.runner = Runner(root, run_id, workers, {"file": config.path, "partial": partial_line, **config.raw})
+    out = root / PARTIAL / run_id if partial else root / LIB
+    if not partial:
+        set_aside(root)
+    libraries = work.run(stored)
+
+    # second simulation of the staged libraries; a miss leaves its table or cell out
+    print("== second simulation: capacitance, leakage and energy", file=sys.stderr, flush=True)
+    staged = write_libraries(work, config, run_id, libraries, runner.folder / "staged", partial_line)
+    judged = second.run(work.kit, config, runner, [(libraries[name]["corner"], path, libraries[name]["slews"])
+                                                   for name, path in staged.items()])
+    second.leave_out(judged, libraries)
+    reports = out if partial else root / "build" / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "second.md").write_text(second.markdown(judged, run_id))
+
+    # Liberty into the run's folder, moved into place whole, and the summary last
+    print("== Liberty", file=sys.stderr, flush=True)
+    (runner.folder / "lib").mkdir(parents=True, exist_ok=True)
+    written = write_libraries(work, config, run_id, libraries, runner.folder / "lib", partial_line)
+    paths = {name: out / path.relative_to(runner.folder / "lib") for name, path in written.items()}
+    summary = summary_of(run_id, config, libraries, work.failed_corners, paths, root)
+    if partial:
+        summary["partial"] = partial_line
     manifest = runner.manifest({"summary": summary})
-    (runner.folder / "ranges.json").write_text(json.dumps(
-        {name: data["ranges"] for name, data in summary["corners"].items() if "ranges" in data}, indent=1))
-    (root / "build" / "lib").mkdir(parents=True, exist_ok=True)
-    (root / "build" / "lib" / "summary.json").write_text(json.dumps(summary, indent=1))
-    failed = [(name, r.cell.name, r.failures) for name, lib in libraries.items() for r in lib["results"] if r.failures]
-    for name, why in work.failed_corners.items():
-        print(f"left out corner {name}: {why}", file=sys.stderr)
-    for name, cell, why in failed:
-        print(f"left out {cell} at {name}: {why[0]}", file=sys.stderr)
-    for key, why in second_out:
-        print(f"left out {key}: {why}", file=sys.stderr)
-    print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s", file=sys.stderr)
-    return 0
+    ranges = {"run": run_id, "corners": {name: data["ranges"] for name, data in summary["corners"].items()
+                                         if "ranges" in data}}
+    (runner.folder / "ranges.json").write_text(json.dumps(ranges, indent=1))
+    if not partial:
+        (root / RANGES).mkdir(parents=True, exist_ok=True)
+        (root / RANGES / f"{config.name}.json").write_text(json.dumps(ranges, indent=1))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        shutil.rmtree(out)
+    (runner.folder / "lib").rename(out)
+    (out / "summary.json").write_text(json.dumps(summary, indent=1))
+
+    status = left_out_verdict(root, summary)
+    print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s"
+          + (f"; partial, written to {out}" if partial else ""), file=sys.stderr)
+    return status
 
 
 def cmd_extract(args):
     """The C-extracted netlists of the configuration's cells, by signoff, which simulates these very netlists."""
     root = Path(args.root)
-    config = characterise.load_config(args.config, root)
+    config = load_config(args.config, root)
     command = kit.EXTRACT_COMMAND.split() + list(config.cells)
     try:
         done = subprocess.run(command, cwd=root)
@@ -124,7 +207,7 @@ def _summary(root):
 def cmd_check(args):
     """Open items that name a gate, left-out parts without a row, and CI parts over their run counts."""
     root = Path(args.root)
-    config = characterise.load_config(args.config, root)
+    config = load_config(args.config, root)
     summary = _summary(root)
     if summary["config"] != config.path:
         print(f"the last characterisation ran {summary['config']}, not {config.path}", file=sys.stderr)
@@ -156,7 +239,7 @@ def cmd_check(args):
 
 def cmd_report(args):
     root = Path(args.root)
-    config = characterise.load_config(args.config, root)
+    config = load_config(args.config, root)
     summary = _summary(root)
     data = report.manifest(root, summary["run"])
     load, per_transistor = report.setup_costs(root)
@@ -183,7 +266,7 @@ def cmd_samples(args):
     if not cost.is_file():
         raise SystemExit(f"{cost} is missing: run brinkliberty report first")
     (root / "reports" / "cost.md").write_text(cost.read_text())
-    config = characterise.load_config(summary["config"], root)
+    config = load_config(summary["config"], root)
     (root / "reports" / "grids.md").write_text(report.grids_markdown(summary, config.max_index))
     (root / "reports" / "second.md").write_text((root / "build" / "reports" / "second.md").read_text())
     verdict = root / "build" / "signoff" / "brinkliberty" / "report.json"
@@ -196,31 +279,45 @@ def cmd_samples(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="brinkliberty")
+    parser.add_argument("--debug", action="store_true", help="show the traceback of an error")
     sub = parser.add_subparsers(dest="command", required=True)
     extract = sub.add_parser("extract", help="C-extract the configuration's cells with signoff extract")
     extract.add_argument("config")
     extract.add_argument("--root", default=".")
     extract.set_defaults(func=cmd_extract)
-    one = sub.add_parser("characterise", help="characterise the cells of a configuration and write Liberty")
-    one.add_argument("config")
-    one.add_argument("--run", help="run id (default: configuration name and UTC time)")
-    one.add_argument("--workers", type=int, default=0)
-    one.add_argument("--root", default=".")
-    one.set_defaults(func=cmd_characterise)
-    two = sub.add_parser("check", help="open items, left-out parts and CI run counts")
-    two.add_argument("config")
-    two.add_argument("--root", default=".")
-    two.set_defaults(func=cmd_check)
-    three = sub.add_parser("report", help="the cost table of the last run")
-    three.add_argument("config")
-    three.add_argument("--out")
-    three.add_argument("--root", default=".")
-    three.set_defaults(func=cmd_report)
-    four = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
-    four.add_argument("--root", default=".")
-    four.set_defaults(func=cmd_samples)
+    run = sub.add_parser("characterise", help="characterise the cells of a configuration and write Liberty")
+    run.add_argument("config")
+    run.add_argument("--run", help="run id (default: configuration name and UTC time)")
+    run.add_argument("--workers", type=int, default=0)
+    run.add_argument("--cell", action="append", default=[], help="a partial run of this cell (repeatable)")
+    run.add_argument("--corner", action="append", default=[], help="a partial run at this corner (repeatable)")
+    run.add_argument("--root", default=".")
+    run.set_defaults(func=cmd_characterise)
+    check = sub.add_parser("check", help="open items, left-out parts and CI run counts")
+    check.add_argument("config")
+    check.add_argument("--root", default=".")
+    check.set_defaults(func=cmd_check)
+    cost = sub.add_parser("report", help="the cost table of the last run")
+    cost.add_argument("config")
+    cost.add_argument("--out")
+    cost.add_argument("--root", default=".")
+    cost.set_defaults(func=cmd_report)
+    samples = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
+    samples.add_argument("--root", default=".")
+    samples.set_defaults(func=cmd_samples)
     args = parser.parse_args(argv)
-    return args.func(args)
+    try:
+        return args.func(args)
+    except EXPECTED as error:
+        if args.debug:
+            raise
+        print(f"brinkliberty {args.command}: {error}", file=sys.stderr)
+        return 2
+
+
+# errors that say what is wrong in one line; any other is a fault of the code and keeps its traceback
+EXPECTED = (ConfigError, RunError, JobError, kit.KitError, pending.PendingError, report.CostError,
+            second.SecondError, FileNotFoundError, characterise.CellFailure)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Runs ngspice jobs in a pool: one run folder a job, one thread an ngspice run."""
 import json
+import math
 import os
 import re
 import subprocess
@@ -8,6 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+# ngspice's echo prints some results as `name=value` (i_vgnd, though not i_vnb)
 RESULT = re.compile(r"^@ (\S+) ([^\s=]+) ?= ?(.*)$")
 # ngspice reports a measure that found no crossing this way; such a point is retried, not failed here
 MEASURE_NOISE = re.compile(r"measure|no such variable|failed!|out of interval|meas tran", re.I)
@@ -24,22 +26,36 @@ class Job:
         self.name, self.kind, self.cell, self.corner = name, kind, cell, corner
         self.deck, self.points = deck, points
         self.results, self.seconds, self.status, self.errors = {}, 0.0, "new", []
+        self.crashed, self.retried, self.history = False, False, []
 
 
 def parse(text, keys):
-    """{key: {name: float or None}} from the deck's '@ key name = value' lines; None where a measure was unset."""
+    """{key: {name: float or None}} from the deck's '@ key name = value' lines; None where a measure was unset.
+
+    Any other line that starts with '@ ' raises, as does a value that is neither empty nor a finite number.
+    """
     found = {key: {} for key in keys}
     for line in text.splitlines():
-        match = RESULT.match(line.strip())
-        if not match:
+        line = line.strip()
+        if not line.startswith("@ "):
             continue
+        match = RESULT.match(line)
+        if not match:
+            raise JobError(f"unparsed result line: {line}")
         key, name, value = match.groups()
         if key not in found:
             raise JobError(f"ngspice printed a result for unknown point {key}")
-        try:
-            found[key][name] = float(value)
-        except ValueError:
+        value = value.strip()
+        if not value:
             found[key][name] = None
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise JobError(f"unparsed value in result line: {line}")
+        if not math.isfinite(number):
+            raise JobError(f"no finite value in result line: {line}")
+        found[key][name] = number
     return found
 
 
@@ -57,6 +73,7 @@ def ngspice_version():
 
 
 def run_one(job, folder):
+    """Runs a job once in folder; job.crashed where the process failed without an error from the deck."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(job.deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -69,7 +86,10 @@ def run_one(job, folder):
     log = done.stdout + "\n" + done.stderr
     (folder / "ngspice.log").write_text(log)
     job.errors = errors_in(log)
-    if done.returncode != 0:
+    job.crashed = done.returncode < 0 or (done.returncode != 0 and not job.errors)
+    if done.returncode < 0:
+        job.errors.insert(0, f"ngspice was killed by signal {-done.returncode}")
+    elif done.returncode != 0:
         job.errors.insert(0, f"ngspice exited with {done.returncode}")
     if job.errors:
         job.status = "failed"
@@ -101,13 +121,34 @@ class Runner:
     def run(self, jobs):
         """Runs jobs and returns them with results; failed jobs keep their errors for the caller to fail its cell."""
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {pool.submit(run_one, job, self.folder / job.name): job for job in jobs}
-            for future in as_completed(futures):
+            futures = {pool.submit(self.run_with_retry, job): job for job in jobs}
+            for count, future in enumerate(as_completed(futures), 1):
                 job = future.result()
                 self.done.append(job)
-                print(f"[{self.run_id}] {job.status:6s} {job.name} ({len(job.points)} points, {job.seconds:.1f} s)"
+                print(f"[{self.run_id} {count}/{len(jobs)}, {time.time() - self.started:.0f} s] {job.status:6s} "
+                      f"{job.name} ({len(job.points)} points, {job.seconds:.1f} s"
+                      + (", retried)" if job.retried else ")")
                       + (f": {job.errors[0]}" if job.errors else ""), file=sys.stderr, flush=True)
         return jobs
+
+    def run_with_retry(self, job):
+        """Runs a job, and once more in a fresh folder if its process failed.
+
+        Only a process failure is retried (a signal, or an exit code with no error from the deck), because
+        ngspice gives the same error from the same deck every time.
+        """
+        run_one(job, self.folder / job.name)
+        if not job.crashed:
+            return job
+
+        job.retried = True
+        job.history.append("; ".join(job.errors))
+        first_seconds = job.seconds
+        run_one(job, self.folder / f"{job.name}.retry")
+        job.seconds += first_seconds
+        if job.status == "failed":
+            job.errors = job.history + [f"retry: {error}" for error in job.errors]
+        return job
 
     def manifest(self, extra=None):
         data = {
@@ -120,7 +161,8 @@ class Runner:
             "wall_seconds": round(time.time() - self.started, 2),
             "jobs": [{"name": job.name, "kind": job.kind, "cell": job.cell, "corner": job.corner,
                       "points": len(job.points), "seconds": round(job.seconds, 3), "status": job.status,
-                      "errors": job.errors[:3]} for job in self.done],
+                      "errors": job.errors[:3], "retried": job.retried, "history": job.history}
+                     for job in self.done],
         }
         data.update(extra or {})
         (self.folder / "manifest.json").write_text(json.dumps(data, indent=1))

@@ -7,7 +7,6 @@ from pathlib import Path
 KIT_NAME = "sky130hd"
 LIBRARY = "sky130_fd_sc_hd"
 PRIMITIVES = {"and", "or", "nand", "nor", "xor", "xnor", "not", "buf"}
-SUPPLY_NAMES = ("VPWR", "KAPWR", "VGND", "VPB", "VNB")
 EXTRACTED = Path("build") / "extracted"
 EXTRACT_COMMAND = "signoff extract signoff/brinkliberty.toml"
 
@@ -49,7 +48,6 @@ class Kit:
         self.extracted = Path(extracted)
         self.verilog = self.ref / "verilog" / f"{LIBRARY}.v"
         self.lef = self.ref / "lef" / f"{LIBRARY}.lef"
-        self.techlef = self.ref / "techlef" / f"{LIBRARY}__nom.tlef"
         self.typical_lib = self.ref / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
         for path in (self.verilog, self.lef, self.typical_lib, self.combined / "sky130.lib.spice"):
             if not path.is_file():
@@ -60,10 +58,6 @@ class Kit:
         if path not in self._texts:
             self._texts[path] = Path(path).read_text(errors="replace")
         return self._texts[path]
-
-    def files(self):
-        return {"netlists": str(self.extracted), "verilog": str(self.verilog), "lef": str(self.lef),
-                "liberty_header": str(self.typical_lib), "models": str(self.combined / "sky130.lib.spice")}
 
     # device models
 
@@ -93,9 +87,10 @@ class Kit:
     # cells
 
     def cell(self, name):
-        ports, netlist, count, capacitors, path = self._netlist(name)
+        # the kit's own views first, so a cell that the kit lacks is named as such
         inputs, outputs, functions = self._function(name)
         area, supplies = self._lef(name)
+        ports, netlist, count, capacitors, path = self._netlist(name)
         for pin in inputs + outputs:
             if pin not in ports:
                 raise KitError(f"{name}: Verilog pin {pin} is not a port of the netlist")
@@ -153,7 +148,7 @@ class Kit:
                 found = match
                 break
         if not found:
-            raise KitError(f"no functional model of {name} in {self.verilog}")
+            raise KitError(f"no cell {name} in the kit (no functional model in {self.verilog}); check its name")
         body = re.sub(r"//[^\n]*", "", found.group(2))
         inputs = re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M)
         outputs = re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M)
@@ -244,9 +239,6 @@ class Kit:
             raise KitError(f"{self.typical_lib}: header lacks {missing or 'capacitive_load_unit, templates or voltage_map'}")
         found = {key: attributes[key].strip('"') for key in wanted}
         found["capacitive_load_unit"] = (float(load.group(1)), load.group(2))
-        found["voltage_names"] = voltage_names
-        found["index_count"] = int(template.group(2))
-        found["violation_delay_degrade_pct"] = 10.0
         return found
 
 

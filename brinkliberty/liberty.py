@@ -5,6 +5,7 @@ import numpy as np
 
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 BIAS = {"VPB": "nwell", "VNB": "pwell"}
+GROUND = "VGND"
 
 
 def number(value):
@@ -38,90 +39,110 @@ class Writer:
         self.emit(depth, "}")
 
     def cell(self, result):
-        cell, corner = result.cell, self.corner
-        supply = primary_supply(cell)
-        ground = "VGND"
-        depth = 1
-        self.emit(depth, f'cell ("{cell.name}") {{')
-        for when, watts in sorted(result.leakage.items()):
-            self.emit(depth + 1, "leakage_power () {")
-            self.emit(depth + 2, f"value : {number(watts * NW)};")
-            self.emit(depth + 2, f'when : "{when}";')
-            self.emit(depth + 1, "}")
-        if supply == "KAPWR":
-            self.emit(depth + 1, 'always_on : "true";')
-        enable = isolation_enable(cell)
-        if enable:
-            self.emit(depth + 1, 'is_isolation_cell : "true";')
-        self.emit(depth + 1, f"area : {number(cell.area)};")
-        self.emit(depth + 1, f'cell_footprint : "{footprint(cell.name)}";')
-        self.emit(depth + 1, f"cell_leakage_power : {number(np.mean(list(result.leakage.values())) * NW)};")
+        cell = result.cell
+        self.emit(1, f'cell ("{cell.name}") {{')
+        self.leakage(result)
+        self.cell_attributes(result)
         for pin in sorted(cell.supplies):
-            self.emit(depth + 1, f'pg_pin ("{pin}") {{')
-            if pin in BIAS:
-                self.emit(depth + 2, f'pg_type : "{BIAS[pin]}";')
-                self.emit(depth + 2, 'physical_connection : "device_layer";')
-            elif pin == "KAPWR":
-                self.emit(depth + 2, 'pg_type : "backup_power";')
-            elif cell.supplies[pin] == "power":
-                self.emit(depth + 2, 'pg_type : "primary_power";')
-                self.emit(depth + 2, 'related_bias_pin : "VPB";')
-            else:
-                self.emit(depth + 2, 'pg_type : "primary_ground";')
-                self.emit(depth + 2, 'related_bias_pin : "VNB";')
-            self.emit(depth + 2, f'voltage_name : "{pin}";')
-            self.emit(depth + 1, "}")
+            self.pg_pin(cell, pin)
         for pin in cell.inputs:
-            caps = result.capacitance[pin]
-            self.emit(depth + 1, f'pin ("{pin}") {{')
-            self.emit(depth + 2, f"capacitance : {number(max(caps.values()) * PF)};")
-            self.emit(depth + 2, 'direction : "input";')
-            self.emit(depth + 2, f'driver_waveform_fall : "{self.drivers["fall"].name}";')
-            self.emit(depth + 2, f'driver_waveform_rise : "{self.drivers["rise"].name}";')
-            self.emit(depth + 2, f"fall_capacitance : {number(caps['fall'] * PF)};")
-            if enable:
-                self.emit(depth + 2, f'isolation_cell_{"enable" if pin == enable else "data"}_pin : "true";')
-            self.emit(depth + 2, f"max_transition : {number(self.max_transition * NS)};")
-            self.emit(depth + 2, f'related_ground_pin : "{ground}";')
-            self.emit(depth + 2, f'related_power_pin : "{supply}";')
-            self.emit(depth + 2, f"rise_capacitance : {number(caps['rise'] * PF)};")
-            self.emit(depth + 1, "}")
+            self.input_pin(result, pin)
         for pin in cell.outputs:
-            arcs = [arc for arc in result.arcs if arc.pin == pin and not any(
-                (arc.name, edge) in result.left_out for edge in ("rise", "fall"))]
-            self.emit(depth + 1, f'pin ("{pin}") {{')
-            self.emit(depth + 2, 'direction : "output";')
-            self.emit(depth + 2, f'function : "{liberty_function(cell.functions[pin])}";')
-            for arc in arcs:
-                # a table whose second simulation missed is left out
-                edges = [edge for edge in ("fall", "rise") if (arc.name, edge) not in result.left_out_power]
-                if not edges:
-                    continue
-                self.emit(depth + 2, "internal_power () {")
-                self.emit(depth + 3, f'related_pin : "{arc.related}";')
-                for edge in edges:
-                    t = result.tables[(arc.name, edge)]
-                    self.table(depth + 3, "power", f"{edge}_power", t.slews, t.loads, t.energy, PJ)
-                self.emit(depth + 2, "}")
-            self.emit(depth + 2, f"max_capacitance : {number(result.max_capacitance[pin] * PF)};")
-            self.emit(depth + 2, f"max_transition : {number(self.max_transition * NS)};")
-            self.emit(depth + 2, f'power_down_function : "(!{supply}+{ground})";')
-            self.emit(depth + 2, f'related_ground_pin : "{ground}";')
-            self.emit(depth + 2, f'related_power_pin : "{supply}";')
-            for arc in arcs:
-                self.emit(depth + 2, "timing () {")
-                for edge in ("fall", "rise"):
-                    t = result.tables[(arc.name, edge)]
-                    self.table(depth + 3, "delay", f"cell_{edge}", t.slews, t.loads, t.delay, NS)
-                self.emit(depth + 3, f'related_pin : "{arc.related}";')
-                for edge in ("fall", "rise"):
-                    t = result.tables[(arc.name, edge)]
-                    self.table(depth + 3, "delay", f"{edge}_transition", t.slews, t.loads, t.transition, NS)
-                self.emit(depth + 3, f'timing_sense : "{arc.sense}";')
-                self.emit(depth + 3, 'timing_type : "combinational";')
-                self.emit(depth + 2, "}")
-            self.emit(depth + 1, "}")
-        self.emit(depth, "}")
+            self.output_pin(result, pin)
+        self.emit(1, "}")
+
+    def leakage(self, result):
+        for when, watts in sorted(result.leakage.items()):
+            self.emit(2, "leakage_power () {")
+            self.emit(3, f"value : {number(watts * NW)};")
+            self.emit(3, f'when : "{when}";')
+            self.emit(2, "}")
+
+    def cell_attributes(self, result):
+        cell = result.cell
+        if primary_supply(cell) == "KAPWR":
+            self.emit(2, 'always_on : "true";')
+        if isolation_enable(cell):
+            self.emit(2, 'is_isolation_cell : "true";')
+        self.emit(2, f"area : {number(cell.area)};")
+        self.emit(2, f'cell_footprint : "{footprint(cell.name)}";')
+        self.emit(2, f"cell_leakage_power : {number(np.mean(list(result.leakage.values())) * NW)};")
+
+    def pg_pin(self, cell, pin):
+        self.emit(2, f'pg_pin ("{pin}") {{')
+        if pin in BIAS:
+            self.emit(3, f'pg_type : "{BIAS[pin]}";')
+            self.emit(3, 'physical_connection : "device_layer";')
+        elif pin == "KAPWR":
+            self.emit(3, 'pg_type : "backup_power";')
+        elif cell.supplies[pin] == "power":
+            self.emit(3, 'pg_type : "primary_power";')
+            self.emit(3, 'related_bias_pin : "VPB";')
+        else:
+            self.emit(3, 'pg_type : "primary_ground";')
+            self.emit(3, 'related_bias_pin : "VNB";')
+        self.emit(3, f'voltage_name : "{pin}";')
+        self.emit(2, "}")
+
+    def input_pin(self, result, pin):
+        cell, capacitance = result.cell, result.capacitance[pin]
+        enable = isolation_enable(cell)
+        self.emit(2, f'pin ("{pin}") {{')
+        self.emit(3, f"capacitance : {number(max(capacitance.values()) * PF)};")
+        self.emit(3, 'direction : "input";')
+        self.emit(3, f'driver_waveform_fall : "{self.drivers["fall"].name}";')
+        self.emit(3, f'driver_waveform_rise : "{self.drivers["rise"].name}";')
+        self.emit(3, f"fall_capacitance : {number(capacitance['fall'] * PF)};")
+        if enable:
+            self.emit(3, f'isolation_cell_{"enable" if pin == enable else "data"}_pin : "true";')
+        self.emit(3, f"max_transition : {number(self.max_transition * NS)};")
+        self.emit(3, f'related_ground_pin : "{GROUND}";')
+        self.emit(3, f'related_power_pin : "{primary_supply(cell)}";')
+        self.emit(3, f"rise_capacitance : {number(capacitance['rise'] * PF)};")
+        self.emit(2, "}")
+
+    def output_pin(self, result, pin):
+        cell, supply = result.cell, primary_supply(result.cell)
+        arcs = [arc for arc in result.arcs if arc.pin == pin and not any(
+            (arc.name, edge) in result.left_out for edge in ("rise", "fall"))]
+        self.emit(2, f'pin ("{pin}") {{')
+        self.emit(3, 'direction : "output";')
+        self.emit(3, f'function : "{liberty_function(cell.functions[pin])}";')
+        for arc in arcs:
+            self.internal_power(result, arc)
+        self.emit(3, f"max_capacitance : {number(result.max_capacitance[pin] * PF)};")
+        self.emit(3, f"max_transition : {number(self.max_transition * NS)};")
+        self.emit(3, f'power_down_function : "(!{supply}+{GROUND})";')
+        self.emit(3, f'related_ground_pin : "{GROUND}";')
+        self.emit(3, f'related_power_pin : "{supply}";')
+        for arc in arcs:
+            self.timing(result, arc)
+        self.emit(2, "}")
+
+    def internal_power(self, result, arc):
+        # a table whose second simulation missed is left out
+        edges = [edge for edge in ("fall", "rise") if (arc.name, edge) not in result.left_out_power]
+        if not edges:
+            return
+        self.emit(3, "internal_power () {")
+        self.emit(4, f'related_pin : "{arc.related}";')
+        for edge in edges:
+            found = result.tables[(arc.name, edge)]
+            self.table(4, "power", f"{edge}_power", found.slews, found.loads, found.energy, PJ)
+        self.emit(3, "}")
+
+    def timing(self, result, arc):
+        self.emit(3, "timing () {")
+        for edge in ("fall", "rise"):
+            found = result.tables[(arc.name, edge)]
+            self.table(4, "delay", f"cell_{edge}", found.slews, found.loads, found.delay, NS)
+        self.emit(4, f'related_pin : "{arc.related}";')
+        for edge in ("fall", "rise"):
+            found = result.tables[(arc.name, edge)]
+            self.table(4, "delay", f"{edge}_transition", found.slews, found.loads, found.transition, NS)
+        self.emit(4, f'timing_sense : "{arc.sense}";')
+        self.emit(4, 'timing_type : "combinational";')
+        self.emit(3, "}")
 
     def write(self, results):
         body_start = len(self.lines)
@@ -135,43 +156,56 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
     def head(self):
-        h, c = self.header, self.corner
-        name = f"brinkliberty_sky130_fd_sc_hd__{c.name}"
         for line in self.banner:
             self.emit(0, f"/* {line} */")
-        self.emit(0, f'library ("{name}") {{')
+        self.emit(0, f'library ("brinkliberty_sky130_fd_sc_hd__{self.corner.name}") {{')
+        self.units()
+        self.conditions()
+        self.thresholds()
+        for name, (kind, rows, columns) in sorted(self.templates.items()):
+            self.template(name, kind, rows, columns)
+        self.driver_waveforms()
+
+    def units(self):
+        header = self.header
         self.emit(1, 'technology("cmos");')
-        self.emit(1, f'delay_model : "{h["delay_model"]}";')
+        self.emit(1, f'delay_model : "{header["delay_model"]}";')
         self.emit(1, 'bus_naming_style : "%s[%d]";')
         for key in ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit"):
-            self.emit(1, f'{key} : "{h[key]}";')
-        value, unit = h["capacitive_load_unit"]
+            self.emit(1, f'{key} : "{header[key]}";')
+        value, unit = header["capacitive_load_unit"]
         self.emit(1, f'capacitive_load_unit({number(value)}, "{unit}");')
         for key, value in (("default_cell_leakage_power", 0), ("default_fanout_load", 1), ("default_inout_pin_cap", 0),
                            ("default_input_pin_cap", 0), ("default_output_pin_cap", 0)):
             self.emit(1, f"{key} : {value};")
         self.emit(1, f"default_max_transition : {number(self.max_transition * NS)};")
-        self.emit(1, f'default_operating_conditions : "{c.name}";')
-        self.emit(1, f'operating_conditions ("{c.name}") {{')
-        self.emit(2, f"voltage : {number(c.vdd)};")
+
+    def conditions(self):
+        corner = self.corner
+        self.emit(1, f'default_operating_conditions : "{corner.name}";')
+        self.emit(1, f'operating_conditions ("{corner.name}") {{')
+        self.emit(2, f"voltage : {number(corner.vdd)};")
         self.emit(2, "process : 1;")
-        self.emit(2, f"temperature : {number(c.temp)};")
+        self.emit(2, f"temperature : {number(corner.temp)};")
         self.emit(2, 'tree_type : "balanced_tree";')
         self.emit(1, "}")
         self.emit(1, f"nom_process : 1;")
-        self.emit(1, f"nom_temperature : {number(c.temp)};")
-        self.emit(1, f"nom_voltage : {number(c.vdd)};")
+        self.emit(1, f"nom_temperature : {number(corner.temp)};")
+        self.emit(1, f"nom_voltage : {number(corner.vdd)};")
         for pin in ("VPWR", "KAPWR", "VGND", "VPB", "VNB"):
-            self.emit(1, f'voltage_map("{pin}", {number(0 if pin in ("VGND", "VNB") else c.vdd)});')
+            self.emit(1, f'voltage_map("{pin}", {number(0 if pin in ("VGND", "VNB") else corner.vdd)});')
+
+    def thresholds(self):
+        corner = self.corner
         for edge in ("fall", "rise"):
-            self.emit(1, f"input_threshold_pct_{edge} : {number(c.input_pct)};")
-            self.emit(1, f"output_threshold_pct_{edge} : {number(c.output_pct)};")
-            self.emit(1, f"slew_lower_threshold_pct_{edge} : {number(c.thresholds[edge][0])};")
-            self.emit(1, f"slew_upper_threshold_pct_{edge} : {number(c.thresholds[edge][1])};")
-        self.emit(1, f"slew_derate_from_library : {number(c.derate)};")
-        self.emit(1, f'in_place_swap_mode : "{h["in_place_swap_mode"]}";')
-        for name, (kind, n1, n2) in sorted(self.templates.items()):
-            self.template(name, kind, n1, n2)
+            self.emit(1, f"input_threshold_pct_{edge} : {number(corner.input_pct)};")
+            self.emit(1, f"output_threshold_pct_{edge} : {number(corner.output_pct)};")
+            self.emit(1, f"slew_lower_threshold_pct_{edge} : {number(corner.thresholds[edge][0])};")
+            self.emit(1, f"slew_upper_threshold_pct_{edge} : {number(corner.thresholds[edge][1])};")
+        self.emit(1, f"slew_derate_from_library : {number(corner.derate)};")
+        self.emit(1, f'in_place_swap_mode : "{self.header["in_place_swap_mode"]}";')
+
+    def driver_waveforms(self):
         wave = self.drivers["fall"]
         name = f"driver_waveform_{len(wave.slews)}_{len(wave.shares)}"
         self.emit(1, f'lu_table_template ("{name}") {{')
@@ -186,19 +220,19 @@ class Writer:
             self.emit(1, f'normalized_driver_waveform ("{name}") {{')
             self.emit(2, f'driver_waveform_name : "{wave.name}";')
             self.emit(2, f'index_1("{row(wave.slews, NS)}");')
-            self.emit(2, f'index_2("{", ".join(number(s) for s in wave.shares)}");')
+            self.emit(2, f'index_2("{", ".join(number(share) for share in wave.shares)}");')
             body = ", \\\n".join("            " + f'"{row(times, NS)}"' for times in wave.rows)
             self.emit(2, "values(" + body.lstrip() + ");")
             self.emit(1, "}")
 
-    def template(self, name, kind, n1, n2):
+    def template(self, name, kind, rows, columns):
         group = "power_lut_template" if kind == "power" else "lu_table_template"
         first = "input_transition_time" if kind == "power" else "input_net_transition"
         self.emit(1, f'{group} ("{name}") {{')
         self.emit(2, f'variable_1 : "{first}";')
         self.emit(2, 'variable_2 : "total_output_net_capacitance";')
-        self.emit(2, f'index_1("{", ".join(str(i + 1) for i in range(n1))}");')
-        self.emit(2, f'index_2("{", ".join(str(i + 1) for i in range(n2))}");')
+        self.emit(2, f'index_1("{", ".join(str(i + 1) for i in range(rows))}");')
+        self.emit(2, f'index_2("{", ".join(str(i + 1) for i in range(columns))}");')
         self.emit(1, "}")
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 REFINE_SHARE_OF_ARC_BOUND = 0.5
 # truth table: an output within this share of the swing from a rail reads as that rail
 RAIL_SHARE = 0.1
-# DR-1: leakage at GMIN and at a thousandth of it agrees within this. On the extracted netlists every device
+# leakage at GMIN and at a thousandth of it agrees within this. On the extracted netlists every device
 # has junction areas, and 1e-15 S across each put leakage 5 to 12% high, so GMIN is 1e-18
 LEAKAGE_GMIN_PCT = 5.0
 GMIN = 1e-18
@@ -29,13 +29,8 @@ DENSE_PASSES = 2
 SLEW_CLOSURE_TOLERANCE = 0.001
 # rounds of the fixed point before the corner's ranges fail
 RANGE_ROUNDS = 8
-# accuracy gates that may never stand in signoff/pending
-ACCURACY_GATES = {
-    "kit median": ("reference", "kit_median", "kit median"),
-    "unseen points": ("unseen", "unseen points", "fitted sample"),
-    "timed paths": ("timed path", "timed_path", "path delay", "traversal"),
-    "chain Monte Carlo": ("chain monte carlo", "chain_mc", "chain mc"),
-}
+# capacitance, leakage and energy against a second simulation of our own
+SECOND_SIMULATION_PCT = 5.0
 
 
 def specification(path="signoff/brinkliberty.limits.toml"):
@@ -55,6 +50,3 @@ def specification(path="signoff/brinkliberty.limits.toml"):
 def arc_tolerance(limits, value, share=1.0):
     """The arc bound at a figure (in seconds): the larger of the percentage and the picoseconds."""
     return share * max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] * 1e-12)
-
-# capacitance, leakage and energy against a second simulation of our own
-SECOND_SIMULATION_PCT = 5.0

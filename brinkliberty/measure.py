@@ -16,16 +16,48 @@ def need(result, name, where):
 
 
 def timing(result, point, derate, where):
-    """(delay, slew) of one transient point; slew between the output edge's two thresholds, times derate."""
-    tin = need(result, "tin", where)
-    tmid = need(result, "tmid", where)
-    first = need(result, "tfirst", where)
-    second = need(result, "tsecond", where)
-    delay = tmid - tin
+    """(delay, slew) of one transient point; slew between the output edge's two thresholds, times derate.
+
+    Every crossing must lie where it can: the input's inside the input edge, the output's after that edge starts
+    and before the window ends. The output may cross 50% before the input does, because with a slow input edge a
+    real cell's output does (isobufsrc_4 SLEEP to X at 0.30 V, about 0.03 us either way round at a 3.78 ms
+    input), so a delay may be negative as long as the output crosses after the input edge starts.
+    """
+    t_input = need(result, "t_input", where)
+    t_output = need(result, "t_output", where)
+    first = need(result, "t_slew_start", where)
+    second = need(result, "t_slew_end", where)
+    begin, end, stop = _windows(point, where)
+
+    # crossings inside their windows
+    if not begin < t_input <= end:
+        raise MeasureError(f"{where}: t_input {t_input:.6g} s lies outside the input edge ({begin:.6g} s, {end:.6g} s]")
+    for name, value in (("t_output", t_output), ("t_slew_start", first), ("t_slew_end", second)):
+        if not begin < value < stop:
+            raise MeasureError(f"{where}: {name} {value:.6g} s lies outside ({begin:.6g} s, {stop:.6g} s), "
+                               "from the input edge's start to the window's end")
+
+    delay = t_output - t_input
     slew = (second - first) * derate
-    if slew <= 0:
+    if not slew > 0:
         raise MeasureError(f"{where}: the output crossed its slew thresholds out of order")
+    if not slew < stop:
+        raise MeasureError(f"{where}: slew {slew:.6g} s is not below the window of {stop:.6g} s")
     return delay, slew
+
+
+def _windows(point, where):
+    """(begin, end) of the point's input edge, and the end of its window."""
+    try:
+        start = float(point.get("start", 0.0))
+        begin, end = start + float(point["times"][0]), start + float(point["times"][-1])
+        stop = float(point["stop"])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise MeasureError(f"{where}: the point has no input edge times or window")
+    if not 0 <= begin < end or not stop > 0:
+        raise MeasureError(f"{where}: the point's input edge ({begin:.6g} s, {end:.6g} s] or window {stop:.6g} s "
+                           "is garbled")
+    return begin, end, stop
 
 
 def energy(result, point, cell, vdd, leak_before, leak_after, where):
@@ -35,18 +67,24 @@ def energy(result, point, cell, vdd, leak_before, leak_after, where):
     for pin in decks.power_pins(cell):
         name = decks.node(pin)
         drawn += vdd * -(need(result, f"m1_{name}", where) - need(result, f"m0_{name}", where)) * 1e-15
-    return internal_energy(drawn, point, vdd, leak_before, leak_after, need(result, "etmid", where), point["energy_stop"])
+    t_output = need(result, "t_output_energy", where)
+    stop = point.get("energy_stop")
+    if not isinstance(stop, (int, float)) or not stop > 0:
+        raise MeasureError(f"{where}: the point has no energy window")
+    if not 0 < t_output < stop:
+        raise MeasureError(f"{where}: t_output_energy {t_output:.6g} s lies outside the energy window (0 s, {stop:.6g} s)")
+    return internal_energy(drawn, point, vdd, leak_before, leak_after, t_output, stop)
 
 
-def internal_energy(drawn, point, vdd, leak_before, leak_after, tmid, stop):
-    """Supply energy over [0, stop] less the load's C V^2 for an output rise, less leakage split at tmid."""
-    leakage = leak_before * tmid + leak_after * (stop - tmid)
+def internal_energy(drawn, point, vdd, leak_before, leak_after, t_output, stop):
+    """Supply energy over [0, stop] less the load's C V^2 for an output rise, less leakage split at t_output."""
+    leakage = leak_before * t_output + leak_after * (stop - t_output)
     charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
     return drawn - charged - leakage
 
 
 def input_capacitance(result, vdd, where):
-    return abs(need(result, "qin", where)) / vdd
+    return abs(need(result, "q_input", where)) / vdd
 
 
 def leakage(result, cell, vdd, state, where):
@@ -82,12 +120,6 @@ def interpolate(xs, ys, values, x, y):
     v = (y - ys[j]) / (ys[j + 1] - ys[j])
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
-
-
-def relative_error(table, direct):
-    if direct == 0:
-        raise MeasureError("a direct run gave zero, so no relative error can be formed")
-    return table / direct - 1
 
 
 def geometric(first, last, count):

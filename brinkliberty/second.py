@@ -142,16 +142,16 @@ def marks_text(step, fine, stop):
 def figures(result, point, cell, vdd, stated):
     """(input capacitance, internal energy, leakage after the edge) of one second run."""
     where = f"{cell.name} {point['key']}"
-    for name in ["tin", "tmid", "qstart", "qend"] + [f"{k}_{decks.node(s)}" for s in cell.supplies for k in "qi"]:
+    for name in ["t_input", "t_output", "m0_input", "m1_input"] + [f"{k}_{decks.node(s)}" for s in cell.supplies for k in "qi"]:
         if result.get(name) is None:
             raise SecondError(f"{where}: measure {name} is unset")
-    capacitance = abs(result["qend"] - result["qstart"]) * 1e-15 / vdd
+    capacitance = abs(result["m1_input"] - result["m0_input"]) * 1e-15 / vdd
     when_before, when_after = arcs_mod.edge_states(cell.inputs, point["arc"].related, point["in_edge"], point["state"])
     if when_before not in stated["leakage"] or when_after not in stated["leakage"]:
         raise SecondError(f"{where}: the library has no leakage for {when_before} or {when_after}")
     drawn = sum(vdd * -result[f"q_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
     energy = measure.internal_energy(drawn, point, vdd, stated["leakage"][when_before], stated["leakage"][when_after],
-                                     result["tmid"], point["stop"])
+                                     result["t_output"], point["stop"])
     settled = sum(vdd * -result[f"i_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
     return capacitance, energy, (when_after, settled)
 

@@ -187,8 +187,9 @@ at 0.30 V on the plain netlists.
        that corner's library is not written.
      - ``tests/test_characterise.py``: a failed cell fails the ranges, in both orders; the ranges take the
        smallest pin, the fastest slew and each cell's own ``max_capacitance``, in both orders. The ranges are
-       in the run's ``summary.json`` and ``ranges.json``. Reuse by a partial run comes with partial runs
-       (``part:run:partial``).
+       in the run's ``summary.json`` and ``ranges.json`` and in ``build/ranges/``;
+       ``tests/test_run.py``: a partial run takes the full run's slew index and load indexes and runs no ranges
+       phase of its own, and refuses without stored ranges.
    * - DR-15
      - The budget still held an estimate where the first CI sample had measured 15.4 core-minutes, while the new
        ranges widen the 0.30 V slew span from 150 to about 600 times and the loads to about 1,200 times
@@ -217,5 +218,10 @@ at 0.30 V on the plain netlists.
      - low
      - A run moves ``build/lib`` aside at its start, stages into a run-named folder, renames it at the end
        and writes ``summary.json`` last.
-     - Not built yet (``part:run:staged_libraries``).
+     - ``tests/test_run.py``: an interrupted run leaves no library and no summary in ``build/lib``.
 
+A smaller point was taken too. ngspice is deterministic, so a job is run again only after a failure of the
+process itself (a signal, or a non-zero exit with no error line from the deck), once, and its record says so.
+An error from the deck or an unset measure is not retried: an unset measure goes through the window doubling,
+and an error fails the cell. ``tests/test_jobs.py`` covers a job that passes on its retry, one that fails twice,
+and a deck error that is run only once.

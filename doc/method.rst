@@ -85,7 +85,9 @@ so every output slew of the library lies inside every input index. A test reads 
 checks that no transition table holds a value above ``default_max_transition`` by more than that 0.1%. If
 any cell fails its DC job, its probe or the fixed point at a corner, that corner's ranges fail and its
 library is not written, because ranges taken from the cells that survive would move every other table.
-The ranges are stored with the run id in the run's ``summary.json`` and ``ranges.json``.
+The ranges are stored with the run id in the run's ``summary.json`` and ``ranges.json``, and a full run also
+keeps them in ``build/ranges/<configuration>.json``, where a partial run (``--cell``, ``--corner``) takes them,
+so that its indexes are the full run's.
 
 Every interval centre of a table is then simulated directly and compared with bilinear reading of the
 delay and transition tables, as a timing engine reads them. Where a centre differs by more than half the
@@ -182,13 +184,23 @@ operating point, whose VPB current of about 1 fA is not converged to that share 
 tolerance of 1 pA, so the floor stays at 0.1 s.
 
 A point whose output has not crossed both thresholds is run again with twice the window, at most four times,
-and then fails its cell. An ngspice error or a non-zero exit fails the job and its cell. Nothing is filled in
-for a failed run.
+and then fails its cell. Every figure is checked before use: the input's 50% crossing must lie inside the
+input edge, every output crossing after the input edge starts and before the window ends, and the slew must
+be positive and shorter than the window. A delay may be negative, because at slow input edges the output can
+cross 50% before the input does (isobufsrc_4 from SLEEP at 0.30 V crosses within about 0.03 us either way),
+but never by crossing before the input has started to move. A result line that does not parse fails its job.
+An ngspice error fails the job and its cell without a retry, because ngspice gives the same error from the
+same deck every time. A process that fails by itself (a signal, or a non-zero exit with no error line from the
+deck) is run once more from the same deck, and the manifest says so. Nothing is filled in for a failed run.
 
 Jobs run in a pool of one thread a job, each ngspice with ``set num_threads=1`` and ``OMP_NUM_THREADS=1``,
 in its own folder under ``build/runs/<run>/``. ``manifest.json`` there holds the run id, the commit, the
-configuration, the tool versions and every job with its points and seconds. ``reports/cost.md`` is made
-from it.
+configuration, the tool versions and every job with its points, seconds and any retry. ``reports/cost.md``
+is made from it. A full run moves the last ``build/lib`` to ``build/lib.previous`` at its start, which no
+signoff glob reaches, writes its libraries into ``build/runs/<run>/lib``, moves that folder into place at the
+end and writes ``summary.json`` last, so a run that fails or is stopped leaves no library in ``build/lib``. At
+its end it prints every cell, arc, table or corner that it left out, with its reason, and exits with status 1
+if any of them has no row in ``signoff/pending``.
 
 Second simulation
 -----------------
@@ -216,7 +228,8 @@ Checks and figures
 ``signoff run signoff/brinkliberty.toml`` is the sign-off and judges the libraries against fresh ngspice
 runs. ``reports/signoff.md`` gives its verdict, the worst delay or slew error per corner and the median
 error against the kit's tables at tt_025C_1v80, for the run named in it. ``brinkliberty check`` fails CI
-when an open item names an accuracy gate, when a left-out part has no row, or when a CI part takes more runs
-than its count in ``config/ci.toml``.
+when an open item names an accuracy gate, when a left-out part has no row, when a row names a part that the
+run wrote, or when a CI part takes more runs than its count in ``config/ci.toml``. A test reads every written
+library and checks that each output slew lies inside the slew index, within the fixed point's 0.1%.
 
 Everything the specification asks for that is not built yet stands in ``signoff/pending``.

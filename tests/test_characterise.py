@@ -6,13 +6,14 @@ import numpy as np
 import pytest
 
 from brinkliberty import characterise
+from brinkliberty.config import ConfigError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
 def work():
-    config = characterise.load_config(ROOT / "config" / "ci.toml", ROOT)
+    config = load_config(ROOT / "config" / "ci.toml", ROOT)
     return characterise.Characteriser(config, None, ROOT)
 
 
@@ -133,7 +134,7 @@ def fake_sets(slews_by_cell):
     def run(runner, kit, config, sets):
         for s in sets:
             for key in s.points:
-                s.results[key] = {"tin": 0.0, "tmid": 1e-6, "tfirst": 1e-6, "tsecond": 1e-6 + slews_by_cell[s.cell.name]}
+                s.results[key] = {"t_input": 0.5e-6, "t_output": 1e-6, "t_slew_start": 1e-6, "t_slew_end": 1e-6 + slews_by_cell[s.cell.name]}
         return sets
     return run
 
@@ -157,10 +158,10 @@ def test_slowest_at_limit_fails_on_an_unset_measure(work, monkeypatch):
     def unset(runner, kit, config, sets):
         for s in sets:
             for key in s.points:
-                s.results[key] = {"tin": 0.0, "tmid": 1e-6, "tfirst": 1e-6, "tsecond": None}
+                s.results[key] = {"t_input": 0.5e-6, "t_output": 1e-6, "t_slew_start": 1e-6, "t_slew_end": None}
         return sets
     monkeypatch.setattr(characterise, "run_sets", unset)
-    with pytest.raises(characterise.CellFailure, match="tsecond"):
+    with pytest.raises(characterise.CellFailure, match="t_slew_end"):
         work._slowest_at_limit(corner, [a], 1e-6, 0)
 
 
@@ -173,8 +174,8 @@ def test_estimate_extrapolates_linearly():
 def test_unknown_corner_in_a_configuration_fails(tmp_path):
     text = (ROOT / "config" / "ci.toml").read_text().replace("[corners.tt_025C_0v40]", "[corners.tt_025C_0v55]")
     (tmp_path / "bad.toml").write_text(text)
-    with pytest.raises(ValueError):
-        characterise.load_config(tmp_path / "bad.toml", ROOT)
+    with pytest.raises(ConfigError, match="tt_025C_0v55"):
+        load_config(tmp_path / "bad.toml", ROOT)
 
 
 def test_window_covers_the_input_edge_and_three_responses(work):
@@ -200,7 +201,7 @@ def test_leakage_pair_finds_states_whatever_the_side_order(work, related, side, 
 
 
 @pytest.mark.parametrize("cell, kit", [("sky130_fd_sc_hd__nocell_1", "sky130hd"), ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "nokit")])
-def test_bad_cell_or_kit_writes_nothing(tmp_path, cell, kit):
+def test_bad_cell_or_kit_writes_nothing(tmp_path, capsys, cell, kit):
     from brinkliberty import cli
     from brinkliberty.kit import KitError
 
@@ -209,6 +210,9 @@ def test_bad_cell_or_kit_writes_nothing(tmp_path, cell, kit):
     text = (ROOT / "config" / "ci.toml").read_text()
     text = text.replace('kit = "sky130hd"', f'kit = "{kit}"').replace('"sky130_fd_sc_hd__lpflow_clkbufkapwr_2"', f'"{cell}"')
     (tmp_path / "bad.toml").write_text(text)
-    with pytest.raises(KitError):
-        cli.main(["characterise", str(tmp_path / "bad.toml"), "--root", str(tmp_path)])
+    assert cli.main(["characterise", str(tmp_path / "bad.toml"), "--root", str(tmp_path)]) == 2
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and "Traceback" not in message[0] and (cell in message[0] or kit in message[0])
     assert not (tmp_path / "build").exists()
+    with pytest.raises(Exception):
+        cli.main(["--debug", "characterise", str(tmp_path / "bad.toml"), "--root", str(tmp_path)])

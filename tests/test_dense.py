@@ -6,13 +6,14 @@ import pytest
 
 from brinkliberty import arcs, characterise, decks, limits, measure, waveform
 from brinkliberty.jobs import Runner
+from brinkliberty.config import load_config
 
 STEP = 1e-6
 STOP = STEP * decks.PRINT_STEPS
 
 
 def result(first, second, middle=None):
-    return {"tmid": first if middle is None else middle, "tfirst": first, "tsecond": second}
+    return {"t_output": first if middle is None else middle, "t_slew_start": first, "t_slew_end": second}
 
 
 def point(**changes):
@@ -31,7 +32,7 @@ def test_an_edge_needs_thirty_print_steps(width, resolved):
 def test_the_region_spans_every_crossing_whatever_their_order(order):
     # a rising output: 50% lies between its 40% and 80% thresholds
     crossings = (2e-3, 2.01e-3) if order == 0 else (2.01e-3, 2e-3)
-    region = characterise.dense_region({"tmid": 2.004e-3, "tfirst": crossings[0], "tsecond": crossings[1]}, point())
+    region = characterise.dense_region({"t_output": 2.004e-3, "t_slew_start": crossings[0], "t_slew_end": crossings[1]}, point())
     assert region[0] == pytest.approx(2e-3 - 5 * 1e-5) and region[1] == pytest.approx(2.01e-3 + 1e-5)
 
 
@@ -69,7 +70,7 @@ def test_added_points_need_rising_edge_times():
 
 
 def test_the_deck_carries_the_laid_points(root, kit):
-    config = characterise.load_config(root / "config" / "ci.toml", root)
+    config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     drivers = characterise.driver_waveforms(corner, [1e-4])
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
@@ -94,15 +95,15 @@ class FakeRunner:
             job.results = {}
             for key in job.points:
                 width = self.width / self.shrink ** (self.calls - 1) if "laid" in job.deck else self.width
-                job.results[key] = {"tin": 1e-4, "tmid": 2e-3, "tfirst": 2e-3, "tsecond": 2e-3 + width, "qin": -1e-16}
+                job.results[key] = {"t_input": 1e-4, "t_output": 2e-3, "t_slew_start": 2e-3, "t_slew_end": 2e-3 + width, "q_input": -1e-16}
                 if "energy" in job.deck:
-                    job.results[key].update({"etmid": 2e-3, "m0_vpwr": 0.0, "m1_vpwr": -1.0 * self.calls,
+                    job.results[key].update({"t_output_energy": 2e-3, "m0_vpwr": 0.0, "m1_vpwr": -1.0 * self.calls,
                                              "m0_vpb": 0.0, "m1_vpb": -0.1, "m0_kapwr": 0.0, "m1_kapwr": -0.2})
         return jobs
 
 
 def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None):
-    config = characterise.load_config(root / "config" / "ci.toml", root)
+    config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
     drivers = characterise.driver_waveforms(corner, [1e-4])
@@ -123,7 +124,7 @@ def test_run_sets_lays_points_once_and_keeps_the_resolved_result(monkeypatch, ki
     point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0)
     assert point_set.failed is None
     assert made["dense_passes"] == 1 and runner.calls == 2
-    assert point_set.results["p0"]["tsecond"] == pytest.approx(2e-3 + 5 * STEP)
+    assert point_set.results["p0"]["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
 
 
 def test_a_point_run_again_for_its_timing_keeps_its_first_energy(monkeypatch, kit, root):
@@ -131,7 +132,7 @@ def test_a_point_run_again_for_its_timing_keeps_its_first_energy(monkeypatch, ki
     assert point_set.failed is None and runner.calls == 2
     kept = point_set.results["p0"]
     # the first run's meter, and the second run's edge, which carried no energy run
-    assert kept["m1_vpwr"] == -1.0 and kept["tsecond"] == pytest.approx(2e-3 + 5 * STEP)
+    assert kept["m1_vpwr"] == -1.0 and kept["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
     assert made["kept"]["m1_vpwr"] == -1.0
 
 
@@ -146,7 +147,7 @@ def test_run_sets_fails_an_edge_that_is_never_resolved(monkeypatch, kit, root):
 def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
     # inputiso0p_1 SLEEP to X at 0.30 V with a 3.37 ms input: at the plain print step the fall transition read
     # about 8% high (50.65 against 46.85 us at a sixty-fourth of the step)
-    config = characterise.load_config(root / "config" / "ci.toml", root)
+    config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
@@ -199,7 +200,7 @@ def test_table_energy_with_its_floor_matches_the_second_simulation(tmp_path, roo
     # window of 300 responses (about 8 ns) read this energy some 30% low
     from brinkliberty import second
 
-    config = characterise.load_config(root / "config" / "ci.toml", root)
+    config = load_config(root / "config" / "ci.toml", root)
     corner = [corner for corner in config.corners if corner.name == "tt_025C_1v80"][0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]

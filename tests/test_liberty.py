@@ -8,13 +8,14 @@ import pytest
 from liberty.parser import parse_liberty
 
 from brinkliberty import arcs, characterise, liberty, limits
+from brinkliberty.config import load_config
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
 
 
 def fake_result(kit, caps, left_out_power=()):
-    config = characterise.load_config(ROOT / "config" / "ci.toml", ROOT)
+    config = load_config(ROOT / "config" / "ci.toml", ROOT)
     corner = config.corners[1]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
     result = characterise.CellResult(cell=cell, corner=corner, max_capacitance={"Y": 1.42457e-12})

@@ -66,28 +66,119 @@ def test_logic_level_at_a_tenth_of_each_rail(volts, level):
 
 
 def timing_result(**changes):
-    result = {"tin": 1e-6, "tmid": 3e-6, "tfirst": 2.5e-6, "tsecond": 3.5e-6}
+    result = {"t_input": 1e-6, "t_output": 3e-6, "t_slew_start": 2.5e-6, "t_slew_end": 3.5e-6}
     result.update(changes)
     return result
 
 
+# input edge (0, 2 us], window 20 us
+def timing_point(**changes):
+    point = {"times": [0.0, 0.5e-6, 1.5e-6, 2e-6], "stop": 20e-6}
+    point.update(changes)
+    return point
+
+
 def test_timing_gives_delay_and_derated_slew():
-    delay, slew = measure.timing(timing_result(), {}, 0.6, "unit")
+    delay, slew = measure.timing(timing_result(), timing_point(), 0.6, "unit")
 
     assert delay == pytest.approx(2e-6, rel=1e-12)
     assert slew == pytest.approx(0.6e-6, rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["tin", "tmid", "tfirst", "tsecond"])
+@pytest.mark.parametrize("name", ["t_input", "t_output", "t_slew_start", "t_slew_end"])
 def test_timing_with_an_unset_measure_raises(name):
-    with pytest.raises(MeasureError):
-        measure.timing(timing_result(**{name: None}), {}, 1.0, "unit")
+    with pytest.raises(MeasureError, match=name):
+        measure.timing(timing_result(**{name: None}), timing_point(), 1.0, "unit")
 
 
 @pytest.mark.parametrize("second", [2.5e-6, 2.0e-6])
 def test_timing_with_crossings_out_of_order_raises(second):
+    with pytest.raises(MeasureError, match="out of order"):
+        measure.timing(timing_result(t_slew_end=second), timing_point(), 1.0, "unit")
+
+
+def test_timing_with_a_dropped_exponent_raises():
+    # t_input = 5.97022 where ngspice gave 5.97022e-06
+    with pytest.raises(MeasureError, match="unit p0: t_input 5.97022 s lies outside the input edge"):
+        measure.timing(timing_result(t_input=5.97022), timing_point(), 1.0, "unit p0")
+
+
+@pytest.mark.parametrize("name", ["t_output", "t_slew_start", "t_slew_end"])
+def test_timing_with_a_dropped_output_exponent_raises(name):
+    with pytest.raises(MeasureError, match=f"unit p0: {name} "):
+        measure.timing(timing_result(**{name: 3.5}), timing_point(), 1.0, "unit p0")
+
+
+def test_timing_accepts_a_negative_delay_inside_the_input_edge():
+    # the output crosses 50% 0.1 us before the input does, 1.4 us into the input edge
+    result = timing_result(t_input=1.5e-6, t_output=1.4e-6, t_slew_start=1.2e-6, t_slew_end=1.6e-6)
+
+    delay, slew = measure.timing(result, timing_point(), 1.0, "unit")
+
+    assert delay == pytest.approx(-0.1e-6, rel=1e-9)
+    assert slew == pytest.approx(0.4e-6, rel=1e-9)
+
+
+def test_timing_with_an_output_crossing_before_the_input_edge_starts_raises():
+    # input edge (5 us, 7 us]: the output crosses at 4 us, 2 us before the input does
+    point = timing_point(start=5e-6)
+    result = timing_result(t_input=6e-6, t_output=4e-6, t_slew_start=4.5e-6, t_slew_end=5.5e-6)
+
+    with pytest.raises(MeasureError, match="unit p0: t_output 4e-06 s lies outside"):
+        measure.timing(result, point, 1.0, "unit p0")
+
+
+@pytest.mark.parametrize("changes, passes", [
+    ({"t_input": 2e-6}, True),
+    ({"t_input": 2e-6 * (1 + 1e-9)}, False),
+    ({"t_input": 1e-15}, True),
+    ({"t_input": 0.0}, False),
+    ({"t_output": 20e-6 * (1 - 1e-9)}, True),
+    ({"t_output": 20e-6}, False),
+    ({"t_slew_end": 20e-6 * (1 - 1e-9)}, True),
+    ({"t_slew_end": 20e-6}, False),
+    ({"t_output": 1e-15}, True),
+    ({"t_output": 0.0}, False),
+    ({"t_slew_start": 1e-15}, True),
+    ({"t_slew_start": 0.0}, False),
+    ({"t_slew_start": -1e-7}, False),
+])
+def test_timing_at_each_crossing_limit(changes, passes):
+    result = timing_result(**changes)
+
+    if passes:
+        measure.timing(result, timing_point(), 1.0, "unit")
+    else:
+        with pytest.raises(MeasureError, match="lies outside"):
+            measure.timing(result, timing_point(), 1.0, "unit")
+
+
+@pytest.mark.parametrize("share, passes", [(1 - 1e-9, True), (1.0, False)])
+def test_timing_with_a_slew_as_long_as_the_window_raises(share, passes):
+    # crossings inside the window give a slew inside it, so only a derate above 1 reaches the limit
+    result = timing_result(t_slew_start=2e-6, t_slew_end=8e-6)
+    derate = 4.0
+    point = timing_point(stop=(8e-6 - 2e-6) * derate / share)
+
+    if passes:
+        measure.timing(result, point, derate, "unit")
+    else:
+        with pytest.raises(MeasureError, match="slew .* is not below the window"):
+            measure.timing(result, point, derate, "unit")
+
+
+@pytest.mark.parametrize("point", [{}, {"stop": 20e-6}, {"times": [0.0, 2e-6]}, {"times": [], "stop": 20e-6},
+                                   {"times": [0.0, 2e-6], "stop": None}, {"times": [0.0, 2e-6], "stop": 0.0},
+                                   {"times": [2e-6, 0.0], "stop": 20e-6}, {"times": "garbled", "stop": 20e-6}])
+def test_timing_with_a_garbled_point_raises(point):
+    with pytest.raises(MeasureError, match="unit"):
+        measure.timing(timing_result(), point, 1.0, "unit")
+
+
+@pytest.mark.parametrize("name", ["t_input", "t_output"])
+def test_timing_with_a_crossing_that_is_not_a_number_raises(name):
     with pytest.raises(MeasureError):
-        measure.timing(timing_result(tsecond=second), {}, 1.0, "unit")
+        measure.timing(timing_result(**{name: float("nan")}), timing_point(), 1.0, "unit")
 
 
 SUPPLIES = {"KAPWR": "power", "VGND": "ground", "VNB": "ground", "VPB": "power", "VPWR": "power"}
@@ -97,7 +188,7 @@ CELL = SimpleNamespace(name="unit_cell", supplies=SUPPLIES, inputs=["A"])
 def energy_result():
     # supplies deliver current, so the charge meters (in fC) fall: 2 fC from KAPWR, 1 fC from VPWR
     return {"m0_kapwr": 0.5, "m1_kapwr": -1.5, "m0_vpb": 0.25, "m1_vpb": 0.25, "m0_vpwr": 0.0, "m1_vpwr": -1.0,
-            "etmid": 2e-6}
+            "t_output_energy": 2e-6}
 
 
 def energy_point(out_edge):
@@ -127,6 +218,28 @@ def test_energy_with_an_unset_supply_charge_raises():
 
     with pytest.raises(MeasureError):
         measure.energy(result, energy_point("rise"), CELL, 0.30, 1e-12, 3e-12, "unit")
+
+
+@pytest.mark.parametrize("t_output_energy, passes", [(10e-6 * (1 - 1e-9), True), (10e-6, False), (2.0, False),
+                                           (1e-15, True), (0.0, False), (float("nan"), False)])
+def test_energy_at_the_limits_of_its_window(t_output_energy, passes):
+    result = energy_result()
+    result["t_output_energy"] = t_output_energy
+
+    if passes:
+        measure.energy(result, energy_point("rise"), CELL, 0.30, 1e-12, 3e-12, "unit")
+    else:
+        with pytest.raises(MeasureError, match="unit: t_output_energy .* lies outside the energy window"):
+            measure.energy(result, energy_point("rise"), CELL, 0.30, 1e-12, 3e-12, "unit")
+
+
+@pytest.mark.parametrize("stop", [None, 0.0, "10e-6"])
+def test_energy_without_a_window_raises(stop):
+    point = energy_point("rise")
+    point["energy_stop"] = stop
+
+    with pytest.raises(MeasureError, match="no energy window"):
+        measure.energy(energy_result(), point, CELL, 0.30, 1e-12, 3e-12, "unit")
 
 
 def leakage_result():

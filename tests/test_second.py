@@ -4,12 +4,13 @@ from types import SimpleNamespace
 import pytest
 
 from brinkliberty import second
+from brinkliberty.config import load_config
 
 CELL = SimpleNamespace(name="cellA", inputs=["A"], supplies={"VPWR": "power", "VGND": "ground", "VPB": "power"})
 
 
 def result(**changes):
-    found = {"tin": 1e-6, "tmid": 3e-6, "qstart": 0.0, "qend": -2.0, "q_vpwr": -4e-15, "q_vgnd": 3e-15, "q_vpb": 0.0,
+    found = {"t_input": 1e-6, "t_output": 3e-6, "m0_input": 0.0, "m1_input": -2.0, "q_vpwr": -4e-15, "q_vgnd": 3e-15, "q_vpb": 0.0,
              "i_vpwr": -1e-13, "i_vgnd": 1e-13, "i_vpb": -0.5e-13}
     found.update(changes)
     return found
@@ -38,7 +39,7 @@ def test_fall_output_keeps_the_load_charge():
     assert energy == pytest.approx(1.6e-15 - 0.27e-18)
 
 
-@pytest.mark.parametrize("name", ["tmid", "qend", "q_vpb", "i_vpwr"])
+@pytest.mark.parametrize("name", ["t_output", "m1_input", "q_vpb", "i_vpwr"])
 def test_unset_measure_fails(name):
     with pytest.raises(second.SecondError):
         second.figures(result(**{name: None}), point(), CELL, 0.40, STATED)
@@ -121,7 +122,7 @@ def two_input_cell():
 @pytest.fixture
 def corner_and_drivers(root):
     from brinkliberty import characterise
-    config = characterise.load_config(root / "config" / "ci.toml", root)
+    config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[1]
     return corner, characterise.driver_waveforms(corner, [1e-6])
 

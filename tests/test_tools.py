@@ -9,6 +9,7 @@ import pytest
 
 from brinkliberty import characterise, tools
 from brinkliberty.tools import ToolError
+from brinkliberty.config import load_config
 
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
@@ -85,7 +86,7 @@ def test_sta_on_missing_library_raises(tmp_path):
         tools.sta_messages(tmp_path / "absent.lib")
 
 
-# DR-2: refined tables, each naming a template of its own size
+# refined tables, each naming a template of its own size
 
 @pytest.mark.sim
 def test_abc_maps_onto_refined_8x7_tables(cases, tmp_path):
@@ -137,7 +138,7 @@ def test_yosys_maps_onto_written_library(root, corner, tmp_path):
     # a cell that the run left out is absent; brinkliberty check holds it to its row in signoff/pending
     summary = json.loads((root / "build" / "lib" / "summary.json").read_text())
     left_out = {cell for cell, found in summary["corners"][corner]["cells"].items() if found["failures"]}
-    assert ours == set(characterise.load_config(root / "config" / "ci.toml", root).cells) - left_out
+    assert ours == set(load_config(root / "config" / "ci.toml", root).cells) - left_out
 
     cells = tools.mapped_cells(liberty, output=tmp_path)
     assert INVERTER in cells

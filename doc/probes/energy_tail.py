@@ -121,11 +121,11 @@ def transient_deck(kit, cell, case, corner, stop, marks=None):
     lower, upper = settings["pct"][out_edge]
     first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", tran,
-              f"meas tran tin when v({related})={vdd / 2:.6g} {in_edge}=1",
-              f"meas tran tmid when v({output})={vdd / 2:.6g} {out_edge}=1",
-              f"meas tran tfirst when v({output})={vdd * first / 100:.6g} {out_edge}=1",
-              f"meas tran tsecond when v({output})={vdd * second / 100:.6g} {out_edge}=1"]
-    lines += [f'echo "@ edge {name} = $&{name}"' for name in ("tin", "tmid", "tfirst", "tsecond")]
+              f"meas tran t_input when v({related})={vdd / 2:.6g} {in_edge}=1",
+              f"meas tran t_output when v({output})={vdd / 2:.6g} {out_edge}=1",
+              f"meas tran t_slew_start when v({output})={vdd * first / 100:.6g} {out_edge}=1",
+              f"meas tran t_slew_end when v({output})={vdd * second / 100:.6g} {out_edge}=1"]
+    lines += [f'echo "@ edge {name} = $&{name}"' for name in ("t_input", "t_output", "t_slew_start", "t_slew_end")]
     meters = " ".join(f"v(m_{decks.node(pin)})" for pin in decks.power_pins(cell))
     lines += [f"wrdata meters.dat {meters}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -157,7 +157,7 @@ def energy(cell, case, corner, data, timing, leakage, at):
     for pin in decks.power_pins(cell):
         drawn = drawn + vdd * -np.interp(at, data["time"], data[f"v(m_{decks.node(pin)})"]) * 1e-15
     point = {"load": CORNERS[corner]["load"], "out_edge": case[3]}
-    return measure.internal_energy(drawn, point, vdd, leakage["before"], leakage["after"], timing["tmid"], at)
+    return measure.internal_energy(drawn, point, vdd, leakage["before"], leakage["after"], timing["t_output"], at)
 
 
 def settling_time(times, values, final):

@@ -1,0 +1,275 @@
+"""The run configuration: cells, corners and run sizes, read from a TOML file.
+
+Every key and value, and every corner's supply and temperature in the specification's limits file, is checked
+before anything is built, so a slip in either file stops the run with one line that names the file, the key
+and the fix, before any deck is written.
+"""
+import difflib
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import limits, waveform
+from .kit import KIT_NAME, LIBRARY
+
+DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
+TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "points_per_job",
+            "range_rounds", "workers", "corners", "ci_counts")
+CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
+CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points")
+# the shape of each corner key, for the messages
+CORNER_FORMS = {
+    "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
+    "vshape_mv": "vshape_mv = {fall = mV, rise = mV}",
+    "probe_slew_ns": "probe_slew_ns = ns",
+    "probe_window_ns": "probe_window_ns = ns",
+    "energy_floor_ns": "energy_floor_ns = ns",
+}
+# integer run sizes, with their defaults and least values; max_index has the grid as its least value
+COUNTS = {"grid": (7, 2), "refine_rounds": (3, 0), "points_per_job": (24, 1),
+          "range_rounds": (limits.RANGE_ROUNDS, 1), "workers": (0, 0)}
+DEFAULT_MAX_INDEX = 13
+# a larger gmin no longer sits under the sub-threshold leakage of the extracted netlists but moves it
+GMIN_CEILING = limits.GMIN
+
+
+class ConfigError(Exception):
+    """A configuration or limits file that cannot be used, with one line that names the fault and its fix."""
+
+    def __init__(self, message):
+        super().__init__(" ".join(str(message).splitlines()))
+
+
+@dataclass
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    thresholds: dict          # edge: (lower_pct, upper_pct)
+    vshape: dict              # edge: volts
+    probe_slew: float
+    probe_window: float
+    energy_floor: float       # least energy window, for the slowest inner nodes to settle
+    input_pct: float = 50.0
+    output_pct: float = 50.0
+    derate: float = 1.0
+
+
+@dataclass
+class Config:
+    name: str
+    path: str
+    kit: str
+    cells: list
+    corners: list
+    workers: int
+    gmin: float
+    grid: int
+    refine_rounds: int
+    max_index: int
+    points_per_job: int
+    range_rounds: int = limits.RANGE_ROUNDS
+    ci_counts: dict = field(default_factory=dict)
+    raw: dict = field(default_factory=dict)
+
+
+def is_integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_toml(path):
+    """The parsed file; a syntax error names its line."""
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise ConfigError(f"{path}: not UTF-8 text; save it as a UTF-8 TOML file") from None
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot be read ({error.strerror}); check its permissions") from None
+
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        message = str(error)
+        at = re.search(r" \(at line (\d+), column \d+\)$", message)
+        if at:
+            line, message = at[1], message[:at.start()]
+        else:
+            line, message = max(1, len(text.splitlines())), message.removesuffix(" (at end of document)")
+        raise ConfigError(f"{path}: TOML syntax error at line {line} ({message}); correct that line") from None
+
+
+def check_keys(path, table, known, where=""):
+    for key in table:
+        if key not in known:
+            close = difflib.get_close_matches(key, known, n=1)
+            hint = f"did you mean {close[0]!r}? " if close else ""
+            raise ConfigError(f"{path}: unknown key {key!r}{where} ({hint}known keys: {', '.join(known)})")
+
+
+def check_top(path, raw):
+    """The top-level keys other than the corners; returns the run sizes with their defaults."""
+    check_keys(path, raw, TOP_KEYS)
+
+    for key in ("name", "kit", "limits"):
+        if key in raw and (not isinstance(raw[key], str) or not raw[key]):
+            raise ConfigError(f"{path}: {key} = {raw[key]!r} must be a non-empty string")
+    if raw.get("kit", KIT_NAME) != KIT_NAME:
+        raise ConfigError(f"{path}: unknown kit {raw['kit']!r}; set kit = \"{KIT_NAME}\", the only kit brinkliberty "
+                          f"characterises")
+
+    # cells
+    if "cells" not in raw:
+        raise ConfigError(f"{path}: no cells; add cells = [\"{LIBRARY}__CELL\", ...]")
+    cells = raw["cells"]
+    if not isinstance(cells, list) or not cells:
+        raise ConfigError(f"{path}: cells = {cells!r} must be a non-empty list of cell names")
+    seen = set()
+    for cell in cells:
+        if not isinstance(cell, str) or not cell:
+            raise ConfigError(f"{path}: cells holds {cell!r}, which is not a cell name; give each cell as a string")
+        if cell in seen:
+            raise ConfigError(f"{path}: cell {cell!r} is listed twice in cells; remove the repeat")
+        seen.add(cell)
+
+    # run sizes
+    sizes = {}
+    for key, (default, least) in COUNTS.items():
+        value = raw.get(key, default)
+        if not is_integer(value) or value < least:
+            raise ConfigError(f"{path}: {key} = {value!r} must be an integer >= {least}")
+        sizes[key] = value
+    max_index = raw.get("max_index", DEFAULT_MAX_INDEX)
+    if not is_integer(max_index) or max_index < sizes["grid"]:
+        raise ConfigError(f"{path}: max_index = {max_index!r} must be an integer >= grid ({sizes['grid']}); "
+                          f"raise max_index or lower grid")
+    sizes["max_index"] = max_index
+
+    gmin = raw.get("gmin", limits.GMIN)
+    if not is_number(gmin) or not 0 < gmin <= GMIN_CEILING:
+        raise ConfigError(f"{path}: gmin = {gmin!r} must be a number > 0 and <= {GMIN_CEILING:g}, because a larger "
+                          f"gmin sets the sub-threshold leakage")
+    sizes["gmin"] = gmin
+    return sizes
+
+
+def check_corner(path, name, entry):
+    where = f"[corners.{name}]"
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: corners.{name} must be a table; write it as {where} with "
+                          f"{', '.join(CORNER_KEYS)}")
+    check_keys(path, entry, CORNER_KEYS, f" in {where}")
+    for key in ("slew_pct", "vshape_mv"):
+        if isinstance(entry.get(key), dict):
+            check_keys(path, entry[key], waveform.EDGES, f" in {where} {key}")
+    for key in CORNER_KEYS:
+        if key not in entry:
+            raise ConfigError(f"{path}: {where} lacks {key}; add {CORNER_FORMS[key]}")
+
+    # slew thresholds and driver knee
+    for key in ("slew_pct", "vshape_mv"):
+        if not isinstance(entry[key], dict):
+            raise ConfigError(f"{path}: {where} {key} = {entry[key]!r} must be a table; write {CORNER_FORMS[key]}")
+        for edge in waveform.EDGES:
+            if edge not in entry[key]:
+                raise ConfigError(f"{path}: {where} {key} lacks {edge}; write {CORNER_FORMS[key]}")
+    for edge in waveform.EDGES:
+        pair = entry["slew_pct"][edge]
+        is_pair = isinstance(pair, list) and len(pair) == 2 and all(map(is_number, pair))
+        if not is_pair or not 0 < pair[0] < pair[1] < 100:
+            raise ConfigError(f"{path}: {where} slew_pct.{edge} = {pair!r} must be [lower, upper] with "
+                              f"0 < lower < upper < 100")
+        millivolts = entry["vshape_mv"][edge]
+        if not is_number(millivolts) or millivolts <= 0:
+            raise ConfigError(f"{path}: {where} vshape_mv.{edge} = {millivolts!r} must be a number of mV > 0")
+
+    # probe and energy times
+    for key in ("probe_slew_ns", "probe_window_ns", "energy_floor_ns"):
+        if not is_number(entry[key]) or entry[key] <= 0:
+            raise ConfigError(f"{path}: {where} {key} = {entry[key]!r} must be a number of ns > 0")
+
+
+def check_counts(path, raw):
+    counts = raw.get("ci_counts", {})
+    if not isinstance(counts, dict):
+        raise ConfigError(f"{path}: ci_counts = {counts!r} must be a table; write it as [ci_counts]")
+    check_keys(path, counts, CI_COUNT_KEYS, " in [ci_counts]")
+    for key, value in counts.items():
+        if not is_integer(value) or value < 0:
+            raise ConfigError(f"{path}: [ci_counts] {key} = {value!r} must be an integer >= 0")
+
+
+def read_corners(path, raw, root):
+    """The specification's corners by name, each used one checked."""
+    limits_path = Path(root) / raw.get("limits", DEFAULT_LIMITS)
+    if not limits_path.is_file():
+        raise ConfigError(f"{path}: limits file {limits_path} is missing; set limits to the specification's limits "
+                          f"file, relative to {root}")
+    read_toml(limits_path)
+    try:
+        spec = limits.specification(limits_path)
+    except (OSError, ValueError) as error:
+        raise ConfigError(f"{error}; correct the limits file named by {path}") from None
+
+    entries = spec["corner"]
+    if not isinstance(entries, list) or not all(isinstance(base, dict) and "name" in base for base in entries):
+        raise ConfigError(f"{limits_path}: corner must be [[corner]] tables, each with a name")
+    known = {base["name"]: base for base in entries}
+    for name in raw["corners"]:
+        if name not in known:
+            raise ConfigError(f"{path}: corner {name} is not one of the specification's ({', '.join(map(str, known))}) "
+                              f"in {limits_path}; rename or remove [corners.{name}]")
+        base = known[name]
+        if not isinstance(base.get("process"), str):
+            raise ConfigError(f"{limits_path}: corner {name} lacks process; add the model section, such as "
+                              f"process = \"tt\"")
+        for key, unit in (("vdd", "volts"), ("temp", "degrees Celsius")):
+            if key not in base:
+                raise ConfigError(f"{limits_path}: corner {name} lacks {key}; add {key} in {unit}")
+        if not is_number(base["vdd"]) or base["vdd"] <= 0:
+            raise ConfigError(f"{limits_path}: corner {name} vdd = {base['vdd']!r} must be a number of volts > 0")
+        if not is_number(base["temp"]):
+            raise ConfigError(f"{limits_path}: corner {name} temp = {base['temp']!r} must be a number of "
+                              f"degrees Celsius")
+    return known
+
+
+def load_config(path, root="."):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"configuration {path} is missing; give the path of a TOML configuration such as "
+                          f"config/ci.toml")
+    raw = read_toml(path)
+
+    # the whole file and the limits it names, before anything is built
+    sizes = check_top(path, raw)
+    if "corners" not in raw:
+        raise ConfigError(f"{path}: no corners; add a [corners.NAME] table for each corner to characterise")
+    if not isinstance(raw["corners"], dict) or not raw["corners"]:
+        raise ConfigError(f"{path}: corners names no corner; add a [corners.NAME] table for each corner to "
+                          f"characterise")
+    for name, entry in raw["corners"].items():
+        check_corner(path, name, entry)
+    check_counts(path, raw)
+    known = read_corners(path, raw, root)
+
+    corners = []
+    for name, entry in raw["corners"].items():
+        base = known[name]
+        corners.append(Corner(
+            name=name, section=base["process"], vdd=float(base["vdd"]), temp=float(base["temp"]),
+            thresholds={edge: tuple(entry["slew_pct"][edge]) for edge in waveform.EDGES},
+            vshape={edge: entry["vshape_mv"][edge] / 1000 for edge in waveform.EDGES},
+            probe_slew=entry["probe_slew_ns"] * 1e-9, probe_window=entry["probe_window_ns"] * 1e-9,
+            energy_floor=entry["energy_floor_ns"] * 1e-9))
+    return Config(name=raw.get("name", path.stem), path=str(path), kit=raw.get("kit", KIT_NAME), cells=raw["cells"],
+                  corners=corners, workers=sizes["workers"], gmin=float(sizes["gmin"]), grid=sizes["grid"],
+                  refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
+                  points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
+                  ci_counts=raw.get("ci_counts", {}), raw=raw)

@@ -42,6 +42,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | `brinkliberty report CONFIG` | the cost table of the last run, into `build/reports/cost.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
 
-A run prints every cell, arc, table or corner that it left out, with its reason, at its end.
+A run prints every cell, arc, table or corner that it left out, with its reason, at its end, and exits with status 1 when any of them has no row in `signoff/pending`. A configuration mistake (an unknown key, a missing file, a supply that is not positive, an unknown cell) stops it with one line before any deck is written; `brinkliberty --debug` shows the traceback.
+
+A full run sets the last libraries aside in `build/lib.previous`, stages its own in `build/runs/<run>/lib`, and moves them into `build/lib` at its end with `summary.json` last, so an interrupted run leaves no library in `build/lib`. It also stores its ranges in `build/ranges/<configuration>.json`. A partial run reruns some cells or corners in minutes on those stored ranges, so its indexes are the full run's, and writes into `build/partial/<run>/`, never over the full libraries:
+
+    .venv/bin/brinkliberty characterise config/full.toml --cell sky130_fd_sc_hd__lpflow_clkbufkapwr_2 --corner tt_025C_0v40
+    make library WORKERS=4
 
 The method, its definitions and its figures are in `doc/method.rst`, and the review of the design in `doc/design_review.rst`.
