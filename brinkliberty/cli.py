@@ -124,7 +124,8 @@ def cmd_characterise(args):
     config = load_config(args.config, root)
     partial = bool(args.cell or args.corner)
     run_id = args.run or f"{config.name}-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
-    workers = args.workers or config.workers or os.cpu_count()
+    # the cores this process may use, which a container or taskset can hold below the machine's count
+    workers = args.workers or config.workers or len(os.sched_getaffinity(0))
     stored, partial_line = None, None
     if partial:
         cells = selected(args.cell, config.cells, "cell", config) if args.cell else config.cells
