@@ -17,6 +17,7 @@ from . import arcs as arcs_mod
 from . import decks, limits, measure, waveform
 from .jobs import Job
 from .kit import EXTRACTED, Kit
+from .simulation import PointSet, driver_waveforms, make_point, run_sets
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
 # significant digits to which max_transition is rounded up
@@ -28,124 +29,6 @@ ENERGY_RESPONSES = 300
 
 class CellFailure(Exception):
     pass
-
-
-def driver_waveforms(corner, slews):
-    return {edge: waveform.DriverWaveform(f"brink_{edge}", edge, corner.vdd, corner.vshape[edge],
-                                          *corner.thresholds[edge], slews, input_pct=corner.input_pct,
-                                          derate=corner.derate) for edge in waveform.EDGES}
-
-
-def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None):
-    times, shares = drivers[in_edge].pwl(slew)
-    lower, upper = corner.thresholds[out_edge]
-    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
-    return {"key": key, "in_edge": in_edge, "out_edge": out_edge, "slew": slew, "load": load, "stop": stop,
-            "energy_stop": energy_stop,
-            "times": times, "shares": shares, "input_pct": corner.input_pct, "output_pct": corner.output_pct,
-            "first_pct": first, "second_pct": second, "state": state or {}, "doublings": 0}
-
-
-class PointSet:
-    """Transient points of one cell, arc and corner, with their results as they come in."""
-
-    def __init__(self, name, kind, cell, corner, arc, side, points):
-        self.name, self.kind, self.cell, self.corner = name, kind, cell, corner
-        self.arc, self.side, self.points = arc, side, {point["key"]: point for point in points}
-        self.results, self.failed = {}, None
-
-
-def run_sets(runner, kit, config, sets):
-    """Runs every point until its output edge is both crossed and resolved, or the point's set fails.
-
-    A point whose output has not crossed both thresholds by its window's end runs again with twice the window.
-    One whose output edge spans too few print steps, as at slow input edges where the window is mostly input
-    edge, runs again with time points laid around that edge (dense_region).
-    """
-    pending = {id(point_set): list(point_set.points) for point_set in sets}
-    for attempt in range(limits.WINDOW_DOUBLINGS + limits.DENSE_PASSES + 1):
-        jobs, owners = [], {}
-        for point_set in sets:
-            keys = pending[id(point_set)]
-            if not keys or point_set.failed:
-                continue
-            for at in range(0, len(keys), config.points_per_job):
-                chunk = [point_set.points[key] for key in keys[at:at + config.points_per_job]]
-                deck = decks.arc_deck(kit, point_set.cell, point_set.corner, config.gmin, point_set.arc.related, point_set.arc.pin, point_set.side, chunk, point_set.kind)
-                name = f"{point_set.name}.{at // config.points_per_job}.try{attempt}"
-                job = Job(name, point_set.kind, point_set.cell.name, point_set.corner.name, deck, [p["key"] for p in chunk])
-                jobs.append(job)
-                owners[name] = point_set
-        if not jobs:
-            break
-        runner.run(jobs)
-        for job in jobs:
-            point_set = owners[job.name]
-            if job.status != "done":
-                point_set.failed = f"{job.name}: {'; '.join(job.errors[:2])}"
-                continue
-            for key, result in job.results.items():
-                point = point_set.points[key]
-                result = {**result, **point.get("kept", {})}
-                if not _complete(result, point_set.cell, point["energy_stop"]):
-                    if point["doublings"] < limits.WINDOW_DOUBLINGS:
-                        point["stop"] *= 2
-                        # the timing window holds three responses, so a hundred of them hold the energy window's 300
-                        if point["energy_stop"]:
-                            point["energy_stop"] = max(point["energy_stop"], 100 * point["stop"])
-                        point["doublings"] += 1
-                    else:
-                        point_set.failed = (f"{point_set.name} {key}: the output never crossed both thresholds after "
-                                    f"{point['doublings']} doublings of the window")
-                    continue
-                region = dense_region(result, point)
-                if region is None:
-                    point_set.results[key] = result
-                    pending[id(point_set)].remove(key)
-                elif point.get("dense_passes", 0) < limits.DENSE_PASSES:
-                    point["dense"] = region
-                    point["dense_passes"] = point.get("dense_passes", 0) + 1
-                    if point["energy_stop"]:
-                        point["kept"] = {name: result[name] for name in _energy_names(point_set.cell)}
-                else:
-                    point_set.failed = (f"{point_set.name} {key}: the output edge still spans fewer than {limits.DENSE_MIN_STEPS} "
-                                f"time points after {point['dense_passes']} passes")
-    for point_set in sets:
-        if pending[id(point_set)] and not point_set.failed:
-            point_set.failed = f"{point_set.name}: {len(pending[id(point_set)])} points were never resolved"
-    return sets
-
-
-def dense_region(result, point):
-    """None if the output edge spans enough time points, else (start, end, count) of the points to lay.
-
-    ngspice caps its step at the print step, a six-hundredth of the window, and with a slow input that can be a
-    fifth of the output edge, which put slews up to 8% high (inputiso0p_1 SLEEP to X at 0.30 V and a 3.4 ms
-    input). Collinear points added to the input PWL make breakpoints, so the solver steps finely only there. The
-    region reaches several edge widths back, because the output leaves its rail well before the first threshold.
-    """
-    crossings = [result[name] for name in ("t_output", "t_slew_start", "t_slew_end")]
-    low, high = min(crossings), max(crossings)
-    width = high - low
-    if not width > 0:
-        return None
-    step = point["stop"] / decks.PRINT_STEPS
-    if point.get("dense"):
-        start, end, count = point["dense"]
-        if start <= max(low - width, 0.0) and end >= high:
-            step = min(step, (end - start) / (count - 1))
-    if width >= limits.DENSE_MIN_STEPS * step:
-        return None
-    return (max(low - limits.DENSE_BEFORE * width, 0.0), high + limits.DENSE_AFTER * width, limits.DENSE_POINTS)
-
-
-def _energy_names(cell):
-    return ["t_output_energy"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
-
-
-def _complete(result, cell, energy):
-    names = ["t_input", "t_output", "t_slew_start", "t_slew_end", "q_input"] + (_energy_names(cell) if energy else [])
-    return all(result.get(name) is not None for name in names)
 
 
 class Estimate:
@@ -511,7 +394,7 @@ class Characteriser:
                     where = f"{point_set.name} {key}"
                     delay, slew = measure.timing(point_set.results[key], point, corner.derate, where)
                     joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage, where)
-                    grid["done"][(point["slew"], point["load"], number)] = (delay, slew, joules)
+                    grid["done"][(point.slew, point.load, number)] = (delay, slew, joules)
             except (measure.MeasureError, CellFailure) as error:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
 

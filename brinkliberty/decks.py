@@ -53,9 +53,9 @@ def common(kit, cell, corner, gmin):
 
 
 def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc"):
-    """A transient deck that walks `points` (dicts with key, edge, slew, load, stop, times, shares, first, second)."""
+    """A transient deck that walks its points (simulation.Point), each with its own input edge, load and windows."""
     vdd = corner.vdd
-    start = 0.0 if points[0]["in_edge"] == "rise" else vdd
+    start = 0.0 if points[0].in_edge == "rise" else vdd
     sources = [f"v{node(side)} {node(side)} 0 {vdd * level:.6g}" for side, level in sides.items()]
     blocks = [point_block(cell, corner, related, pin, point) for point in points]
     return template("arc").substitute(common(kit, cell, corner, gmin), kind=kind, related=related, pin=pin,
@@ -76,32 +76,32 @@ def meters(cell):
 
 def point_block(cell, corner, related, pin, point):
     vdd = corner.vdd
-    edge = point["in_edge"]
-    times, shares = point["times"], point["shares"]
-    if point.get("dense"):
-        start, end, count = point["dense"]
+    edge = point.in_edge
+    times, shares = point.times, point.shares
+    if point.dense:
+        start, end, count = point.dense
         times, shares = waveform.with_time_points(times, shares, np.linspace(start, end, count))
-    pwl = waveform.pwl_volts(times, shares, edge, vdd, start=point.get("start", 0.0))
+    pwl = waveform.pwl_volts(times, shares, edge, vdd, start=point.start)
     # ngspice wants a PWL whose first point is at t = 0 and whose level then holds
     text = pwl_text(pwl)
     # a point run again for its timing keeps the energy of its first run
-    stop = point["stop"]
-    energy_stop = None if point.get("kept") else point.get("energy_stop")
+    stop = point.stop
+    energy_stop = None if point.kept else point.energy_stop
     measures = []
     for supply in power_pins(cell) if energy_stop else []:
-        name, key = node(supply), point["key"]
+        name, key = node(supply), point.key
         # a find at the window's printed end can fall just past its last time point
         measures += [f"meas tran m0_{name} find v(m_{name}) at=0",
                      f"meas tran m1_{name} find v(m_{name}) at={energy_stop * (1 - 1e-6):.6e}",
                      f'echo "@ {key} m0_{name} = $&m0_{name}"', f'echo "@ {key} m1_{name} = $&m1_{name}"']
     return template("arc_point").substitute(
-        key=point["key"], in_edge=edge, out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
-        load=f"{point['load']:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
-        related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point['input_pct'] / 100:.6g}",
-        out_volts=f"{vdd * point['output_pct'] / 100:.6g}", first_volts=f"{vdd * point['first_pct'] / 100:.6g}",
-        second_volts=f"{vdd * point['second_pct'] / 100:.6g}", energy=template("arc_energy").substitute(
-            key=point["key"], pin_node=node(pin), out_volts=f"{vdd * point['output_pct'] / 100:.6g}",
-            out_edge=point["out_edge"], energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
+        key=point.key, in_edge=edge, out_edge=point.out_edge, slew=f"{point.slew:.6g}",
+        load=f"{point.load:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
+        related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point.input_pct / 100:.6g}",
+        out_volts=f"{vdd * point.output_pct / 100:.6g}", first_volts=f"{vdd * point.first_pct / 100:.6g}",
+        second_volts=f"{vdd * point.second_pct / 100:.6g}", energy=template("arc_energy").substitute(
+            key=point.key, pin_node=node(pin), out_volts=f"{vdd * point.output_pct / 100:.6g}",
+            out_edge=point.out_edge, energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
             marks=pwl_text(energy_marks(stop, energy_stop)), meter_measures="\n".join(measures)) if energy_stop else "")
 
 

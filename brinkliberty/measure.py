@@ -49,10 +49,10 @@ def timing(result, point, derate, where):
 def _windows(point, where):
     """(begin, end) of the point's input edge, and the end of its window."""
     try:
-        start = float(point.get("start", 0.0))
-        begin, end = start + float(point["times"][0]), start + float(point["times"][-1])
-        stop = float(point["stop"])
-    except (KeyError, IndexError, TypeError, ValueError):
+        start = float(point.start)
+        begin, end = start + float(point.times[0]), start + float(point.times[-1])
+        stop = float(point.stop)
+    except (AttributeError, IndexError, TypeError, ValueError):
         raise MeasureError(f"{where}: the point has no input edge times or window")
     if not 0 <= begin < end or not stop > 0:
         raise MeasureError(f"{where}: the point's input edge ({begin:.6g} s, {end:.6g} s] or window {stop:.6g} s "
@@ -68,7 +68,7 @@ def energy(result, point, cell, vdd, leak_before, leak_after, where):
         name = decks.node(pin)
         drawn += vdd * -(need(result, f"m1_{name}", where) - need(result, f"m0_{name}", where)) * 1e-15
     t_output = need(result, "t_output_energy", where)
-    stop = point.get("energy_stop")
+    stop = point.energy_stop
     if not isinstance(stop, (int, float)) or not stop > 0:
         raise MeasureError(f"{where}: the point has no energy window")
     if not 0 < t_output < stop:
@@ -79,7 +79,7 @@ def energy(result, point, cell, vdd, leak_before, leak_after, where):
 def internal_energy(drawn, point, vdd, leak_before, leak_after, t_output, stop):
     """Supply energy over [0, stop] less the load's C V^2 for an output rise, less leakage split at t_output."""
     leakage = leak_before * t_output + leak_after * (stop - t_output)
-    charged = point["load"] * vdd ** 2 if point["out_edge"] == "rise" else 0.0
+    charged = point.load * vdd ** 2 if point.out_edge == "rise" else 0.0
     return drawn - charged - leakage
 
 

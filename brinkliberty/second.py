@@ -6,13 +6,14 @@ longer, the step is held small throughout, the supply charge comes from meas int
 meter node. Leakage is reached through a transition: the same edge is held for a second, much longer window,
 and the leakage is the mean supply current over its last tenth.
 """
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
 from . import arcs as arcs_mod
-from . import characterise, decks, limits, measure, waveform
+from . import decks, limits, measure, simulation, waveform
 from .jobs import Job
 
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
@@ -32,6 +33,15 @@ PRINT_STEPS = 3000
 
 class SecondError(Exception):
     pass
+
+
+@dataclass
+class SecondPoint(simulation.Point):
+    """A point of the second simulation: its arc, its fine time marks and its leakage hold."""
+    arc: object = None
+    step: float = None          # mark spacing over the edge
+    fine: float = None          # end of the fine marks
+    hold: float = None          # window of the held edge, for leakage
 
 
 def _text(value):
@@ -89,44 +99,43 @@ def points(cell, corner, drivers, stated):
             response = figures["delay"] + figures["transition"]
             stop = max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor)
             key = f"{arc.related}_{in_edge}"
-            point = characterise.make_point(key, corner, drivers, in_edge, out_edge, figures["slew"], figures["load"],
-                                            stop, arc.sides[0])
-            point["arc"] = arc
-            point["step"] = STEP_RESPONSES * response
-            point["fine"] = times[-1] + FINE_RESPONSES * response
-            point["hold"] = max(times[-1] + HOLD_RESPONSES * response, HOLD_FLOORS * corner.energy_floor)
+            made = simulation.make_point(key, corner, drivers, in_edge, out_edge, figures["slew"], figures["load"],
+                                         stop, arc.sides[0])
+            point = SecondPoint(**vars(made), arc=arc, step=STEP_RESPONSES * response,
+                                fine=times[-1] + FINE_RESPONSES * response,
+                                hold=max(times[-1] + HOLD_RESPONSES * response, HOLD_FLOORS * corner.energy_floor))
             found.append(point)
     return found
 
 
 def deck(kit, cell, corner, gmin, point):
     vdd = corner.vdd
-    start = 0.0 if point["in_edge"] == "rise" else vdd
-    sources = [f"v{decks.node(side)} {decks.node(side)} 0 {vdd * level:.6g}" for side, level in point["state"].items()]
-    pwl = waveform.pwl_volts(point["times"], point["shares"], point["in_edge"], vdd)
-    stop = point["stop"]
-    hold = point["hold"]
+    start = 0.0 if point.in_edge == "rise" else vdd
+    sources = [f"v{decks.node(side)} {decks.node(side)} 0 {vdd * level:.6g}" for side, level in point.state.items()]
+    pwl = waveform.pwl_volts(point.times, point.shares, point.in_edge, vdd)
+    stop = point.stop
+    hold = point.hold
     measures, echoes, holds, held = [], [], [], []
     for supply in cell.supplies:
         name = decks.node(supply)
         measures.append(f"meas tran q_{name} integ i(v{name}) from=0 to={stop:.6e}")
-        echoes.append(f'echo "@ {point["key"]} q_{name} = $&q_{name}"')
+        echoes.append(f'echo "@ {point.key} q_{name} = $&q_{name}"')
         holds.append(f"meas tran i_{name} avg i(v{name}) from={0.9 * hold:.6e} to={hold * (1 - 1e-6):.6e}")
-        held.append(f'echo "@ {point["key"]} i_{name} = $&i_{name}"')
-    related, pin = point["arc"].related, point["arc"].pin
+        held.append(f'echo "@ {point.key} i_{name} = $&i_{name}"')
+    related, pin = point.arc.related, point.arc.pin
     body = decks.template("second_point").substitute(
-        key=point["key"], in_edge=point["in_edge"], out_edge=point["out_edge"], slew=f"{point['slew']:.6g}",
-        load=f"{point['load']:.6e}", stop=f"{stop:.6e}", step=f"{stop / PRINT_STEPS:.6e}",
+        key=point.key, in_edge=point.in_edge, out_edge=point.out_edge, slew=f"{point.slew:.6g}",
+        load=f"{point.load:.6e}", stop=f"{stop:.6e}", step=f"{stop / PRINT_STEPS:.6e}",
         # a find at the window's printed end can fall just past its last time point
         last=f"{stop * (1 - 1e-6):.6e}",
         pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pwl), related_node=decks.node(related), pin_node=decks.node(pin),
-        in_volts=f"{vdd * point['input_pct'] / 100:.6g}", out_volts=f"{vdd * point['output_pct'] / 100:.6g}",
+        in_volts=f"{vdd * point.input_pct / 100:.6g}", out_volts=f"{vdd * point.output_pct / 100:.6g}",
         supply_measures="\n".join(measures), supply_echoes="\n".join(echoes), hold=f"{hold:.6e}",
         hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds), hold_echoes="\n".join(held))
     return decks.template("second").substitute(
         decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
         pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body,
-        marks=marks_text(point["step"], point["fine"], stop))
+        marks=marks_text(point.step, point.fine, stop))
 
 
 def marks_text(step, fine, stop):
@@ -141,17 +150,17 @@ def marks_text(step, fine, stop):
 
 def figures(result, point, cell, vdd, stated):
     """(input capacitance, internal energy, leakage after the edge) of one second run."""
-    where = f"{cell.name} {point['key']}"
+    where = f"{cell.name} {point.key}"
     for name in ["t_input", "t_output", "m0_input", "m1_input"] + [f"{k}_{decks.node(s)}" for s in cell.supplies for k in "qi"]:
         if result.get(name) is None:
             raise SecondError(f"{where}: measure {name} is unset")
     capacitance = abs(result["m1_input"] - result["m0_input"]) * 1e-15 / vdd
-    when_before, when_after = arcs_mod.edge_states(cell.inputs, point["arc"].related, point["in_edge"], point["state"])
+    when_before, when_after = arcs_mod.edge_states(cell.inputs, point.arc.related, point.in_edge, point.state)
     if when_before not in stated["leakage"] or when_after not in stated["leakage"]:
         raise SecondError(f"{where}: the library has no leakage for {when_before} or {when_after}")
     drawn = sum(vdd * -result[f"q_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
     energy = measure.internal_energy(drawn, point, vdd, stated["leakage"][when_before], stated["leakage"][when_after],
-                                     result["t_output"], point["stop"])
+                                     result["t_output"], point.stop)
     settled = sum(vdd * -result[f"i_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
     return capacitance, energy, (when_after, settled)
 
@@ -172,7 +181,7 @@ def rows_of(cell, found, stated):
     """Rows (key, stated, second, scale) for capacitance per edge, energy per edge and leakage per state reached."""
     rows, leakage = [], {}
     for point, (capacitance, energy, (when, watts)) in found:
-        arc, in_edge, out_edge = point["arc"], point["in_edge"], point["out_edge"]
+        arc, in_edge, out_edge = point.arc, point.in_edge, point.out_edge
         pin = stated["pins"][arc.related]
         value = float(pin[f"{in_edge}_capacitance"]) * PF
         rows.append((f"{cell.name}/{arc.related}/{in_edge}_capacitance", value, capacitance, value))
@@ -220,21 +229,21 @@ def run(kit, config, runner, libraries):
     jobs = []
     for corner, path, slews in libraries:
         stated_all = read_library(path)
-        drivers = characterise.driver_waveforms(corner, slews)
+        drivers = simulation.driver_waveforms(corner, slews)
         if not stated_all:
             raise SecondError(f"{path} holds no cell")
         for name in stated_all:
             cell = kit.cell(name)
             for point in points(cell, corner, drivers, stated_all[name]):
-                job = Job(f"{name}.{corner.name}.second.{point['key']}", "second", name, corner.name,
-                          deck(kit, cell, corner, config.gmin, point), [point["key"]])
+                job = Job(f"{name}.{corner.name}.second.{point.key}", "second", name, corner.name,
+                          deck(kit, cell, corner, config.gmin, point), [point.key])
                 jobs.append((corner, cell, stated_all[name], point, job))
     runner.run([job for *_, job in jobs])
     gathered = {}
     for corner, cell, stated, point, job in jobs:
         if job.status != "done":
             raise SecondError(f"{job.name}: {'; '.join(job.errors[:2])}")
-        found = figures(job.results[point["key"]], point, cell, corner.vdd, stated)
+        found = figures(job.results[point.key], point, cell, corner.vdd, stated)
         gathered.setdefault((corner.name, cell.name), (cell, stated, []))[2].append((point, found))
     for (corner_name, _), (cell, stated, found) in gathered.items():
         rows, unreached = rows_of(cell, found, stated)

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from brinkliberty import characterise
+from brinkliberty import characterise, simulation
 from brinkliberty.config import ConfigError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -180,7 +180,7 @@ def test_unknown_corner_in_a_configuration_fails(tmp_path):
 
 def test_window_covers_the_input_edge_and_three_responses(work):
     corner = work.config.corners[1]
-    drivers = characterise.driver_waveforms(corner, [1e-6])
+    drivers = simulation.driver_waveforms(corner, [1e-6])
     est = estimate(1e-6, 1e9)
     times, _ = drivers["fall"].pwl(1e-6)
     assert work.window(drivers, est, "fall", 1e-6, 1e-15) == pytest.approx(times[-1] + 3 * (2e-6 + 1e-6))

@@ -1,10 +1,11 @@
 """Time points laid around an output edge that the print step would not resolve."""
+import dataclasses
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from brinkliberty import arcs, characterise, decks, limits, measure, waveform
+from brinkliberty import arcs, characterise, decks, limits, measure, simulation, waveform
 from brinkliberty.jobs import Runner
 from brinkliberty.config import load_config
 
@@ -17,12 +18,12 @@ def result(first, second, middle=None):
 
 
 def point(**changes):
-    return {"stop": STOP, **changes}
+    return SimpleNamespace(**{"stop": STOP, "dense": None, **changes})
 
 
 @pytest.mark.parametrize("width, resolved", [(30 * STEP, True), (29.9 * STEP, False), (200 * STEP, True)])
 def test_an_edge_needs_thirty_print_steps(width, resolved):
-    region = characterise.dense_region(result(1e-3, 1e-3 + width), point())
+    region = simulation.dense_region(result(1e-3, 1e-3 + width), point())
     assert (region is None) is resolved
     if not resolved:
         assert region == (pytest.approx(1e-3 - 5 * width), pytest.approx(1e-3 + 2 * width), limits.DENSE_POINTS)
@@ -32,29 +33,29 @@ def test_an_edge_needs_thirty_print_steps(width, resolved):
 def test_the_region_spans_every_crossing_whatever_their_order(order):
     # a rising output: 50% lies between its 40% and 80% thresholds
     crossings = (2e-3, 2.01e-3) if order == 0 else (2.01e-3, 2e-3)
-    region = characterise.dense_region({"t_output": 2.004e-3, "t_slew_start": crossings[0], "t_slew_end": crossings[1]}, point())
+    region = simulation.dense_region({"t_output": 2.004e-3, "t_slew_start": crossings[0], "t_slew_end": crossings[1]}, point())
     assert region[0] == pytest.approx(2e-3 - 5 * 1e-5) and region[1] == pytest.approx(2.01e-3 + 1e-5)
 
 
 def test_laid_points_that_cover_the_edge_resolve_it():
     width = 10 * STEP
     laid = (1e-3 - 5 * width, 1e-3 + 2 * width, limits.DENSE_POINTS)
-    assert characterise.dense_region(result(1e-3, 1e-3 + width), point(dense=laid)) is None
+    assert simulation.dense_region(result(1e-3, 1e-3 + width), point(dense=laid)) is None
     # points laid at the wrong place do not count
     elsewhere = (3e-3, 3e-3 + 7 * width, limits.DENSE_POINTS)
-    assert characterise.dense_region(result(1e-3, 1e-3 + width), point(dense=elsewhere)) is not None
+    assert simulation.dense_region(result(1e-3, 1e-3 + width), point(dense=elsewhere)) is not None
 
 
 def test_a_region_never_starts_before_time_zero():
-    assert characterise.dense_region(result(1e-5, 2e-5), point())[0] == 0.0
+    assert simulation.dense_region(result(1e-5, 2e-5), point())[0] == 0.0
 
 
 def test_a_region_clamped_at_time_zero_still_resolves_its_edge():
     # clkinvkapwr_8 at 1.42 pF and 1.80 V: its edge starts sooner after time zero than one edge width
     crossed = result(0.377e-9, 1.59e-9)
-    laid = characterise.dense_region(crossed, {"stop": 57e-9})
+    laid = simulation.dense_region(crossed, point(stop=57e-9))
     assert laid[0] == 0.0
-    assert characterise.dense_region(crossed, {"stop": 57e-9, "dense": laid}) is None
+    assert simulation.dense_region(crossed, point(stop=57e-9, dense=laid)) is None
 
 
 def test_added_points_lie_on_the_edge():
@@ -72,10 +73,10 @@ def test_added_points_need_rising_edge_times():
 def test_the_deck_carries_the_laid_points(root, kit):
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
-    drivers = characterise.driver_waveforms(corner, [1e-4])
+    drivers = simulation.driver_waveforms(corner, [1e-4])
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
-    bare = characterise.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 1e-3)
-    laid = dict(bare, dense=(2e-4, 3e-4, 101))
+    bare = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 1e-3)
+    laid = dataclasses.replace(bare, dense=(2e-4, 3e-4, 101))
     count = [decks.point_block(cell, corner, "A", "X", p).split("alter @vin[pwl] = [")[1].split("]")[0].split()
              for p in (bare, laid)]
     assert len(count[1]) - len(count[0]) == 2 * 101
@@ -106,24 +107,24 @@ def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None):
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
-    drivers = characterise.driver_waveforms(corner, [1e-4])
-    made = characterise.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, STOP, energy_stop=energy_stop)
-    point_set = characterise.PointSet("unit", "arc", cell, corner, arcs.combinational_arcs(cell)[0], {}, [made])
+    drivers = simulation.driver_waveforms(corner, [1e-4])
+    made = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, STOP, energy_stop=energy_stop)
+    point_set = simulation.PointSet("unit", "arc", cell, corner, arcs.combinational_arcs(cell)[0], {}, [made])
 
     def deck(*args):
         chunk = args[-2]
-        return ("laid" if chunk[0].get("dense") else "bare") + (" energy" if "energy" in decks.point_block(
+        return ("laid" if chunk[0].dense else "bare") + (" energy" if "energy" in decks.point_block(
             cell, corner, "A", "X", chunk[0]) else "")
     monkeypatch.setattr(decks, "arc_deck", deck)
     runner = FakeRunner(width, shrink)
-    characterise.run_sets(runner, kit, config, [point_set])
+    simulation.run_sets(runner, kit, config, [point_set])
     return point_set, made, runner
 
 
 def test_run_sets_lays_points_once_and_keeps_the_resolved_result(monkeypatch, kit, root):
     point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0)
     assert point_set.failed is None
-    assert made["dense_passes"] == 1 and runner.calls == 2
+    assert made.dense_passes == 1 and runner.calls == 2
     assert point_set.results["p0"]["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
 
 
@@ -133,14 +134,14 @@ def test_a_point_run_again_for_its_timing_keeps_its_first_energy(monkeypatch, ki
     kept = point_set.results["p0"]
     # the first run's meter, and the second run's edge, which carried no energy run
     assert kept["m1_vpwr"] == -1.0 and kept["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
-    assert made["kept"]["m1_vpwr"] == -1.0
+    assert made.kept["m1_vpwr"] == -1.0
 
 
 def test_run_sets_fails_an_edge_that_is_never_resolved(monkeypatch, kit, root):
     # each run with laid points finds the edge a thousand times narrower than the run before
     point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1000.0)
     assert point_set.failed and "fewer than 30" in point_set.failed
-    assert made["dense_passes"] == limits.DENSE_PASSES and point_set.results == {}
+    assert made.dense_passes == limits.DENSE_PASSES and point_set.results == {}
 
 
 @pytest.mark.sim
@@ -151,20 +152,20 @@ def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
-    drivers = characterise.driver_waveforms(corner, [3.36708e-3])
+    drivers = simulation.driver_waveforms(corner, [3.36708e-3])
 
     def measured(name, print_steps):
         monkeypatch.setattr(decks, "PRINT_STEPS", print_steps)
-        made = characterise.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
+        made = simulation.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
                                        arc.sides[0])
-        point_set = characterise.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
-        characterise.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
+        point_set = simulation.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
+        simulation.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
         assert point_set.failed is None
         return made, measure.timing(point_set.results["p0"], made, 1.0, name)
 
     laid, (delay, slew) = measured("laid", 600)
     fine, (fine_delay, fine_slew) = measured("fine", 600 * 32)
-    assert laid.get("dense_passes") == 1 and "dense" not in fine
+    assert laid.dense_passes == 1 and fine.dense is None
     assert slew == pytest.approx(fine_slew, rel=0.005)
     assert delay == pytest.approx(fine_delay, rel=0.001)
     assert np.isclose(slew, 46.85e-6, rtol=0.01)
@@ -204,7 +205,7 @@ def test_table_energy_with_its_floor_matches_the_second_simulation(tmp_path, roo
     corner = [corner for corner in config.corners if corner.name == "tt_025C_1v80"][0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
-    drivers = characterise.driver_waveforms(corner, [4.795e-12])
+    drivers = simulation.driver_waveforms(corner, [4.795e-12])
     runner = Runner(tmp_path, "energy", 2, {})
     work = characterise.Characteriser(config, runner, root)
     result = characterise.CellResult(cell=cell, corner=corner)
@@ -212,10 +213,10 @@ def test_table_energy_with_its_floor_matches_the_second_simulation(tmp_path, roo
     assert result.failures == []
     before, after = arcs.edge_states(cell.inputs, "SLEEP", "rise", arc.sides[0])
 
-    made = characterise.make_point("p0", corner, drivers, "rise", "fall", 4.795e-12, 1.04662e-15, 0.3e-9, arc.sides[0],
+    made = simulation.make_point("p0", corner, drivers, "rise", "fall", 4.795e-12, 1.04662e-15, 0.3e-9, arc.sides[0],
                                    corner.energy_floor)
-    point_set = characterise.PointSet("table", "arc", cell, corner, arc, arc.sides[0], [made])
-    characterise.run_sets(runner, kit, config, [point_set])
+    point_set = simulation.PointSet("table", "arc", cell, corner, arc, arc.sides[0], [made])
+    simulation.run_sets(runner, kit, config, [point_set])
     assert point_set.failed is None
     table = measure.energy(point_set.results["p0"], made, cell, corner.vdd, result.leakage[before],
                            result.leakage[after], "table")
@@ -227,11 +228,11 @@ def test_table_energy_with_its_floor_matches_the_second_simulation(tmp_path, roo
     point = [p for p in second.points(cell, corner, drivers, {**stated, "arcs": {
         **stated["arcs"], ("SLEEP", "X", "rise"): stated["arcs"][("SLEEP", "X", "fall")],
         ("A", "X", "rise"): stated["arcs"][("SLEEP", "X", "fall")],
-        ("A", "X", "fall"): stated["arcs"][("SLEEP", "X", "fall")]}}) if p["key"] == "SLEEP_rise"][0]
+        ("A", "X", "fall"): stated["arcs"][("SLEEP", "X", "fall")]}}) if p.key == "SLEEP_rise"][0]
     job = runner.run([second.Job("second", "second", cell.name, corner.name,
-                                 second.deck(kit, cell, corner, config.gmin, point), [point["key"]])])[0]
+                                 second.deck(kit, cell, corner, config.gmin, point), [point.key])])[0]
     assert job.status == "done", job.errors
-    _, again, _ = second.figures(job.results[point["key"]], point, cell, corner.vdd, stated)
+    _, again, _ = second.figures(job.results[point.key], point, cell, corner.vdd, stated)
 
     assert again == pytest.approx(table, rel=0.02)
     # the settled figure of this edge from long runs with log-spaced steps, about 5.69 fJ

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from brinkliberty import arcs, characterise, decks, limits, measure
+from brinkliberty import arcs, characterise, decks, limits, measure, simulation
 from brinkliberty.jobs import Job, JobError, Runner, parse, run_one
 from brinkliberty.config import load_config
 
@@ -150,8 +150,8 @@ def dc_states(cell):
 
 
 def short_point(corner, stop):
-    drivers = characterise.driver_waveforms(corner, [corner.probe_slew])
-    return characterise.make_point("p0", corner, drivers, "rise", "rise", corner.probe_slew, 1e-15, stop, {})
+    drivers = simulation.driver_waveforms(corner, [corner.probe_slew])
+    return simulation.make_point("p0", corner, drivers, "rise", "rise", corner.probe_slew, 1e-15, stop, {})
 
 
 @pytest.mark.sim
@@ -200,15 +200,15 @@ def test_run_sets_fails_a_point_set_that_never_crosses(tmp_path, root, kit, buff
     config = load_config(root / "config" / "ci.toml", root)
     arc = arcs.combinational_arcs(buffer)[0]
     point = short_point(corner, 1e-12)
-    point_set = characterise.PointSet("unit", "arc", buffer, corner, arc, {}, [point])
+    point_set = simulation.PointSet("unit", "arc", buffer, corner, arc, {}, [point])
     runner = Runner(tmp_path, "test", 2, {})
 
-    characterise.run_sets(runner, kit, config, [point_set])
+    simulation.run_sets(runner, kit, config, [point_set])
 
     assert point_set.failed and "never crossed" in point_set.failed
     assert point_set.results == {}
-    assert point["doublings"] == limits.WINDOW_DOUBLINGS
-    assert point["stop"] == pytest.approx(1e-12 * 2 ** limits.WINDOW_DOUBLINGS)
+    assert point.doublings == limits.WINDOW_DOUBLINGS
+    assert point.stop == pytest.approx(1e-12 * 2 ** limits.WINDOW_DOUBLINGS)
     assert len(runner.done) == limits.WINDOW_DOUBLINGS + 1
     assert all(job.status == "done" for job in runner.done)
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from brinkliberty import arcs, characterise, liberty, limits
+from brinkliberty import arcs, characterise, liberty, limits, simulation
 from brinkliberty.config import load_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +27,7 @@ def fake_result(kit, caps, left_out_power=()):
     for edge in ("rise", "fall"):
         result.tables[("A_Y", edge)] = characterise.Table(slews, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
     result.left_out_power = {key: "missed" for key in left_out_power}
-    drivers = characterise.driver_waveforms(corner, slews)
+    drivers = simulation.driver_waveforms(corner, slews)
     writer = liberty.Writer(kit.header(), corner, slews, 20e-6, drivers, ["test library"])
     return parse_liberty(writer.write([result])), writer
 

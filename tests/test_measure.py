@@ -73,9 +73,7 @@ def timing_result(**changes):
 
 # input edge (0, 2 us], window 20 us
 def timing_point(**changes):
-    point = {"times": [0.0, 0.5e-6, 1.5e-6, 2e-6], "stop": 20e-6}
-    point.update(changes)
-    return point
+    return SimpleNamespace(**{"times": [0.0, 0.5e-6, 1.5e-6, 2e-6], "stop": 20e-6, "start": 0.0, **changes})
 
 
 def test_timing_gives_delay_and_derated_slew():
@@ -172,7 +170,7 @@ def test_timing_with_a_slew_as_long_as_the_window_raises(share, passes):
                                    {"times": [2e-6, 0.0], "stop": 20e-6}, {"times": "garbled", "stop": 20e-6}])
 def test_timing_with_a_garbled_point_raises(point):
     with pytest.raises(MeasureError, match="unit"):
-        measure.timing(timing_result(), point, 1.0, "unit")
+        measure.timing(timing_result(), SimpleNamespace(start=0.0, **point), 1.0, "unit")
 
 
 @pytest.mark.parametrize("name", ["t_input", "t_output"])
@@ -192,7 +190,7 @@ def energy_result():
 
 
 def energy_point(out_edge):
-    return {"load": 1e-15, "energy_stop": 10e-6, "out_edge": out_edge}
+    return SimpleNamespace(load=1e-15, energy_stop=10e-6, out_edge=out_edge)
 
 
 def test_energy_of_an_output_rise():
@@ -236,7 +234,7 @@ def test_energy_at_the_limits_of_its_window(t_output_energy, passes):
 @pytest.mark.parametrize("stop", [None, 0.0, "10e-6"])
 def test_energy_without_a_window_raises(stop):
     point = energy_point("rise")
-    point["energy_stop"] = stop
+    point.energy_stop = stop
 
     with pytest.raises(MeasureError, match="no energy window"):
         measure.energy(energy_result(), point, CELL, 0.30, 1e-12, 3e-12, "unit")

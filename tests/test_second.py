@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from brinkliberty import second
+from brinkliberty import second, simulation
 from brinkliberty.config import load_config
 
 CELL = SimpleNamespace(name="cellA", inputs=["A"], supplies={"VPWR": "power", "VGND": "ground", "VPB": "power"})
@@ -18,7 +18,7 @@ def result(**changes):
 
 def point(out_edge="rise", in_edge="fall"):
     arc = SimpleNamespace(related="A", pin="Y")
-    return {"key": "A_fall", "arc": arc, "in_edge": in_edge, "out_edge": out_edge, "state": {}, "load": 1e-15, "stop": 10e-6}
+    return SimpleNamespace(key="A_fall", arc=arc, in_edge=in_edge, out_edge=out_edge, state={}, load=1e-15, stop=10e-6)
 
 
 STATED = {"leakage": {"A": 2e-14, "!A": 3e-14}}
@@ -124,13 +124,13 @@ def corner_and_drivers(root):
     from brinkliberty import characterise
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[1]
-    return corner, characterise.driver_waveforms(corner, [1e-6])
+    return corner, simulation.driver_waveforms(corner, [1e-6])
 
 
 def test_an_arc_left_out_whole_is_skipped(corner_and_drivers):
     corner, drivers = corner_and_drivers
     stated = {"arcs": {("A", "Y", "rise"): arc_figures(), ("A", "Y", "fall"): arc_figures()}}
-    keys = [point["key"] for point in second.points(two_input_cell(), corner, drivers, stated)]
+    keys = [point.key for point in second.points(two_input_cell(), corner, drivers, stated)]
     assert keys == ["A_fall", "A_rise"]
 
 
