@@ -74,9 +74,11 @@ def run_sets(runner, kit, config, sets):
                 continue
             for at in range(0, len(keys), config.points_per_job):
                 chunk = [point_set.points[key] for key in keys[at:at + config.points_per_job]]
-                deck = decks.arc_deck(kit, point_set.cell, point_set.corner, config.gmin, point_set.arc.related, point_set.arc.pin, point_set.side, chunk, point_set.kind)
+                deck = decks.arc_deck(kit, point_set.cell, point_set.corner, config.gmin, point_set.arc.related,
+                                      point_set.arc.pin, point_set.side, chunk, point_set.kind)
                 name = f"{point_set.name}.{at // config.points_per_job}.try{attempt}"
-                job = Job(name, point_set.kind, point_set.cell.name, point_set.corner.name, deck, [point.key for point in chunk])
+                job = Job(name, point_set.kind, point_set.cell.name, point_set.corner.name, deck,
+                          [point.key for point in chunk])
                 jobs.append(job)
                 owners[name] = point_set
         if not jobs:
@@ -93,13 +95,15 @@ def run_sets(runner, kit, config, sets):
                 if not _complete(result, point_set.cell, point.energy_stop):
                     if point.doublings < limits.WINDOW_DOUBLINGS:
                         point.stop *= 2
-                        # the timing window holds three responses, so a hundred of them hold the energy window's 300
+                        # the timing window holds three responses, so a hundred of them hold the energy window's 300;
+                        # an energy kept from an earlier run belongs to the old window, so it runs again
                         if point.energy_stop:
                             point.energy_stop = max(point.energy_stop, 100 * point.stop)
+                            point.kept = None
                         point.doublings += 1
                     else:
-                        point_set.failed = (f"{point_set.name} {key}: the output never crossed both thresholds after "
-                                    f"{point.doublings} doublings of the window")
+                        point_set.failed = (f"{point_set.name} {key}: the output never crossed both thresholds "
+                                            f"after {point.doublings} doublings of the window")
                     continue
                 region = dense_region(result, point)
                 if region is None:
@@ -111,8 +115,8 @@ def run_sets(runner, kit, config, sets):
                     if point.energy_stop:
                         point.kept = {name: result[name] for name in _energy_names(point_set.cell)}
                 else:
-                    point_set.failed = (f"{point_set.name} {key}: the output edge still spans fewer than {limits.DENSE_MIN_STEPS} "
-                                f"time points after {point.dense_passes} passes")
+                    point_set.failed = (f"{point_set.name} {key}: the output edge still spans fewer than "
+                                        f"{limits.DENSE_MIN_STEPS} time points after {point.dense_passes} passes")
     for point_set in sets:
         if pending[id(point_set)] and not point_set.failed:
             point_set.failed = f"{point_set.name}: {len(pending[id(point_set)])} points were never resolved"

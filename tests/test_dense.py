@@ -86,8 +86,9 @@ def test_the_deck_carries_the_laid_points(root, kit):
 class FakeRunner:
     """Answers with an output edge `width` wide, and `shrink` times narrower at each run with laid points."""
 
-    def __init__(self, width, shrink):
-        self.width, self.shrink, self.calls = width, shrink, 0
+    def __init__(self, width, shrink, unset_on=()):
+        self.width, self.shrink, self.calls, self.unset_on = width, shrink, 0, unset_on
+        self.decks = []
 
     def run(self, jobs):
         self.calls += 1
@@ -100,10 +101,13 @@ class FakeRunner:
                 if "energy" in job.deck:
                     job.results[key].update({"t_output_energy": 2e-3, "m0_vpwr": 0.0, "m1_vpwr": -1.0 * self.calls,
                                              "m0_vpb": 0.0, "m1_vpb": -0.1, "m0_kapwr": 0.0, "m1_kapwr": -0.2})
+                if self.calls in self.unset_on:
+                    job.results[key]["t_slew_end"] = None
+            self.decks.append(job.deck)
         return jobs
 
 
-def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None):
+def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None, unset_on=()):
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
@@ -116,7 +120,7 @@ def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None):
         return ("laid" if chunk[0].dense else "bare") + (" energy" if "energy" in decks.point_block(
             cell, corner, "A", "X", chunk[0]) else "")
     monkeypatch.setattr(decks, "arc_deck", deck)
-    runner = FakeRunner(width, shrink)
+    runner = FakeRunner(width, shrink, unset_on)
     simulation.run_sets(runner, kit, config, [point_set])
     return point_set, made, runner
 
@@ -135,6 +139,16 @@ def test_a_point_run_again_for_its_timing_keeps_its_first_energy(monkeypatch, ki
     # the first run's meter, and the second run's edge, which carried no energy run
     assert kept["m1_vpwr"] == -1.0 and kept["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
     assert made.kept["m1_vpwr"] == -1.0
+
+
+def test_a_kept_energy_is_dropped_when_the_window_doubles(monkeypatch, kit, root):
+    # the second run, with laid points and no energy run, leaves its edge unset, so the window doubles; the energy
+    # kept from the first run belongs to the old window and must be measured again
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0, energy_stop=0.1, unset_on=(2,))
+    assert point_set.failed is None and made.doublings == 1
+    assert runner.decks == ["bare energy", "laid", "laid energy"]
+    assert point_set.results["p0"]["m1_vpwr"] == -3.0
+    assert made.energy_stop == pytest.approx(max(0.1, 100 * 2 * STOP))
 
 
 def test_run_sets_fails_an_edge_that_is_never_resolved(monkeypatch, kit, root):
