@@ -12,7 +12,7 @@ PRINT_STEPS = 600
 ALTER_POINTS = 499
 # energy window: marks every ENERGY_UNIFORM-th of the timing window, then growing by ENERGY_RATIO a mark, under a
 # print step of an ENERGY_PRINT_STEPS-th of the window; against marks every 200th and a 6000th, this put the
-# supply charge of 54 points within 0.9%, at a quarter of the time
+# supply charge of 54 points within 0.9%, at a quarter of the time (doc/probes/steps_and_gmin.py)
 ENERGY_UNIFORM = 50
 ENERGY_RATIO = 1.1
 ENERGY_PRINT_STEPS = 100

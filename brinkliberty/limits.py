@@ -11,7 +11,8 @@ REFINE_SHARE_OF_ARC_BOUND = 0.5
 # truth table: an output within this share of the swing from a rail reads as that rail
 RAIL_SHARE = 0.1
 # leakage at GMIN and at a thousandth of it agrees within this. On the extracted netlists every device
-# has junction areas, and 1e-15 S across each put leakage 5 to 12% high, so GMIN is 1e-18
+# has junction areas, and 1e-15 S across each put leakage 5 to 12% high (doc/probes/steps_and_gmin.py), so
+# GMIN is 1e-18
 LEAKAGE_GMIN_PCT = 5.0
 GMIN = 1e-18
 # a point's window doubles at most this many times before the point fails

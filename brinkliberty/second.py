@@ -26,7 +26,7 @@ MARK_RATIO = 1.02
 HOLD_RESPONSES = 400
 # a node that an edge leaves floating (a_27_297 of isobufsrc_4 after SLEEP rises) takes tens of milliseconds to
 # reach its operating point below threshold: its state's leakage at 0.40 V read 22% high held 30 ms and 0.2%
-# high held 0.3 s, so the hold is at least HOLD_FLOORS energy floors of the corner
+# low held 0.3 s (doc/probes/steps_and_gmin.py), so the hold is at least HOLD_FLOORS energy floors of the corner
 HOLD_FLOORS = 3
 PRINT_STEPS = 3000
 

@@ -142,8 +142,9 @@ files of the ``tt`` section directly (read out of ``libs.tech/combined/sky130.li
 includes the cell's extracted netlist, sets ``gmin=1e-18`` because ngspice's default of 1e-12 S would set
 every sub-threshold leakage figure, and walks its points in the ``.control`` block with ``alter``. On the
 extracted netlists every device carries its junction areas, and at gmin 1e-15 the conductance across those
-junctions still put leakage 5 to 12% high (clkbufkapwr_2 at 0.30 V: 2.794 fW against 2.523 fW at 1e-18,
-1e-21 and 1e-24, which agree to 0.04%), most of it in the nwell's VPB current. Every deck also integrates with ``method=gear``. With the default trapezoidal rule, the charge
+junctions still put leakage 5 to 12% high (``doc/probes/steps_and_gmin.py``: clkbufkapwr_2 at 0.30 V gave
+2.794 fW against 2.523 fW at 1e-18, 1e-21 and 1e-24, which agree to 0.04%). Every deck also integrates with
+``method=gear``. With the default trapezoidal rule, the charge
 integrated from a source after a 10 ps edge in a window of hundreds of microseconds rang from point to point:
 the probe deck of clkinvkapwr_8 at 0.30 V from the project's first characterisation run, run again with each
 rule, gave an input charge over the swing of 11.8 fF at 1 fF and -505 fF at 10 fF for a falling input under
@@ -152,14 +153,14 @@ the trapezoidal rule, and 11.8 fF at all three loads under gear.
 A point's window is the input edge's full length plus three times the probe's delay and slew at the point's
 load, and its print step is a six-hundredth of the window. ngspice never steps further than the print step,
 so at a slow input, where most of the window is input edge, the output edge can span only a few steps: the
-fall transition of inputiso0p_1 from SLEEP at 0.30 V with a 3.4 ms input and 1.2 fF read 50.65 us at that
-step, 47.18 us at a quarter of it and 46.85 us at a sixty-fourth, while its delay moved by 0.07%. A point
-whose output edge (between its two thresholds and 50%) spans fewer than 30 print steps therefore runs again
-with 300 more corners in its input PWL, each on the edge's own line so the waveform is unchanged, from five
+fall transition of inputiso0p_1 from SLEEP at 0.30 V with a 3.4 ms input and 1.2 fF read 50.53 us at that
+step, 47.12 us at a quarter of it and 46.82 us at a sixty-fourth, while its delay moved by 0.07%
+(``doc/probes/steps_and_gmin.py``). A point whose output edge (between its two thresholds and 50%) spans
+fewer than 30 print steps therefore runs again with 300 more corners in its input PWL, each on the edge's own line so the waveform is unchanged, from five
 edge widths before the edge to one after it. ngspice lands a time point on every corner, so the solver steps
-finely there only. That point then gave 46.87 us at about the cost of one more run at the plain step. The
+finely there only. That point then gave 46.83 us at about the cost of one more run at the plain step. The
 region reaches back because the output leaves its rail well before its first threshold; laid over the edge
-alone, the same point gave 47.37 us.
+alone, the same point gave 47.35 us.
 
 Each point then runs the same edge again over an energy window, the longer of 300 times the probe's delay
 and slew and a floor in absolute time for its corner (0.1 s at 0.30 and 0.40 V, 1 ms at 1.80 V). The floor
@@ -176,9 +177,11 @@ The energy figure is as sensitive to the step as the slew is. Over a window of 3
 six-hundredth of it, the same probe finds energies up to 4.3% off (inputiso0p_1 A rising at 1.80 V), and
 isobufsrc_4 A rising at 1.80 V 2.4% low. This, not the window, is why that arc missed the second simulation by
 5.02% on the plain netlists (run ci-20261219T203743Z). So the energy transient carries a second PWL source whose only load is a resistor and
-whose corners are time points of the solver: 200 of them evenly over the timing window, then a corner every
-10% further in time up to the window's end. The step is then a two-hundredth of the timing window over the
-edge and grows geometrically through the tail. Beyond about 0.1 s at the low corners the
+whose corners are time points of the solver: 50 of them evenly over the timing window, then a corner every
+10% further in time up to the window's end, under a print step of a hundredth of the energy window. The step
+is then a fiftieth of the timing window over the edge and grows geometrically through the tail. On 54 points
+of isobufsrc_4 and inputiso0p_1 at 1.80 and 0.30 V this moved the supply energy by at most 0.9% against 200
+corners and a six-thousandth print step, in a quarter of the time (``doc/probes/steps_and_gmin.py``). Beyond about 0.1 s at the low corners the
 figure drifts by a few tenths of a percent and more, because the leakage that it subtracts comes from an
 operating point, whose VPB current of about 1 fA is not converged to that share at ngspice's default current
 tolerance of 1 pA, so the floor stays at 0.1 s.

@@ -161,7 +161,7 @@ def test_run_sets_fails_an_edge_that_is_never_resolved(monkeypatch, kit, root):
 @pytest.mark.sim
 def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
     # inputiso0p_1 SLEEP to X at 0.30 V with a 3.37 ms input: at the plain print step the fall transition read
-    # about 8% high (50.65 against 46.85 us at a sixty-fourth of the step)
+    # about 8% high (50.53 against 46.82 us at a sixty-fourth of the step, doc/probes/steps_and_gmin.py)
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
@@ -182,7 +182,7 @@ def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
     assert laid.dense_passes == 1 and fine.dense is None
     assert slew == pytest.approx(fine_slew, rel=0.005)
     assert delay == pytest.approx(fine_delay, rel=0.001)
-    assert np.isclose(slew, 46.85e-6, rtol=0.01)
+    assert np.isclose(slew, 46.82e-6, rtol=0.01)
 
 
 @pytest.mark.parametrize("stop, energy_stop", [(3e-10, 1e-3), (1e-3, 0.1), (2e-2, 0.1)])

@@ -242,6 +242,7 @@ def cell_leakage(tmp_path, kit, cell, corner, gmin):
 @pytest.mark.sim
 def test_leakage_does_not_depend_on_gmin_below_the_default(tmp_path, kit, buffer, corner):
     # on the extracted netlist, 1e-15 S gave 2.794 fW against 2.523 fW at 1e-18 and below, 10.7% high
+    # (doc/probes/steps_and_gmin.py)
     used = cell_leakage(tmp_path, kit, buffer, corner, limits.GMIN)
     lower = cell_leakage(tmp_path, kit, buffer, corner, limits.GMIN / 1000)
     default = cell_leakage(tmp_path, kit, buffer, corner, 1e-12)

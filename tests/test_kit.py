@@ -228,3 +228,18 @@ def test_a_garbled_model_section_raises_and_writes_nothing(tmp_path, section):
     with pytest.raises(KitError):
         kit.model_lines(section)
     assert snapshot(tmp_path) == before
+
+
+@pytest.mark.parametrize("value, fails", [("0.0", True), ("-0.1", True), (None, True), ("0.0845", False)])
+def test_max_capacitance_that_is_missing_or_not_positive_raises(tmp_path, monkeypatch, value, fails):
+    kit = fake_kit(tmp_path)
+    limit = f"            max_capacitance : {value};\n" if value else ""
+    (tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text(
+        'library (unit) {\n    cell ("sky130_fd_sc_hd__unit_inv_1") {\n        pin ("Y") {\n'
+        f'{limit}            direction : "output";\n        }}\n    }}\n}}\n')
+    monkeypatch.setattr(kit, "header", lambda: {"capacitive_load_unit": (1.0, "pf")})
+    if fails:
+        with pytest.raises(KitError, match="max_capacitance"):
+            kit.max_capacitance("sky130_fd_sc_hd__unit_inv_1")
+    else:
+        assert kit.max_capacitance("sky130_fd_sc_hd__unit_inv_1") == {"Y": pytest.approx(0.0845e-12)}
