@@ -1,4 +1,5 @@
-# make library: the libraries of config/full.toml; make test: unit tests, the CI sample and signoff
+# make library: the libraries of config/full.toml and the chain study; make test: the CI sample, the chain,
+# unit tests and signoff
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 STAMP := .venv/.installed
@@ -18,19 +19,22 @@ $(STAMP): pyproject.toml
 library: venv
 	$(PYTHON) -m brinkliberty.cli extract config/full.toml
 	$(PYTHON) -m brinkliberty.cli characterise config/full.toml --workers $(WORKERS)
+	$(PYTHON) -m brinkliberty.cli chain config/full.toml --workers $(WORKERS)
 
 # every step runs, so CI prints the signoff verdict even when a test fails
 test: venv
 	$(PYTHON) -m brinkliberty.cli extract config/ci.toml
 	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml --workers $(WORKERS)
 	status=0; \
+	$(PYTHON) -m brinkliberty.cli chain config/ci.toml --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
 	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \
 	/usr/bin/time -f 'wall=%e user=%U sys=%S' -o build/signoff.time signoff run signoff/brinkliberty.toml || status=1; \
 	$(PYTHON) -m brinkliberty.cli report config/ci.toml > /dev/null || status=1; \
+	$(PYTHON) -m brinkliberty.cli accuracy || status=1; \
 	exit $$status
 
-# copies the built libraries and the cost table into the committed samples
+# copies the built libraries and the reports into the committed samples
 samples:
 	$(PYTHON) -m brinkliberty.cli samples
 

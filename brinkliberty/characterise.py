@@ -113,6 +113,7 @@ class Table:
     energy: np.ndarray
     worst_centre: float = 0.0          # worst between-point error, as a multiple of the arc bound
     worst_centre_text: str = ""
+    centres: list = field(default_factory=list)   # [slew, load, delay error %, transition error %], table less direct
 
 
 @dataclass
@@ -424,11 +425,13 @@ class Characteriser:
             if (*centre, 0) not in grid["done"]:
                 continue
             direct = self._figure(grid, *centre)
-            worst = 0.0
+            worst, signed = 0.0, []
             for values, found in ((delay, direct[0]), (transition, direct[1])):
                 read = measure.interpolate(slews, loads, values, *centre)
                 worst = max(worst, abs(read - found) / limits.arc_tolerance(bounds, found))
+                signed.append(100 * (read - found) / abs(found) if found else None)
             grid["checked"][centre] = worst
+            grid.setdefault("signed", {})[centre] = tuple(signed)
             if worst > limits.REFINE_SHARE_OF_ARC_BOUND:
                 new_slews.add(waveform._round(centre[0]))
                 new_loads.add(waveform._round(centre[1]))
@@ -443,7 +446,7 @@ class Characteriser:
         grid["slews"] = sorted(slews + new_slews)
         grid["loads"] = sorted(loads + new_loads)
         # the old centres no longer lie at centres of the new grid
-        grid["checked"] = {}
+        grid["checked"], grid["signed"] = {}, {}
         return True
 
     def _table(self, grid):
@@ -454,6 +457,7 @@ class Characteriser:
                       energy=np.array([[point[2] for point in row] for row in figures]))
         worst = max(grid["checked"].items(), key=lambda item: item[1], default=(None, 0.0))
         table.worst_centre = worst[1]
+        table.centres = [[slew, load, *errors] for (slew, load), errors in sorted(grid.get("signed", {}).items())]
         if worst[0]:
             table.worst_centre_text = (f"worst between-point error {worst[1]:.2f} of the arc bound at slew "
                                        f"{worst[0][0]:.4g} s, load {worst[0][1]:.4g} F")

@@ -3,13 +3,14 @@ import argparse
 import dataclasses
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, pending, report, second
+from . import accuracy, chain, characterise, kit, liberty, pending, report, second, shape
 from .config import ConfigError, load_config
 from .jobs import JobError, Runner
 
@@ -93,7 +94,7 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "netlist": r.cell.source,
                 "leakage_w": r.leakage,
                 "tables": {f"{arc}/{edge}": {"slews": t.slews, "loads": t.loads, "worst_centre": t.worst_centre,
-                                             "worst_centre_text": t.worst_centre_text}
+                                             "worst_centre_text": t.worst_centre_text, "centres": t.centres}
                            for (arc, edge), t in r.tables.items()},
             } for r in lib["results"]},
         }
@@ -243,8 +244,13 @@ def cmd_report(args):
     config = load_config(args.config, root)
     summary = _summary(root)
     data = report.manifest(root, summary["run"])
+    chain_summary = root / CHAIN / "summary.json"
+    if not chain_summary.is_file():
+        raise RunError(f"{chain_summary} is missing: run brinkliberty chain first")
+    chain_data = report.manifest(root, json.loads(chain_summary.read_text())["run"])
     load, per_transistor = report.setup_costs(root)
-    text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root))
+    text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root),
+                                chain_data)
     out = Path(args.out) if args.out else root / "build" / "reports" / "cost.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -253,7 +259,7 @@ def cmd_report(args):
 
 
 def cmd_samples(args):
-    """Copies the built libraries, the cost table and the grid report into liberty/ and reports/."""
+    """Copies the built libraries and the reports of the last runs into liberty/ and reports/."""
     root = Path(args.root)
     summary = _summary(root)
     (root / "liberty").mkdir(exist_ok=True)
@@ -274,7 +280,138 @@ def cmd_samples(args):
     if not verdict.is_file():
         raise SystemExit(f"{verdict} is missing: run make test first")
     (root / "reports" / "signoff.md").write_text(report.signoff_markdown(json.loads(verdict.read_text()), summary["run"]))
+    for name, source in (("chain.md", root / CHAIN / "chain.md"),
+                         ("extraction_points.md", root / CHAIN / "extraction_points.md"),
+                         ("accuracy.md", root / "build" / "reports" / "accuracy.md")):
+        if not source.is_file():
+            raise SystemExit(f"{source} is missing: run make test first")
+        (root / "reports" / name).write_text(source.read_text())
     print(f"samples of run {summary['run']} written to liberty/ and reports/")
+    return 0
+
+
+CHAIN = Path("build") / "chain"
+
+
+def built_libraries(root, config):
+    """{corner: path} of the last full characterisation of this configuration."""
+    summary = _summary(root)
+    if summary["config"] != config.path:
+        raise RunError(f"the last characterisation ran {summary['config']}, not {config.path}")
+    found = {}
+    for corner in config.corners:
+        data = summary["corners"].get(corner.name, {})
+        if "library" not in data:
+            raise RunError(f"run {summary['run']} wrote no library at {corner.name}")
+        found[corner.name] = Path(root) / data["library"]
+    return found
+
+
+def cmd_chain(args):
+    """The chain in three views at every corner, the Vshape fit, and the extraction-point sweep."""
+    root = Path(args.root)
+    config = load_config(args.config, root)
+    if config.chain is None:
+        raise RunError(f"{config.path} has no [chain] table")
+    libraries = built_libraries(root, config)
+    work_kit = kit.Kit(config.kit, extracted=root / kit.EXTRACTED)
+    run_id = args.run or f"{config.name}-chain-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
+    workers = args.workers or config.workers or len(os.sched_getaffinity(0))
+    runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
+    study = chain.run_study(config, work_kit, runner, root, libraries)
+
+    corners = {corner.name: corner for corner in config.corners}
+    out = root / CHAIN
+    out.mkdir(parents=True, exist_ok=True)
+    sources = [config.chain.netlist, str(work_kit.tech_lef)] + [str(path) for path in libraries.values()]
+    (out / "chain.md").write_text(chain.views_markdown(study, corners, sources))
+    (out / "extraction_points.md").write_text(shape.sweep_markdown(run_id, chain.sweep_table(study)))
+    shape.plot_fit(out / "fit.png", study.fits)
+    budget = {key: value for key, value in config.ci_counts.items() if key.startswith("chain")}
+    try:
+        for part, runs, allowed in report.over_budget(study.counts, budget):
+            study.problems.append(f"CI part {part} took {runs} runs, over its count of {allowed} in {config.path}")
+    except report.CostError as error:
+        study.problems.append(str(error))
+    data = chain.summary(study, corners)
+    (out / "summary.json").write_text(json.dumps(data, indent=1))
+    manifest = runner.manifest({"chain": data})
+    for problem in study.problems:
+        print(f"FAIL {problem}", file=sys.stderr)
+    print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s; reports in {out}",
+          file=sys.stderr)
+    return 1 if study.problems else 0
+
+
+class BenchKit(kit.Kit):
+    """The kit as a signoff bench sees it: signoff's model header and the netlists it extracted."""
+
+    def __init__(self, name, header, extracted):
+        super().__init__(name, extracted=extracted)
+        self.header = Path(header)
+
+    def model_lines(self, section):
+        return [f'.include "{self.header}"']
+
+
+def split_netlist(path, folder):
+    """One file a subcircuit of signoff's netlist, named as the kit reader looks for it."""
+    text = Path(path).read_text()
+    found = re.findall(r"^(\.subckt\s+(\S+).*?^\.ends\b[^\n]*)", text, re.M | re.S | re.I)
+    if not found:
+        raise RunError(f"signoff's netlist {path} holds no subcircuit")
+    folder.mkdir(parents=True, exist_ok=True)
+    for body, name in found:
+        (folder / f"{name}.spice").write_text(body + "\n")
+    return [name for _, name in found]
+
+
+def cmd_chain_bench(args):
+    """signoff's bench: the chain at SIGNOFF_CORNER, printing the signed path errors of traversal and timed path."""
+    root = Path(args.root)
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"the chain bench runs under signoff, and {', '.join(missing)} is not set")
+    corner_name, header, netlist, folder = (os.environ[name] for name in names)
+    # the configuration that made the libraries, whose thresholds and Vshape they carry
+    config = load_config(_summary(root)["config"], root)
+    if config.chain is None:
+        raise RunError(f"{config.path} has no [chain] table")
+    corners = [corner for corner in config.corners if corner.name == corner_name]
+    if not corners:
+        raise RunError(f"corner {corner_name} is not in {config.path}")
+    config = dataclasses.replace(config, corners=corners)
+    libraries = sorted((root / LIB / corner_name).glob("*.lib"))
+    if len(libraries) != 1:
+        raise RunError(f"expected one library in {root / LIB / corner_name}, found {len(libraries)}")
+    folder = Path(folder)
+    split_netlist(netlist, folder / "extracted")
+    bench_kit = BenchKit(config.kit, header, folder / "extracted")
+    runner = Runner(folder, "bench", args.workers, {"file": config.path, "corner": corner_name})
+    study = chain.run_study(config, bench_kit, runner, root, {corner_name: libraries[0]}, sweep=False)
+    for (name, edge), views in study.views.items():
+        for view, label in (("traversal", "traversal"), ("timed path", "timed")):
+            path, _ = chain.errors(views[view], views["transistor level"])
+            print(f"{label}_{edge}_pct = {path:.4f}")
+    runner.manifest({"chain": chain.summary(study, {corner.name: corner for corner in config.corners})})
+    return 0
+
+
+def cmd_accuracy(args):
+    """Error histograms per arc class from signoff's report, the kit comparison and the chain's stages."""
+    root = Path(args.root)
+    stages = []
+    chain_summary = root / CHAIN / "summary.json"
+    if not chain_summary.is_file():
+        raise RunError(f"{chain_summary} is missing: run brinkliberty chain first")
+    data = json.loads(chain_summary.read_text())
+    for view in data["views"]:
+        for number, error in enumerate(view.get("stages_pct", []), 1):
+            stages.append({"corner": view["corner"], "edge": view["edge"], "view": view["view"], "stage": number,
+                           "error_pct": error})
+    accuracy.main_markdown(root, stages=stages, folder=root / "build" / "reports",
+                           stage_source=f"{CHAIN / 'summary.json'} (chain run {data['run']})")
     return 0
 
 
@@ -306,6 +443,19 @@ def main(argv=None):
     samples = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
     samples.add_argument("--root", default=".")
     samples.set_defaults(func=cmd_samples)
+    study = sub.add_parser("chain", help="the chain in three views, the Vshape fit and the extraction-point sweep")
+    study.add_argument("config")
+    study.add_argument("--run", help="run id (default: configuration name, chain and UTC time)")
+    study.add_argument("--workers", type=int, default=0)
+    study.add_argument("--root", default=".")
+    study.set_defaults(func=cmd_chain)
+    bench = sub.add_parser("chain-bench", help="signoff's chain bench at SIGNOFF_CORNER, on the last libraries")
+    bench.add_argument("--workers", type=int, default=2)
+    bench.add_argument("--root", default=".")
+    bench.set_defaults(func=cmd_chain_bench)
+    histograms = sub.add_parser("accuracy", help="error histograms per arc class into build/reports")
+    histograms.add_argument("--root", default=".")
+    histograms.set_defaults(func=cmd_accuracy)
     args = parser.parse_args(argv)
     try:
         return args.func(args)
@@ -318,7 +468,8 @@ def main(argv=None):
 
 # errors that say what is wrong in one line; any other is a fault of the code and keeps its traceback
 EXPECTED = (ConfigError, RunError, JobError, kit.KitError, pending.PendingError, report.CostError,
-            second.SecondError, FileNotFoundError, characterise.CellFailure)
+            second.SecondError, FileNotFoundError, characterise.CellFailure, chain.ChainError, shape.ShapeError,
+            accuracy.AccuracyError)
 
 
 if __name__ == "__main__":

@@ -16,9 +16,11 @@ from .kit import KIT_NAME, LIBRARY
 
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts")
+            "range_rounds", "workers", "corners", "ci_counts", "chain")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
-CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points")
+CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "chain_runs",
+                 "chain_points")
+CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 # the shape of each corner key, for the messages
 CORNER_FORMS = {
     "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
@@ -74,6 +76,18 @@ class Config:
     range_rounds: int = limits.RANGE_ROUNDS
     ci_counts: dict = field(default_factory=dict)
     raw: dict = field(default_factory=dict)
+    chain: "Chain" = None
+
+
+@dataclass
+class Chain:
+    netlist: str
+    layer: str
+    length_um: dict           # net: microns of wire
+    slew: dict                # corner: seconds, the first stage's input slew
+    sweep_corners: list
+    sweep_step_pct: int
+    second_start: dict        # edge: (lower_pct, upper_pct), the other starting pair of the sweep
 
 
 def is_integer(value):
@@ -205,6 +219,55 @@ def check_counts(path, raw):
             raise ConfigError(f"{path}: [ci_counts] {key} = {value!r} must be an integer >= 0")
 
 
+def check_chain(path, raw):
+    """The [chain] table, or None without one."""
+    if "chain" not in raw:
+        return None
+    entry = raw["chain"]
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: chain = {entry!r} must be a table; write it as [chain]")
+    check_keys(path, entry, CHAIN_KEYS, " in [chain]")
+    for key in CHAIN_KEYS:
+        if key not in entry:
+            raise ConfigError(f"{path}: [chain] lacks {key}")
+    for key in ("netlist", "layer"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise ConfigError(f"{path}: [chain] {key} = {entry[key]!r} must be a non-empty string")
+    lengths = entry["length_um"]
+    if not isinstance(lengths, dict) or not lengths:
+        raise ConfigError(f"{path}: [chain] length_um must be a table of net = microns")
+    for net, length in lengths.items():
+        if not is_number(length) or length < 0:
+            raise ConfigError(f"{path}: [chain] length_um.{net} = {length!r} must be a number of microns >= 0")
+    slews = entry["slew_ns"]
+    if not isinstance(slews, dict):
+        raise ConfigError(f"{path}: [chain] slew_ns must be a table of corner = ns")
+    for name in raw.get("corners", {}):
+        if name not in slews:
+            raise ConfigError(f"{path}: [chain] slew_ns lacks corner {name}")
+    for name, slew in slews.items():
+        if name not in raw.get("corners", {}):
+            raise ConfigError(f"{path}: [chain] slew_ns names {name}, which is not a corner of this file")
+        if not is_number(slew) or slew <= 0:
+            raise ConfigError(f"{path}: [chain] slew_ns.{name} = {slew!r} must be a number of ns > 0")
+    sweep = entry["sweep_corners"]
+    if not isinstance(sweep, list) or not all(name in raw.get("corners", {}) for name in sweep):
+        raise ConfigError(f"{path}: [chain] sweep_corners = {sweep!r} must list corners of this file")
+    step = entry["sweep_step_pct"]
+    if not is_integer(step) or step <= 0 or 100 % step:
+        raise ConfigError(f"{path}: [chain] sweep_step_pct = {step!r} must be an integer that divides 100")
+    start = entry["second_start_pct"]
+    if not isinstance(start, dict) or sorted(start) != sorted(waveform.EDGES):
+        raise ConfigError(f"{path}: [chain] second_start_pct must be {{fall = [lower, upper], rise = [lower, upper]}}")
+    for edge, pair in start.items():
+        if not (isinstance(pair, list) and len(pair) == 2 and all(map(is_number, pair)) and 0 < pair[0] < pair[1] < 100):
+            raise ConfigError(f"{path}: [chain] second_start_pct.{edge} = {pair!r} must be [lower, upper] with "
+                              f"0 < lower < upper < 100")
+    return Chain(netlist=entry["netlist"], layer=entry["layer"], length_um={net: float(um) for net, um in lengths.items()},
+                 slew={name: ns * 1e-9 for name, ns in slews.items()}, sweep_corners=list(sweep),
+                 sweep_step_pct=step, second_start={edge: tuple(pair) for edge, pair in start.items()})
+
+
 def read_corners(path, raw, root):
     """The specification's corners by name, each used one checked."""
     limits_path = Path(root) / raw.get("limits", DEFAULT_LIMITS)
@@ -257,6 +320,7 @@ def load_config(path, root="."):
     for name, entry in raw["corners"].items():
         check_corner(path, name, entry)
     check_counts(path, raw)
+    chain = check_chain(path, raw)
     known = read_corners(path, raw, root)
 
     corners = []
@@ -272,4 +336,4 @@ def load_config(path, root="."):
                   corners=corners, workers=sizes["workers"], gmin=float(sizes["gmin"]), grid=sizes["grid"],
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
-                  ci_counts=raw.get("ci_counts", {}), raw=raw)
+                  ci_counts=raw.get("ci_counts", {}), raw=raw, chain=chain)

@@ -49,6 +49,7 @@ class Kit:
         self.verilog = self.ref / "verilog" / f"{LIBRARY}.v"
         self.lef = self.ref / "lef" / f"{LIBRARY}.lef"
         self.typical_lib = self.ref / "lib" / f"{LIBRARY}__tt_025C_1v80.lib"
+        self.tech_lef = self.ref / "techlef" / f"{LIBRARY}__nom.tlef"
         for path in (self.verilog, self.lef, self.typical_lib, self.combined / "sky130.lib.spice"):
             if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
@@ -105,6 +106,11 @@ class Kit:
                     power_pins=[p for p, use in supplies.items() if use == "power"],
                     ground_pins=[p for p, use in supplies.items() if use == "ground"], supplies=supplies,
                     capacitors=capacitors, source=str(path))
+
+    def pin_directions(self, name):
+        """(inputs, outputs) of a cell, from the kit's functional Verilog."""
+        inputs, outputs, _ = self._function(name)
+        return inputs, outputs
 
     def netlist_path(self, name):
         return self.extracted / f"{name}.spice"

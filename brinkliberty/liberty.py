@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from . import waveform
+
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 BIAS = {"VPB": "nwell", "VNB": "pwell"}
 GROUND = "VGND"
@@ -12,8 +14,8 @@ def number(value):
     return f"{value:.6g}"
 
 
-def row(values, scale):
-    return ", ".join(number(v * scale) for v in values)
+def row(values, scale, digits=6):
+    return ", ".join(f"{v * scale:.{digits}g}" for v in values)
 
 
 class Writer:
@@ -221,7 +223,7 @@ class Writer:
             self.emit(2, f'driver_waveform_name : "{wave.name}";')
             self.emit(2, f'index_1("{row(wave.slews, NS)}");')
             self.emit(2, f'index_2("{", ".join(number(share) for share in wave.shares)}");')
-            body = ", \\\n".join("            " + f'"{row(times, NS)}"' for times in wave.rows)
+            body = ", \\\n".join("            " + f'"{row(times, NS, waveform.TIME_DIGITS)}"' for times in wave.rows)
             self.emit(2, "values(" + body.lstrip() + ");")
             self.emit(1, "}")
 

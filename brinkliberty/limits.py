@@ -51,3 +51,5 @@ def specification(path="signoff/brinkliberty.limits.toml"):
 def arc_tolerance(limits, value, share=1.0):
     """The arc bound at a figure (in seconds): the larger of the percentage and the picoseconds."""
     return share * max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] * 1e-12)
+# the committed Vshape of an edge and corner must lie within this share of the one fitted at the committed pair
+VSHAPE_AGREEMENT_SHARE = 0.02

@@ -39,6 +39,18 @@ def runs_per_part(*manifests):
     return counts
 
 
+def chain_parts(data):
+    """{part: (runs, core-seconds)} of a chain run: whole transistor-level chains, and traversal stage points."""
+    found = {"chain_runs": [0, 0.0], "chain_points": [0, 0.0]}
+    for job in data["jobs"]:
+        if job["kind"] != "chain":
+            raise CostError(f"chain run {data['run']} holds job {job['name']} of kind {job['kind']}")
+        part = "chain_runs" if job["name"].startswith("chain") else "chain_points"
+        found[part][0] += job["points"]
+        found[part][1] += job["seconds"]
+    return {part: tuple(value) for part, value in found.items()}
+
+
 def over_budget(counts, budget):
     """[(part, runs, allowed)] for each part over its count; a part without a count is over."""
     missing = [part for part in counts if part not in budget]
@@ -96,7 +108,7 @@ def signoff_seconds(root):
     return {key: float(value) for key, value in fields.items()}
 
 
-def cost_markdown(data, budget, load, per_transistor, signoff=None):
+def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
     counts = runs_per_part(data)
     seconds = {part: 0.0 for part in counts}
     for job in data["jobs"]:
@@ -120,7 +132,12 @@ def cost_markdown(data, budget, load, per_transistor, signoff=None):
     for part, runs in counts.items():
         lines.append(f"| {part} | {runs} | {budget.get(part, 'none')} | {seconds[part] / 60:.2f} |")
     total = sum(seconds.values())
-    lines.append(f"| all ngspice jobs | {sum(counts.values())} | | {total / 60:.2f} |")
+    lines.append(f"| all ngspice jobs of the characterisation | {sum(counts.values())} | | {total / 60:.2f} |")
+    if chain:
+        names = {"chain_runs": "transistor-level chains", "chain_points": "traversal and sweep stage points"}
+        for part, (runs, core) in chain_parts(chain).items():
+            lines.append(f"| {names[part]} (chain run {chain['run']}, {chain['wall_seconds']:.0f} s wall) | {runs} | "
+                         f"{budget.get(part, 'none')} | {core / 60:.2f} |")
     if signoff:
         lines.append(f"| signoff run, whole | | | {(signoff['user'] + signoff['sys']) / 60:.2f} "
                      f"({signoff['wall']:.0f} s wall) |")

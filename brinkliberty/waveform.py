@@ -13,6 +13,10 @@ EDGES = ("fall", "rise")
 BASE_SHARES = [0.05 * k for k in range(20)] + [0.97, 0.98, 0.99, 0.995]
 LAST_SHARE = 0.999
 DIGITS = 6
+# a row's times carry more digits than the index, because with a late pair of thresholds (80 to 90% of a
+# rising edge) a threshold's time is seven times the slew between the two, and six digits put the slew read
+# back from the table 2e-5 off its index
+TIME_DIGITS = 9
 
 
 class WaveformError(ValueError):
@@ -30,10 +34,10 @@ def _log_expm1(x):
 def fall_volts(t, vdd, vs, tau):
     """The falling step response, from vdd at t = 0 towards 0."""
     t = np.asarray(t, dtype=float)
-    # ln(1 + (e^a - 1) e^-b) = a - b + ln(e^(b - a) + (1 - e^-a)) keeps large a finite
+    # ln(1 + (e^a - 1) e^-b) = ln(1 + e^(a - b + ln(1 - e^-a))), finite for large a and for large b
     a = vdd / vs
     b = t / tau
-    return vs * (a - b + np.log(np.exp(np.minimum(b - a, 700)) - np.expm1(-a)))
+    return vs * np.logaddexp(0.0, a - b + np.log(-np.expm1(-a)))
 
 
 def rise_volts(t, vdd, vs, tau):
@@ -95,7 +99,7 @@ class DriverWaveform:
         self.rows = []
         for slew in self.slews:
             tau = tau_for_slew(slew, edge, vdd, vs, lower_pct, upper_pct, derate)
-            self.rows.append([float(_round(t)) for t in list(unit * tau) + [last * tau]])
+            self.rows.append([float(_round(t, TIME_DIGITS)) for t in list(unit * tau) + [last * tau]])
 
     def pwl(self, slew):
         """(times, shares made) of an edge of the given slew, from the nearest row scaled as signoff and STA do."""

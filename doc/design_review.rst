@@ -44,8 +44,13 @@ Faults found in the plan
        lacks, so about 3 fF of wire on a 3 fF net loads them 80 to 130% more than the reference, and the
        path bound fails for a reason unrelated to the waveform.
      - high
-     - The same per-net wire figure goes into all three views.
-     - Not built yet (``part:chain:wire_estimate``).
+     - Every net of ``designs/chain.v`` has one wire length in the configuration's ``[chain]`` table, and one
+       capacitance per micron of met1 at its minimum width from the kit's technology LEF. That one figure is
+       the capacitor on the net in the transistor-level deck, part of the lumped load in the traversal and
+       the ``*D_NET`` total in the SPEF.
+     - ``tests/test_chain.py`` (each net's capacitance is one number in the deck, the traversal and the
+       SPEF), ``tests/test_timedpath.py`` (OpenSTA's net capacitance against a hand sum of pins and wire),
+       and the chain at every corner in CI, held to 10% by signoff's ``chain_*`` rows.
    * - DR-4
      - Monte Carlo as 200 copies in one transient overruns CI many times over: set-up alone of 200 chain
        copies takes 15 to 27 minutes, and slow dies cross at up to 14 times the nominal delay.
@@ -105,8 +110,10 @@ Faults found in the plan
      - medium
      - Each point's window comes from the probe's delay and slew at its own load; a point that has not
        crossed both thresholds runs again with twice the window, at most four times, and then fails its cell.
-     - ``tests/test_jobs.py`` (an unset measure fails its cell). The chain's windows come with the chain
-       (``part:chain:views``).
+     - ``tests/test_jobs.py`` (an unset measure fails its cell). The transistor-level chain's window is twice
+       the timed path's delay from our own tables, and doubles, at most four times, until every path net has
+       made 95% of its swing; each traversal stage's window holds three times the transistor-level delay and
+       slew of that stage and doubles the same way (``tests/test_chain.py``).
 
 Second reading
 --------------
@@ -174,9 +181,12 @@ at 0.30 V on the plain netlists.
      - Vshape fitted to one rising output at 0.30 V moves from 62.0 mV at 10-50% to 38.9 mV at 40-80%, so a sweep
        that scores every pair of extraction points with the Vshape of the current pair favours that pair.
      - medium
-     - Every pair is scored with its own Vshape, refitted from the stored transistor-level waveforms; the
-       choice is committed, and CI fails if its sweep would pick another pair.
-     - Not built yet (``part:sweep:extraction_points``).
+     - Every pair is scored with its own Vshape, refitted from the stored transistor-level waveforms. The
+       choice and its Vshape are committed in the configuration, and ``brinkliberty chain`` fails CI if its
+       sweep picks another pair, if a second sweep from a chain driven by another starting pair picks
+       another, or if the Vshape fitted at the committed pair is more than 2% from the committed one.
+     - ``tests/test_shape.py`` (the fit recovers a known Vshape; the choice with unequal scores in both
+       orders) and ``brinkliberty chain`` in CI (both starting pairs, the committed pair and Vshape).
    * - DR-14
      - At 0.30 V the slowest outputs at each cell's kit ``max_capacitance`` are about 5 ms for the inputiso cells
        and 4.1 ms for clkbufkapwr_2, so ranges taken from the cells of a partial run, or from the cells that

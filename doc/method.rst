@@ -26,8 +26,10 @@ and the time at which it has fallen to a share :math:`v` of the supply is
    t(v) = \tau \left(\ln(\mathrm{expm1}(V_{dd}/V_s)) - \ln(\mathrm{expm1}(v V_{dd}/V_s))\right)
 
 so :math:`\tau` follows in closed form from the slew between the two extraction points. Both edges start
-at their rail with their steepest slope and settle exponentially. At 1.80 V the curve is a straight ramp
-for all but its last few :math:`V_s`.
+at their rail with their steepest slope and settle exponentially. The smaller :math:`V_s` is against the
+supply, the longer the straight first part: with the reference's 26 mV at 1.80 V the edge would be a ramp for
+all but its last few :math:`V_s`, while the 330 and 438 mV fitted there give a rounded edge, closer to an RC
+charge, as the kit's cells give inside the chain.
 
 Each library carries two ``normalized_driver_waveform`` groups (``brink_fall`` and ``brink_rise``), one row
 per entry of the library's slew index. ``index_2`` is the share of the swing made, rising from 0 to 1 for
@@ -42,17 +44,23 @@ same table, taking the nearest row and scaling its times by the wanted slew, as 
      - slew thresholds, fall
      - slew thresholds, rise
      - Vshape fall, rise
-   * - tt_025C_0v30, tt_025C_0v40
-     - 10 to 50%
+   * - tt_025C_0v30
+     - 10 to 30%
+     - 80 to 90%
+     - 59.8 mV, 20.0 mV
+   * - tt_025C_0v40
+     - 10 to 70%
      - 40 to 80%
-     - 26 mV, 54 mV
+     - 46.0 mV, 185.2 mV
    * - tt_025C_1v80
      - 20 to 80%
      - 20 to 80%
-     - 26 mV, 54 mV
+     - 330.0 mV, 438.4 mV
 
-The thresholds and Vshape values are the reference's (its Section II-C). Neither is fitted on sky130 yet.
-Delay is taken from 50% of the input to 50% of the output at every corner.
+The reference started from 10 to 50% (fall), 40 to 80% (rise) and Vshape 26 and 54 mV. Below threshold,
+both the thresholds and Vshape now come from our own fit and sweep on the chain (see below). At
+tt_025C_1v80 the thresholds stay the kit's, so the index means what the shipped tables mean, and only Vshape
+is fitted. Delay is taken from 50% of the input to 50% of the output at every corner.
 
 Netlists
 --------
@@ -225,6 +233,110 @@ check`` fails a run whose left-out parts have no row, and a row for a part that 
 that no arc's edge ends in are listed in the report as not compared. ``reports/second.md`` gives the worst row
 of each kind and corner for the run named in it.
 
+The chain
+---------
+
+``designs/chain.v`` is a five-stage path of the first cell list: inputiso1n_1, inputiso0p_1, isobufsrc_4,
+clkbufkapwr_2 and clkinvkapwr_8, each from A, with SLEEP and SLEEP_B tied to their enabling level. Every stage
+output also drives the A pins of two more cells of the list, and the last one drives four, so that each net
+carries the voltage-dependent and Miller charge of real gates. Each net has a wire length in the
+configuration's ``[chain]`` table (20 um for a fanout of three, 30 um for four), and one capacitance per
+micron of met1 at its 0.14 um minimum width, read from the kit's technology LEF
+(``sky130_fd_sc_hd__nom.tlef``: 0.0847 fF/um). That one number a net goes into all three views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - what it is
+   * - transistor level
+     - the whole chain, side loads and wire capacitors included, in one ngspice transient, with the first
+       stage driven by the library's driver waveform at a fixed slew (200 us at 0.30 V, 20 us at 0.40 V,
+       100 ps at 1.80 V); every path net's waveform is kept
+   * - traversal
+     - one stage at a time, as in Section II-B of the reference. The first stage gets the transistor-level
+       chain's own input edge, and each later stage the step response whose slew between the extraction
+       points is the slew that the previous traversed stage gave. Each stage drives one capacitor, the sum of
+       its fanout pins' ``rise_capacitance`` or ``fall_capacitance`` for the net's edge plus the wire
+   * - timed path
+     - OpenSTA on the same Verilog with our library, a SPEF of the wires and ``set_input_transition`` at the
+       same slew. The SPEF lumps each wire on the driver node and ties every load to it with a zero-ohm
+       resistor, because OpenSTA drops, without a warning, the capacitance of a net whose loads no resistor
+       reaches. OpenSTA then writes the chain's SDF and reads it back in a fresh session; both the SPEF and
+       the SDF must read with no warning and annotate every net and arc
+
+The transistor-level window is twice the timed path's delay plus the input edge, and it doubles, at most
+four times, until every path net has made 95% of its swing. Each traversal stage's window is its input edge
+plus three times that stage's transistor-level delay and slew. Both views report every stage's delay and
+slew, because single stages miss by more than the path: lumping a gate's input charge into one linear
+capacitor puts a stage up to 13% off at 0.40 V (isobufsrc_4 driving clkbufkapwr_2, inputiso0p_1 and
+clkinvkapwr_8, chain run ci-chain-20261220T023113Z), and these errors partly cancel along the path.
+``reports/chain.md`` gives every stage.
+
+.. list-table:: Path errors against the transistor level (chain run ci-chain-20261220T023113Z)
+   :header-rows: 1
+
+   * - corner
+     - input edge
+     - transistor level
+     - traversal
+     - timed path
+   * - tt_025C_0v30
+     - fall, rise
+     - 2308 us, 4209 us
+     - +0.55%, +4.75%
+     - +0.30%, +4.19%
+   * - tt_025C_0v40
+     - fall, rise
+     - 167.3 us, 300.7 us
+     - +1.41%, +6.01%
+     - +1.25%, +5.40%
+   * - tt_025C_1v80
+     - fall, rise
+     - 1022.6 ps, 1080.4 ps
+     - +4.87%, -2.30%
+     - +4.44%, -2.80%
+
+signoff holds the two path errors to 10% at every corner. Its ``chain`` bench runs ``brinkliberty
+chain-bench`` on the netlists and model header that signoff supplies and on the libraries in ``build/lib``,
+and prints the signed errors ``traversal_rise_pct``, ``traversal_fall_pct``, ``timed_rise_pct`` and
+``timed_fall_pct``, which the ``chain_*`` rows of ``signoff/brinkliberty.toml`` bound to -10 and 10.
+
+Vshape and the extraction points
+--------------------------------
+
+Vshape is fitted by least squares to the outputs of the real gates inside the transistor-level chain, per
+corner and output edge: the five outputs on the path that make that edge, taken from the chains of both
+input edges. Each recorded edge is aligned at the extraction point it crosses first and its time scaled by
+its own slew between the two points; so scaled, the analytic edge depends on Vshape over the supply alone.
+The residual is the difference in voltage over the span from the first extraction point to 95% of the
+swing, at 48 points an edge. A fit whose least residual lies at a bound (2 mV or twice the supply) is not a
+fit: late pairs of a falling edge lie in its exponential tail, where every large Vshape gives the same shape.
+
+The sweep follows Fig. 3 of the reference. At 0.30 and 0.40 V every pair of lower and upper points on a 10%
+grid (36 pairs) gets its own Vshape, fitted as above, and the chain is traversed with that pair and Vshape
+on the edge being swept, the chain whose stage inputs make that edge: the rising-input chain for rising
+thresholds and the falling-input chain for falling ones. Each pair is scored by its path error against the
+transistor level and by the spread (population standard deviation) of its five stage errors, and we take
+the pair for which the larger of the two is smallest. Every pair needs its own Vshape because the fit moves
+strongly with the pair: at 0.30 V the rising outputs fit 117 mV at 10-50%, 89 mV at 40-80% and 20 mV at
+80-90% (chain run ci-chain-20261220T023113Z).
+
+The sweep runs twice: once on the chain driven by the committed waveform and once on a chain whose first
+stage is driven from another starting pair (30 to 70% on both edges) with its own fitted Vshape. Both must
+choose the committed pair, and the Vshape fitted at the committed pair must lie within 2% of the committed
+value; otherwise ``brinkliberty chain`` fails. ``reports/extraction_points.md`` gives every pair's scores.
+The chosen pairs lie close to others: at 0.30 V rising, 80 to 90% scores 5.30% and 50 to 60% scores 5.34%
+(the same run),
+so the choice is stable on this machine, where ngspice repeats itself exactly, but another machine's
+floating point could move it.
+
+Fitting Vshape to the waveforms does not minimise the timing error. On the earlier libraries, made with the
+reference's values at commit c7edc5d, the rising traversal at 0.40 V and 40-80% missed the transistor-level
+path by 1.6% with 54 mV (chain run trial-chain2) and by 6.0% with the fitted 185 mV in the same run's sweep.
+The reference saw the same: its Vshape values that gave the least error did not give realistic waveforms.
+We keep the fit, which describes the waveforms, and hold the path error to its bound.
+
 Checks and figures
 ------------------
 
@@ -234,5 +346,12 @@ error against the kit's tables at tt_025C_1v80, for the run named in it. ``brink
 when an open item names an accuracy gate, when a left-out part has no row, when a row names a part that the
 run wrote, or when a CI part takes more runs than its count in ``config/ci.toml``. A test reads every written
 library and checks that each output slew lies inside the slew index, within the fixed point's 0.1%.
+
+``reports/accuracy.md`` gives the signed error of every compared point as text histograms, per source, arc
+class (delay, transition, chain stage), edge and corner: signoff's table points against its own ngspice
+runs, our tables against the kit's at tt_025C_1v80, every interval centre of our between-point check in its
+last round, and every stage of the chain's traversal and timed path. The same histograms are drawn in
+``build/reports/accuracy.png``. The second simulation's rows are not kept, and signoff states capacitance,
+leakage and energy in words only, so neither is in the histograms; the report says so.
 
 Everything the specification asks for that is not built yet stands in ``signoff/pending``.

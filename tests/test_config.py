@@ -24,6 +24,10 @@ def root(tmp_path):
 
 def edit(path, old, new, count=1):
     text = path.read_text()
+    # VSHAPE stands for the first corner's committed Vshape line, which the sweep may move
+    if "VSHAPE" in old:
+        vshape = re.search(r"vshape_mv = \{fall = [0-9.]+", text).group(0)
+        old, new = old.replace("VSHAPE", vshape), new.replace("VSHAPE", "vshape_mv = {fall =")
     assert old in text
     path.write_text(text.replace(old, new, count))
 
@@ -56,13 +60,17 @@ def test_real_configurations_load(name):
     assert [corner.name for corner in config.corners] == ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
     assert [corner.energy_floor for corner in config.corners] == [0.1, 0.1, 1e-3]
     assert config.corners[2].thresholds == {"fall": (20, 80), "rise": (20, 80)}
-    assert config.corners[0].vshape == {"fall": 0.026, "rise": 0.054}
+    for corner in config.corners:
+        assert all(0 < volts < corner.vdd for volts in corner.vshape.values())
+    other = load_config(ROOT / "config" / f"{'full' if name == 'ci' else 'ci'}.toml", ROOT)
+    assert [(c.thresholds, c.vshape) for c in config.corners] == [(c.thresholds, c.vshape) for c in other.corners]
+    assert config.chain == other.chain
 
 
 def test_copy_loads_with_the_specification_corners(root):
     config = load(root)
     assert [corner.vdd for corner in config.corners] == [0.30, 0.40, 1.80]
-    assert config.corners[0].thresholds == {"fall": (10, 50), "rise": (40, 80)}
+    assert config.corners[2].thresholds == {"fall": (20, 80), "rise": (20, 80)}
 
 
 def test_loading_writes_nothing(root):
@@ -117,7 +125,9 @@ def test_missing_corner_key_fails_naming_it(root, key):
 
 
 def test_missing_edge_fails_naming_it(root):
-    edit(root / "config" / "ci.toml", "vshape_mv = {fall = 26, rise = 54}", "vshape_mv = {fall = 26}")
+    path = root / "config" / "ci.toml"
+    path.write_text(re.sub(r"vshape_mv = \{fall = ([0-9.]+), rise = [0-9.]+\}", r"vshape_mv = {fall = \1}", path.read_text(),
+                           count=1))
     fails(root, "vshape_mv", "rise")
 
 
@@ -175,11 +185,11 @@ def test_other_kit_fails(root):
 
 # values just past and just inside each limit
 @pytest.mark.parametrize("old, new, key", [
-    ("fall = [10, 50]", "fall = [0, 50]", "slew_pct.fall"),
-    ("fall = [10, 50]", "fall = [10, 100]", "slew_pct.fall"),
-    ("fall = [10, 50]", "fall = [50, 50]", "slew_pct.fall"),
-    ("fall = [10, 50]", "fall = [60, 50]", "slew_pct.fall"),
-    ("rise = [40, 80]", "rise = [40]", "slew_pct.rise"),
+    ("fall = [20, 80]", "fall = [0, 80]", "slew_pct.fall"),
+    ("fall = [20, 80]", "fall = [20, 100]", "slew_pct.fall"),
+    ("fall = [20, 80]", "fall = [80, 80]", "slew_pct.fall"),
+    ("fall = [20, 80]", "fall = [90, 80]", "slew_pct.fall"),
+    ("rise = [20, 80]", "rise = [20]", "slew_pct.rise"),
     ("gmin = 1e-18", "gmin = 1.1e-18", "gmin"),
     ("gmin = 1e-18", "gmin = 0", "gmin"),
     ("max_index = 19", "max_index = 6", "max_index"),
@@ -192,7 +202,7 @@ def test_other_kit_fails(root):
     ("probe_slew_ns = 0.01", "probe_slew_ns = 0", "probe_slew_ns"),
     ("probe_window_ns = 7000", "probe_window_ns = -7000", "probe_window_ns"),
     ("energy_floor_ns = 1e6", "energy_floor_ns = nan", "energy_floor_ns"),
-    ("vshape_mv = {fall = 26", "vshape_mv = {fall = 0", "vshape_mv.fall"),
+    ("VSHAPE", "VSHAPE 0", "vshape_mv.fall"),
     ("dc_states = 48", "dc_states = -1", "dc_states"),
     ("dc_states = 48", "dc_states = 4.8", "dc_states"),
     ("cells = [", "cells = [\n  \"sky130_fd_sc_hd__lpflow_isobufsrc_4\",", "sky130_fd_sc_hd__lpflow_isobufsrc_4"),
@@ -204,10 +214,39 @@ def test_value_past_its_limit_fails(root, old, new, key):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("fall = [10, 50]", "fall = [1, 99]"),
+    ("fall = [20, 80]", "fall = [1, 99]"),
     ("gmin = 1e-18", "gmin = 1e-21"),
     ("max_index = 19", "max_index = 7"),
 ])
 def test_value_at_its_limit_loads(root, old, new):
     edit(root / "config" / "ci.toml", old, new)
     load(root)
+
+
+# the chain's table
+
+def test_chain_table_loads_with_its_units(root):
+    chain = load(root).chain
+    assert chain.netlist == "designs/chain.v"
+    assert chain.slew["tt_025C_0v40"] == pytest.approx(20e-6)
+    assert chain.length_um["out"] == 30.0
+    assert chain.second_start == {"fall": (30, 70), "rise": (30, 70)}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('layer = "met1"\n', "", ["[chain]", "layer"]),
+    ("tt_025C_0v40 = 20000, ", "", ["slew_ns", "tt_025C_0v40"]),
+    ("tt_025C_0v40 = 20000", "tt_025C_0v40 = 0", ["slew_ns.tt_025C_0v40"]),
+    ("tt_025C_0v40 = 20000", "tt_025C_0v40 = 20000, tt_025C_9v99 = 20000", ["tt_025C_9v99"]),
+    ("n1 = 20", "n1 = -1", ["length_um.n1"]),
+    ("sweep_step_pct = 10", "sweep_step_pct = 7", ["sweep_step_pct"]),
+    ('sweep_corners = ["tt_025C_0v30", "tt_025C_0v40"]', 'sweep_corners = ["tt_025C_0v50"]', ["sweep_corners"]),
+    ("second_start_pct = {fall = [30, 70], rise = [30, 70]}", "second_start_pct = {fall = [70, 30], rise = [30, 70]}",
+     ["second_start_pct.fall"]),
+    ("second_start_pct = {fall = [30, 70], rise = [30, 70]}", "second_start_pct = {fall = [30, 70]}",
+     ["second_start_pct"]),
+    ('netlist = "designs/chain.v"', 'netlist = "designs/chain.v"\nwire = 3', ["wire"]),
+])
+def test_a_garbled_chain_table_fails_naming_its_key(root, old, new, words):
+    edit(root / "config" / "ci.toml", old, new)
+    fails(root, *words)

@@ -163,7 +163,9 @@ def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
     # inputiso0p_1 SLEEP to X at 0.30 V with a 3.37 ms input: at the plain print step the fall transition read
     # about 8% high (50.53 against 46.82 us at a sixty-fourth of the step, doc/probes/steps_and_gmin.py)
     config = load_config(root / "config" / "ci.toml", root)
-    corner = config.corners[0]
+    # the probe took its figures at the reference's thresholds and Vshape, so the test pins them
+    corner = dataclasses.replace(config.corners[0], thresholds={"fall": (10, 50), "rise": (40, 80)},
+                                 vshape={"fall": 0.026, "rise": 0.054})
     cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
     drivers = simulation.driver_waveforms(corner, [3.36708e-3])

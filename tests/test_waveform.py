@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from brinkliberty import waveform
@@ -95,3 +96,13 @@ def test_an_unknown_edge_raises():
 def test_a_slew_index_that_does_not_rise_raises(slews):
     with pytest.raises(WaveformError):
         DriverWaveform("brink_fall", "fall", VDD, VS_FALL, 10, 50, slews)
+
+
+def test_edges_stay_at_the_other_rail_long_after_the_edge():
+    # at 1000 tau the exponent of the old form was clipped and gave -8.7 V
+    times = np.array([711.0, 1000.0, 1e5]) * 1e-6
+    fall = waveform.fall_volts(times, 0.3, 0.03, 1e-6)
+    rise = waveform.rise_volts(times, 0.3, 0.03, 1e-6)
+    assert np.all(np.abs(fall) < 1e-12)
+    assert np.all(np.abs(rise - 0.3) < 1e-12)
+    assert waveform.fall_volts(0.0, 0.3, 0.03, 1e-6) == pytest.approx(0.3, rel=1e-12)

@@ -20,7 +20,10 @@ FOLDER = ROOT / "build" / "probes" / "steps_and_gmin"
 WORKERS = 6
 CONFIG = load_config(ROOT / "config" / "ci.toml", ROOT)
 KIT = Kit(extracted=ROOT / EXTRACTED)
-CORNERS = {corner.name: corner for corner in CONFIG.corners}
+# the thresholds and Vshape in force when the figures quoted from this probe were taken (the reference's)
+TAKEN_AT = {"thresholds": {"fall": (10, 50), "rise": (40, 80)}, "vshape": {"fall": 0.026, "rise": 0.054}}
+CORNERS = {corner.name: dataclasses.replace(corner, **TAKEN_AT) if corner.vdd < 1 else
+           dataclasses.replace(corner, vshape=TAKEN_AT["vshape"]) for corner in CONFIG.corners}
 
 
 def run(jobs):

@@ -6,16 +6,18 @@ Today the libraries hold the five combinational cells of the first cell list (`l
 
 | corner | vdd | slew thresholds (fall, rise) | library |
 |---|---|---|---|
-| tt_025C_0v30 | 0.30 V | 10 to 50%, 40 to 80% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
-| tt_025C_0v40 | 0.40 V | 10 to 50%, 40 to 80% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
+| tt_025C_0v30 | 0.30 V | 10 to 30%, 80 to 90% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
+| tt_025C_0v40 | 0.40 V | 10 to 70%, 40 to 80% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
 | tt_025C_1v80 | 1.80 V | 20 to 80%, 20 to 80% | `build/lib/tt_025C_1v80/brinkliberty_sky130_fd_sc_hd__tt_025C_1v80.lib` |
+
+The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`).
 
 Committed samples of these libraries are in `liberty/`, and short reports of the run that made them are in `reports/`. What is not built yet stands in `signoff/pending`.
 
 ## Setting up a machine
 
-    make library    # writes the libraries of config/full.toml into build/lib/
-    make test       # unit tests, the CI sample of config/ci.toml, our own checks and signoff
+    make library    # writes the libraries of config/full.toml into build/lib/, then runs the chain study
+    make test       # the CI sample of config/ci.toml, the chain, unit tests, our own checks and signoff
 
 Both create a virtual environment in `.venv` and install numpy, scipy, scikit-learn, matplotlib, pytest and liberty-parser from PyPI on first use. `.ci/run` does the same from scratch and then runs `make test`.
 
@@ -25,7 +27,7 @@ Both create a virtual environment in `.venv` and install numpy, scipy, scikit-le
 |---|---|
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | models (`libs.tech/combined`), cell layouts, functional Verilog, LEF, and the typical Liberty's header and `max_capacitance` |
-| OpenSTA (`sta`) | reads every written library in the tests |
+| OpenSTA (`sta`) | reads every written library in the tests, and times the chain with a SPEF and an SDF |
 | Yosys | maps a small design onto each library in the tests |
 | `signoff` | the project's sign-off: `signoff run signoff/brinkliberty.toml` re-simulates the libraries' arcs, capacitances, leakage and energy, checks that OpenSTA and Yosys read them, and compares the 1.80 V tables with the kit's; `signoff extract` writes the cell netlists that we characterise |
 | Python 3.11 | the package itself |
@@ -39,7 +41,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
 | `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
-| `brinkliberty report CONFIG` | the cost table of the last run, into `build/reports/cost.md` |
+| `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
+| `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
+| `brinkliberty report CONFIG` | the cost table of the last run and chain run, into `build/reports/cost.md` |
+| `brinkliberty accuracy` | signed error histograms per arc class, edge and corner from signoff's report, the kit comparison, our between-point checks and the chain's stages, into `build/reports/accuracy.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
 
 A run prints every cell, arc, table or corner that it left out, with its reason, at its end, and exits with status 1 when any of them has no row in `signoff/pending`. A configuration mistake (an unknown key, a missing file, a supply that is not positive, an unknown cell) stops it with one line before any deck is written; `brinkliberty --debug` shows the traceback.
