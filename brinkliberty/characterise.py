@@ -14,10 +14,10 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_mod
-from . import decks, limits, measure, waveform
+from . import decks, latch, limits, measure, waveform
 from .jobs import Job
 from .kit import EXTRACTED, Kit
-from .simulation import PointSet, driver_waveforms, make_point, run_sets
+from .simulation import PointSet, driver_waveforms, initial_state, make_point, run_sets
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
 # significant digits to which max_transition is rounded up
@@ -25,6 +25,8 @@ TOP_DIGITS = 3
 # inner nodes of stacks go on drawing charge long after the output has settled; the corner's floor in
 # absolute time covers the slowest of them (a floating node of isobufsrc_4 settles over about 60 ms at 0.30 V)
 ENERGY_RESPONSES = 300
+# a constraint run lets the output settle for this many delays and slews after its last input edge
+CONSTRAINT_RESPONSES = 4
 
 
 class CellFailure(Exception):
@@ -132,6 +134,18 @@ class CellResult:
     left_out: dict = field(default_factory=dict)      # (arc name, out edge): reason
     left_out_power: dict = field(default_factory=dict)   # (arc name, out edge): reason
     points: int = 0
+    constraints: dict = field(default_factory=dict)   # (kind, data edge): ConstraintTable, for a latch
+    left_out_constraints: dict = field(default_factory=dict)   # kind: reason
+    constraint_checks: dict = field(default_factory=dict)      # search key: (value, None or what went wrong)
+    state_levels: dict = field(default_factory=dict)  # latch state: (storage node volts, output volts)
+
+
+@dataclass
+class ConstraintTable:
+    """A latch constraint against the enable's slew (index_1) and, for setup and hold, the data's slew."""
+    enable_slews: list
+    data_slews: list            # None for the pulse width
+    values: np.ndarray
 
 
 class Characteriser:
@@ -149,34 +163,60 @@ class Characteriser:
         jobs = []
         for result in results:
             states = [(arcs_mod.state_key(state), state) for state in arcs_mod.states(result.cell.inputs)]
-            deck = decks.dc_deck(self.kit, result.cell, result.corner, self.config.gmin, states)
-            jobs.append((result, states, Job(f"{result.cell.name}.{result.corner.name}.dc", "dc", result.cell.name,
-                                             result.corner.name, deck, [key for key, _ in states])))
-        self.runner.run([job for _, _, job in jobs])
-        for result, states, job in jobs:
+            # a latch's operating point starts from each stored level in turn, so its held states are reached
+            for stored in ([0, 1] if result.cell.latch else [None]):
+                guess = self._stored_guess(result.cell, stored)
+                deck = decks.dc_deck(self.kit, result.cell, result.corner, self.config.gmin, states, guess=guess)
+                name = f"{result.cell.name}.{result.corner.name}.dc" + ("" if stored is None else f".q{stored}")
+                jobs.append((result, states, stored, Job(name, "dc", result.cell.name, result.corner.name, deck,
+                                                         [key for key, _ in states])))
+        self.runner.run([job for *_, job in jobs])
+        for result, states, stored, job in jobs:
             if job.status != "done":
                 result.failures.append(f"dc: {'; '.join(job.errors[:2])}")
                 continue
             try:
-                self._dc_figures(result, states, job.results)
+                self._dc_figures(result, states, job.results, stored)
             except (measure.MeasureError, CellFailure) as error:
                 result.failures.append(f"dc: {error}")
 
-    def _dc_figures(self, result, states, found):
+    def _stored_guess(self, cell, stored):
+        """{storage node: share of vdd} for a latch's stored level, as the operating point's first guess."""
+        if stored is None:
+            return None
+        node = self.kit.state_node(cell)
+        output = stored if cell.functions[cell.outputs[0]] == arcs_mod.STATE else 1 - stored
+        return {node.node: 1 - output if node.inverted else output}
+
+    def _dc_figures(self, result, states, found, stored=None):
+        """Truth table and leakage; a latch's state names its stored level, which a held state must keep."""
         cell, vdd = result.cell, result.corner.vdd
         for key, state in states:
-            where = f"{cell.name} {result.corner.name} {key}"
+            where = f"{cell.name} {result.corner.name} {key}" + ("" if stored is None else f" stored {stored}")
+            full = dict(state)
+            if stored is not None:
+                enable, data = cell.latch["enable"], cell.latch["data_in"]
+                level = state[data] if state[enable] else stored
+                full = arcs_mod.latch_state(cell, state, level)
+                if state[enable] and stored != level:
+                    continue
             for out, function in cell.functions.items():
                 volts = measure.need(found[key], f"v_{decks.node(out)}", where)
-                wanted = arcs_mod.evaluate(function, state)
+                wanted = full[out] if stored is not None else arcs_mod.evaluate(function, state)
                 seen = measure.logic_level(volts, vdd, limits.RAIL_SHARE)
-                result.truth[(key, out)] = (wanted, volts)
+                result.truth[(arcs_mod.when(full), out)] = (wanted, volts)
                 if seen != wanted:
-                    raise CellFailure(f"{where}: {out} is {volts:.4g} V where its function gives {wanted}")
+                    what = "the latch does not hold its level" if stored is not None and not state[cell.latch["enable"]] \
+                        else "its function gives"
+                    raise CellFailure(f"{where}: {out} is {volts:.4g} V where {what} {wanted}")
+            if stored is not None:
+                result.state_levels[arcs_mod.when(full)] = (measure.need(found[key], "v_state", where),
+                                                            found[key][f"v_{decks.node(cell.outputs[0])}"])
             watts = measure.leakage(found[key], cell, vdd, state, where)
             if watts <= 0:
                 raise CellFailure(f"{where}: leakage of {watts:.3g} W is not positive")
-            result.leakage[arcs_mod.when(state)] = watts
+            order = list(cell.inputs) + (list(cell.outputs) if stored is not None else [])
+            result.leakage[arcs_mod.when({pin: full[pin] for pin in order})] = watts
 
     # probe: capacitance and the estimates that size the grid and the windows
 
@@ -189,16 +229,24 @@ class Characteriser:
         for result in results:
             corner = result.corner
             drivers = driver_waveforms(corner, [corner.probe_slew])
-            result.arcs = arcs_mod.combinational_arcs(result.cell)
+            result.arcs = arcs_mod.cell_arcs(result.cell)
             for arc in result.arcs:
-                side = arc.sides[0]
-                points = []
-                for in_edge, load in itertools.product(waveform.EDGES, self.probe_loads(result)):
-                    stop = 4 * corner.probe_window * (1 + load / 5e-15)
-                    points.append(make_point(_load_key(in_edge, load), corner, drivers, in_edge,
-                                             arc.output_edge(in_edge), corner.probe_slew, load, stop, side))
-                sets.append(PointSet(f"{result.cell.name}.{corner.name}.probe.{arc.name}", "probe", result.cell, corner,
-                                     arc, side, points))
+                # the first side state that gives each output edge
+                for number, side in sorted({number: side for _, _, number, side in
+                                            (next(case for case in arc.cases() if case[1] == edge)
+                                             for edge in waveform.EDGES)}.items()):
+                    points = []
+                    for in_edge, out_edge, case_number, _ in arc.cases():
+                        if case_number != number:
+                            continue
+                        for load in self.probe_loads(result):
+                            stop = 4 * corner.probe_window * (1 + load / 5e-15)
+                            points.append(make_point(_load_key(in_edge, load), corner, drivers, in_edge, out_edge,
+                                                     corner.probe_slew, load, stop, side))
+                    initial = initial_state(self.kit, result.cell, arc, points[0].out_edge)
+                    sets.append(PointSet(f"{result.cell.name}.{corner.name}.probe.{arc.name}.s{number}", "probe",
+                                         result.cell, corner, arc, side, points, initial))
+            sets += self._quiet_sets(result, drivers)
         run_sets(self.runner, self.kit, self.config, sets)
         by_cell = {(result.cell.name, result.corner.name): result for result in results}
         for point_set in sets:
@@ -212,12 +260,33 @@ class Characteriser:
             except (measure.MeasureError, CellFailure) as error:
                 result.failures.append(f"probe: {error}")
 
+    def _quiet_sets(self, result, drivers):
+        """A latch's enable falling with the output held: the edge's input charge, which no arc's edge gives."""
+        cell, corner = result.cell, result.corner
+        if not cell.latch:
+            return []
+        enable, data = cell.latch["enable"], cell.latch["data_in"]
+        arc = arcs_mod.Arc(enable, cell.outputs[0], "non_unate", [{data: 1}])
+        load = self.probe_loads(result)[0]
+        point = make_point(_load_key("fall", load), corner, drivers, "fall", "fall", corner.probe_slew, load,
+                           4 * corner.probe_window, {data: 1}, timing=False)
+        return [PointSet(f"{cell.name}.{corner.name}.probe.{enable}_quiet", "probe", cell, corner, arc, {data: 1},
+                         [point])]
+
     def _probe_figures(self, result, point_set):
         corner, arc = result.corner, point_set.arc
         caps = result.capacitance.setdefault(arc.related, {})
         loads = self.probe_loads(result)
-        for in_edge in waveform.EDGES:
-            out_edge = arc.output_edge(in_edge)
+        if not next(iter(point_set.points.values())).timing:
+            for key, point in point_set.points.items():
+                where = f"{point_set.name} {key}"
+                held = measure.need(point_set.results[key], "v_output", where)
+                if abs(held / corner.vdd - (1 if point.state.get(result.cell.latch["data_in"]) else 0)) > limits.RAIL_SHARE:
+                    raise CellFailure(f"{where}: the output moved to {held:.4g} V when the enable fell")
+                caps[point.in_edge] = max(caps.get(point.in_edge, 0.0),
+                                          measure.input_capacitance(point_set.results[key], corner.vdd, where))
+            return
+        for in_edge, out_edge in sorted({(point.in_edge, point.out_edge) for point in point_set.points.values()}):
             delays, slews = [], []
             for load in loads:
                 key = _load_key(in_edge, load)
@@ -286,14 +355,12 @@ class Characteriser:
         for result in results:
             for arc in result.arcs:
                 load = result.max_capacitance[arc.pin]
-                for side_number, side in enumerate(arc.sides):
-                    points = []
-                    for out_edge in waveform.EDGES:
-                        in_edge = arc.input_edge(out_edge)
-                        stop = self.window(drivers, result.estimates[(arc.name, out_edge)], in_edge, slew, load)
-                        points.append(make_point(out_edge, corner, drivers, in_edge, out_edge, slew, load, stop, side))
-                    sets.append(PointSet(f"{result.cell.name}.{corner.name}.range{number}.{arc.name}.s{side_number}", "range",
-                                         result.cell, corner, arc, side, points))
+                for in_edge, out_edge, side_number, side in arc.cases():
+                    stop = self.window(drivers, result.estimates[(arc.name, out_edge)], in_edge, slew, load)
+                    points = [make_point(out_edge, corner, drivers, in_edge, out_edge, slew, load, stop, side)]
+                    sets.append(PointSet(f"{result.cell.name}.{corner.name}.range{number}.{arc.name}.{out_edge}"
+                                         f".s{side_number}", "range", result.cell, corner, arc, side, points,
+                                         initial_state(self.kit, result.cell, arc, out_edge)))
         run_sets(self.runner, self.kit, self.config, sets)
         by_cell = {result.cell.name: result for result in results}
         slews = []
@@ -361,9 +428,9 @@ class Characteriser:
             if grid.get("failed"):
                 continue
             result, arc, out_edge = grid["result"], grid["arc"], grid["out"]
-            in_edge = arc.input_edge(out_edge)
+            in_edge = arc.input_edge(out_edge, arc.sides_for(out_edge)[0][1])
             estimate = result.estimates[(arc.name, out_edge)]
-            for number, side in enumerate(arc.sides):
+            for number, side in arc.sides_for(out_edge):
                 points = []
                 for slew, load in wanted(grid):
                     if (slew, load, number) in grid["done"]:
@@ -376,7 +443,8 @@ class Characteriser:
                                              energy_stop))
                 if points:
                     name = f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
-                    sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points))
+                    sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points,
+                                         initial_state(self.kit, result.cell, arc, out_edge)))
                     owners.append((grid, number))
         if not sets:
             return
@@ -390,7 +458,7 @@ class Characteriser:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {point_set.failed}"
                 continue
             try:
-                leakage = self._leakage_pair(result, grid["arc"], grid["arc"].input_edge(grid["out"]), point_set.side)
+                leakage = self._leakage_pair(result, grid["arc"], grid["out"], point_set.side)
                 for key, point in point_set.points.items():
                     where = f"{point_set.name} {key}"
                     delay, slew = measure.timing(point_set.results[key], point, corner.derate, where)
@@ -399,8 +467,9 @@ class Characteriser:
             except (measure.MeasureError, CellFailure) as error:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
 
-    def _leakage_pair(self, result, arc, in_edge, side):
-        before, after = arcs_mod.edge_states(result.cell.inputs, arc.related, in_edge, side)
+    def _leakage_pair(self, result, arc, out_edge, side):
+        in_edge = arc.input_edge(out_edge, side)
+        before, after = arcs_mod.cell_edge_states(result.cell, arc, in_edge, out_edge, side)
         try:
             return result.leakage[before], result.leakage[after]
         except KeyError as missing:
@@ -408,7 +477,7 @@ class Characteriser:
 
     def _figure(self, grid, slew, load):
         """(delay, slew, energy) of the slowest side state at a simulated point."""
-        found = [grid["done"][(slew, load, number)] for number in range(len(grid["arc"].sides))]
+        found = [grid["done"][(slew, load, number)] for number, _ in grid["arc"].sides_for(grid["out"])]
         return max(found, key=lambda figures: figures[0])
 
     def _refine(self, grid, last):
@@ -463,6 +532,72 @@ class Characteriser:
                                        f"{worst[0][0]:.4g} s, load {worst[0][1]:.4g} F")
         return table
 
+    # latch constraints
+
+    def constraints(self, corner, results, slews):
+        """Setup and hold of the data on the enable's fall, and the enable's least high pulse, of every latch."""
+        drivers = driver_waveforms(corner, slews)
+        index = [slews[0], slews[len(slews) // 2], slews[-1]]
+        for result in results:
+            if not result.cell.latch or result.failures:
+                continue
+            cell = result.cell
+            work = latch.Constraints(self.kit, cell, corner, self.config.gmin, drivers, self.config.points_per_job)
+            load = result.loads[cell.outputs[0]][0]
+            data_arc = f"{cell.latch['data_in']}_{cell.outputs[0]}"
+            enable_arc = f"{cell.latch['enable']}_{cell.outputs[0]}"
+            searches = []
+            for kind, data_edge in itertools.product(("setup", "hold", "pulse"), waveform.EDGES):
+                estimate = result.estimates[(enable_arc if kind == "pulse" else data_arc, data_edge)]
+                settle = CONSTRAINT_RESPONSES * (estimate.delay(load) + estimate.slew(load))
+                for enable_slew, data_slew in itertools.product(index, index if kind != "pulse" else [index[0]]):
+                    enable_length = latch.edge_length(drivers["fall"], enable_slew)
+                    data_length = latch.edge_length(drivers[data_edge], data_slew)
+                    if kind == "setup":
+                        low, high = -(enable_length + data_length), enable_length + data_length + settle
+                    elif kind == "hold":
+                        low, high = -(enable_length + data_length + settle), enable_length + data_length
+                    else:
+                        low, high = 0.0, 2 * latch.edge_length(drivers["rise"], enable_slew) + settle
+                    key = f"{kind}_{data_edge}_{index.index(enable_slew)}{index.index(data_slew)}"
+                    searches.append(latch.Search(key, kind, data_edge, enable_slew, data_slew, load, settle,
+                                                 latch.Bisection(low, high)))
+            work.run(self.runner, searches, f"{cell.name}.{corner.name}.constraints")
+            result.points += sum(search.runs for search in searches)
+            for kind in ("setup", "hold", "pulse"):
+                mine = [search for search in searches if search.kind == kind]
+                failed = [f"{search.key}: {search.bisection.failed}" for search in mine if search.bisection.failed]
+                if failed:
+                    result.left_out_constraints[kind] = failed[0]
+                    continue
+                by_key = {search.key: search.bisection.value for search in mine}
+                if kind == "pulse":
+                    values = np.array([latch.worse(by_key[f"pulse_{edge}_{i}0"] for edge in waveform.EDGES)
+                                       for i in range(len(index))])
+                    result.constraints[("pulse", "rise")] = ConstraintTable(index, None, values)
+                    continue
+                for data_edge in waveform.EDGES:
+                    values = np.array([[by_key[f"{kind}_{data_edge}_{i}{j}"] for j in range(len(index))]
+                                       for i in range(len(index))])
+                    result.constraints[(kind, data_edge)] = ConstraintTable(index, index, values)
+
+            # the first grid point of each table, run directly at its value and 10% short of it
+            checked = []
+            for kind in ("setup", "hold"):
+                if kind not in result.left_out_constraints:
+                    checked += [search for search in searches if search.key in (f"{kind}_fall_00", f"{kind}_rise_00")]
+            if "pulse" not in result.left_out_constraints:
+                checked.append(max((search for search in searches if search.key in ("pulse_fall_00", "pulse_rise_00")),
+                                   key=lambda search: search.bisection.value))
+            try:
+                verdicts = work.verify(self.runner, checked, f"{cell.name}.{corner.name}.constraint_check")
+            except latch.SearchError as error:
+                verdicts = {search.key: str(error) for search in checked}
+            result.constraint_checks = {search.key: (search.bisection.value, verdicts[search.key]) for search in checked}
+            for search in checked:
+                if verdicts[search.key]:
+                    result.left_out_constraints[search.kind] = f"{search.key}: {verdicts[search.key]}"
+
     # the whole flow
 
     def reuse(self, ranges, results):
@@ -497,6 +632,9 @@ class Characteriser:
                 continue
             phase(f"tables at {corner.name}, with their energy", len(results))
             self.tables(corner, results, ranges.slews)
+            if any(result.cell.latch for result in results):
+                phase(f"latch constraints at {corner.name}", sum(1 for result in results if result.cell.latch))
+                self.constraints(corner, results, ranges.slews)
             self.libraries[corner.name] = {"corner": corner, "results": results, "ranges": ranges,
                                            "slews": ranges.slews, "max_transition": ranges.max_transition,
                                            "drivers": driver_waveforms(corner, ranges.slews)}

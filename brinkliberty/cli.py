@@ -93,6 +93,12 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "max_capacitance_f": r.max_capacitance,
                 "netlist": r.cell.source,
                 "leakage_w": r.leakage,
+                "left_out_constraints": r.left_out_constraints,
+                "constraints": {f"{kind}/{edge}": {"enable_slews": t.enable_slews, "data_slews": t.data_slews,
+                                                   "values": t.values.tolist()}
+                                for (kind, edge), t in r.constraints.items()},
+                "constraint_checks": r.constraint_checks,
+                "state_levels_v": r.state_levels,
                 "tables": {f"{arc}/{edge}": {"slews": t.slews, "loads": t.loads, "worst_centre": t.worst_centre,
                                              "worst_centre_text": t.worst_centre_text, "centres": t.centres}
                            for (arc, edge), t in r.tables.items()},
@@ -280,6 +286,7 @@ def cmd_samples(args):
     if not verdict.is_file():
         raise SystemExit(f"{verdict} is missing: run make test first")
     (root / "reports" / "signoff.md").write_text(report.signoff_markdown(json.loads(verdict.read_text()), summary["run"]))
+    (root / "reports" / "latch.md").write_text(report.latch_markdown(summary))
     for name, source in (("chain.md", root / CHAIN / "chain.md"),
                          ("extraction_points.md", root / CHAIN / "extraction_points.md"),
                          ("accuracy.md", root / "build" / "reports" / "accuracy.md")):

@@ -18,8 +18,8 @@ DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "points_per_job",
             "range_rounds", "workers", "corners", "ci_counts", "chain")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
-CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "chain_runs",
-                 "chain_points")
+CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
+                 "chain_runs", "chain_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 # the shape of each corner key, for the messages
 CORNER_FORMS = {

@@ -52,8 +52,11 @@ def common(kit, cell, corner, gmin):
     }
 
 
-def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc"):
-    """A transient deck that walks its points (simulation.Point), each with its own input edge, load and windows."""
+def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc", initial=None):
+    """A transient deck that walks its points (simulation.Point), each with its own input edge, load and windows.
+
+    initial holds {inner node: share of vdd} that every transient starts from, as a latch's stored level.
+    """
     vdd = corner.vdd
     start = 0.0 if points[0].in_edge == "rise" else vdd
     sources = [f"v{node(side)} {node(side)} 0 {vdd * level:.6g}" for side, level in sides.items()]
@@ -61,7 +64,12 @@ def arc_deck(kit, cell, corner, gmin, related, pin, sides, points, kind="arc"):
     return template("arc").substitute(common(kit, cell, corner, gmin), kind=kind, related=related, pin=pin,
                                       related_node=node(related), pin_node=node(pin), start_volts=f"{start:.6g}",
                                       side_sources="\n".join(sources), meters="\n".join(meters(cell)),
-                                      points="\n".join(blocks))
+                                      points="\n".join(blocks), initial=initial_lines(initial, vdd))
+
+
+def initial_lines(initial, vdd):
+    """.ic lines of inner nodes of the cell, which every operating point of the deck starts from."""
+    return "\n".join(f".ic v(xdut.{node})={vdd * share:.6g}" for node, share in sorted((initial or {}).items()))
 
 
 def meters(cell):
@@ -84,6 +92,11 @@ def point_block(cell, corner, related, pin, point):
     pwl = waveform.pwl_volts(times, shares, edge, vdd, start=point.start)
     # ngspice wants a PWL whose first point is at t = 0 and whose level then holds
     text = pwl_text(pwl)
+    if not point.timing:
+        return template("arc_quiet_point").substitute(
+            key=point.key, in_edge=edge, slew=f"{point.slew:.6g}", load=f"{point.load:.6e}", pwl=text,
+            step=f"{point.stop / PRINT_STEPS:.6e}", stop=f"{point.stop:.6e}", last=f"{point.stop * (1 - 1e-6):.6e}",
+            related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point.input_pct / 100:.6g}")
     # a point run again for its timing keeps the energy of its first run
     stop = point.stop
     energy_stop = None if point.kept else point.energy_stop
@@ -127,8 +140,12 @@ def energy_marks(stop, energy_stop):
     return [(t, 1e-3 * (number % 2)) for number, t in enumerate(times)]
 
 
-def dc_deck(kit, cell, corner, gmin, states, kind="dc"):
-    """An operating point per input state (dicts of pin: 0 or 1), printing outputs and every source's current."""
+def dc_deck(kit, cell, corner, gmin, states, kind="dc", guess=None):
+    """An operating point per input state (dicts of pin: 0 or 1), printing outputs and every source's current.
+
+    guess holds {inner node: share of vdd} as every operating point's first guess, so a latch settles at the
+    stored level it is given wherever both levels are stable.
+    """
     vdd = corner.vdd
     inputs = [f"v{node(pin)} {node(pin)} 0 0" for pin in cell.inputs]
     sources = [pin for pin in cell.supplies] + cell.inputs
@@ -140,7 +157,10 @@ def dc_deck(kit, cell, corner, gmin, states, kind="dc"):
             echoes += [f"let v_{node(out)} = v({node(out)})", f'echo "@ {key} v_{node(out)} = $&v_{node(out)}"']
         for src in sources:
             echoes += [f"let i_{node(src)} = i(v{node(src)})", f'echo "@ {key} i_{node(src)} = $&i_{node(src)}"']
+        for inner in sorted(guess or {}):
+            echoes += [f"let v_state = v(xdut.{inner})", f'echo "@ {key} v_state = $&v_state"']
         blocks.append(template("dc_point").substitute(key=key, state=" ".join(f"{p}={v}" for p, v in state.items()),
                                                       alters="\n".join(alters), echoes="\n".join(echoes)))
+    nodesets = "\n".join(f".nodeset v(xdut.{node})={vdd * share:.6g}" for node, share in sorted((guess or {}).items()))
     return template("dc").substitute(common(kit, cell, corner, gmin), kind=kind, input_sources="\n".join(inputs),
-                                     points="\n".join(blocks))
+                                     points="\n".join(blocks), guess=nodesets)

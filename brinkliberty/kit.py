@@ -3,10 +3,21 @@ import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 KIT_NAME = "sky130hd"
 LIBRARY = "sky130_fd_sc_hd"
 PRIMITIVES = {"and", "or", "nand", "nor", "xor", "xnor", "not", "buf"}
+POWER_PORTS = ("VPWR", "VGND", "VPB", "VNB", "KAPWR")
+DECLARATIONS = ("input", "output", "wire", "reg", "supply0", "supply1")
+# latch UDPs and their net counts; every one has an active-high gate
+LATCHES = {
+    "sky130_fd_sc_hd__udp_dlatch$lP": 3,
+    "sky130_fd_sc_hd__udp_dlatch$P": 3,
+    "sky130_fd_sc_hd__udp_dlatch$lP_pp$PG$N": 6,
+    "sky130_fd_sc_hd__udp_dlatch$P_pp$PG$N": 6,
+}
+STATE, STATE_INVERTED = "IQ", "IQ_N"
 EXTRACTED = Path("build") / "extracted"
 EXTRACT_COMMAND = "signoff extract signoff/brinkliberty.toml"
 
@@ -30,6 +41,12 @@ class Cell:
     supplies: dict = field(default_factory=dict)   # pin: "power" or "ground" (LEF USE)
     capacitors: int = 0
     source: str = ""       # the netlist file read
+    latch: dict = None     # Liberty latch group (state, state_inverted, data_in, enable); None when combinational
+
+
+class StateNode(NamedTuple):
+    node: str              # the latch's storage node in the extracted netlist
+    inverted: bool         # the output is the node's complement
 
 
 class Kit:
@@ -89,7 +106,7 @@ class Kit:
 
     def cell(self, name):
         # the kit's own views first, so a cell that the kit lacks is named as such
-        inputs, outputs, functions = self._function(name)
+        inputs, outputs, functions, latch = self._function(name)
         area, supplies = self._lef(name)
         ports, netlist, count, capacitors, path = self._netlist(name)
         for pin in inputs + outputs:
@@ -105,11 +122,11 @@ class Kit:
                     functions=functions, area=area,
                     power_pins=[p for p, use in supplies.items() if use == "power"],
                     ground_pins=[p for p, use in supplies.items() if use == "ground"], supplies=supplies,
-                    capacitors=capacitors, source=str(path))
+                    capacitors=capacitors, source=str(path), latch=latch)
 
     def pin_directions(self, name):
         """(inputs, outputs) of a cell, from the kit's functional Verilog."""
-        inputs, outputs, _ = self._function(name)
+        inputs, outputs, _, _ = self._function(name)
         return inputs, outputs
 
     def netlist_path(self, name):
@@ -145,31 +162,86 @@ class Kit:
         netlist = f".subckt {name} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n"
         return ports, netlist, transistors, capacitors, path
 
-    def _function(self, name):
-        """Pins and Liberty functions from the kit's functional Verilog without power pins."""
-        text = self._text(self.verilog)
-        found = None
-        for match in re.finditer(rf"^module\s+{re.escape(name)}\s*\((.*?)\);(.*?)^endmodule", text, re.M | re.S):
-            if "VPWR" not in match.group(1) and "KAPWR" not in match.group(1):
-                found = match
-                break
-        if not found:
-            raise KitError(f"no cell {name} in the kit (no functional model in {self.verilog}); check its name")
-        body = re.sub(r"//[^\n]*", "", found.group(2))
-        inputs = re.findall(r"^\s*input\s+(\w+)\s*;", body, re.M)
-        outputs = re.findall(r"^\s*output\s+(\w+)\s*;", body, re.M)
-        gates = {}
-        for kind, args in re.findall(r"^\s*(\w+)\s+\w+\s*\(([^;]*)\)\s*;", body, re.M):
-            if kind in ("input", "output", "wire", "reg", "supply0", "supply1"):
+    def state_node(self, cell):
+        """The storage node of a latch cell, found as the gate of the inverter that drives its output."""
+        if cell.latch is None:
+            raise KitError(f"{cell.name} has no latch")
+        if len(cell.outputs) != 1:
+            raise KitError(f"{cell.name}: a latch with outputs {cell.outputs}; brinkliberty reads one")
+        out = cell.outputs[0]
+        gates, pulls = set(), set()
+        for line in cell.netlist.splitlines()[1:-1]:
+            fields = line.split()
+            if not fields[0].upper().startswith("X"):
                 continue
-            if kind not in PRIMITIVES:
+            drain, gate, source, model = fields[1], fields[2], fields[3], fields[5]
+            if out not in (drain, source):
+                continue
+            other = source if drain == out else drain
+            if other in cell.power_pins and "pfet" in model:
+                pulls.add("up")
+            elif other in cell.ground_pins and "nfet" in model:
+                pulls.add("down")
+            else:
+                raise KitError(f"{cell.name}: {fields[0]} joins {out} to {other}, so {out} is not driven by an inverter")
+            gates.add(gate)
+        if len(gates) != 1 or pulls != {"up", "down"}:
+            raise KitError(f"{cell.name}: {out} is pulled {' and '.join(sorted(pulls)) or 'nowhere'} by transistors "
+                           f"on gates {sorted(gates)}, not by exactly one inverter")
+        node = gates.pop()
+        if node in cell.ports:
+            raise KitError(f"{cell.name}: the inverter that drives {out} takes the port {node}, not a storage node")
+        return StateNode(node, True)
+
+    def _function(self, name):
+        """Pins, Liberty functions and latch group (None when combinational) from the kit's functional Verilog."""
+        body = re.sub(r"/\*.*?\*/", " ", self._module(name), flags=re.S)
+        statements = [statement.strip() for statement in re.sub(r"//[^\n]*", "", body).split(";")]
+        if statements[-1]:
+            raise KitError(f"{name}: unreadable Verilog {statements[-1]!r} after the last statement")
+
+        # declarations and instances
+        declared = {kind: [] for kind in DECLARATIONS}
+        gates, latches, driven = {}, [], set()
+        for statement in filter(None, statements[:-1]):
+            declaration = re.fullmatch(rf"({'|'.join(DECLARATIONS)})\s+(\w+(?:\s*,\s*\w+)*)", statement)
+            if declaration:
+                declared[declaration.group(1)] += [net.strip() for net in declaration.group(2).split(",")]
+                continue
+            instance = re.fullmatch(r"([\w$]+)\s+\w+\s*\((.*)\)", statement, re.S)
+            if not instance:
+                raise KitError(f"{name}: unreadable Verilog statement {statement!r}")
+            kind = instance.group(1)
+            nets = [net.strip() for net in instance.group(2).split(",")]
+            if kind not in LATCHES and kind not in PRIMITIVES:
                 raise KitError(f"{name}: Verilog primitive {kind} is not supported yet")
-            nets = [net.strip() for net in args.split(",")]
-            gates[nets[0]] = (kind, nets[1:])
+            if not re.fullmatch(r"\w+", nets[0]) or not all(re.fullmatch(r"\w+|1'b[01]", net) for net in nets):
+                raise KitError(f"{name}: garbled Verilog instance {statement!r}")
+            if kind in LATCHES:
+                if len(nets) != LATCHES[kind]:
+                    raise KitError(f"{name}: garbled Verilog instance {statement!r}, as {kind} takes {LATCHES[kind]} nets")
+                latches.append(nets)
+            else:
+                if (len(nets) != 2) if kind in ("buf", "not") else (len(nets) < 3):
+                    raise KitError(f"{name}: garbled Verilog instance {statement!r}")
+                gates[nets[0]] = (kind, nets[1:])
+            if nets[0] in driven:
+                raise KitError(f"{name}: net {nets[0]} has two drivers in the Verilog model")
+            driven.add(nets[0])
+
+        inputs = [pin for pin in declared["input"] if pin not in POWER_PORTS]
+        outputs = declared["output"]
+        if not inputs or not outputs:
+            raise KitError(f"{name}: the Verilog model has no input or no output")
+        if len(latches) > 1:
+            raise KitError(f"{name}: the Verilog model holds {len(latches)} storage elements; brinkliberty reads one latch")
+        stored = latches[0][0] if latches else None
 
         def expression(net, depth=0):
             if net in inputs:
                 return net
+            if net == stored:
+                return STATE
             if net not in gates or depth > 50:
                 raise KitError(f"{name}: net {net} has no driver in the Verilog model")
             kind, args = gates[net]
@@ -181,9 +253,47 @@ class Kit:
             joined = {"and": "&", "nand": "&", "or": "|", "nor": "|", "xor": "^", "xnor": "^"}[kind].join(map(_atom, parts))
             return f"!({joined})" if kind in ("nand", "nor", "xnor") else f"({joined})"
 
-        if not inputs or not outputs:
-            raise KitError(f"{name}: the Verilog model has no input or no output")
-        return inputs, outputs, {out: expression(out) for out in outputs}
+        if not latches:
+            return inputs, outputs, {out: expression(out) for out in outputs}, None
+
+        # the latch and its output stage
+        data, enable = expression(latches[0][1]), expression(latches[0][2])
+        for role, pin in (("data", data), ("enable", enable)):
+            if pin not in inputs:
+                raise KitError(f"{name}: the latch {role} is {pin!r}, which is not a plain input")
+        if len(latches[0]) == 6:
+            notifier, power, ground = latches[0][3:]
+            if notifier != "1'b0" and notifier not in declared["reg"]:
+                raise KitError(f"{name}: latch notifier {notifier} is neither 1'b0 nor a reg")
+            if power not in ("VPWR", "KAPWR") or ground != "VGND":
+                raise KitError(f"{name}: latch supplies {power} and {ground} are not the cell's power and ground")
+        functions = {}
+        for out in outputs:
+            if out == stored:
+                raise KitError(f"{name}: the latch drives output {out} directly, without a buf or not")
+            kind, args = gates.get(out, (None, None))
+            if kind not in ("buf", "not") or args != [stored]:
+                raise KitError(f"{name}: output {out} is not a buf or not of the latch output {stored}")
+            functions[out] = STATE if kind == "buf" else STATE_INVERTED
+        return inputs, outputs, functions, {"state": STATE, "state_inverted": STATE_INVERTED,
+                                            "data_in": data, "enable": enable}
+
+    def _module(self, name):
+        """The body of the cell's module without power ports, else of its one powered module without a specify block.
+
+        Power ports of a powered module are dropped from the inputs by `_function`.
+        """
+        text = self._text(self.verilog)
+        modules = list(re.finditer(rf"^module\s+{re.escape(name)}\s*\((.*?)\);(.*?)^endmodule", text, re.M | re.S))
+        if not modules:
+            raise KitError(f"no cell {name} in the kit (no functional model in {self.verilog}); check its name")
+        for module in modules:
+            if "VPWR" not in module.group(1) and "KAPWR" not in module.group(1):
+                return module.group(2)
+        plain = [module for module in modules if not re.search(r"\bspecify\b", re.sub(r"//[^\n]*", "", module.group(2)))]
+        if len(plain) != 1:
+            raise KitError(f"{name}: {len(plain)} powered modules without a specify block in {self.verilog}; expected one")
+        return plain[0].group(2)
 
     def _lef(self, name):
         text = self._text(self.lef)

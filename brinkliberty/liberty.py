@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from . import waveform
+from . import limits, waveform
 
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 BIAS = {"VPB": "nwell", "VNB": "pwell"}
@@ -33,9 +33,12 @@ class Writer:
         prefix = "power" if kind == "power" else "del_1"
         name = f"{prefix}_{len(table_slews)}_{len(table_loads)}"
         self.templates[name] = (kind, len(table_slews), len(table_loads))
+        self.two_axes(depth, group, name, table_slews, table_loads, PF, values, scale)
+
+    def two_axes(self, depth, group, name, first, second, second_scale, values, scale):
         self.emit(depth, f'{group} ("{name}") {{')
-        self.emit(depth + 1, f'index_1("{row(table_slews, NS)}");')
-        self.emit(depth + 1, f'index_2("{row(table_loads, PF)}");')
+        self.emit(depth + 1, f'index_1("{row(first, NS)}");')
+        self.emit(depth + 1, f'index_2("{row(second, second_scale)}");')
         body = ", \\\n".join("    " * (depth + 2) + f'"{row(line, scale)}"' for line in values)
         self.emit(depth + 1, "values(" + body.lstrip() + ");")
         self.emit(depth, "}")
@@ -69,6 +72,11 @@ class Writer:
         self.emit(2, f"area : {number(cell.area)};")
         self.emit(2, f'cell_footprint : "{footprint(cell.name)}";')
         self.emit(2, f"cell_leakage_power : {number(np.mean(list(result.leakage.values())) * NW)};")
+        if cell.latch:
+            self.emit(2, f'latch ("{cell.latch["state"]}","{cell.latch["state_inverted"]}") {{')
+            self.emit(3, f'data_in : "{cell.latch["data_in"]}";')
+            self.emit(3, f'enable : "{cell.latch["enable"]}";')
+            self.emit(2, "}")
 
     def pg_pin(self, cell, pin):
         self.emit(2, f'pg_pin ("{pin}") {{')
@@ -91,6 +99,8 @@ class Writer:
         enable = isolation_enable(cell)
         self.emit(2, f'pin ("{pin}") {{')
         self.emit(3, f"capacitance : {number(max(capacitance.values()) * PF)};")
+        if cell.latch:
+            self.emit(3, f'clock : "{"true" if pin == cell.latch["enable"] else "false"}";')
         self.emit(3, 'direction : "input";')
         self.emit(3, f'driver_waveform_fall : "{self.drivers["fall"].name}";')
         self.emit(3, f'driver_waveform_rise : "{self.drivers["rise"].name}";')
@@ -101,7 +111,54 @@ class Writer:
         self.emit(3, f'related_ground_pin : "{GROUND}";')
         self.emit(3, f'related_power_pin : "{primary_supply(cell)}";')
         self.emit(3, f"rise_capacitance : {number(capacitance['rise'] * PF)};")
+        if cell.latch and pin == cell.latch["data_in"]:
+            for kind in ("setup", "hold"):
+                self.constraint(result, kind)
+        if cell.latch and pin == cell.latch["enable"]:
+            self.pulse_width(result)
         self.emit(2, "}")
+
+    def constraint(self, result, kind):
+        """setup_falling or hold_falling of the data on the enable, both data edges, unless the search failed."""
+        cell = result.cell
+        tables = {edge: result.constraints.get((kind, edge)) for edge in ("fall", "rise")}
+        if kind in result.left_out_constraints or not all(tables.values()):
+            return
+        self.emit(3, "timing () {")
+        for edge in ("fall", "rise"):
+            found = tables[edge]
+            self.constraint_table(4, f"{edge}_constraint", found.enable_slews, found.data_slews, found.values)
+        self.emit(4, f'related_pin : "{cell.latch["enable"]}";')
+        self.emit(4, f'timing_type : "{kind}_falling";')
+        self.emit(4, f"violation_delay_degrade_pct : {number(limits.VIOLATION_DELAY_DEGRADE_PCT)};")
+        self.emit(3, "}")
+
+    def pulse_width(self, result):
+        """min_pulse_width of the enable's high pulse, the worse of the two stored levels."""
+        cell = result.cell
+        found = result.constraints.get(("pulse", "rise"))
+        if "pulse" in result.left_out_constraints or found is None:
+            return
+        self.emit(3, "timing () {")
+        self.emit(4, f'related_output_pin : "{cell.outputs[0]}";')
+        self.emit(4, f'related_pin : "{cell.latch["enable"]}";')
+        self.constraint_table(4, "rise_constraint", found.enable_slews, None, found.values)
+        self.emit(4, 'timing_type : "min_pulse_width";')
+        self.emit(4, f"violation_delay_degrade_pct : {number(limits.VIOLATION_DELAY_DEGRADE_PCT)};")
+        self.emit(3, "}")
+
+    def constraint_table(self, depth, group, related, constrained, values):
+        if constrained is None:
+            name = f"pulse_{len(related)}"
+            self.templates[name] = ("pulse", len(related), 0)
+            self.emit(depth, f'{group} ("{name}") {{')
+            self.emit(depth + 1, f'index_1("{row(related, NS)}");')
+            self.emit(depth + 1, f'values("{row(values, NS)}");')
+            self.emit(depth, "}")
+            return
+        name = f"vio_{len(related)}_{len(constrained)}"
+        self.templates[name] = ("constraint", len(related), len(constrained))
+        self.two_axes(depth, group, name, related, constrained, NS, values, NS)
 
     def output_pin(self, result, pin):
         cell, supply = result.cell, primary_supply(result.cell)
@@ -143,7 +200,7 @@ class Writer:
             found = result.tables[(arc.name, edge)]
             self.table(4, "delay", f"{edge}_transition", found.slews, found.loads, found.transition, NS)
         self.emit(4, f'timing_sense : "{arc.sense}";')
-        self.emit(4, 'timing_type : "combinational";')
+        self.emit(4, f'timing_type : "{arc.timing_type}";')
         self.emit(3, "}")
 
     def write(self, results):
@@ -228,6 +285,16 @@ class Writer:
             self.emit(1, "}")
 
     def template(self, name, kind, rows, columns):
+        if kind in ("constraint", "pulse"):
+            self.emit(1, f'lu_table_template ("{name}") {{')
+            self.emit(2, 'variable_1 : "related_pin_transition";')
+            if kind == "constraint":
+                self.emit(2, 'variable_2 : "constrained_pin_transition";')
+            self.emit(2, f'index_1("{", ".join(str(i + 1) for i in range(rows))}");')
+            if kind == "constraint":
+                self.emit(2, f'index_2("{", ".join(str(i + 1) for i in range(columns))}");')
+            self.emit(1, "}")
+            return
         group = "power_lut_template" if kind == "power" else "lu_table_template"
         first = "input_transition_time" if kind == "power" else "input_net_transition"
         self.emit(1, f'{group} ("{name}") {{')

@@ -53,3 +53,10 @@ def arc_tolerance(limits, value, share=1.0):
     return share * max(limits["arc_error_pct"] / 100 * abs(value), limits["arc_error_ps"] * 1e-12)
 # the committed Vshape of an edge and corner must lie within this share of the one fitted at the committed pair
 VSHAPE_AGREEMENT_SHARE = 0.02
+# a latch constraint's bisection halves its bracket this many times after checking both ends
+CONSTRAINT_STEPS = 12
+# setup and pulse width: the data-to-output or enable-to-output delay may grow by this much (Liberty's
+# violation_delay_degrade_pct, written into the library)
+VIOLATION_DELAY_DEGRADE_PCT = 10.0
+# the own check of a latch constraint: a run this share of the value short of it must violate the definition
+SHORT_SHARE = 0.1

@@ -56,6 +56,8 @@ def left_out_items(summary, name="brinkliberty"):
                 needed.append((f"arc:{cell}/{corner}/{arc}", why))
             for table, why in found.get("left_out_power", {}).items():
                 needed.append((f"second:{corner}/{cell}/{table}_power", why))
+            for kind, why in found.get("left_out_constraints", {}).items():
+                needed.append((f"constraint:{cell}/{corner}/{kind}", why))
     return needed
 
 
@@ -65,7 +67,7 @@ def unlisted(needed, rows):
 
 
 # rows of these kinds are written for what a run left out, so a row that a run no longer needs must go
-RUN_KINDS = ("arc:", "second:")
+RUN_KINDS = ("arc:", "second:", "constraint:")
 
 
 def stale(needed, rows):

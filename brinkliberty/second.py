@@ -42,6 +42,7 @@ class SecondPoint(simulation.Point):
     step: float = None          # mark spacing over the edge
     fine: float = None          # end of the fine marks
     hold: float = None          # window of the held edge, for leakage
+    initial: dict = None        # {inner node: share of vdd} that a latch starts from
 
 
 def _text(value):
@@ -62,6 +63,9 @@ def read_library(path):
         figures = {}
         for pin, group in pins.items():
             for timing in group.get_groups("timing"):
+                # constraint groups (setup, hold, pulse width) carry no delay tables
+                if not timing.get_groups("cell_rise") and not timing.get_groups("cell_fall"):
+                    continue
                 related = _text(timing["related_pin"])
                 for edge in ("rise", "fall"):
                     table = timing.get_groups(f"cell_{edge}")[0]
@@ -80,30 +84,35 @@ def read_library(path):
     return found
 
 
-def points(cell, corner, drivers, stated):
+def points(cell, corner, drivers, stated, kit=None):
     """One point per arc and input edge at the table's first slew and load.
 
     An arc whose timing the library leaves out whole is left out here too; one with a single edge is an error.
     """
     found = []
-    for arc in arcs_mod.combinational_arcs(cell):
+    for arc in arcs_mod.cell_arcs(cell):
         written = [edge for edge in waveform.EDGES if (arc.related, arc.pin, edge) in stated["arcs"]]
         if not written:
             continue
-        for in_edge in waveform.EDGES:
-            out_edge = arc.output_edge(in_edge)
+        # the first side state that gives each output edge
+        cases = {}
+        for in_edge, out_edge, _, side in arc.cases():
+            cases.setdefault(out_edge, (in_edge, side))
+        for out_edge, (in_edge, side) in sorted(cases.items(), key=lambda item: (waveform.EDGES.index(item[1][0]),
+                                                                                  item[0])):
             figures = stated["arcs"].get((arc.related, arc.pin, out_edge))
             if not figures or "energy" not in figures:
                 raise SecondError(f"{cell.name}: the library has no {out_edge} tables of {arc.related} to {arc.pin}")
             times, _ = drivers[in_edge].pwl(figures["slew"])
             response = figures["delay"] + figures["transition"]
             stop = max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor)
-            key = f"{arc.related}_{in_edge}"
+            key = f"{arc.related}_{in_edge}" if arc.edge is None else f"{arc.related}_{in_edge}_{out_edge}"
             made = simulation.make_point(key, corner, drivers, in_edge, out_edge, figures["slew"], figures["load"],
-                                         stop, arc.sides[0])
+                                         stop, side)
             point = SecondPoint(**vars(made), arc=arc, step=STEP_RESPONSES * response,
                                 fine=times[-1] + FINE_RESPONSES * response,
-                                hold=max(times[-1] + HOLD_RESPONSES * response, HOLD_FLOORS * corner.energy_floor))
+                                hold=max(times[-1] + HOLD_RESPONSES * response, HOLD_FLOORS * corner.energy_floor),
+                                initial=simulation.initial_state(kit, cell, arc, out_edge) if kit else None)
             found.append(point)
     return found
 
@@ -135,7 +144,7 @@ def deck(kit, cell, corner, gmin, point):
     return decks.template("second").substitute(
         decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
         pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body,
-        marks=marks_text(point.step, point.fine, stop))
+        marks=marks_text(point.step, point.fine, stop), initial=decks.initial_lines(point.initial, vdd))
 
 
 def marks_text(step, fine, stop):
@@ -155,7 +164,7 @@ def figures(result, point, cell, vdd, stated):
         if result.get(name) is None:
             raise SecondError(f"{where}: measure {name} is unset")
     capacitance = abs(result["m1_input"] - result["m0_input"]) * 1e-15 / vdd
-    when_before, when_after = arcs_mod.edge_states(cell.inputs, point.arc.related, point.in_edge, point.state)
+    when_before, when_after = arcs_mod.cell_edge_states(cell, point.arc, point.in_edge, point.out_edge, point.state)
     if when_before not in stated["leakage"] or when_after not in stated["leakage"]:
         raise SecondError(f"{where}: the library has no leakage for {when_before} or {when_after}")
     drawn = sum(vdd * -result[f"q_{decks.node(pin)}"] for pin, use in cell.supplies.items() if use == "power")
@@ -234,7 +243,7 @@ def run(kit, config, runner, libraries):
             raise SecondError(f"{path} holds no cell")
         for name in stated_all:
             cell = kit.cell(name)
-            for point in points(cell, corner, drivers, stated_all[name]):
+            for point in points(cell, corner, drivers, stated_all[name], kit):
                 job = Job(f"{name}.{corner.name}.second.{point.key}", "second", name, corner.name,
                           deck(kit, cell, corner, config.gmin, point), [point.key])
                 jobs.append((corner, cell, stated_all[name], point, job))

@@ -6,7 +6,7 @@ that edge is resolved, and fails the set when either runs out.
 """
 from dataclasses import dataclass, field
 
-from . import decks, limits, waveform
+from . import arcs, decks, limits, waveform
 from .jobs import Job
 
 
@@ -38,23 +38,25 @@ class Point:
     dense: tuple = None         # (start, end, count) of time points laid around the output edge
     dense_passes: int = 0
     kept: dict = None           # the energy of a first run, when the point runs again for its timing
+    timing: bool = True         # False for an input edge that leaves the output where it is (its charge alone)
 
 
-def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None):
+def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None, timing=True):
     times, shares = drivers[in_edge].pwl(slew)
     lower, upper = corner.thresholds[out_edge]
     first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     return Point(key=key, in_edge=in_edge, out_edge=out_edge, slew=slew, load=load, stop=stop, times=times,
                  shares=shares, input_pct=corner.input_pct, output_pct=corner.output_pct, first_pct=first,
-                 second_pct=second, state=state or {}, energy_stop=energy_stop)
+                 second_pct=second, state=state or {}, energy_stop=energy_stop, timing=timing)
 
 
 class PointSet:
     """Transient points of one cell, arc and corner, with their results as they come in."""
 
-    def __init__(self, name, kind, cell, corner, arc, side, points):
+    def __init__(self, name, kind, cell, corner, arc, side, points, initial=None):
         self.name, self.kind, self.cell, self.corner = name, kind, cell, corner
         self.arc, self.side, self.points = arc, side, {point.key: point for point in points}
+        self.initial = initial          # {inner node: share of vdd} every transient starts from
         self.results, self.failed = {}, None
 
 
@@ -75,7 +77,7 @@ def run_sets(runner, kit, config, sets):
             for at in range(0, len(keys), config.points_per_job):
                 chunk = [point_set.points[key] for key in keys[at:at + config.points_per_job]]
                 deck = decks.arc_deck(kit, point_set.cell, point_set.corner, config.gmin, point_set.arc.related,
-                                      point_set.arc.pin, point_set.side, chunk, point_set.kind)
+                                      point_set.arc.pin, point_set.side, chunk, point_set.kind, point_set.initial)
                 name = f"{point_set.name}.{at // config.points_per_job}.try{attempt}"
                 job = Job(name, point_set.kind, point_set.cell.name, point_set.corner.name, deck,
                           [point.key for point in chunk])
@@ -92,7 +94,7 @@ def run_sets(runner, kit, config, sets):
             for key, result in job.results.items():
                 point = point_set.points[key]
                 result = {**result, **(point.kept or {})}
-                if not _complete(result, point_set.cell, point.energy_stop):
+                if not _complete(result, point_set.cell, point.energy_stop, point.timing):
                     if point.doublings < limits.WINDOW_DOUBLINGS:
                         point.stop *= 2
                         # the timing window holds three responses, so a hundred of them hold the energy window's 300;
@@ -105,7 +107,7 @@ def run_sets(runner, kit, config, sets):
                         point_set.failed = (f"{point_set.name} {key}: the output never crossed both thresholds "
                                             f"after {point.doublings} doublings of the window")
                     continue
-                region = dense_region(result, point)
+                region = dense_region(result, point) if point.timing else None
                 if region is None:
                     point_set.results[key] = result
                     pending[id(point_set)].remove(key)
@@ -150,6 +152,18 @@ def _energy_names(cell):
     return ["t_output_energy"] + [f"m{n}_{decks.node(pin)}" for pin in decks.power_pins(cell) for n in (0, 1)]
 
 
-def _complete(result, cell, energy):
+def _complete(result, cell, energy, timing=True):
+    if not timing:
+        return all(result.get(name) is not None for name in ("t_input", "q_input", "v_output"))
     names = ["t_input", "t_output", "t_slew_start", "t_slew_end", "q_input"] + (_energy_names(cell) if energy else [])
     return all(result.get(name) is not None for name in names)
+
+
+def initial_state(kit, cell, arc, out_edge):
+    """{inner node: share of vdd} that holds a latch at the other level before an enable edge; None otherwise."""
+    if arc.timing_type != "rising_edge":
+        return None
+    node = kit.state_node(cell)
+    stored = arcs.output_level(cell, arc, out_edge)
+    output = stored if cell.functions[arc.pin] == arcs.STATE else 1 - stored
+    return {node.node: 1 - output if node.inverted else output}

@@ -8,6 +8,7 @@ ${supplies}
 vin ${related_node} 0 pwl(0 ${start_volts} 1 ${start_volts})
 ${side_sources}
 xdut ${ports} ${cell}
+${initial}
 cload ${pin_node} 0 1f
 * time marks: each corner of this PWL is a time point of the solver, and nothing else sees it
 vmark mark 0 pwl(0 0 1 0)

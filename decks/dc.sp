@@ -6,6 +6,7 @@ ${netlist}
 ${supplies}
 ${input_sources}
 xdut ${ports} ${cell}
+${guess}
 .control
 set num_threads=1
 ${points}

@@ -90,8 +90,12 @@ Faults found in the plan
      - The latch's hold was defined by a 10% growth of the D to Q delay, but on the passing side Q never
        moves, so the measure is unset and every hold job fails.
      - high
-     - Hold is the least offset at which Q stays within 10% of the swing of its held level.
-     - Not built yet (``part:arc:hold_falling``).
+     - Hold is the least offset of a D change after SLEEP_B falls at which Q stays within 10% of the swing
+       of its held level over the whole window, so a passing run needs no crossing of Q at all. Setup keeps
+       the push-out rule, judged only where the new D is stored.
+     - ``tests/test_latch.py`` (a glitch just past 10% of the swing fails the hold, and every bisection
+       limit), and the hold tables at every corner, each with a direct run at its first grid point that
+       must hold and one 10% short that must not; signoff's own hold items too.
    * - DR-10
      - The printed-ratio fault was to be judged at 1.80 V, where CI holds no Monte Carlo, and signoff runs a
        fault's command on a clean copy too, so a re-simulation in it is paid twice.
@@ -156,7 +160,9 @@ Second reading
      - high
      - ``min_pulse_width`` is the shortest high pulse that writes D with the SLEEP_B to Q delay grown by
        at most 10%, the worse of D = 0 and D = 1.
-     - Not built yet (``part:arc:min_pulse_width``). The case holds: ``doc/probes/latch_pulse_width.py``
+     - ``brinkliberty/latch.py`` searches each stored level's pulse with the delay rule and tables the worse
+       one; ``tests/test_latch.py`` runs the search at 0.40 V and checks that the pulse writes at its value and
+       at twice it, and not at half of it. The case holds: ``doc/probes/latch_pulse_width.py``
        (inputisolatch_1 at 0.40 V, 2 fF, 1 us ramps) finds the shortest writing pulse between 7.3 and 8.7 us
        for D = 1, where Q comes 58.0 us after SLEEP_B against 21.5 us after a 300 us pulse, and between 14.8
        and 17.6 us for D = 0, where Q comes after 150.6 us against 27.5 us.

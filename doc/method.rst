@@ -233,6 +233,64 @@ check`` fails a run whose left-out parts have no row, and a row for a part that 
 that no arc's edge ends in are listed in the report as not compared. ``reports/second.md`` gives the worst row
 of each kind and corner for the run named in it.
 
+The latch
+---------
+
+``lpflow_inputisolatch_1`` is an isolation latch: transparent while SLEEP_B is high and holding while it is
+low. The kit reader takes it from the kit's functional Verilog, whose ``udp_dlatch$lP`` primitive becomes
+Liberty's ``latch ("IQ","IQ_N")`` with ``data_in : "D"`` and ``enable : "SLEEP_B"``, and Q's function ``IQ``.
+Its stored level lives on the gate of the inverter that drives Q (``a_476_47`` in the extracted netlist),
+which the kit reader finds from the netlist. A deck that must start with the latch closed at a given level
+puts an ``.ic`` on that node, and the DC job gives each held state a ``.nodeset`` there. A held state whose
+output leaves its level by more than 10% of the swing fails the cell at that corner, because a latch that
+cannot hold has no model. In run ci-20261220T033423Z every held state's storage node lay within 2.7e-4 of
+the supply of its rail at 0.30 V, and closer at the other corners (``reports/latch.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - definition
+   * - D to Q
+     - ``combinational``, ``positive_unate``
+     - as any arc, with SLEEP_B high
+   * - SLEEP_B to Q
+     - ``rising_edge``, ``non_unate``
+     - SLEEP_B rising with Q starting at the other level from D; D = 1 gives the rise tables, D = 0 the fall
+   * - pin capacitance of SLEEP_B, falling
+     - ``fall_capacitance``
+     - from a falling SLEEP_B with D = 1, which closes the latch while Q holds
+   * - leakage
+     - ``leakage_power`` by D, SLEEP_B and Q
+     - the two transparent states and the four held ones
+   * - setup
+     - ``setup_falling`` of D on SLEEP_B
+     - the least offset of D's 50% before SLEEP_B's 50% at which the new D is stored and the D to Q delay has
+       grown by at most 10% (``violation_delay_degrade_pct``) over its delay with D long before
+   * - hold
+     - ``hold_falling`` of D on SLEEP_B
+     - the least offset of a D change after SLEEP_B falls at which Q stays within 10% of the swing of its held
+       level to the end of the window
+   * - pulse width
+     - ``min_pulse_width`` of SLEEP_B
+     - the shortest high pulse of SLEEP_B that writes D with the SLEEP_B to Q delay grown by at most 10% over
+       a long pulse's, the worse of D = 0 and D = 1
+
+Constraint tables take the first, middle and last entries of the corner's slew index on each axis (SLEEP_B
+as ``related_pin_transition``, D as ``constrained_pin_transition``), the kit's 3 by 3 shape, with the
+cell's smallest load on Q. Both inputs are driven with the library's driver waveform. A search first runs both
+ends of its bracket, one of which must meet the definition and the other not, and then halves the bracket
+12 times; the tabled value is the end that meets it, so it lies within a 4096th of the bracket above the
+least value. A search whose bracket does not bracket, or one of whose runs leaves a measure unset, fails its
+table, which is then left out and listed. At the first grid point of every table, a direct run at the
+tabled value must meet the definition and a run 10% short of it must not, or the table is left out too.
+The pulse's searches start with the latch closed at the other level (``.ic``); setup and hold start
+transparent.
+
+The constraint tables are not refined between points yet, and the second simulation does not compare the
+falling SLEEP_B capacitance or the held leakage states, because no arc's edge ends in them.
+
 The chain
 ---------
 

@@ -83,3 +83,69 @@ def test_an_input_the_output_ignores_gets_no_arc():
 def test_a_non_unate_arc_raises():
     with pytest.raises(FunctionError):
         arcs.combinational_arcs(fake_cell("unit_xor", ["A", "B"], {"X": "A^B"}))
+
+
+def latch_cell(functions=None, inputs=("D", "SLEEP_B")):
+    return SimpleNamespace(name="unit_latch", inputs=list(inputs), functions=functions or {"Q": "IQ"},
+                           latch={"state": "IQ", "state_inverted": "IQ_N", "data_in": "D", "enable": "SLEEP_B"})
+
+
+def test_latch_arcs_and_their_side_states():
+    found = arcs.latch_arcs(latch_cell())
+
+    assert [(arc.related, arc.pin, arc.timing_type, arc.sense, arc.sides) for arc in found] == [
+        ("D", "Q", "combinational", "positive_unate", [{"SLEEP_B": 1}]),
+        ("SLEEP_B", "Q", "rising_edge", "non_unate", [{"D": 1}, {"D": 0}]),
+    ]
+    data, enable = found
+    assert [data.output_edge(edge) for edge in ("rise", "fall")] == ["rise", "fall"]
+    assert [enable.output_edge("rise", side) for side in enable.sides] == ["rise", "fall"]
+    assert [enable.input_edge(edge, side) for edge, side in zip(("rise", "fall"), enable.sides)] == ["rise", "rise"]
+
+
+def test_an_inverted_latch_output_swaps_the_edges():
+    data, enable = arcs.latch_arcs(latch_cell({"Q": "IQ_N"}))
+
+    assert data.sense == "negative_unate"
+    assert [enable.output_edge("rise", side) for side in enable.sides] == ["fall", "rise"]
+
+
+@pytest.mark.parametrize("call", [
+    lambda arc: arc.output_edge("fall", {"D": 1}),
+    lambda arc: arc.output_edge("rise"),
+    lambda arc: arc.output_edge("rise", {"D": 1, "SLEEP_B": 0}),
+    lambda arc: arc.input_edge("fall", {"D": 1}),
+])
+def test_an_edge_arc_refuses_an_edge_or_side_it_lacks(call):
+    enable = arcs.latch_arcs(latch_cell())[1]
+
+    with pytest.raises(FunctionError):
+        call(enable)
+
+
+def test_combinational_arcs_keep_the_combinational_type():
+    found = arcs.combinational_arcs(fake_cell("unit_and_not", ["A", "SLEEP"], {"X": "A & !SLEEP"}))
+
+    assert [(arc.timing_type, arc.edge, arc.side_edges) for arc in found] == [("combinational", None, None)] * 2
+
+
+def test_combinational_arcs_of_a_latch_raise():
+    with pytest.raises(FunctionError, match="latch_arcs"):
+        arcs.combinational_arcs(latch_cell())
+
+
+@pytest.mark.parametrize("cell", [
+    SimpleNamespace(name="unit_inv", inputs=["A"], functions={"Y": "!A"}, latch=None),
+    latch_cell(inputs=["D", "SLEEP_B", "A"]),
+    latch_cell({"Q": "IQ&D"}),
+])
+def test_latch_arcs_of_a_cell_that_is_no_plain_latch_raise(cell):
+    with pytest.raises(FunctionError):
+        arcs.latch_arcs(cell)
+
+
+def test_latch_arcs_of_the_kit_latch(kit):
+    found = arcs.latch_arcs(kit.cell("sky130_fd_sc_hd__lpflow_inputisolatch_1"))
+
+    assert [(arc.name, arc.timing_type, arc.sense) for arc in found] == [
+        ("D_Q", "combinational", "positive_unate"), ("SLEEP_B_Q", "rising_edge", "non_unate")]

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from brinkliberty import characterise, simulation
+from brinkliberty import arcs, characterise, simulation
 from brinkliberty.config import ConfigError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +18,7 @@ def work():
 
 
 def arc(sides=1):
-    return SimpleNamespace(name="A_Y", sides=[{}] * sides)
+    return arcs.Arc("A", "Y", "positive_unate", [{"B": number} for number in range(sides)])
 
 
 def grid(slews, loads, delay, step):
@@ -27,7 +27,7 @@ def grid(slews, loads, delay, step):
     centre = ((slews[0] + slews[1]) / 2, (loads[0] + loads[1]) / 2)
     on_plane = delay(*centre)
     done[(*centre, 0)] = (on_plane * (1 + step), 0.5 * on_plane, 1e-15)
-    return {"arc": arc(), "slews": list(slews), "loads": list(loads), "done": done, "checked": {}}
+    return {"arc": arc(), "out": "rise", "slews": list(slews), "loads": list(loads), "done": done, "checked": {}}
 
 
 def plane(s, c):
@@ -55,7 +55,7 @@ def test_refine_on_the_last_round_records_and_adds_nothing(work):
 
 @pytest.mark.parametrize("first, second", [(3e-6, 5e-6), (5e-6, 3e-6)])
 def test_slowest_side_state_is_kept(work, first, second):
-    w = {"arc": arc(2), "done": {(1e-6, 1e-15, 0): (first, 1.0, 1.0), (1e-6, 1e-15, 1): (second, 2.0, 2.0)}}
+    w = {"arc": arc(2), "out": "rise", "done": {(1e-6, 1e-15, 0): (first, 1.0, 1.0), (1e-6, 1e-15, 1): (second, 2.0, 2.0)}}
     assert work._figure(w, 1e-6, 1e-15)[0] == 5e-6
 
 
@@ -144,7 +144,7 @@ def test_slowest_at_limit_takes_the_slowest_cell(work, monkeypatch, order):
     corner = work.config.corners[1]
     a = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)
     b = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 2e6)
-    a.arcs[0] = SimpleNamespace(name="A_Y", pin="Y", sides=[{}], input_edge=lambda edge: edge)
+    a.arcs[0] = arcs.Arc("A", "Y", "positive_unate", [{}])
     b.arcs[0] = a.arcs[0]
     monkeypatch.setattr(characterise, "run_sets", fake_sets({a.cell.name: 3e-6, b.cell.name: 7e-6}))
     assert work._slowest_at_limit(corner, [a, b] if order == 0 else [b, a], 1e-6, 0) == pytest.approx(7e-6)
@@ -153,7 +153,7 @@ def test_slowest_at_limit_takes_the_slowest_cell(work, monkeypatch, order):
 def test_slowest_at_limit_fails_on_an_unset_measure(work, monkeypatch):
     corner = work.config.corners[1]
     a = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 1e6)
-    a.arcs[0] = SimpleNamespace(name="A_Y", pin="Y", sides=[{}], input_edge=lambda edge: edge)
+    a.arcs[0] = arcs.Arc("A", "Y", "positive_unate", [{}])
 
     def unset(runner, kit, config, sets):
         for s in sets:
@@ -196,8 +196,9 @@ def test_leakage_pair_finds_states_whatever_the_side_order(work, related, side, 
     # the DC job keys states in the cell's input order; an arc builds them side first
     cell = SimpleNamespace(inputs=["A", "SLEEP"])
     result = SimpleNamespace(cell=cell, leakage={"!A&!SLEEP": 1.0, "!A&SLEEP": 2.0, "A&!SLEEP": 3.0, "A&SLEEP": 4.0})
-    arc_ = SimpleNamespace(related=related)
-    assert work._leakage_pair(result, arc_, edge, side) == wanted
+    arc_ = arcs.Arc(related, "X", "positive_unate" if related == "A" else "negative_unate", [side])
+    out_edge = arc_.output_edge(edge, side)
+    assert work._leakage_pair(result, arc_, out_edge, side) == wanted
 
 
 @pytest.mark.parametrize("cell, kit", [("sky130_fd_sc_hd__nocell_1", "sky130hd"), ("sky130_fd_sc_hd__lpflow_clkbufkapwr_2", "nokit")])

@@ -83,9 +83,12 @@ def job(kind, points, seconds=1.0, cell="c", corner="k"):
 
 
 def test_runs_per_part_and_counts():
-    counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10)]))
-    assert counts == {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0}
-    budget = {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0}
+    counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10),
+                                            job("constraint", 12)]))
+    assert counts == {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
+                      "constraint_points": 12}
+    budget = {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
+              "constraint_points": 12}
     assert report.over_budget(counts, budget) == []
     assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
 
@@ -163,3 +166,12 @@ def test_grid_report_lists_tables_at_the_cap_and_failed_corners():
     assert "| tt_025C_0v40 | no library: the ranges need every cell |" in text
     assert "0.0049 to 0.00495" in text
     assert "None." in report.grids_markdown(grid_summary(), 14)
+
+
+def test_a_left_out_latch_constraint_needs_a_row_and_goes_stale_once_written():
+    data = summary()
+    data["corners"]["tt_025C_0v30"]["cells"]["cellA"]["left_out_constraints"] = {"hold": "hold_fall_00: no bracket"}
+    needed = pending.left_out_items(data)
+    assert [key for key, _ in needed] == ["constraint:cellA/tt_025C_0v30/hold"]
+    assert pending.stale([], [("constraint:cellA/tt_025C_0v30/hold", "mended since")]) == \
+        ["constraint:cellA/tt_025C_0v30/hold"]

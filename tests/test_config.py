@@ -56,7 +56,7 @@ def same_fields(ours, theirs, skip=()):
 @pytest.mark.parametrize("name", ["ci", "full"])
 def test_real_configurations_load(name):
     config = load_config(ROOT / "config" / f"{name}.toml", ROOT)
-    assert config.name == name and len(config.cells) == 5 and config.gmin == 1e-18
+    assert config.name == name and len(config.cells) == 6 and config.gmin == 1e-18
     assert [corner.name for corner in config.corners] == ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
     assert [corner.energy_floor for corner in config.corners] == [0.1, 0.1, 1e-3]
     assert config.corners[2].thresholds == {"fall": (20, 80), "rise": (20, 80)}
@@ -203,8 +203,8 @@ def test_other_kit_fails(root):
     ("probe_window_ns = 7000", "probe_window_ns = -7000", "probe_window_ns"),
     ("energy_floor_ns = 1e6", "energy_floor_ns = nan", "energy_floor_ns"),
     ("VSHAPE", "VSHAPE 0", "vshape_mv.fall"),
-    ("dc_states = 48", "dc_states = -1", "dc_states"),
-    ("dc_states = 48", "dc_states = 4.8", "dc_states"),
+    ("dc_states = 72", "dc_states = -1", "dc_states"),
+    ("dc_states = 72", "dc_states = 7.2", "dc_states"),
     ("cells = [", "cells = [\n  \"sky130_fd_sc_hd__lpflow_isobufsrc_4\",", "sky130_fd_sc_hd__lpflow_isobufsrc_4"),
     ("  \"sky130_fd_sc_hd__lpflow_clkbufkapwr_2\",", "  2,", "cells"),
 ])

@@ -116,7 +116,7 @@ def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None, unset_on=
     point_set = simulation.PointSet("unit", "arc", cell, corner, arcs.combinational_arcs(cell)[0], {}, [made])
 
     def deck(*args):
-        chunk = args[-2]
+        chunk = next(arg for arg in args if isinstance(arg, list))
         return ("laid" if chunk[0].dense else "bare") + (" energy" if "energy" in decks.point_block(
             cell, corner, "A", "X", chunk[0]) else "")
     monkeypatch.setattr(decks, "arc_deck", deck)

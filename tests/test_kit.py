@@ -243,3 +243,82 @@ def test_max_capacitance_that_is_missing_or_not_positive_raises(tmp_path, monkey
             kit.max_capacitance("sky130_fd_sc_hd__unit_inv_1")
     else:
         assert kit.max_capacitance("sky130_fd_sc_hd__unit_inv_1") == {"Y": pytest.approx(0.0845e-12)}
+
+
+# the isolation latch
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+LATCH_GROUP = {"state": "IQ", "state_inverted": "IQ_N", "data_in": "D", "enable": "SLEEP_B"}
+CASES = Path(__file__).resolve().parent / "cases" / "latch"
+
+
+def test_latch_reads_with_its_latch_group(kit):
+    cell = kit.cell(LATCH)
+
+    assert cell.latch == LATCH_GROUP
+    assert (cell.inputs, cell.outputs) == (["D", "SLEEP_B"], ["Q"])
+    assert cell.functions == {"Q": "IQ"}
+    assert kit.pin_directions(LATCH) == (["D", "SLEEP_B"], ["Q"])
+    assert sorted(cell.power_pins) == ["VPB", "VPWR"]
+
+
+@pytest.mark.parametrize("name, inputs, outputs, functions", [
+    (BUFFER, ["A"], ["X"], {"X": "A"}),
+    (INVERTER, ["A"], ["Y"], {"Y": "!A"}),
+    ("sky130_fd_sc_hd__lpflow_inputiso0p_1", ["A", "SLEEP"], ["X"], {"X": "(A&!SLEEP)"}),
+    ("sky130_fd_sc_hd__lpflow_inputiso1n_1", ["A", "SLEEP_B"], ["X"], {"X": "(A|!SLEEP_B)"}),
+    ("sky130_fd_sc_hd__lpflow_isobufsrc_4", ["SLEEP", "A"], ["X"], {"X": "(!SLEEP&A)"}),
+])
+def test_combinational_cells_read_as_before(kit, name, inputs, outputs, functions):
+    cell = kit.cell(name)
+
+    assert (cell.inputs, cell.outputs, cell.functions, cell.latch) == (inputs, outputs, functions, None)
+
+
+@pytest.mark.parametrize("case, functions", [
+    ("powered.v", {"Q": "IQ"}),
+    ("powered_notifier.v", {"Q": "IQ"}),
+    ("inverted_output.v", {"Q": "IQ_N"}),
+])
+def test_latch_variants_read(kit, monkeypatch, case, functions):
+    monkeypatch.setattr(kit, "verilog", CASES / case)
+    cell = kit.cell(LATCH)
+
+    assert (cell.inputs, cell.outputs, cell.functions, cell.latch) == (["D", "SLEEP_B"], ["Q"], functions, LATCH_GROUP)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_net.v", "garbled"),
+    ("garbled_net.v", "garbled"),
+    ("unclosed_instance.v", "unreadable"),
+    ("unknown_udp.v", r"udp_dff\$P is not supported"),
+    ("missing_buffer.v", "Q is not a buf or not"),
+    ("direct_output.v", "drives output Q directly"),
+    ("two_latches.v", "2 storage elements"),
+    ("inverted_enable.v", "enable is '!SLEEP_B'"),
+    ("notifier_wire.v", "notifier"),
+])
+def test_a_latch_model_brinkliberty_cannot_read_raises(kit, monkeypatch, case, message):
+    monkeypatch.setattr(kit, "verilog", CASES / case)
+
+    with pytest.raises(KitError, match=message):
+        kit.cell(LATCH)
+
+
+def test_state_node_is_the_gate_of_the_output_inverter(kit):
+    node, inverted = kit.state_node(kit.cell(LATCH))
+
+    assert (node, inverted) == ("a_476_47", True)
+
+
+@pytest.mark.parametrize("case", ["two_gates.spice", "pass_gate.spice"])
+def test_an_output_not_driven_by_one_inverter_raises(kit, monkeypatch, case):
+    monkeypatch.setattr(kit, "netlist_path", lambda name: CASES / case)
+    cell = kit.cell(LATCH)
+
+    with pytest.raises(KitError, match="inverter"):
+        kit.state_node(cell)
+
+
+def test_state_node_of_a_combinational_cell_raises(kit):
+    with pytest.raises(KitError, match="no latch"):
+        kit.state_node(kit.cell(INVERTER))

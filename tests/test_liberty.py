@@ -66,7 +66,9 @@ def test_tables_carry_values_and_units(kit):
 
 
 def template_sizes(lib):
-    return {str(group.args[0]).strip('"'): tuple(len(group.get_array(f"index_{k}")[0]) for k in (1, 2))
+    """{name: index sizes}; a pulse-width template has index_1 alone."""
+    return {str(group.args[0]).strip('"'): tuple(len(group.get_array(f"index_{k}")[0]) for k in (1, 2)
+                                                 if group[f"index_{k}"] is not None)
             for kind in ("lu_table_template", "power_lut_template") for group in lib.get_groups(kind)}
 
 
@@ -79,8 +81,12 @@ def check_templates(lib):
                 for table in group.groups:
                     name = str(table.args[0]).strip('"')
                     values = table.get_array("values")
-                    assert sizes[name] == values.shape, f"{table.group_name} names {name} but holds {values.shape}"
-                    assert re.fullmatch(rf"(del_1|power)_{values.shape[0]}_{values.shape[1]}", name)
+                    if name.startswith("pulse_"):
+                        assert sizes[name] == (values.size,) and values.shape[0] == 1
+                        assert name == f"pulse_{values.size}"
+                    else:
+                        assert sizes[name] == values.shape, f"{table.group_name} names {name} but holds {values.shape}"
+                        assert re.fullmatch(rf"(del_1|power|vio)_{values.shape[0]}_{values.shape[1]}", name)
                     seen += 1
     return seen
 
@@ -182,3 +188,27 @@ def test_isolation_pins(kit):
     odd = SimpleNamespace(name="sky130_fd_sc_hd__lpflow_inputiso0p_1", inputs=["A", "B", "SLEEP"])
     with pytest.raises(ValueError):
         liberty.isolation_enable(odd)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_written_latch_carries_its_groups(corner):
+    import json
+
+    path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+    summary = json.loads((ROOT / "build" / "lib" / "summary.json").read_text())
+    name = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
+    left_out = summary["corners"][corner]["cells"][name].get("left_out_constraints", {})
+    cell = [c for c in parse_liberty(path.read_text()).get_groups("cell") if str(c.args[0]).strip('"') == name][0]
+    group = cell.get_groups("latch")[0]
+    assert [str(arg).strip('"') for arg in group.args] == ["IQ", "IQ_N"]
+    assert str(group["data_in"]).strip('"') == "D" and str(group["enable"]).strip('"') == "SLEEP_B"
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    kinds = {pin: sorted(str(t["timing_type"]).strip('"') for t in group.get_groups("timing")) for pin, group in pins.items()}
+    assert kinds["Q"] == ["combinational", "rising_edge"]
+    assert kinds["D"] == sorted(f"{kind}_falling" for kind in ("hold", "setup") if kind not in left_out)
+    assert kinds["SLEEP_B"] == ([] if "pulse" in left_out else ["min_pulse_width"])
+    assert str(pins["SLEEP_B"]["clock"]).strip('"') == "true" and str(pins["D"]["clock"]).strip('"') == "false"
+    for timing in pins["D"].get_groups("timing"):
+        for edge in ("rise", "fall"):
+            values = np.array(timing.get_groups(f"{edge}_constraint")[0].get_array("values"), dtype=float)
+            assert values.shape == (3, 3) and np.all(np.isfinite(values))

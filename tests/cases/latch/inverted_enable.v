@@ -1,0 +1,14 @@
+module sky130_fd_sc_hd__lpflow_inputisolatch_1 (
+    Q,
+    D,
+    SLEEP_B
+);
+    output Q;
+    input  D;
+    input  SLEEP_B;
+    wire buf_Q;
+    wire SLEEP;
+    not not0 (SLEEP, SLEEP_B);
+    sky130_fd_sc_hd__udp_dlatch$lP dlatch0 (buf_Q, D, SLEEP);
+    buf buf0 (Q, buf_Q);
+endmodule

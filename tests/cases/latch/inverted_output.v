@@ -1,0 +1,12 @@
+module sky130_fd_sc_hd__lpflow_inputisolatch_1 (
+    Q,
+    D,
+    SLEEP_B
+);
+    output Q;
+    input  D;
+    input  SLEEP_B;
+    wire buf_Q;
+    sky130_fd_sc_hd__udp_dlatch$lP dlatch0 (buf_Q, D, SLEEP_B);
+    not not0 (Q, buf_Q);
+endmodule

@@ -2,7 +2,7 @@
 
 brinkliberty characterises sky130_fd_sc_hd cells below threshold and writes Liberty that OpenSTA and Yosys read. Every input edge in every deck is the sub-threshold step response of "Timing Modeling for Digital Sub-threshold Circuits" (Section II-A), derived afresh from its equations (1) and (2), and the same shape is written into each library as its `normalized_driver_waveform`. Every number in the libraries comes from our own ngspice runs on the kit's cell layouts, C-extracted by `signoff extract`, which is the very netlist that `signoff` simulates.
 
-Today the libraries hold the five combinational cells of the first cell list (`lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8`, `lpflow_inputiso0p_1`, `lpflow_inputiso1n_1` and `lpflow_isobufsrc_4`, each prefixed `sky130_fd_sc_hd__`) at the specification's three corners. The latch, `lpflow_inputisolatch_1`, is not built yet.
+Today the libraries hold the six cells of the first cell list (`lpflow_clkbufkapwr_2`, `lpflow_clkinvkapwr_8`, `lpflow_inputiso0p_1`, `lpflow_inputiso1n_1`, `lpflow_isobufsrc_4` and the isolation latch `lpflow_inputisolatch_1`, each prefixed `sky130_fd_sc_hd__`) at the specification's three corners. The latch carries Liberty's `latch` group, its D to Q and SLEEP_B to Q (`rising_edge`) arcs, `setup_falling` and `hold_falling` of D on SLEEP_B and the `min_pulse_width` of SLEEP_B.
 
 | corner | vdd | slew thresholds (fall, rise) | library |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | command | what it does |
 |---|---|
 | `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
-| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
+| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement, a latch's setup, hold and pulse width by bisection, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
 | `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
