@@ -288,8 +288,11 @@ tabled value must meet the definition and a run 10% short of it must not, or the
 The pulse's searches start with the latch closed at the other level (``.ic``); setup and hold start
 transparent.
 
-The constraint tables are not refined between points yet, and the second simulation does not compare the
-falling SLEEP_B capacitance or the held leakage states, because no arc's edge ends in them.
+The constraint tables are not refined between points yet. At 0.40 V, bilinear reading of the 3 by 3 setup
+and hold tables misses a direct search at the interval centres by 0.5 to 23.6 us, where the searches give
+-150 to 160 us (``doc/probes/latch_constraint_centres.py`` on run ci-20261220T033423Z), so a timing engine
+reads constraints between the grid points that far from the cell. The second simulation does not compare
+the falling SLEEP_B capacitance or the held leakage states, because no arc's edge ends in them.
 
 The chain
 ---------
