@@ -6,13 +6,12 @@ tau from the previous stage's slew, into one lumped capacitor: the Liberty pin c
 the wire. The timed path is OpenSTA on the same netlist with a SPEF of the same wires.
 """
 import dataclasses
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import arcs, decks, limits, measure, netlist, shape, simulation, waveform, wires
+from . import arcs, decks, limits, measure, netlist, report, shape, simulation, waveform, wires
 from .jobs import Job
 from .second import read_library
 
@@ -145,7 +144,7 @@ class Chain:
 
     # transistor level
 
-    def transistor_deck(self, corner, gmin, edge, slew, stop, models=None, data="chain.dat", drivers=None):
+    def transistor_deck(self, corner, gmin, edge, slew, stop, data="chain.dat", drivers=None):
         drivers = drivers or simulation.driver_waveforms(corner, [slew])
         times, shares = drivers[edge].pwl(slew)
         pwl = waveform.pwl_volts(times, shares, edge, corner.vdd)
@@ -167,16 +166,15 @@ class Chain:
             instances.append(f"x{instance.name} {' '.join(nodes)} {cell.name}")
         capacitors = [f"cw_{decks.node(net)} {decks.node(net)} 0 {farads:.6e}" for net, farads in self.wire.items()
                       if farads > 0]
-        models = models if models is not None else "\n".join(self.kit.model_lines(corner.section))
         return decks.template("chain").substitute(
-            edge=edge, corner=corner.name, models=models,
+            edge=edge, corner=corner.name, models="\n".join(self.kit.model_lines(corner.section)),
             cells="\n".join(cell.netlist.strip() for cell in self.cells.values()), gmin=f"{gmin:.3g}",
             temp=f"{corner.temp:g}", vdd=f"{corner.vdd:.6g}", input_node=decks.node(self.nets[0]),
             pwl=" ".join(f"{t:.9e} {v:.9g}" for t, v in pwl), instances="\n".join(instances),
             wires="\n".join(capacitors), step=f"{stop / TRANSIENT_STEPS:.6e}", stop=f"{stop:.6e}", data=data,
             vectors=" ".join(f"v({decks.node(net)})" for net in self.nets))
 
-    def run_transistor_level(self, runner, gmin, tasks, models=None):
+    def run_transistor_level(self, runner, gmin, tasks):
         """{(tag, corner name, edge): Transient} for tasks of (tag, corner, edge, slew, stop, drivers).
 
         A window whose nets have not all made LAST_SHARE of their swing doubles, at most WINDOW_DOUBLINGS times.
@@ -187,8 +185,7 @@ class Chain:
             jobs = []
             for key, (corner, edge, slew, stop, drivers) in pending.items():
                 tag = f"-{key[0]}" if key[0] else ""
-                deck = self.transistor_deck(corner, gmin, edge, slew, stop,
-                                            models.get(corner.name) if models else None, drivers=drivers)
+                deck = self.transistor_deck(corner, gmin, edge, slew, stop, drivers=drivers)
                 jobs.append((key, Job(f"chain{tag}-{corner.name}-{edge}.try{attempt}", "chain", "chain", corner.name,
                                       deck, ["chain"])))
             runner.run([job for _, job in jobs])
@@ -242,7 +239,7 @@ class Chain:
 
     # traversal
 
-    def traversal_sets(self, kit, corner, edge, number, variants, library, transient, reference, previous,
+    def traversal_sets(self, corner, edge, number, variants, library, transient, reference, previous,
                        loads=None):
         """The point set of one stage: a point a variant (key: corner with its thresholds and Vshape).
 
@@ -268,7 +265,7 @@ class Chain:
         return simulation.PointSet(f"trav-{corner.name}-{edge}-s{number}", "chain", self.cells[stage.cell], corner,
                                    arc, dict(stage.ties), points)
 
-    def traverse(self, runner, kit, config, jobs):
+    def traverse(self, runner, config, jobs):
         """Traverses several (corner, edge, variants, library, transient, reference) at once, stage by stage.
 
         Returns {(corner name, edge): {variant key: View}}.
@@ -279,9 +276,9 @@ class Chain:
         for number in range(1, len(self.stages) + 1):
             sets = {}
             for corner, edge, variants, library, transient, reference in jobs:
-                sets[(corner.name, edge)] = self.traversal_sets(kit, corner, edge, number, variants, library,
+                sets[(corner.name, edge)] = self.traversal_sets(corner, edge, number, variants, library,
                                                                 transient, reference, previous[(corner.name, edge)])
-            simulation.run_sets(runner, kit, config, list(sets.values()))
+            simulation.run_sets(runner, self.kit, config, list(sets.values()))
             for (name, edge), point_set in sets.items():
                 if point_set.failed:
                     raise ChainError(f"traversal at {name}, {edge} input, stage {number}: {point_set.failed}")
@@ -335,10 +332,6 @@ def errors(view, reference):
     path = shape.path_error(view.delays, reference.delays)
     stages = shape.stage_errors(view.delays, reference.delays)
     return path, stages
-
-
-def all_finite(values):
-    return all(math.isfinite(value) for value in values)
 
 
 # the study: three views at every corner, the fit, and the sweep at the sweep corners
@@ -415,7 +408,7 @@ def stage_window(timed, slew, drivers, edge):
     return times[-1] + CHAIN_WINDOW * timed.delay
 
 
-def run_study(config, kit, runner, root, libraries, models=None, sweep=True):
+def run_study(config, kit, runner, root, libraries, sweep=True):
     """Every view at every corner of the configuration; with sweep, the fit and sweep at the sweep corners."""
     from . import timedpath
 
@@ -443,7 +436,7 @@ def run_study(config, kit, runner, root, libraries, models=None, sweep=True):
         for edge in waveform.EDGES:
             tasks.append(("", corner, edge, spec.slew[name], stage_window(timed[(name, edge)], spec.slew[name],
                                                                           drivers, edge), drivers))
-    study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks, models))
+    study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks))
 
     # fit at the committed pair, every corner
     for name, corner in corners.items():
@@ -470,7 +463,7 @@ def run_study(config, kit, runner, root, libraries, models=None, sweep=True):
             for edge in waveform.EDGES:
                 tasks.append(("start2", start, edge, spec.slew[name],
                               stage_window(timed[(name, edge)], spec.slew[name], drivers, edge), drivers))
-        study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks, models))
+        study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks))
 
     # reference views and traversal jobs
     references, jobs, fits = {}, [], {}
@@ -491,7 +484,7 @@ def run_study(config, kit, runner, root, libraries, models=None, sweep=True):
     traversed = {}
     for tag in tags:
         mine = [job[1:] for job in jobs if job[0] == tag]
-        for key, views in chain.traverse(runner, kit, config, mine).items():
+        for key, views in chain.traverse(runner, config, mine).items():
             traversed[(tag, *key)] = views
 
     # views and errors
@@ -526,9 +519,9 @@ def run_study(config, kit, runner, root, libraries, models=None, sweep=True):
 
     # the committed pair and Vshape must be what the sweep and the fit give
     study.problems += committed_problems(study.choices, study.fits, corners, spec.second_start)
-    study.counts = {"chain_runs": sum(1 for job in runner.done if job.kind == "chain" and job.points == ["chain"]),
-                    "chain_points": sum(len(job.points) for job in runner.done
-                                        if job.kind == "chain" and job.points != ["chain"])}
+    jobs = [{"name": job.name, "kind": job.kind, "points": len(job.points), "seconds": job.seconds}
+            for job in runner.done]
+    study.counts = {part: runs for part, (runs, _) in report.chain_parts({"run": runner.run_id, "jobs": jobs}).items()}
     return study
 
 

@@ -17,7 +17,7 @@ from . import arcs as arcs_mod
 from . import decks, latch, limits, measure, waveform
 from .jobs import Job
 from .kit import EXTRACTED, Kit
-from .simulation import PointSet, driver_waveforms, initial_state, make_point, run_sets
+from .simulation import PointSet, driver_waveforms, holding, initial_state, make_point, run_sets
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
 # significant digits to which max_transition is rounded up
@@ -184,9 +184,7 @@ class Characteriser:
         """{storage node: share of vdd} for a latch's stored level, as the operating point's first guess."""
         if stored is None:
             return None
-        node = self.kit.state_node(cell)
-        output = stored if cell.functions[cell.outputs[0]] == arcs_mod.STATE else 1 - stored
-        return {node.node: 1 - output if node.inverted else output}
+        return holding(self.kit, cell, stored if cell.functions[cell.outputs[0]] == arcs_mod.STATE else 1 - stored)
 
     def _dc_figures(self, result, states, found, stored=None):
         """Truth table and leakage; a latch's state names its stored level, which a held state must keep."""
@@ -232,10 +230,8 @@ class Characteriser:
             result.arcs = arcs_mod.cell_arcs(result.cell)
             for arc in result.arcs:
                 # the first side state that gives each output edge
-                for number, side in sorted({number: side for _, _, number, side in
-                                            (next(case for case in arc.cases() if case[1] == edge)
-                                             for edge in waveform.EDGES)}.items()):
-                    points = []
+                for number in sorted({arc.sides_for(edge)[0][0] for edge in waveform.EDGES}):
+                    side, points = arc.sides[number], []
                     for in_edge, out_edge, case_number, _ in arc.cases():
                         if case_number != number:
                             continue

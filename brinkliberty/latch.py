@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import arcs, decks, limits, waveform
+from . import arcs, decks, limits, simulation
 from .jobs import Job
 
 # offsets are in seconds; the passing end of the bracket after the last step is the tabled value
@@ -224,9 +224,7 @@ class Constraints:
         """A pulse starts with the latch closed at the other level; setup and hold start transparent."""
         if search.kind != "pulse":
             return None
-        node = self.kit.state_node(self.cell)
-        output = 1 - search.level
-        return {node.node: 1 - output if node.inverted else output}
+        return simulation.holding(self.kit, self.cell, 1 - search.level)
 
     def judge(self, search, result, where):
         """True, False, or raises on an unset measure that the definition needs."""

@@ -6,7 +6,7 @@ that edge is resolved, and fails the set when either runs out.
 """
 from dataclasses import dataclass, field
 
-from . import arcs, decks, limits, waveform
+from . import decks, limits, waveform
 from .jobs import Job
 
 
@@ -163,7 +163,10 @@ def initial_state(kit, cell, arc, out_edge):
     """{inner node: share of vdd} that holds a latch at the other level before an enable edge; None otherwise."""
     if arc.timing_type != "rising_edge":
         return None
+    return holding(kit, cell, 0 if out_edge == "rise" else 1)
+
+
+def holding(kit, cell, output):
+    """{storage node: share of vdd} of a latch whose output is at the given level."""
     node = kit.state_node(cell)
-    stored = arcs.output_level(cell, arc, out_edge)
-    output = stored if cell.functions[arc.pin] == arcs.STATE else 1 - stored
     return {node.node: 1 - output if node.inverted else output}

@@ -193,7 +193,7 @@ def test_traversal_first_stage_matches_a_direct_run(setup, tmp_path):
     transient = chain.Transient(corner=corner.name, edge="rise", vdd=corner.vdd, slew=slew, times=np.array([0.0]),
                                 volts={}, edges=study.edges("rise"), stop=1e-3, drivers=drivers)
     reference = chain.View("transistor level", corner.name, "rise", [60e-6] * 5, [40e-6] * 5)
-    point_set = study.traversal_sets(kit, corner, "rise", 1, {"committed": corner}, None, transient, reference, {},
+    point_set = study.traversal_sets(corner, "rise", 1, {"committed": corner}, None, transient, reference, {},
                                      loads={"n1": load})
     runner = Runner(tmp_path, "test", 1, {})
     simulation.run_sets(runner, kit, settings, [point_set])

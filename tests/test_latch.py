@@ -148,3 +148,42 @@ def test_a_held_state_that_drifts_off_its_level_fails_the_cell():
     found = {"s01": {"v_q": 0.12, "v_state": 0.2, "i_vpwr": -1e-12, "i_vgnd": 1e-12, "i_d": 0.0, "i_sleep_b": 0.0}}
     with pytest.raises(characterise.CellFailure, match="does not hold"):
         work._dc_figures(result, [("s01", {"D": 1, "SLEEP_B": 0})], found, stored=0)
+
+
+# the own check: a direct run at the value must meet the definition, and one 10% short must not
+
+def fake_constraints(threshold):
+    work = latch.Constraints.__new__(latch.Constraints)
+    work.runs = lambda runner, wanted, name: {(search.key, offset): offset >= threshold for search, offset in wanted}
+    return work
+
+
+def finished_search(value, kind="setup"):
+    search = latch.Search(f"{kind}_rise_00", kind, "rise", 1e-6, 1e-6, 1e-15, 1e-5, latch.Bisection(-1.0, 1.0, 1))
+    search.bisection.bracketed, search.bisection.done, search.bisection.high = True, 1, value
+    return search
+
+
+@pytest.mark.parametrize("value", [20e-6, -20e-6])
+def test_a_value_that_meets_its_definition_and_fails_ten_percent_short_passes(value):
+    # the definition's true threshold lies just below the value, so 10% short falls past it
+    threshold = value - 0.099 * abs(value)
+    assert fake_constraints(threshold).verify(None, [finished_search(value)], "check") == {"setup_rise_00": None}
+
+
+@pytest.mark.parametrize("value", [20e-6, -20e-6])
+def test_a_value_that_still_meets_its_definition_ten_percent_short_fails_its_check(value):
+    threshold = value - 0.101 * abs(value)
+    verdict = fake_constraints(threshold).verify(None, [finished_search(value)], "check")["setup_rise_00"]
+    assert verdict and "short" in verdict
+
+
+def test_a_value_whose_direct_run_fails_its_definition_fails_its_check():
+    verdict = fake_constraints(21e-6).verify(None, [finished_search(20e-6)], "check")["setup_rise_00"]
+    assert verdict and "does not meet" in verdict
+
+
+def test_an_unfinished_search_has_no_check():
+    search = latch.Search("hold_rise_00", "hold", "rise", 1e-6, 1e-6, 1e-15, 1e-5, latch.Bisection(-1.0, 1.0))
+    with pytest.raises(latch.SearchError):
+        fake_constraints(0.0).verify(None, [search], "check")
