@@ -205,21 +205,32 @@ def reference_files(report, models, where="report.json"):
 
 
 def check_kit_median(report, rows, where="report.json"):
-    """Raises unless the median error magnitude of the kit rows is signoff's own figure of that corner."""
+    """Raises unless the median error magnitude of the kit's delay and slew rows of each compared corner is
+    signoff's figure of that corner, and that of its constraint rows signoff's constraints figure; constraint
+    rows without that figure, or the figure without rows, raise too."""
     check = report.get("checks", {}).get("reference", {})
+    figures = check.get("figures", {})
     for item in check.get("items", []):
         corner, _, form = str(item.get("name", "")).partition("/")
-        key = f"kit_median_error_{corner}_{form}_pct"
-        figure = check.get("figures", {}).get(key)
-        if figure is None:
-            raise AccuracyError(f"{where} gives no figure {key}")
-        value = figure["value"] if isinstance(figure, dict) else figure
-        mine = [abs(row["error_pct"]) for row in rows if row["source"] == "kit" and row["corner"] == corner]
-        if not mine:
-            raise AccuracyError(f"no kit rows at {corner}, where {where} gives {key}")
-        if abs(statistics.median(mine) - value) > MEDIAN_AGREEMENT_PCT:
-            raise AccuracyError(f"the kit rows at {corner} give a median error of {statistics.median(mine):.4f}%, "
-                                f"and {where} gives {value:.4f}%")
+        kit = [row for row in rows if row["source"] == "kit" and row["corner"] == corner]
+        timing = [row for row in kit if row["arc_class"] != "constraint"]
+        constraints = [row for row in kit if row["arc_class"] == "constraint"]
+        _same_median(figures, f"kit_median_error_{corner}_{form}_pct", timing, corner, where)
+        key = f"kit_median_error_{corner}_constraints_pct"
+        if constraints or key in figures:
+            _same_median(figures, key, constraints, corner, where)
+
+
+def _same_median(figures, key, rows, corner, where):
+    figure = figures.get(key)
+    if figure is None:
+        raise AccuracyError(f"{where} gives no figure {key}")
+    value = figure["value"] if isinstance(figure, dict) else figure
+    if not rows:
+        raise AccuracyError(f"no kit rows at {corner} for {key}, which {where} gives")
+    mine = statistics.median(abs(row["error_pct"]) for row in rows)
+    if abs(mine - value) > MEDIAN_AGREEMENT_PCT:
+        raise AccuracyError(f"the kit rows at {corner} give {key} as {mine:.4f}%, and {where} gives {value:.4f}%")
 
 
 # chain stages
@@ -248,25 +259,46 @@ def centre_rows(summary, where="summary.json", left_out=None):
     rows = []
     for corner, data in summary.get("corners", {}).items():
         for cell, result in data.get("cells", {}).items():
+            short = cell.removeprefix(PREFIX)
             for key, table in result.get("tables", {}).items():
                 arc, _, edge = key.rpartition("/")
                 if edge not in EDGES or "centres" not in table:
                     raise AccuracyError(f"{where}: table {cell} {key} at {corner} has no centres or no edge")
                 if key in result.get("left_out", {}):
                     if left_out is not None:
-                        left_out[f"{cell.removeprefix('sky130_fd_sc_hd__')} {key} at {corner}"] = len(table["centres"])
+                        left_out[f"{short} {key} at {corner}"] = len(table["centres"])
                     continue
                 for centre in table["centres"]:
                     if len(centre) != 4:
                         raise AccuracyError(f"{where}: garbled centre {centre!r} of {cell} {key} at {corner}")
                     for arc_class, error in (("delay", centre[2]), ("transition", centre[3])):
-                        if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
-                            raise AccuracyError(f"{where}: centre {centre!r} of {cell} {key} at {corner} has no error")
-                        rows.append({"source": "between-point check", "corner": corner, "cell": cell, "arc": arc,
-                                     "arc_class": arc_class, "edge": edge, "error_pct": float(error),
-                                     "name": f"{cell}/{corner}/{arc_class}/{arc}/{edge}/centre", "point": "between",
-                                     "spread": False})
+                        rows.append(_centre_row(error, corner, cell, arc, arc_class, edge, where))
     return rows
+
+
+def constraint_centres(summary, where="summary.json"):
+    """{table: centres} of the latch constraint tables. Their centres are bands of the error over the bound,
+    decided by runs about the reading, so they give no number to bin. A table without centres, or a garbled
+    centre, raises."""
+    found = {}
+    for corner, data in summary.get("corners", {}).items():
+        for cell, result in data.get("cells", {}).items():
+            for key, table in result.get("constraints", {}).items():
+                if "centres" not in table or not isinstance(table["centres"], list):
+                    raise AccuracyError(f"{where}: constraint {cell} {key} at {corner} has no centres")
+                for centre in table["centres"]:
+                    if not isinstance(centre, list) or len(centre) != 6:
+                        raise AccuracyError(f"{where}: garbled centre {centre!r} of {cell} {key} at {corner}")
+                found[f"{cell.removeprefix(PREFIX)} {key} at {corner}"] = len(table["centres"])
+    return found
+
+
+def _centre_row(error, corner, cell, arc, arc_class, edge, where):
+    if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
+        raise AccuracyError(f"{where}: a centre of {cell} {arc} {edge} at {corner} has no {arc_class} error")
+    return {"source": "between-point check", "corner": corner, "cell": cell, "arc": arc, "arc_class": arc_class,
+            "edge": edge, "error_pct": float(error), "name": f"{cell}/{corner}/{arc_class}/{arc}/{edge}/centre",
+            "point": "between", "spread": False}
 
 
 # histograms
@@ -444,8 +476,12 @@ def main_markdown(root=".", stages=None, folder=None, stage_source=None):
                 for kind, count in sorted(text_only.items())]
     dropped = {}
     rows += centre_rows(summary, str(SUMMARY), dropped)
-    left_out += [(f"between-point checks of {table}", count, "the table is left out of the library (reports/grids.md)")
+    left_out += [(f"between-point checks of {table}", count,
+                  "the table is left out of the library (reports/grids.md, reports/latch.md)")
                  for table, count in sorted(dropped.items())]
+    left_out += [(f"between-point checks of {table}", count, "each centre is a band of the error over the "
+                  "constraint's bound, decided by runs about the reading, not a number (reports/latch.md)")
+                 for table, count in sorted(constraint_centres(summary, str(SUMMARY)).items())]
     left_out += [("second simulation", None,
                   "its rows are not kept; reports/second.md gives the worst of each corner and figure")]
 

@@ -98,6 +98,33 @@ def _grid_points(grid):
     return [(slew, load) for slew in grid["slews"] for load in grid["loads"]]
 
 
+def guarded_delays(result, kind, edge, point, load):
+    """The delays that a latch constraint guards at a point (enable slew, data slew) and the constraint's load:
+    the data-to-output delay of the data's edge at the data slew for setup and hold, and the enable-to-output
+    delays of both output edges at the enable slew for the pulse width, each read from its table."""
+    cell = result.cell
+    if kind == "pulse":
+        wanted = [(f"{cell.latch['enable']}_{cell.outputs[0]}", out_edge, point[0]) for out_edge in waveform.EDGES]
+    else:
+        wanted = [(f"{cell.latch['data_in']}_{cell.outputs[0]}", edge, point[1])]
+    delays = []
+    for arc, out_edge, slew in wanted:
+        table = result.tables.get((arc, out_edge))
+        if table is None:
+            raise latch.SearchError(f"no {arc} {out_edge} table gives the delay that the {kind} guards")
+        delays.append(measure.interpolate(table.slews, table.loads, table.delay, slew, load))
+    return delays
+
+
+def band_text(low, high):
+    """A band [low, high) of an error over its bound, in words: "below -1", "-1 to -0.5", "1 or more"."""
+    if not np.isfinite(low):
+        return f"below {high:g}"
+    if not np.isfinite(high):
+        return f"{low:g} or more"
+    return f"{low:g} to {high:g}"
+
+
 def phase(text, cells):
     print(f"== {text} ({cells} cell-corners)", file=sys.stderr, flush=True)
 
@@ -146,6 +173,9 @@ class ConstraintTable:
     enable_slews: list
     data_slews: list            # None for the pulse width
     values: np.ndarray
+    worst_centre: float = 0.0   # worst between-point error, as a multiple of the constraint's bound
+    worst_centre_text: str = ""
+    centres: list = field(default_factory=list)   # latch.Grid.record() of the last centres checked
 
 
 class Characteriser:
@@ -531,7 +561,13 @@ class Characteriser:
     # latch constraints
 
     def constraints(self, corner, results, slews):
-        """Setup and hold of the data on the enable's fall, and the enable's least high pulse, of every latch."""
+        """Setup and hold of the data on the enable's fall, and the enable's least high pulse, of every latch.
+
+        Each table starts on the first, middle and last slews of the corner's index. At the centre of every
+        interval the cell is run at the table's reading plus and less half the constraint's bound, which places
+        the reading's error in a band; a centre whose error exceeds half the bound adds slews to the index, and a
+        table whose last centres miss by the whole bound is left out.
+        """
         drivers = driver_waveforms(corner, slews)
         index = [slews[0], slews[len(slews) // 2], slews[-1]]
         for result in results:
@@ -542,49 +578,104 @@ class Characteriser:
             load = result.loads[cell.outputs[0]][0]
             data_arc = f"{cell.latch['data_in']}_{cell.outputs[0]}"
             enable_arc = f"{cell.latch['enable']}_{cell.outputs[0]}"
-            searches = []
-            for kind, data_edge in itertools.product(("setup", "hold", "pulse"), waveform.EDGES):
+            searches, counts, batches = {}, {}, [0]
+
+            def make(kind, data_edge, enable_slew, data_slew):
                 estimate = result.estimates[(enable_arc if kind == "pulse" else data_arc, data_edge)]
                 settle = CONSTRAINT_RESPONSES * (estimate.delay(load) + estimate.slew(load))
-                for enable_slew, data_slew in itertools.product(index, index if kind != "pulse" else [index[0]]):
-                    enable_length = latch.edge_length(drivers["fall"], enable_slew)
-                    data_length = latch.edge_length(drivers[data_edge], data_slew)
-                    if kind == "setup":
-                        low, high = -(enable_length + data_length), enable_length + data_length + settle
-                    elif kind == "hold":
-                        low, high = -(enable_length + data_length + settle), enable_length + data_length
+                enable_length = latch.edge_length(drivers["fall"], enable_slew)
+                data_length = latch.edge_length(drivers[data_edge], data_slew)
+                if kind == "setup":
+                    low, high = -(enable_length + data_length), enable_length + data_length + settle
+                elif kind == "hold":
+                    low, high = -(enable_length + data_length + settle), enable_length + data_length
+                else:
+                    low, high = 0.0, 2 * latch.edge_length(drivers["rise"], enable_slew) + settle
+                number = counts[(kind, data_edge)] = counts.get((kind, data_edge), -1) + 1
+                return latch.Search(f"{kind}_{data_edge}_{number:02d}", kind, data_edge, enable_slew, data_slew, load,
+                                    settle, latch.Bisection(low, high))
+
+            def measure_points(wanted):
+                """Searches at (grid, point) pairs; a pulse width is the worse of its two stored levels."""
+                made = {}
+                for grid, (enable_slew, data_slew) in wanted:
+                    edges = waveform.EDGES if grid.kind == "pulse" else [grid.edge]
+                    # a pulse's data level is steady, and the data slew of its search is not used
+                    made[(id(grid), (enable_slew, data_slew))] = [
+                        make(grid.kind, edge, enable_slew, data_slew if data_slew is not None else index[0])
+                        for edge in edges]
+                every = [search for found in made.values() for search in found]
+                work.run(self.runner, every, f"{cell.name}.{corner.name}.constraints{batches[0]}")
+                batches[0] += 1
+                result.points += sum(search.runs for search in every)
+                values = {}
+                for key, found in made.items():
+                    searches[key] = found
+                    failed = [search for search in found if search.bisection.failed]
+                    if failed:
+                        values[key] = latch.SearchError(f"{failed[0].key}: {failed[0].bisection.failed}")
                     else:
-                        low, high = 0.0, 2 * latch.edge_length(drivers["rise"], enable_slew) + settle
-                    key = f"{kind}_{data_edge}_{index.index(enable_slew)}{index.index(data_slew)}"
-                    searches.append(latch.Search(key, kind, data_edge, enable_slew, data_slew, load, settle,
-                                                 latch.Bisection(low, high)))
-            work.run(self.runner, searches, f"{cell.name}.{corner.name}.constraints")
-            result.points += sum(search.runs for search in searches)
+                        values[key] = latch.worse(search.bisection.value for search in found)
+                return values
+
+            def check_points(wanted, multiples):
+                """Runs about the table's reading at centres and side midpoints, at multiples of the bound."""
+                checks, found = {}, {}
+                for grid, centre, reading in wanted:
+                    key = (id(grid), centre)
+                    try:
+                        bound = latch.tolerance(self.spec["limits"], reading,
+                                                guarded_delays(result, grid.kind, grid.edge, centre, load))
+                    except latch.SearchError as error:
+                        found[key] = error
+                        continue
+                    edges = waveform.EDGES if grid.kind == "pulse" else [grid.edge]
+                    searches = [make(grid.kind, edge, centre[0], centre[1] if centre[1] is not None else index[0])
+                                for edge in edges]
+                    checks[key] = (searches, reading, bound)
+                name = f"{cell.name}.{corner.name}.checks{batches[0]}"
+                batches[0] += 1
+                verdicts = work.straddle(self.runner, checks, multiples, name)
+                result.points += sum(search.runs for searches, _, _ in checks.values() for search in searches)
+                for key, (searches, reading, bound) in checks.items():
+                    verdict = verdicts.get(key, latch.SearchError("no verdict"))
+                    found[key] = verdict if isinstance(verdict, latch.SearchError) else (bound, verdict)
+                return found
+
+            grids = [latch.Grid(kind, edge, index, index) for kind in ("setup", "hold") for edge in waveform.EDGES]
+            grids.append(latch.Grid("pulse", "rise", index))
+            latch.refine(grids, measure_points, check_points, self.config.refine_rounds,
+                         self.config.constraint_max_index)
+
             for kind in ("setup", "hold", "pulse"):
-                mine = [search for search in searches if search.kind == kind]
-                failed = [f"{search.key}: {search.bisection.failed}" for search in mine if search.bisection.failed]
+                mine = [grid for grid in grids if grid.kind == kind]
+                failed = [grid.failed for grid in mine if grid.failed]
                 if failed:
                     result.left_out_constraints[kind] = failed[0]
                     continue
-                by_key = {search.key: search.bisection.value for search in mine}
-                if kind == "pulse":
-                    values = np.array([latch.worse(by_key[f"pulse_{edge}_{i}0"] for edge in waveform.EDGES)
-                                       for i in range(len(index))])
-                    result.constraints[("pulse", "rise")] = ConstraintTable(index, None, values)
-                    continue
-                for data_edge in waveform.EDGES:
-                    values = np.array([[by_key[f"{kind}_{data_edge}_{i}{j}"] for j in range(len(index))]
-                                       for i in range(len(index))])
-                    result.constraints[(kind, data_edge)] = ConstraintTable(index, index, values)
+                for grid in mine:
+                    centre, worst = grid.worst()
+                    table = ConstraintTable(grid.enable_slews, grid.data_slews, grid.table(), worst_centre=worst,
+                                            centres=grid.record())
+                    if centre is not None:
+                        where = f"SLEEP_B slew {centre[0]:.4g} s" + (f", D slew {centre[1]:.4g} s"
+                                                                    if centre[1] is not None else "")
+                        reading, bound, low, high, _ = grid.checked[centre]
+                        table.worst_centre_text = (
+                            f"{grid.name}: worst between-point error {band_text(low, high)} of the bound "
+                            f"({bound * 1e9:.4g} ns) at {where}, where the table reads {reading * 1e9:.4g} ns")
+                    result.constraints[(kind, grid.edge)] = table
+                    if worst >= 1.0 and kind not in result.left_out_constraints:
+                        result.left_out_constraints[kind] = table.worst_centre_text
 
             # the first grid point of each table, run directly at its value and 10% short of it
+            first = (index[0], index[0])
             checked = []
-            for kind in ("setup", "hold"):
-                if kind not in result.left_out_constraints:
-                    checked += [search for search in searches if search.key in (f"{kind}_fall_00", f"{kind}_rise_00")]
-            if "pulse" not in result.left_out_constraints:
-                checked.append(max((search for search in searches if search.key in ("pulse_fall_00", "pulse_rise_00")),
-                                   key=lambda search: search.bisection.value))
+            for grid in grids:
+                if grid.kind in result.left_out_constraints:
+                    continue
+                found = searches[(id(grid), first if grid.kind != "pulse" else (index[0], None))]
+                checked.append(max(found, key=lambda search: search.bisection.value))
             try:
                 verdicts = work.verify(self.runner, checked, f"{cell.name}.{corner.name}.constraint_check")
             except latch.SearchError as error:

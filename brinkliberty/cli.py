@@ -95,7 +95,8 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "leakage_w": r.leakage,
                 "left_out_constraints": r.left_out_constraints,
                 "constraints": {f"{kind}/{edge}": {"enable_slews": t.enable_slews, "data_slews": t.data_slews,
-                                                   "values": t.values.tolist()}
+                                                   "values": t.values.tolist(), "worst_centre": t.worst_centre,
+                                                   "worst_centre_text": t.worst_centre_text, "centres": t.centres}
                                 for (kind, edge), t in r.constraints.items()},
                 "constraint_checks": r.constraint_checks,
                 "state_levels_v": r.state_levels,

@@ -15,7 +15,8 @@ from . import limits, waveform
 from .kit import KIT_NAME, LIBRARY
 
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
-TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "points_per_job",
+TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
+            "points_per_job",
             "range_rounds", "workers", "corners", "ci_counts", "chain")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
@@ -32,6 +33,9 @@ CORNER_FORMS = {
 # integer run sizes, with their defaults and least values; max_index has the grid as its least value
 COUNTS = {"grid": (7, 2), "refine_rounds": (3, 0), "points_per_job": (24, 1),
           "range_rounds": (limits.RANGE_ROUNDS, 1), "workers": (0, 0)}
+# a latch constraint table's index points on each axis: the kit's 3, and up to this many after refinement
+CONSTRAINT_GRID = 3
+DEFAULT_CONSTRAINT_MAX_INDEX = 7
 DEFAULT_MAX_INDEX = 13
 # a larger gmin no longer sits under the sub-threshold leakage of the extracted netlists but moves it
 GMIN_CEILING = limits.GMIN
@@ -74,6 +78,7 @@ class Config:
     max_index: int
     points_per_job: int
     range_rounds: int = limits.RANGE_ROUNDS
+    constraint_max_index: int = DEFAULT_CONSTRAINT_MAX_INDEX
     ci_counts: dict = field(default_factory=dict)
     raw: dict = field(default_factory=dict)
     chain: "Chain" = None
@@ -164,6 +169,11 @@ def check_top(path, raw):
         raise ConfigError(f"{path}: max_index = {max_index!r} must be an integer >= grid ({sizes['grid']}); "
                           f"raise max_index or lower grid")
     sizes["max_index"] = max_index
+    constraint_max_index = raw.get("constraint_max_index", DEFAULT_CONSTRAINT_MAX_INDEX)
+    if not is_integer(constraint_max_index) or constraint_max_index < CONSTRAINT_GRID:
+        raise ConfigError(f"{path}: constraint_max_index = {constraint_max_index!r} must be an integer >= "
+                          f"{CONSTRAINT_GRID}, the kit's constraint grid")
+    sizes["constraint_max_index"] = constraint_max_index
 
     gmin = raw.get("gmin", limits.GMIN)
     if not is_number(gmin) or not 0 < gmin <= GMIN_CEILING:
@@ -336,4 +346,5 @@ def load_config(path, root="."):
                   corners=corners, workers=sizes["workers"], gmin=float(sizes["gmin"]), grid=sizes["grid"],
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
-                  ci_counts=raw.get("ci_counts", {}), raw=raw, chain=chain)
+                  constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
+                  chain=chain)

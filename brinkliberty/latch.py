@@ -4,12 +4,16 @@ pulse, each found by bisection on transients that drive both inputs with the lib
 Every search first runs its two bracket offsets (one must pass and the other fail), then halves the bracket a
 fixed number of times; the tabled value is the passing end. All searches of a corner step together, so each
 step is one batch of ngspice jobs.
+
+A table starts on the kit's 3 by 3 (or 3) shape and gains index points where runs at the centre of an
+interval, at the table's reading plus and less half its bound, show that the reading misses by more.
 """
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import arcs, decks, limits, simulation
+from . import arcs, decks, limits, measure, simulation
+from .waveform import _round
 from .jobs import Job
 
 # offsets are in seconds; the passing end of the bracket after the last step is the tabled value
@@ -238,30 +242,88 @@ class Constraints:
             return found is not None
         return within_degrade(found, search.reference)
 
-    def runs(self, runner, wanted, name):
-        """{(search key, offset): True or False} for (search, offset) pairs, run once each in batches."""
+    def _batch(self, runner, wanted, name):
+        """Runs (search, offset) pairs once each and returns [(search, offset, key, job)].
+
+        Runs that start from the same initial state share decks; a batch is spread over the runner's workers,
+        at most points_per_job runs a deck.
+        """
         batches = {}
         for search, offset in wanted:
             key, block = self.point(search, offset)
             search.runs += 1
             batches.setdefault(str(self.initial(search)), []).append((search, offset, key, block))
         jobs = []
+        size = min(self.points_per_job, -(-len(wanted) // max(runner.workers, 1)))
         for number, runs in enumerate(batches.values()):
             initial = self.initial(runs[0][0])
-            for at in range(0, len(runs), self.points_per_job):
-                chunk = runs[at:at + self.points_per_job]
-                job = Job(f"{name}.{number}.{at // self.points_per_job}", "constraint", self.cell.name,
-                          self.corner.name, self.deck([block for *_, block in chunk], initial),
-                          [key for _, _, key, _ in chunk])
+            for at in range(0, len(runs), size):
+                chunk = runs[at:at + size]
+                job = Job(f"{name}.{number}.{at // size}", "constraint", self.cell.name, self.corner.name,
+                          self.deck([block for *_, block in chunk], initial), [key for _, _, key, _ in chunk])
                 jobs.append((chunk, job))
         runner.run([job for _, job in jobs])
+        return [(search, offset, key, job) for chunk, job in jobs for search, offset, key, _ in chunk]
+
+    def runs(self, runner, wanted, name):
+        """{(search key, offset): True or False} for (search, offset) pairs, run once each in batches."""
         found = {}
-        for chunk, job in jobs:
+        for search, offset, key, job in self._batch(runner, wanted, name):
             if job.status != "done":
                 raise SearchError(f"{job.name}: {'; '.join(job.errors[:2])}")
-            for search, offset, key, _ in chunk:
-                found[(search.key, offset)] = self.judge(search, job.results[key], f"{job.name} {key}")
+            found[(search.key, offset)] = self.judge(search, job.results[key], f"{job.name} {key}")
         return found
+
+    def straddle(self, runner, checks, multiples, name):
+        """Runs each check's searches at its reading plus each multiple of its bound, and returns {token:
+        {multiple: whether the run meets the definition}, or a SearchError}.
+
+        checks is {token: (searches, reading, bound)}. A pulse width has a search for each stored level and
+        passes only where both levels pass. Setup and pulse first run their bracket's passing end, which must
+        meet the definition, for the reference delay.
+        """
+        failed = {}
+        wanted = [(search, search.bisection.high) for searches, _, _ in checks.values() for search in searches
+                  if search.kind != "hold"]
+        for search, offset, key, job in self._batch(runner, wanted, f"{name}.reference") if wanted else []:
+            where = f"{job.name} {key}"
+            try:
+                if job.status != "done":
+                    raise SearchError(f"{job.name}: {'; '.join(job.errors[:2])}")
+                if not self.judge(search, job.results[key], where):
+                    raise SearchError(f"{where}: the reference run at {offset:.6g} s does not meet the definition")
+                search.reference = delay(job.results[key], "t_data" if search.kind == "setup" else "t_enable", where)
+            except SearchError as error:
+                failed[id(search)] = error
+
+        passes = {}
+        wanted = [(search, reading + k * bound) for searches, reading, bound in checks.values()
+                  if not any(id(search) in failed for search in searches) for search in searches for k in multiples]
+        for search, offset, key, job in self._batch(runner, wanted, f"{name}.runs") if wanted else []:
+            try:
+                if job.status != "done":
+                    raise SearchError(f"{job.name}: {'; '.join(job.errors[:2])}")
+                passes[(id(search), offset)] = self.judge(search, job.results[key], f"{job.name} {key}")
+            except SearchError as error:
+                passes[(id(search), offset)] = error
+
+        verdicts = {}
+        for token, (searches, reading, bound) in checks.items():
+            try:
+                for search in searches:
+                    if id(search) in failed:
+                        raise failed[id(search)]
+                by_multiple = {}
+                for k in multiples:
+                    outcomes = [passes.get((id(search), reading + k * bound), SearchError("no run")) for search in searches]
+                    for outcome in outcomes:
+                        if isinstance(outcome, SearchError):
+                            raise outcome
+                    by_multiple[k] = all(outcomes)
+                verdicts[token] = by_multiple
+            except SearchError as error:
+                verdicts[token] = error
+        return verdicts
 
     def verify(self, runner, searches, name):
         """Each search's value run directly must meet its definition, and a run 10% short of it must not.
@@ -289,38 +351,21 @@ class Constraints:
         """Steps every search to its end; the reference delay of a setup or pulse is its passing bracket end's."""
         step = 0
         while True:
-            batches = {}
-            for search in searches:
-                if search.bisection.finished:
-                    continue
-                for offset in search.bisection.wanted():
-                    key, block = self.point(search, offset)
-                    search.runs += 1
-                    batches.setdefault(str(self.initial(search)), []).append((search, offset, key, block))
-            if not batches:
+            wanted = [(search, offset) for search in searches if not search.bisection.finished
+                      for offset in search.bisection.wanted()]
+            if not wanted:
                 break
-            jobs = []
-            for number, (initial_text, runs) in enumerate(batches.items()):
-                initial = self.initial(runs[0][0])
-                for at in range(0, len(runs), self.points_per_job):
-                    chunk = runs[at:at + self.points_per_job]
-                    job = Job(f"{name}.step{step}.{number}.{at // self.points_per_job}", "constraint", self.cell.name,
-                              self.corner.name, self.deck([block for *_, block in chunk], initial),
-                              [key for _, _, key, _ in chunk])
-                    jobs.append((chunk, job))
-            runner.run([job for _, job in jobs])
             decided = {}
-            for chunk, job in jobs:
-                for search, offset, key, _ in chunk:
-                    if job.status != "done":
-                        search.bisection.failed = f"{job.name}: {'; '.join(job.errors[:2])}"
-                        continue
-                    result = job.results[key]
-                    search.results[offset] = result
-                    try:
-                        decided.setdefault(id(search), {})[offset] = self.judge(search, result, f"{job.name} {key}")
-                    except SearchError as error:
-                        search.bisection.failed = str(error)
+            for search, offset, key, job in self._batch(runner, wanted, f"{name}.step{step}"):
+                if job.status != "done":
+                    search.bisection.failed = f"{job.name}: {'; '.join(job.errors[:2])}"
+                    continue
+                result = job.results[key]
+                search.results[offset] = result
+                try:
+                    decided.setdefault(id(search), {})[offset] = self.judge(search, result, f"{job.name} {key}")
+                except SearchError as error:
+                    search.bisection.failed = str(error)
             for search in searches:
                 if search.bisection.finished or id(search) not in decided:
                     continue
@@ -333,3 +378,254 @@ class Constraints:
             if step > limits.CONSTRAINT_STEPS + 2:
                 raise SearchError(f"{name}: searches still running after {step} batches")
         return searches
+
+
+# tables and their refinement between grid points
+
+def tolerance(bounds, value, guarded):
+    """The bound of a constraint at a point: the larger of SHORT_SHARE of the constraint (the own check's share)
+    and the arc bound of the delay that it guards, so that a constraint near zero is judged on the time scale of
+    its cell. guarded lists that delay's candidates (the data-to-output delay for setup and hold, the enable-to-
+    output delays of both edges for the pulse width); the least of them is taken, the tighter bound."""
+    guarded = list(guarded)
+    for number in [value] + guarded:
+        if number is None or isinstance(number, bool) or not np.isfinite(number):
+            raise SearchError(f"no constraint bound from value {value!r} and guarded delays {guarded!r}")
+    if not guarded or min(guarded) <= 0:
+        raise SearchError(f"the guarded delays {guarded!r} are not all positive")
+    return max(limits.SHORT_SHARE * abs(value), limits.arc_tolerance(bounds, min(guarded)))
+
+
+def band(passes):
+    """(low, high) of the reading's error over the bound, from runs at the reading plus each multiple k of it.
+
+    The error is the reading less the least passing offset, so a run at multiple k passes exactly when the error
+    is at least -k. The runs must pass from some multiple upwards; any other pattern, or a run that is missing
+    or undecided, raises.
+    """
+    multiples = sorted(passes)
+    if len(multiples) < 2 or any(passes[k] is None for k in multiples):
+        raise SearchError(f"no decision from the runs {passes!r}")
+    outcome = [bool(passes[k]) for k in multiples]
+    if outcome != sorted(outcome):
+        raise SearchError(f"the runs at multiples {multiples} of the bound pass out of order: {outcome}")
+    passing = [k for k in multiples if passes[k]]
+    failing = [k for k in multiples if not passes[k]]
+    low = -min(passing) if passing else -np.inf
+    high = -max(failing) if failing else np.inf
+    return float(low), float(high)
+
+
+def miss(low, high):
+    """The least size of an error that lies in [low, high): 0 when the band holds zero."""
+    if low >= 0:
+        return low
+    if high <= 0:
+        return -high
+    return 0.0
+
+
+class Grid:
+    """One constraint table being built: its indexes, its values at the grid points, and its checked centres.
+
+    A setup or hold table runs over the enable's slew (index_1) and the data's slew (index_2); a pulse-width
+    table over the enable's slew only, and its points and centres have None as the data slew.
+    """
+
+    def __init__(self, kind, edge, enable_slews, data_slews=None):
+        for index in (enable_slews, data_slews):
+            if index is not None and (len(index) < 2 or any(b <= a for a, b in zip(index, index[1:]))):
+                raise SearchError(f"{kind} {edge}: index {index!r} does not rise over two points or more")
+        self.kind, self.edge = kind, edge
+        self.enable_slews = list(enable_slews)
+        self.data_slews = None if data_slews is None else list(data_slews)
+        self.values = {}            # point: value
+        self.checked = {}           # centre: (read, bound, low, high, runs), the error over the bound in [low, high)
+        self.sides = {}             # side midpoint of a missed centre's cell: (read, bound, low, high, runs)
+        self.failed = None
+
+    @property
+    def name(self):
+        return f"{self.kind}/{self.edge}"
+
+    def points(self):
+        return [(enable, data) for enable in self.enable_slews for data in (self.data_slews or [None])]
+
+    def missing(self):
+        return [point for point in self.points() if point not in self.values]
+
+    def all_centres(self):
+        enables = [(a + b) / 2 for a, b in zip(self.enable_slews, self.enable_slews[1:])]
+        if self.data_slews is None:
+            return [(enable, None) for enable in enables]
+        datas = [(a + b) / 2 for a, b in zip(self.data_slews, self.data_slews[1:])]
+        return [(enable, data) for enable in enables for data in datas]
+
+    def centres(self):
+        return [centre for centre in self.all_centres() if centre not in self.checked]
+
+    def cell_sides(self, centre):
+        """({enable sides}, {data sides}) of a centre's cell: the midpoints of its sides along each axis, where
+        reading the table errs by that axis's bend alone. A pulse-width table has no data sides."""
+        enable, data = centre
+        if self.data_slews is None:
+            return set(), set()
+        j = self.data_slews.index(max(slew for slew in self.data_slews if slew < data))
+        i = self.enable_slews.index(max(slew for slew in self.enable_slews if slew < enable))
+        return ({(enable, self.data_slews[j]), (enable, self.data_slews[j + 1])},
+                {(self.enable_slews[i], data), (self.enable_slews[i + 1], data)})
+
+    def missed(self, share):
+        """Checked centres whose error exceeds share of the bound, the worst first."""
+        found = [(miss(low, high), centre) for centre, (_, _, low, high, _) in self.checked.items()
+                 if miss(low, high) >= share]
+        return [centre for _, centre in sorted(found, key=lambda item: -item[0])]
+
+    def unchecked_sides(self, share):
+        """Side midpoints of the missed centres' cells that are not checked yet."""
+        wanted = set()
+        for centre in self.missed(share):
+            for sides in self.cell_sides(centre):
+                wanted |= sides
+        return sorted(point for point in wanted if point not in self.sides)
+
+    def table(self):
+        """The values in index order: rows by enable slew, and columns by data slew for setup and hold."""
+        missing = self.missing()
+        if missing:
+            raise SearchError(f"{self.name}: no value at {len(missing)} grid points, the first {missing[0]}")
+        if self.data_slews is None:
+            return np.array([self.values[(enable, None)] for enable in self.enable_slews])
+        return np.array([[self.values[(enable, data)] for data in self.data_slews] for enable in self.enable_slews])
+
+    def read(self, point):
+        """The table read at a point as a timing engine reads it: bilinear in the two slews, or linear in one."""
+        values = self.table()
+        if self.data_slews is None:
+            return float(np.interp(point[0], self.enable_slews, values))
+        return measure.interpolate(self.enable_slews, self.data_slews, values, point[0], point[1])
+
+    def check(self, centre, bound, passes):
+        """Adds runs at multiples of the bound about the reading at a centre, {multiple: passed}, to those it has,
+        and keeps the band [low, high) of the reading's error over the bound; returns its least miss."""
+        if centre not in self.all_centres():
+            raise SearchError(f"{self.name}: {centre} is not an interval centre of the table")
+        self.checked[centre] = self._checked(self.checked, centre, bound, passes)
+        return miss(*self.checked[centre][2:4])
+
+    def check_side(self, point, bound, passes):
+        """Keeps a side midpoint's runs and band, as check does a centre's."""
+        if not any(point in sides for centre in self.checked for sides in self.cell_sides(centre)):
+            raise SearchError(f"{self.name}: {point} is not a side midpoint of a checked centre's cell")
+        self.sides[point] = self._checked(self.sides, point, bound, passes)
+        return miss(*self.sides[point][2:4])
+
+    def _checked(self, kept, point, bound, passes):
+        if bound is None or isinstance(bound, bool) or not np.isfinite(bound) or bound <= 0:
+            raise SearchError(f"{self.name}: {point} has no bound ({bound!r})")
+        if not isinstance(passes, dict):
+            raise SearchError(f"{self.name}: {point} has no runs ({passes!r})")
+        runs = dict(passes)
+        if point in kept:
+            if kept[point][1] != bound:
+                raise SearchError(f"{self.name}: {point} was checked against another bound")
+            runs = {**kept[point][4], **runs}
+        return (self.read(point), float(bound), *band(runs), runs)
+
+    def worst(self):
+        """(centre, least miss over the bound) of the worst checked centre, or (None, 0.0)."""
+        return max(((centre, miss(low, high)) for centre, (_, _, low, high, _) in self.checked.items()),
+                   key=lambda item: item[1], default=(None, 0.0))
+
+    def refine(self, share, cap):
+        """Adds index points where centres miss by more than share of their bound, the worst centre first, up to
+        cap points an axis.
+
+        A missed centre adds its enable slew where a side midpoint along the enable axis misses too, and its data
+        slew where one along the data axis does; where no checked side misses, it adds both. Returns whether the
+        index grew; a grown table's old centres and sides no longer lie at centres, so they are dropped.
+        """
+        enables, datas = [], []
+        for centre in self.missed(share):
+            along_enable, along_data = self.cell_sides(centre)
+            bent = [any(point in self.sides and miss(*self.sides[point][2:4]) >= share for point in sides)
+                    for sides in (along_enable, along_data)]
+            if not any(bent):
+                bent = [True, self.data_slews is not None]
+            enable, data = _round(centre[0]), None if centre[1] is None else _round(centre[1])
+            if bent[0] and enable not in self.enable_slews + enables and len(self.enable_slews) + len(enables) < cap:
+                enables.append(enable)
+            if bent[1] and data not in self.data_slews + datas and len(self.data_slews) + len(datas) < cap:
+                datas.append(data)
+        if not enables and not datas:
+            return False
+        self.enable_slews = sorted(self.enable_slews + enables)
+        if self.data_slews is not None:
+            self.data_slews = sorted(self.data_slews + datas)
+        self.checked, self.sides = {}, {}
+        return True
+
+    def record(self):
+        """[[enable slew, data slew or None, reading, bound, low, high]] of the checked centres, where the
+        reading's error over the bound lies in [low, high); an open end is None."""
+        finite = lambda value: float(value) if np.isfinite(value) else None
+        return [[centre[0], centre[1], read, bound, finite(low), finite(high)]
+                for centre, (read, bound, low, high, _) in sorted(self.checked.items())]
+
+
+def refine(grids, measure_points, check_points, rounds, cap, share=limits.REFINE_SHARE_OF_ARC_BOUND):
+    """Fills every grid's points, then checks its centres and adds points where they miss, for at most `rounds`
+    rounds of added points; the last centres checked are kept, and decide whether a table is written.
+
+    A centre is checked by runs at the table's reading plus and less share of its bound. Before points are added,
+    the side midpoints of each missed centre's cell are checked the same way, to find the axis that bends. The
+    last round's missed centres are run at the reading plus and less the whole bound too.
+
+    measure_points([(grid, point)]) returns {(id(grid), point): value, or a SearchError for a failed search}.
+    check_points([(grid, point, reading)], multiples) returns {(id(grid), point): (bound, {multiple: passed}),
+    or a SearchError}. A failed search or check, or one that is not returned, fails its grid, which takes no
+    further points.
+    """
+    if not 0 < share < 1:
+        raise SearchError(f"a refinement share of {share!r} does not lie between 0 and 1")
+
+    def fill(kind, multiples=(-share, share)):
+        wanted = [(grid, point) for grid in grids if not grid.failed
+                  for point in {"points": grid.missing, "centres": grid.centres,
+                                "sides": lambda: grid.unchecked_sides(share),
+                                "missed": lambda: grid.missed(share)}[kind]()]
+        if not wanted:
+            return
+        if kind == "points":
+            found = measure_points(wanted)
+        else:
+            found = check_points([(grid, point, grid.read(point)) for grid, point in wanted], multiples)
+        for grid, point in wanted:
+            value = found.get((id(grid), point), SearchError("no value returned"))
+            if grid.failed:
+                continue
+            where = "" if kind == "points" else "side " if kind == "sides" else "centre "
+            if isinstance(value, SearchError):
+                grid.failed = f"{grid.name} at {where}{point}: {value}"
+                continue
+            try:
+                if kind == "points":
+                    grid.values[point] = value
+                elif kind == "sides":
+                    grid.check_side(point, *value)
+                else:
+                    grid.check(point, *value)
+            except (SearchError, TypeError) as error:
+                grid.failed = f"{grid.name} at {where}{point}: {error}"
+
+    fill("points")
+    for number in range(rounds + 1):
+        fill("centres")
+        if number == rounds:
+            break
+        fill("sides")
+        if not any([grid.refine(share, cap) for grid in grids if not grid.failed]):
+            break
+        fill("points")
+    fill("missed", (-1.0, 1.0))
+    return grids

@@ -277,22 +277,42 @@ the supply of its rail at 0.30 V, and closer at the other corners (``reports/lat
      - the shortest high pulse of SLEEP_B that writes D with the SLEEP_B to Q delay grown by at most 10% over
        a long pulse's, the worse of D = 0 and D = 1
 
-Constraint tables take the first, middle and last entries of the corner's slew index on each axis (SLEEP_B
-as ``related_pin_transition``, D as ``constrained_pin_transition``), the kit's 3 by 3 shape, with the
-cell's smallest load on Q. Both inputs are driven with the library's driver waveform. A search first runs both
-ends of its bracket, one of which must meet the definition and the other not, and then halves the bracket
-12 times; the tabled value is the end that meets it, so it lies within a 4096th of the bracket above the
-least value. A search whose bracket does not bracket, or one of whose runs leaves a measure unset, fails its
-table, which is then left out and listed. At the first grid point of every table, a direct run at the
+Constraint tables start from the first, middle and last entries of the corner's slew index on each axis
+(SLEEP_B as ``related_pin_transition``, D as ``constrained_pin_transition``), the kit's 3 by 3 shape, with
+the cell's smallest load on Q. Both inputs are driven with the library's driver waveform. A search first runs
+both ends of its bracket, one of which must meet the definition and the other not, and then halves the
+bracket 12 times; the tabled value is the end that meets it, so it lies within a 4096th of the bracket above
+the least value. A search whose bracket does not bracket, or one of whose runs leaves a measure unset, fails
+its table, which is then left out and listed. At the first grid point of every table, a direct run at the
 tabled value must meet the definition and a run 10% short of it must not, or the table is left out too.
 The pulse's searches start with the latch closed at the other level (``.ic``); setup and hold start
 transparent.
 
-The constraint tables are not refined between points yet. At 0.40 V, bilinear reading of the 3 by 3 setup
-and hold tables misses a direct search at the interval centres by 0.5 to 23.6 us, where the searches give
--150 to 160 us (``doc/probes/latch_constraint_centres.py`` on run ci-20261220T033423Z), so a timing engine
-reads constraints between the grid points that far from the cell. The second simulation does not compare
-the falling SLEEP_B capacitance or the held leakage states, because no arc's edge ends in them.
+A constraint table is then refined between its points, as the delay tables are, but a centre is judged by
+runs rather than by a search. The bound of a constraint at a point is the larger of 10% of the table's
+reading there (the own check's share) and the arc bound of the delay that it guards: the D to Q delay of
+the data's edge at the D slew for setup and hold, and the smaller of the two SLEEP_B to Q delays at the
+SLEEP_B slew for the pulse width, each read from its table at the constraint's load. Without that second
+term a constraint that passes through zero, as setup does at 0.30 V when SLEEP_B is slow, could never be
+met. At the centre of every interval the cell is run with the offset at the table's reading plus half the
+bound and at the reading less half the bound (a setup or pulse centre first runs its bracket's passing end,
+for the reference delay). The first run must meet the definition and the second must not, or the centre
+misses by more than half the bound. Two runs, or three with the reference, decide a centre where a search
+takes 14. For each missed centre, the midpoints of the four sides of its cell are run in the same way. A
+side along the SLEEP_B axis that misses adds the centre's SLEEP_B slew to the index, and one along the D axis
+adds its D slew. Where no side misses, both are added. The worst centres are taken first, up to
+``constraint_max_index`` points an axis (7 in both configurations), for at most ``refine_rounds`` rounds.
+The centres still missing after the last round are run at the reading plus and less the whole bound, and a
+table with a centre past the whole bound is left out of the library and listed. ``reports/latch.md`` gives
+every table with its index and its worst centre as a band of the error over the bound.
+
+Before this refinement, bilinear reading of the 3 by 3 setup and hold tables at 0.40 V missed a direct
+search at the interval centres by 0.5 to 23.6 us, where the searches gave -150 to 160 us
+(``doc/probes/latch_constraint_centres.py`` on run ci-20261220T033423Z). On the refined tables of run
+ci-20261220T082236Z (6 or 7 points an axis) the same probe runs a full search at each of the 115 interval
+centres of the four tables at 0.40 V. The largest difference is 3.3 us, and the largest is 0.49 of the bound
+(hold, D rise). The runs about the reading had placed every one of these centres within half the bound. The second simulation does not
+compare the falling SLEEP_B capacitance or the held leakage states, because no arc's edge ends in them.
 
 The chain
 ---------

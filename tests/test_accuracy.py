@@ -254,3 +254,72 @@ def test_centres_of_a_left_out_table_are_counted_apart():
     dropped = {}
     assert accuracy.centre_rows(summary, left_out=dropped) == []
     assert dropped == {"cellA A_X/rise at tt_025C_0v40": 2}
+
+
+def constraint_summary(centres):
+    return {"run": "x", "corners": {"tt_025C_0v30": {"cells": {"cellL": {"constraints": {"setup/fall": {
+        "enable_slews": [1, 2], "data_slews": [1, 2], "values": [[1, 2], [3, 4]], "centres": centres}}}}}}}
+
+
+def test_constraint_centres_are_counted_and_give_no_rows():
+    summary = constraint_summary([[1.5e-6, 1.5e-6, 9e-6, 1e-6, -0.5, 0.5], [1.5e-6, 2.5e-6, 11e-6, 1e-6, 1.0, None]])
+    assert accuracy.centre_rows(summary) == []
+    assert accuracy.constraint_centres(summary) == {"cellL setup/fall at tt_025C_0v30": 2}
+
+
+@pytest.mark.parametrize("centres", [[[1.5e-6, 1.5e-6, 9e-6, 1e-6, -0.5]], "none", [None]])
+def test_garbled_constraint_centres_raise(centres):
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.constraint_centres(constraint_summary(centres))
+
+
+def test_a_constraint_table_without_centres_raises():
+    summary = constraint_summary([])
+    del summary["corners"]["tt_025C_0v30"]["cells"]["cellL"]["constraints"]["setup/fall"]["centres"]
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.constraint_centres(summary)
+
+
+# the kit median against signoff's own figures
+
+def kit_row(arc_class, error):
+    return {"source": "kit", "corner": "tt_025C_1v80", "arc_class": arc_class, "error_pct": error}
+
+
+def median_report(timing=5.0, constraints=50.0):
+    figures = {"kit_median_error_tt_025C_1v80_extracted_pct": {"value": timing}}
+    if constraints is not None:
+        figures["kit_median_error_tt_025C_1v80_constraints_pct"] = {"value": constraints}
+    return {"checks": {"reference": {"items": [{"name": "tt_025C_1v80/extracted"}], "figures": figures}}}
+
+
+KIT_ROWS = [kit_row("delay", 4.0), kit_row("transition", -5.0), kit_row("delay", 6.0),
+            kit_row("constraint", -50.0), kit_row("constraint", 90.0), kit_row("constraint", 10.0)]
+
+
+def test_the_kit_median_of_delays_and_slews_leaves_constraints_to_their_own_figure():
+    accuracy.check_kit_median(median_report(), KIT_ROWS)
+
+
+@pytest.mark.parametrize("timing, constraints", [(5.011, 50.0), (4.989, 50.0), (5.0, 50.011), (5.0, 49.989)])
+def test_a_kit_median_just_past_the_agreement_fails(timing, constraints):
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.check_kit_median(median_report(timing, constraints), KIT_ROWS)
+
+
+def test_a_kit_median_just_inside_the_agreement_passes():
+    accuracy.check_kit_median(median_report(5.009, 49.991), KIT_ROWS)
+
+
+def test_constraint_rows_without_their_figure_or_a_figure_without_rows_fail():
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.check_kit_median(median_report(constraints=None), KIT_ROWS)
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.check_kit_median(median_report(), [row for row in KIT_ROWS if row["arc_class"] != "constraint"])
+
+
+def test_a_missing_timing_figure_fails():
+    report = median_report()
+    del report["checks"]["reference"]["figures"]["kit_median_error_tt_025C_1v80_extracted_pct"]
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.check_kit_median(report, KIT_ROWS)

@@ -217,3 +217,41 @@ def test_bad_cell_or_kit_writes_nothing(tmp_path, capsys, cell, kit):
     assert not (tmp_path / "build").exists()
     with pytest.raises(Exception):
         cli.main(["--debug", "characterise", str(tmp_path / "bad.toml"), "--root", str(tmp_path)])
+
+
+# the delays that a latch constraint's bound is taken on
+
+def latch_result():
+    cell = SimpleNamespace(latch={"data_in": "D", "enable": "SLEEP_B"}, outputs=["Q"])
+
+    def table(offset):
+        # rows by input slew, columns by load; every corner differs
+        return characterise.Table(slews=[1.0, 3.0], loads=[10.0, 20.0], delay=np.array([[1.0, 2.0], [5.0, 7.0]]) + offset,
+                                  transition=np.zeros((2, 2)), energy=np.zeros((2, 2)))
+    tables = {("D_Q", "rise"): table(0.0), ("D_Q", "fall"): table(100.0),
+              ("SLEEP_B_Q", "rise"): table(200.0), ("SLEEP_B_Q", "fall"): table(300.0)}
+    return SimpleNamespace(cell=cell, tables=tables)
+
+
+def test_setup_and_hold_take_the_data_edges_delay_at_the_data_slew():
+    # data slew 2.5 lies three quarters along the slew index, load 15 halfway: 0.25 * 1.5 + 0.75 * 6
+    assert characterise.guarded_delays(latch_result(), "setup", "rise", (1.0, 2.5), 15.0) == [pytest.approx(4.875)]
+    assert characterise.guarded_delays(latch_result(), "hold", "fall", (3.0, 2.5), 15.0) == [pytest.approx(104.875)]
+
+
+def test_the_pulse_width_takes_both_enable_edges_at_the_enable_slew():
+    found = characterise.guarded_delays(latch_result(), "pulse", "rise", (1.0, None), 10.0)
+    assert sorted(found) == [pytest.approx(201.0), pytest.approx(301.0)]
+
+
+def test_a_missing_guarded_table_raises():
+    result = latch_result()
+    del result.tables[("D_Q", "fall")]
+    with pytest.raises(characterise.latch.SearchError):
+        characterise.guarded_delays(result, "hold", "fall", (1.0, 1.0), 10.0)
+
+
+@pytest.mark.parametrize("low, high, wanted", [(-np.inf, -1.0, "below -1"), (-1.0, -0.5, "-1 to -0.5"),
+                                               (1.0, np.inf, "1 or more")])
+def test_a_band_reads_in_words(low, high, wanted):
+    assert characterise.band_text(low, high) == wanted

@@ -175,3 +175,27 @@ def test_a_left_out_latch_constraint_needs_a_row_and_goes_stale_once_written():
     assert [key for key, _ in needed] == ["constraint:cellA/tt_025C_0v30/hold"]
     assert pending.stale([], [("constraint:cellA/tt_025C_0v30/hold", "mended since")]) == \
         ["constraint:cellA/tt_025C_0v30/hold"]
+
+
+# the latch report's constraint tables and their centres
+
+def latch_summary(worst, text="setup/fall: worst between-point error 0.5 to 1 of the bound (1 ns) at SLEEP_B "
+                               "slew 1e-06 s, D slew 1e-06 s, where the table reads 10 ns", centres=True):
+    table = {"enable_slews": [1e-6, 2e-6], "data_slews": [1e-6, 2e-6], "values": [[1e-8, 2e-8], [3e-8, 4e-8]],
+             "worst_centre": worst, "worst_centre_text": text}
+    if centres:
+        table["centres"] = [[1.5e-6, 1.5e-6, 2.5e-8, 1e-9, 0.5 if worst else -0.5, 1.0 if worst else 0.5]]
+    return {"run": "r", "corners": {"tt_025C_0v40": {"cells": {"sky130_fd_sc_hd__lpflow_inputisolatch_1": {
+        "state_levels_v": {}, "constraints": {"setup/fall": table}}}}}}
+
+
+def test_the_latch_report_gives_each_tables_worst_centre():
+    text = report.latch_markdown(latch_summary(0.5))
+    assert "1 centres checked, worst between-point error 0.5 to 1 of the bound (1 ns) at SLEEP_B slew" in text
+    text = report.latch_markdown(latch_summary(0.0))
+    assert "1 centres checked, every one within half the bound." in text
+
+
+def test_the_latch_report_refuses_a_table_without_centres():
+    with pytest.raises(report.CostError):
+        report.latch_markdown(latch_summary(0.0, centres=False))

@@ -193,6 +193,8 @@ def test_other_kit_fails(root):
     ("gmin = 1e-18", "gmin = 1.1e-18", "gmin"),
     ("gmin = 1e-18", "gmin = 0", "gmin"),
     ("max_index = 19", "max_index = 6", "max_index"),
+    ("constraint_max_index = 7", "constraint_max_index = 2", "constraint_max_index"),
+    ("constraint_max_index = 7", "constraint_max_index = 5.5", "constraint_max_index"),
     ("grid = 7", "grid = 1", "grid"),
     ("grid = 7", "grid = true", "grid"),
     ("refine_rounds = 5", "refine_rounds = -1", "refine_rounds"),
@@ -217,6 +219,7 @@ def test_value_past_its_limit_fails(root, old, new, key):
     ("fall = [20, 80]", "fall = [1, 99]"),
     ("gmin = 1e-18", "gmin = 1e-21"),
     ("max_index = 19", "max_index = 7"),
+    ("constraint_max_index = 7", "constraint_max_index = 3"),
 ])
 def test_value_at_its_limit_loads(root, old, new):
     edit(root / "config" / "ci.toml", old, new)

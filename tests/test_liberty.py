@@ -209,6 +209,13 @@ def test_written_latch_carries_its_groups(corner):
     assert kinds["SLEEP_B"] == ([] if "pulse" in left_out else ["min_pulse_width"])
     assert str(pins["SLEEP_B"]["clock"]).strip('"') == "true" and str(pins["D"]["clock"]).strip('"') == "false"
     for timing in pins["D"].get_groups("timing"):
+        kind = str(timing["timing_type"]).strip('"').removesuffix("_falling")
         for edge in ("rise", "fall"):
-            values = np.array(timing.get_groups(f"{edge}_constraint")[0].get_array("values"), dtype=float)
-            assert values.shape == (3, 3) and np.all(np.isfinite(values))
+            group = timing.get_groups(f"{edge}_constraint")[0]
+            values = np.array(group.get_array("values"), dtype=float)
+            table = summary["corners"][corner]["cells"][name]["constraints"][f"{kind}/{edge}"]
+            # the kit's 3 by 3 shape or more, refined between points, under a template of its own size
+            shape = (len(table["enable_slews"]), len(table["data_slews"]))
+            assert values.shape == shape and min(shape) >= 3 and np.all(np.isfinite(values))
+            assert str(group.args[0]).strip('"') == f"vio_{shape[0]}_{shape[1]}"
+            assert table["worst_centre"] <= 1.0

@@ -1,5 +1,6 @@
-"""Probe: how far bilinear reading of the latch's 3 by 3 setup and hold tables misses a direct search at the
-centre of each interval, at tt_025C_0v40.
+"""Probe: how far bilinear reading of the latch's setup and hold tables misses a direct search at the centre of
+each interval, at tt_025C_0v40. It was written for the 3 by 3 tables before their refinement and reads tables of
+any size, and gives each centre's difference as a share of the characteriser's bound there.
 
 Run from the project's root after `make test` (it reads build/lib/summary.json and the extracted netlists):
 .venv/bin/python doc/probes/latch_constraint_centres.py. Each centre is searched as the characteriser searches
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brinkliberty import latch, simulation
+from brinkliberty import latch, limits, measure, simulation
 from brinkliberty.config import load_config
 from brinkliberty.jobs import Runner
 from brinkliberty.kit import EXTRACTED, Kit
@@ -60,15 +61,38 @@ def main():
     folder = ROOT / "build" / "probes" / "latch_constraint_centres"
     work.run(Runner(folder, "centres", WORKERS, {}), found, "centres")
 
+    # the characteriser's bound at each centre, on the D to Q delay of the written library
+    bounds = limits.specification(ROOT / "signoff" / "brinkliberty.limits.toml")["limits"]
+    delays = data_delays(ROOT / summary["corners"][CORNER]["library"])
+
     print(f"Interval centres of the latch's setup and hold tables at {CORNER} (run {summary['run']})")
-    print(f"  {'centre':16s} {'direct (us)':>12s} {'bilinear (us)':>14s} {'difference (us)':>16s}")
-    worst = 0.0
-    for search, (kind, edge, i, j, *_) in zip(found, searches):
+    print(f"  {'centre':16s} {'direct (us)':>12s} {'bilinear (us)':>14s} {'difference (us)':>16s} {'of the bound':>13s}")
+    worst, worst_share = 0.0, 0.0
+    for search, (kind, edge, i, j, enable_slew, data_slew) in zip(found, searches):
         direct = search.bisection.value
         bilinear = read[(kind, edge, i, j)]
-        worst = max(worst, abs(bilinear - direct))
-        print(f"  {search.key:16s} {direct * 1e6:12.3f} {bilinear * 1e6:14.3f} {(bilinear - direct) * 1e6:+16.3f}")
-    print(f"  largest difference: {worst * 1e6:.3f} us")
+        slews, loads, values = delays[edge]
+        guarded = measure.interpolate(slews, loads, values, data_slew, load)
+        share = abs(bilinear - direct) / latch.tolerance(bounds, bilinear, [guarded])
+        worst, worst_share = max(worst, abs(bilinear - direct)), max(worst_share, share)
+        print(f"  {search.key:16s} {direct * 1e6:12.3f} {bilinear * 1e6:14.3f} {(bilinear - direct) * 1e6:+16.3f} "
+              f"{share:13.2f}")
+    print(f"  largest difference: {worst * 1e6:.3f} us; largest share of the bound: {worst_share:.2f}")
+
+
+def data_delays(path):
+    """{output edge: (slews, loads, delays)} of the latch's D to Q arc in the written library, in seconds and farads."""
+    from liberty.parser import parse_liberty
+    library = parse_liberty(Path(path).read_text())
+    cell = next(group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == CELL)
+    pin = next(group for group in cell.get_groups("pin") if str(group.args[0]).strip('"') == "Q")
+    timing = next(group for group in pin.get_groups("timing") if str(group["related_pin"]).strip('"') == "D")
+    found = {}
+    for edge in ("rise", "fall"):
+        table = timing.get_groups(f"cell_{edge}")[0]
+        found[edge] = (np.array(table.get_array("index_1")[0]) * 1e-9, np.array(table.get_array("index_2")[0]) * 1e-12,
+                       np.array(table.get_array("values")) * 1e-9)
+    return found
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
-# Accuracy of run ci-20261220T033423Z
+# Accuracy of run ci-20261220T082236Z
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T035221Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T083020Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 
@@ -22,8 +22,8 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | kit | delay | fall | tt_025C_1v80 | 580 | +3.79% | +78.40% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 10 0 |
 | kit | transition | rise | tt_025C_1v80 | 569 | +3.65% | +21.30% | lpflow_inputiso1n_1/SLEEP_B-X/rise_transition at 3 0 |
 | kit | transition | fall | tt_025C_1v80 | 580 | -1.81% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
-| kit | constraint | rise | tt_025C_1v80 | 3 | -51.68% | -220.89% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 1 1 |
-| kit | constraint | fall | tt_025C_1v80 | 2 | -5.61% | -30.39% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 1 1 |
+| kit | constraint | rise | tt_025C_1v80 | 34 | -23.65% | -1454.31% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
+| kit | constraint | fall | tt_025C_1v80 | 14 | -9.27% | +66.73% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
 | between-point check | delay | rise | tt_025C_0v30 | 813 | -0.51% | -2.49% | lpflow_inputiso1n_1/tt_025C_0v30/delay/A_X/rise/centre |
 | between-point check | delay | rise | tt_025C_0v40 | 637 | -0.49% | -2.37% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/rise/centre |
 | between-point check | delay | rise | tt_025C_1v80 | 586 | -0.50% | -2.29% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A_X/rise/centre |
@@ -373,11 +373,11 @@ bin (%)     points  (# = 5 points)
 
 ### constraint, rise, tt_025C_1v80 (kit)
 
-3 points, median -51.68%, worst -220.89%.
+34 points, median -23.65%, worst -1454.31%.
 
 ```text
 bin (%)     points
-< -10            2  ##
+< -10           18  ##################
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
@@ -388,17 +388,17 @@ bin (%)     points
 [1, 2)           0
 [2, 5)           0
 [5, 10)          0
->= 10            1  #
+>= 10           16  ################
 ```
 
 ### constraint, fall, tt_025C_1v80 (kit)
 
-2 points, median -5.61%, worst -30.39%.
+14 points, median -9.27%, worst +66.73%.
 
 ```text
 bin (%)     points
-< -10            1  #
-[-10, -5)        0
+< -10            7  #######
+[-10, -5)        1  #
 [-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
@@ -406,9 +406,9 @@ bin (%)     points
 [0, 0.5)         0
 [0.5, 1)         0
 [1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            1  #
+[2, 5)           1  #
+[5, 10)          1  #
+>= 10            4  ####
 ```
 
 ### delay, rise, tt_025C_0v30 (between-point check)
@@ -901,7 +901,22 @@ bin (%)     points
 | signoff leakage | 61 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff pulse | 3 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff setup | 6 | signoff states these in words only, with no table_ps or ngspice_ps |
-| between-point checks of lpflow_isobufsrc_4 SLEEP_X/fall at tt_025C_0v30 | 324 | the table is left out of the library (reports/grids.md) |
+| between-point checks of lpflow_isobufsrc_4 SLEEP_X/fall at tt_025C_0v30 | 324 | the table is left out of the library (reports/grids.md, reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_1v80 | 12 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v30 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v40 | 5 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_1v80 | 3 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_1v80 | 15 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v40 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | second simulation | not kept | its rows are not kept; reports/second.md gives the worst of each corner and figure |
 
 The same histograms are drawn in `build/reports/accuracy.png`, which is not committed.

@@ -1,4 +1,4 @@
-# Slew threshold sweep of run ci-chain-20261220T035221Z
+# Slew threshold sweep of run ci-chain-20261220T083020Z
 
 Vshape was fitted to the recorded gate outputs for every pair of slew thresholds. Each pair was then scored by the path error of the stage-by-stage traversal and the spread of its stage errors, and we chose the pair for which the larger of the two is smallest.
 
