@@ -272,7 +272,12 @@ def centre_rows(summary, where="summary.json", left_out=None):
                     if len(centre) != 4:
                         raise AccuracyError(f"{where}: garbled centre {centre!r} of {cell} {key} at {corner}")
                     for arc_class, error in (("delay", centre[2]), ("transition", centre[3])):
-                        rows.append(_centre_row(error, corner, cell, arc, arc_class, edge, where))
+                        if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
+                            raise AccuracyError(f"{where}: centre {centre!r} of {cell} {key} at {corner} has no error")
+                        rows.append({"source": "between-point check", "corner": corner, "cell": cell, "arc": arc,
+                                     "arc_class": arc_class, "edge": edge, "error_pct": float(error),
+                                     "name": f"{cell}/{corner}/{arc_class}/{arc}/{edge}/centre", "point": "between",
+                                     "spread": False})
     return rows
 
 
@@ -291,14 +296,6 @@ def constraint_centres(summary, where="summary.json"):
                         raise AccuracyError(f"{where}: garbled centre {centre!r} of {cell} {key} at {corner}")
                 found[f"{cell.removeprefix(PREFIX)} {key} at {corner}"] = len(table["centres"])
     return found
-
-
-def _centre_row(error, corner, cell, arc, arc_class, edge, where):
-    if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
-        raise AccuracyError(f"{where}: a centre of {cell} {arc} {edge} at {corner} has no {arc_class} error")
-    return {"source": "between-point check", "corner": corner, "cell": cell, "arc": arc, "arc_class": arc_class,
-            "edge": edge, "error_pct": float(error), "name": f"{cell}/{corner}/{arc_class}/{arc}/{edge}/centre",
-            "point": "between", "spread": False}
 
 
 # histograms

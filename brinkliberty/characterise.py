@@ -581,6 +581,8 @@ class Characteriser:
             searches, counts, batches = {}, {}, [0]
 
             def make(kind, data_edge, enable_slew, data_slew):
+                # a pulse's data level is steady, and the data slew of its search is not used
+                data_slew = index[0] if data_slew is None else data_slew
                 estimate = result.estimates[(enable_arc if kind == "pulse" else data_arc, data_edge)]
                 settle = CONSTRAINT_RESPONSES * (estimate.delay(load) + estimate.slew(load))
                 enable_length = latch.edge_length(drivers["fall"], enable_slew)
@@ -600,10 +602,8 @@ class Characteriser:
                 made = {}
                 for grid, (enable_slew, data_slew) in wanted:
                     edges = waveform.EDGES if grid.kind == "pulse" else [grid.edge]
-                    # a pulse's data level is steady, and the data slew of its search is not used
-                    made[(id(grid), (enable_slew, data_slew))] = [
-                        make(grid.kind, edge, enable_slew, data_slew if data_slew is not None else index[0])
-                        for edge in edges]
+                    made[(id(grid), (enable_slew, data_slew))] = [make(grid.kind, edge, enable_slew, data_slew)
+                                                                   for edge in edges]
                 every = [search for found in made.values() for search in found]
                 work.run(self.runner, every, f"{cell.name}.{corner.name}.constraints{batches[0]}")
                 batches[0] += 1
@@ -630,8 +630,7 @@ class Characteriser:
                         found[key] = error
                         continue
                     edges = waveform.EDGES if grid.kind == "pulse" else [grid.edge]
-                    searches = [make(grid.kind, edge, centre[0], centre[1] if centre[1] is not None else index[0])
-                                for edge in edges]
+                    searches = [make(grid.kind, edge, *centre) for edge in edges]
                     checks[key] = (searches, reading, bound)
                 name = f"{cell.name}.{corner.name}.checks{batches[0]}"
                 batches[0] += 1

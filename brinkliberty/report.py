@@ -280,10 +280,8 @@ def latch_markdown(summary):
                 for slew, row in zip(table["enable_slews"], values):
                     cells = row if isinstance(row, list) else [row]
                     lines.append(f"| {slew * 1e9:.4g} | " + " | ".join(f"{value * 1e9:.4g}" for value in cells) + " |")
-                if "centres" not in table:
+                if not table.get("centres"):
                     raise CostError(f"{cell} {key} at {corner} has no between-point check")
-                if not table["centres"]:
-                    raise CostError(f"{cell} {key} at {corner} has no centres")
                 worst = ("every one within half the bound" if table["worst_centre"] == 0
                          else table["worst_centre_text"].split(": ", 1)[-1])
                 lines += ["", f"{len(table['centres'])} centres checked, {worst}."]
