@@ -1,5 +1,5 @@
-# make library: the libraries of config/full.toml and the chain study; make test: the CI sample, the chain,
-# unit tests and signoff
+# make library: the libraries of config/full.toml, the chain study and the fanout study; make test: the CI
+# sample, the chain, the fanout sample, unit tests and signoff
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 STAMP := .venv/.installed
@@ -20,6 +20,7 @@ library: venv
 	$(PYTHON) -m brinkliberty.cli extract config/full.toml
 	$(PYTHON) -m brinkliberty.cli characterise config/full.toml --workers $(WORKERS)
 	$(PYTHON) -m brinkliberty.cli chain config/full.toml --workers $(WORKERS)
+	$(PYTHON) -m brinkliberty.cli fanout config/full.toml --workers $(WORKERS)
 
 # every step runs, so CI prints the signoff verdict even when a test fails
 test: venv
@@ -27,6 +28,7 @@ test: venv
 	$(PYTHON) -m brinkliberty.cli characterise config/ci.toml --workers $(WORKERS)
 	status=0; \
 	$(PYTHON) -m brinkliberty.cli chain config/ci.toml --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m brinkliberty.cli fanout config/ci.toml --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
 	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \
 	/usr/bin/time -f 'wall=%e user=%U sys=%S' -o build/signoff.time signoff run signoff/brinkliberty.toml || status=1; \

@@ -103,7 +103,8 @@ class Chain:
         self.stages = []
         for number, (instance, in_pin, out_pin, out_net) in enumerate(self.design.path(), 1):
             cell = self.cells[instance.cell]
-            found = [arc for arc in arcs.combinational_arcs(cell) if arc.related == in_pin and arc.pin == out_pin]
+            found = [arc for arc in arcs.cell_arcs(cell)
+                     if arc.timing_type == "combinational" and arc.related == in_pin and arc.pin == out_pin]
             if len(found) != 1:
                 raise ChainError(f"{instance.name}: no single arc from {in_pin} to {out_pin} of {cell.name}")
             in_net = instance.pins[in_pin]

@@ -151,7 +151,8 @@ class CellResult:
     corner: object
     leakage: dict = field(default_factory=dict)       # when: watts
     truth: dict = field(default_factory=dict)
-    capacitance: dict = field(default_factory=dict)   # pin: {rise, fall}
+    capacitance: dict = field(default_factory=dict)   # pin: {rise, fall}, as written
+    capacitances: dict = field(default_factory=dict)  # pin: {edge: {definition: farads}}, every candidate
     tables: dict = field(default_factory=dict)        # (arc name, out edge): Table
     arcs: list = field(default_factory=list)
     estimates: dict = field(default_factory=dict)     # (arc name, out edge): Estimate
@@ -684,6 +685,63 @@ class Characteriser:
                 if verdicts[search.key]:
                     result.left_out_constraints[search.kind] = f"{search.key}: {verdicts[search.key]}"
 
+    # pin capacitance: every candidate definition at the middle of the corner's slew index and the cell's loads
+
+    def pin_capacitance(self, corner, results, slews):
+        """Each input edge's charge at the middle slew and load, as every candidate definition, and the written
+        capacitance by the configuration's definition. An edge that no timing arc makes (a latch's enable
+        falling) keeps the probe's whole charge of a fast edge."""
+        definition = self.config.pin_capacitance
+        slew = measure.middle(slews)
+        drivers = driver_waveforms(corner, [slew])
+        sets = []
+        for result in results:
+            if result.failures:
+                continue
+            for arc in result.arcs:
+                load = measure.middle(result.loads[arc.pin])
+                points, seen = [], set()
+                for in_edge, out_edge, number, side in arc.cases():
+                    if in_edge in seen or number != arc.sides_for(out_edge)[0][0]:
+                        continue
+                    seen.add(in_edge)
+                    estimate = result.estimates[(arc.name, out_edge)]
+                    points.append(make_point(f"{arc.related}_{in_edge}", corner, drivers, in_edge, out_edge, slew,
+                                             load, self.window(drivers, estimate, in_edge, slew, load), side,
+                                             charge=True))
+                for point in points:
+                    sets.append(PointSet(f"{result.cell.name}.{corner.name}.capacitance.{arc.name}.{point.in_edge}",
+                                         "capacitance", result.cell, corner, arc, point.state, [point],
+                                         initial_state(self.kit, result.cell, arc, point.out_edge)))
+        run_sets(self.runner, self.kit, self.config, sets)
+        by_cell = {result.cell.name: result for result in results}
+        for point_set in sets:
+            result = by_cell[point_set.cell.name]
+            result.points += len(point_set.points)
+            if point_set.failed:
+                result.failures.append(f"capacitance: {point_set.failed}")
+                continue
+            for key, point in point_set.points.items():
+                where = f"{point_set.name} {key}"
+                marks = decks.charge_marks(point, corner)
+                made = {name: float(np.interp(at - point.start, point.times, point.shares)) for name, at in marks.items()}
+                try:
+                    measure.timing(point_set.results[key], point, corner.derate, where)
+                    found = measure.pin_charges(point_set.results[key], corner.vdd, made["half"],
+                                                (made["lower"], made["upper"]), where)
+                except measure.MeasureError as error:
+                    result.failures.append(f"capacitance: {error}")
+                    continue
+                pin = point_set.arc.related
+                found["fast_total"] = result.capacitance[pin][point.in_edge]
+                mine = result.capacitances.setdefault(pin, {}).setdefault(point.in_edge, {})
+                for name, farads in found.items():
+                    mine[name] = max(mine.get(name, 0.0), farads)
+        for result in results:
+            for pin, edges in result.capacitances.items():
+                for edge, found in edges.items():
+                    result.capacitance[pin][edge] = found[definition]
+
     # the whole flow
 
     def reuse(self, ranges, results):
@@ -721,6 +779,8 @@ class Characteriser:
             if any(result.cell.latch for result in results):
                 phase(f"latch constraints at {corner.name}", sum(1 for result in results if result.cell.latch))
                 self.constraints(corner, results, ranges.slews)
+            phase(f"pin capacitance at {corner.name}", len(results))
+            self.pin_capacitance(corner, results, ranges.slews)
             self.libraries[corner.name] = {"corner": corner, "results": results, "ranges": ranges,
                                            "slews": ranges.slews, "max_transition": ranges.max_transition,
                                            "drivers": driver_waveforms(corner, ranges.slews)}

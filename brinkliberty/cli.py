@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, chain, characterise, kit, liberty, pending, report, second, shape
+from . import accuracy, chain, characterise, fanout, kit, liberty, limits, measure, pending, report, second, shape
 from .config import ConfigError, load_config
 from .jobs import JobError, Runner
 
@@ -90,6 +90,7 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "left_out_power": {f"{arc}/{edge}": why for (arc, edge), why in r.left_out_power.items()},
                 "points": r.points,
                 "capacitance_f": r.capacitance,
+                "capacitance_candidates_f": r.capacitances,
                 "max_capacitance_f": r.max_capacitance,
                 "netlist": r.cell.source,
                 "leakage_w": r.leakage,
@@ -290,6 +291,7 @@ def cmd_samples(args):
     (root / "reports" / "latch.md").write_text(report.latch_markdown(summary))
     for name, source in (("chain.md", root / CHAIN / "chain.md"),
                          ("extraction_points.md", root / CHAIN / "extraction_points.md"),
+                         ("fanout.md", root / FANOUT / "fanout.md"),
                          ("accuracy.md", root / "build" / "reports" / "accuracy.md")):
         if not source.is_file():
             raise SystemExit(f"{source} is missing: run make test first")
@@ -377,11 +379,7 @@ def split_netlist(path, folder):
 def cmd_chain_bench(args):
     """signoff's bench: the chain at SIGNOFF_CORNER, printing the signed path errors of traversal and timed path."""
     root = Path(args.root)
-    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RunError(f"the chain bench runs under signoff, and {', '.join(missing)} is not set")
-    corner_name, header, netlist, folder = (os.environ[name] for name in names)
+    corner_name, header, netlist, folder = _bench_environment("chain")
     # the configuration that made the libraries, whose thresholds and Vshape they carry
     config = load_config(_summary(root)["config"], root)
     if config.chain is None:
@@ -404,6 +402,126 @@ def cmd_chain_bench(args):
             print(f"{label}_{edge}_pct = {path:.4f}")
     runner.manifest({"chain": chain.summary(study, {corner.name: corner for corner in config.corners})})
     return 0
+
+
+FANOUT = Path("build") / "fanout"
+
+
+def cmd_fanout(args):
+    """The fanout study on the last libraries: two-stage paths in OpenSTA against the transistor level."""
+    root = Path(args.root)
+    config = load_config(args.config, root)
+    libraries = built_libraries(root, config)
+    work_kit = kit.Kit(config.kit, extracted=root / kit.EXTRACTED)
+    run_id = args.run or f"{config.name}-fanout-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
+    workers = args.workers or config.workers or len(os.sched_getaffinity(0))
+    runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
+    study, _ = fanout.run_study(config, work_kit, runner, libraries)
+
+    corners = {corner.name: corner for corner in config.corners}
+    out = root / FANOUT
+    out.mkdir(parents=True, exist_ok=True)
+    sources = [str(path) for path in libraries.values()]
+    (out / "fanout.md").write_text(fanout.markdown(study, corners, "Two-stage paths of the fanout study", sources,
+                                                   rows=len(study.paths) <= 120))
+    fanout.write_csv(study, out / "paths.csv")
+    problems = []
+    budget = {key: value for key, value in config.ci_counts.items() if key.startswith("fanout")}
+    try:
+        for part, runs, allowed in report.over_budget(study.counts, budget):
+            problems.append(f"CI part {part} took {runs} runs, over its count of {allowed} in {config.path}")
+    except report.CostError as error:
+        problems.append(str(error))
+    for (corner, edge), (path, *_rest, name) in fanout.worst_by(study.paths).items():
+        if abs(path) > limits.PATH_BOUND_PCT:
+            problems.append(f"fanout at {corner}, {edge} input: {name} is {path:+.2f}% off, over the path bound of "
+                            f"{limits.PATH_BOUND_PCT:g}%")
+    data = fanout.summary(study)
+    data["problems"] = problems
+    (out / "summary.json").write_text(json.dumps(data, indent=1))
+    manifest = runner.manifest({"fanout": {"run": run_id, "counts": study.counts}})
+    for problem in problems:
+        print(f"FAIL {problem}", file=sys.stderr)
+    print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s; reports in {out}",
+          file=sys.stderr)
+    return 1 if problems else 0
+
+
+def cmd_fanout_bench(args):
+    """signoff's bench: the configuration's fanout sample at SIGNOFF_CORNER, printing the worst path error per
+    input edge."""
+    root = Path(args.root)
+    corner_name, header, netlist, folder = _bench_environment("fanout")
+    config = load_config(_summary(root)["config"], root)
+    if config.fanout is None:
+        raise RunError(f"{config.path} has no [fanout] table")
+    corners = [corner for corner in config.corners if corner.name == corner_name]
+    if not corners:
+        raise RunError(f"corner {corner_name} is not in {config.path}")
+    config = dataclasses.replace(config, corners=corners)
+    libraries = sorted((root / LIB / corner_name).glob("*.lib"))
+    if len(libraries) != 1:
+        raise RunError(f"expected one library in {root / LIB / corner_name}, found {len(libraries)}")
+    folder = Path(folder)
+    split_netlist(netlist, folder / "extracted")
+    bench_kit = BenchKit(config.kit, header, folder / "extracted")
+    runner = Runner(folder, "bench", args.workers, {"file": config.path, "corner": corner_name})
+    study, _ = fanout.run_study(config, bench_kit, runner, {corner_name: libraries[0]})
+    for name, value in fanout.bench_figures(study.paths).items():
+        print(f"{name} = {value:.4f}")
+    runner.manifest({"fanout": fanout.summary(study)})
+    return 0
+
+
+def cmd_capacitance(args):
+    """The candidate pin capacitances scored on the fanout study's paths and, with the sweep rerun for each, on
+    the chain."""
+    root = Path(args.root)
+    config = load_config(args.config, root)
+    libraries = built_libraries(root, config)
+    summary = _summary(root)
+    work_kit = kit.Kit(config.kit, extracted=root / kit.EXTRACTED)
+    run_id = args.run or f"{config.name}-capacitance-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
+    workers = args.workers or config.workers or len(os.sched_getaffinity(0))
+    runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
+    study, paths = fanout.run_study(config, work_kit, runner, libraries)
+    out = root / "build" / "capacitance"
+    corners = {corner.name: corner for corner in config.corners}
+
+    # each definition, and the per-pin values that null each path
+    variants = {}
+    for definition in measure.CAPACITANCE_DEFINITIONS:
+        variants[definition] = {name: fanout.write_variant(
+            libraries[name], fanout.candidate_capacitances(summary, name, definition), out / definition / f"{name}.lib")
+            for name in libraries}
+    unnulled = []
+    nulled = fanout.null_receiver(study, paths, libraries, summary, "threshold", out / "nulling", unnulled)
+    variants["nulled"] = {}
+    for name in libraries:
+        caps = fanout.candidate_capacitances(summary, name, "threshold")
+        for (corner, cell, pin, edge), farads in nulled.items():
+            if corner == name:
+                caps[cell][pin][edge] = farads
+        variants["nulled"][name] = fanout.write_variant(libraries[name], caps, out / "nulled" / f"{name}.lib")
+
+    scores, chains = {}, {}
+    for definition, libs in variants.items():
+        scores[definition] = fanout.worst_by(fanout.retime(study, paths, libs, out / definition / "sta"))
+        chain_runner = Runner(root, f"{run_id}-{definition}", workers, {"file": config.path, **config.raw})
+        chains[definition] = chain.run_study(config, work_kit, chain_runner, root, libs, sweep=not args.no_sweep)
+    text = fanout.candidates_markdown(run_id, study, scores, chains, corners, nulled, summary, unnulled)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "capacitance.md").write_text(text)
+    print(text)
+    return 0
+
+
+def _bench_environment(name):
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [key for key in names if not os.environ.get(key)]
+    if missing:
+        raise RunError(f"the {name} bench runs under signoff, and {', '.join(missing)} is not set")
+    return tuple(os.environ[key] for key in names)
 
 
 def cmd_accuracy(args):
@@ -461,6 +579,23 @@ def main(argv=None):
     bench.add_argument("--workers", type=int, default=2)
     bench.add_argument("--root", default=".")
     bench.set_defaults(func=cmd_chain_bench)
+    study = sub.add_parser("fanout", help="two-stage paths of every pin type in OpenSTA against the transistor level")
+    study.add_argument("config")
+    study.add_argument("--run", help="run id (default: configuration name, fanout and UTC time)")
+    study.add_argument("--workers", type=int, default=0)
+    study.add_argument("--root", default=".")
+    study.set_defaults(func=cmd_fanout)
+    bench = sub.add_parser("fanout-bench", help="signoff's fanout bench at SIGNOFF_CORNER, on the last libraries")
+    bench.add_argument("--workers", type=int, default=2)
+    bench.add_argument("--root", default=".")
+    bench.set_defaults(func=cmd_fanout_bench)
+    study = sub.add_parser("capacitance", help="candidate pin capacitances scored on the fanout study and the chain")
+    study.add_argument("config")
+    study.add_argument("--run", help="run id (default: configuration name, capacitance and UTC time)")
+    study.add_argument("--workers", type=int, default=0)
+    study.add_argument("--no-sweep", action="store_true", help="leave out the extraction-point sweep")
+    study.add_argument("--root", default=".")
+    study.set_defaults(func=cmd_capacitance)
     histograms = sub.add_parser("accuracy", help="error histograms per arc class into build/reports")
     histograms.add_argument("--root", default=".")
     histograms.set_defaults(func=cmd_accuracy)
@@ -477,7 +612,7 @@ def main(argv=None):
 # errors that say what is wrong in one line; any other is a fault of the code and keeps its traceback
 EXPECTED = (ConfigError, RunError, JobError, kit.KitError, pending.PendingError, report.CostError,
             second.SecondError, FileNotFoundError, characterise.CellFailure, chain.ChainError, shape.ShapeError,
-            accuracy.AccuracyError)
+            accuracy.AccuracyError, fanout.FanoutError)
 
 
 if __name__ == "__main__":

@@ -11,17 +11,18 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import limits, waveform
+from . import limits, measure, waveform
 from .kit import KIT_NAME, LIBRARY
 
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
             "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts", "chain")
+            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "pin_capacitance")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
-                 "chain_runs", "chain_points")
+                 "chain_runs", "chain_points", "fanout_paths", "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
+FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
 # the shape of each corner key, for the messages
 CORNER_FORMS = {
     "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
@@ -82,6 +83,8 @@ class Config:
     ci_counts: dict = field(default_factory=dict)
     raw: dict = field(default_factory=dict)
     chain: "Chain" = None
+    fanout: "Fanout" = None
+    pin_capacitance: str = "fast_total"
 
 
 @dataclass
@@ -278,6 +281,42 @@ def check_chain(path, raw):
                  sweep_step_pct=step, second_start={edge: tuple(pair) for edge, pair in start.items()})
 
 
+@dataclass
+class Fanout:
+    layer: str
+    load: float                 # F on every receiver output
+    fanouts: list
+    paths: object               # "all", or [[driver pin, receiver pin], ...] named as CELL.PIN without the prefix
+
+
+def check_fanout(path, raw):
+    """The [fanout] table, or None without one."""
+    if "fanout" not in raw:
+        return None
+    entry = raw["fanout"]
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: fanout = {entry!r} must be a table; write it as [fanout]")
+    check_keys(path, entry, FANOUT_KEYS, " in [fanout]")
+    for key in FANOUT_KEYS:
+        if key not in entry:
+            raise ConfigError(f"{path}: [fanout] lacks {key}")
+    if not isinstance(entry["layer"], str) or not entry["layer"]:
+        raise ConfigError(f"{path}: [fanout] layer = {entry['layer']!r} must be a non-empty string")
+    if not is_number(entry["load_ff"]) or entry["load_ff"] <= 0:
+        raise ConfigError(f"{path}: [fanout] load_ff = {entry['load_ff']!r} must be a number of fF > 0")
+    fanouts = entry["fanouts"]
+    if not isinstance(fanouts, list) or not fanouts or not all(is_integer(n) and n >= 1 for n in fanouts) \
+            or len(set(fanouts)) != len(fanouts):
+        raise ConfigError(f"{path}: [fanout] fanouts = {fanouts!r} must list distinct integers >= 1")
+    paths = entry["paths"]
+    pair = lambda item: isinstance(item, list) and len(item) == 2 and all(isinstance(n, str) and n for n in item)
+    if paths != "all" and not (isinstance(paths, list) and paths and all(map(pair, paths))):
+        raise ConfigError(f"{path}: [fanout] paths = {paths!r} must be \"all\" or a list of [driver, receiver] "
+                          "pins such as [\"clkbufkapwr_2.A\", \"clkinvkapwr_8.A\"]")
+    return Fanout(layer=entry["layer"], load=entry["load_ff"] * 1e-15, fanouts=list(fanouts),
+                  paths=paths if paths == "all" else [list(item) for item in paths])
+
+
 def read_corners(path, raw, root):
     """The specification's corners by name, each used one checked."""
     limits_path = Path(root) / raw.get("limits", DEFAULT_LIMITS)
@@ -331,6 +370,11 @@ def load_config(path, root="."):
         check_corner(path, name, entry)
     check_counts(path, raw)
     chain = check_chain(path, raw)
+    fanout = check_fanout(path, raw)
+    definition = raw.get("pin_capacitance", "fast_total")
+    if definition not in measure.CAPACITANCE_DEFINITIONS:
+        raise ConfigError(f"{path}: pin_capacitance = {definition!r} must be one of "
+                          f"{', '.join(measure.CAPACITANCE_DEFINITIONS)}")
     known = read_corners(path, raw, root)
 
     corners = []
@@ -347,4 +391,4 @@ def load_config(path, root="."):
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
                   constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
-                  chain=chain)
+                  chain=chain, fanout=fanout, pin_capacitance=definition)

@@ -112,10 +112,29 @@ def point_block(cell, corner, related, pin, point):
         load=f"{point.load:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
         related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point.input_pct / 100:.6g}",
         out_volts=f"{vdd * point.output_pct / 100:.6g}", first_volts=f"{vdd * point.first_pct / 100:.6g}",
-        second_volts=f"{vdd * point.second_pct / 100:.6g}", energy=template("arc_energy").substitute(
+        second_volts=f"{vdd * point.second_pct / 100:.6g}", charge=charge_lines(point, corner),
+        energy=template("arc_energy").substitute(
             key=point.key, pin_node=node(pin), out_volts=f"{vdd * point.output_pct / 100:.6g}",
             out_edge=point.out_edge, energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
             marks=pwl_text(energy_marks(stop, energy_stop)), meter_measures="\n".join(measures)) if energy_stop else "")
+
+
+def charge_marks(point, corner):
+    """{name: time} of the input edge's delay threshold and its two slew thresholds, in the order it makes them."""
+    first, second = waveform.made_marks(point.in_edge, *corner.thresholds[point.in_edge])
+    half = point.input_pct / 100 if point.in_edge == "rise" else 1 - point.input_pct / 100
+    shares = {"half": half, "lower": first, "upper": second}
+    return {name: point.start + float(np.interp(share, point.shares, point.times)) for name, share in shares.items()}
+
+
+def charge_lines(point, corner):
+    """Input charge from the start to each mark of charge_marks, for a point that asks for it."""
+    if not point.charge:
+        return ""
+    lines = []
+    for name, at in charge_marks(point, corner).items():
+        lines += [f"meas tran q_{name} integ i(vin) from=0 to={at:.9e}", f'echo "@ {point.key} q_{name} = $&q_{name}"']
+    return "\n".join(lines)
 
 
 def pwl_text(points):

@@ -60,3 +60,5 @@ CONSTRAINT_STEPS = 12
 VIOLATION_DELAY_DEGRADE_PCT = 10.0
 # the own check of a latch constraint: a run this share of the value short of it must violate the definition
 SHORT_SHARE = 0.1
+# a timed path's delay against the transistor-level path, the specification's whole-path bound in percent
+PATH_BOUND_PCT = 10.0

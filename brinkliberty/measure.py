@@ -87,6 +87,39 @@ def input_capacitance(result, vdd, where):
     return abs(need(result, "q_input", where)) / vdd
 
 
+# the candidate definitions of a pin's capacitance, by the names the configuration gives them
+CAPACITANCE_DEFINITIONS = {
+    "fast_total": "the whole charge of a 10 ps edge over vdd",
+    "total": "the whole charge of the middle edge over vdd",
+    "threshold": "twice the charge drawn up to the input's delay threshold, over vdd",
+    "between": "the charge drawn between the input's slew thresholds, over the voltage between them",
+}
+
+
+def pin_charges(result, vdd, half_share, marks, where):
+    """{definition: farads} of one input edge from its charge measures (all but fast_total).
+
+    half_share is the share of the swing made at the delay threshold, and marks the shares made at the two slew
+    thresholds, earlier first. Charge is taken as drawn, whatever the edge's sign.
+    """
+    total = need(result, "q_input", where)
+    half = need(result, "q_half", where)
+    lower = need(result, "q_lower", where)
+    upper = need(result, "q_upper", where)
+    if not 0 < half_share < 1 or not 0 < marks[0] < marks[1] < 1 or not vdd > 0:
+        raise MeasureError(f"{where}: thresholds {half_share}, {marks} or vdd {vdd} are garbled")
+    # the charge drawn by the marks, in the order the edge makes them, must grow
+    order = sorted([(marks[0], abs(lower)), (half_share, abs(half)), (marks[1], abs(upper))])
+    charges = [charge for _, charge in order]
+    if not abs(total) > 0 or not all(charge > 0 for charge in charges) or \
+            any(later < earlier for earlier, later in zip(charges, charges[1:])):
+        raise MeasureError(f"{where}: input charges of {lower:.4g}, {half:.4g}, {upper:.4g} and {total:.4g} C at "
+                           "the lower threshold, the delay threshold, the upper threshold and the end do not grow "
+                           "in the order the edge makes its thresholds")
+    return {"total": abs(total) / vdd, "threshold": abs(half) / (half_share * vdd),
+            "between": (abs(upper) - abs(lower)) / ((marks[1] - marks[0]) * vdd)}
+
+
 def leakage(result, cell, vdd, state, where):
     """DC power from every source at one input state: supplies at their volts, inputs at theirs."""
     watts = 0.0
@@ -120,6 +153,15 @@ def interpolate(xs, ys, values, x, y):
     v = (y - ys[j]) / (ys[j + 1] - ys[j])
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def middle(index):
+    """The entry of a rising index nearest, on a log scale, to the geometric middle of its ends."""
+    values = np.asarray(index, float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(values > 0) or np.any(np.diff(values) <= 0):
+        raise MeasureError(f"no middle of the index {list(index)}")
+    centre = 0.5 * (np.log(values[0]) + np.log(values[-1]))
+    return float(values[int(np.argmin(np.abs(np.log(values) - centre)))])
 
 
 def geometric(first, last, count):

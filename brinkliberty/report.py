@@ -11,7 +11,7 @@ from .kit import EXTRACTED, Kit
 
 # how each kind of job counts towards the CI parts of config/ci.toml
 PARTS = {"dc": "dc_states", "probe": "probe_points", "range": "range_points", "arc": "table_points",
-         "second": "second_points", "constraint": "constraint_points"}
+         "second": "second_points", "constraint": "constraint_points", "capacitance": "capacitance_points"}
 
 
 class CostError(Exception):

@@ -73,6 +73,7 @@ def read_library(path):
                     figures[(related, pin, edge)] = {
                         "slew": float(table.get_array("index_1")[0][0]) * NS,
                         "load": float(table.get_array("index_2")[0][0]) * PF,
+                        "loads": [float(value) * PF for value in table.get_array("index_2")[0]],
                         "delay": float(table.get_array("values")[0][0]) * NS,
                         "transition": float(transition.get_array("values")[0][0]) * NS}
             for power in group.get_groups("internal_power"):
@@ -117,6 +118,23 @@ def points(cell, corner, drivers, stated, kit=None):
     return found
 
 
+def charge_points(cell, corner, drivers, stated, slews, kit=None):
+    """One point per input pin and edge that an arc makes, at the middle of the corner's slew index and of the
+    arc's load index, for the capacitance at the input's thresholds. A pin's edge made by two arcs takes both."""
+    found = []
+    for point in points(cell, corner, drivers, stated, kit):
+        figures = stated["arcs"][(point.arc.related, point.arc.pin, point.out_edge)]
+        slew, load = measure.middle(slews), measure.middle(figures["loads"])
+        times, _ = drivers[point.in_edge].pwl(slew)
+        response = figures["delay"] + figures["transition"]
+        made = simulation.make_point(f"{point.key}_charge", corner, drivers, point.in_edge, point.out_edge, slew,
+                                     load, max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor),
+                                     point.state, charge=True)
+        found.append(SecondPoint(**vars(made), arc=point.arc, step=STEP_RESPONSES * response,
+                                 fine=times[-1] + FINE_RESPONSES * response, hold=point.hold, initial=point.initial))
+    return found
+
+
 def deck(kit, cell, corner, gmin, point):
     vdd = corner.vdd
     start = 0.0 if point.in_edge == "rise" else vdd
@@ -139,12 +157,42 @@ def deck(kit, cell, corner, gmin, point):
         last=f"{stop * (1 - 1e-6):.6e}",
         pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pwl), related_node=decks.node(related), pin_node=decks.node(pin),
         in_volts=f"{vdd * point.input_pct / 100:.6g}", out_volts=f"{vdd * point.output_pct / 100:.6g}",
-        supply_measures="\n".join(measures), supply_echoes="\n".join(echoes), hold=f"{hold:.6e}",
+        supply_measures="\n".join(measures + charge_measures(point, corner)), supply_echoes="\n".join(echoes),
+        hold=f"{hold:.6e}",
         hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds), hold_echoes="\n".join(held))
     return decks.template("second").substitute(
         decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
         pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body,
         marks=marks_text(point.step, point.fine, stop), initial=decks.initial_lines(point.initial, vdd))
+
+
+def charge_measures(point, corner):
+    """The meter at the input's delay and slew thresholds, for a point that asks for its charges."""
+    if not point.charge:
+        return []
+    lines = []
+    for name, at in decks.charge_marks(point, corner).items():
+        lines += [f"meas tran m_{name}_input find v(qmeter) at={at:.9e}",
+                  f'echo "@ {point.key} m_{name}_input = $&m_{name}_input"']
+    return lines
+
+
+def charge_capacitance(result, point, corner, definition, where):
+    """A pin edge's capacitance by one definition (not fast_total) from a charge point's meter readings."""
+    marks = decks.charge_marks(point, corner)
+    made = {name: float(np.interp(at - point.start, point.times, point.shares)) for name, at in marks.items()}
+    zero = result.get("m0_input")
+    readings = {}
+    for name, key in (("q_input", "m1_input"), ("q_half", "m_half_input"), ("q_lower", "m_lower_input"),
+                      ("q_upper", "m_upper_input")):
+        if result.get(key) is None or zero is None:
+            raise SecondError(f"{where}: measure {key} is unset")
+        readings[name] = (result[key] - zero) * 1e-15
+    try:
+        found = measure.pin_charges(readings, corner.vdd, made["half"], (made["lower"], made["upper"]), where)
+    except measure.MeasureError as error:
+        raise SecondError(str(error)) from error
+    return found[definition]
 
 
 def marks_text(step, fine, stop):
@@ -233,9 +281,14 @@ def leave_out(results, libraries):
 
 
 def run(kit, config, runner, libraries):
-    """{corner: (judged rows, unreached leakage states)} for every cell of each corner's written library."""
+    """{corner: (judged rows, unreached leakage states)} for every cell of each corner's written library.
+
+    With a pin capacitance taken at the input's thresholds, each pin edge also runs at the middle slew and load,
+    and its capacitance rows come from there.
+    """
     out = {}
     jobs = []
+    definition = config.pin_capacitance
     for corner, path, slews in libraries:
         stated_all = read_library(path)
         drivers = simulation.driver_waveforms(corner, slews)
@@ -243,18 +296,29 @@ def run(kit, config, runner, libraries):
             raise SecondError(f"{path} holds no cell")
         for name in stated_all:
             cell = kit.cell(name)
-            for point in points(cell, corner, drivers, stated_all[name], kit):
+            found = points(cell, corner, drivers, stated_all[name], kit)
+            if definition != "fast_total":
+                found += charge_points(cell, corner, drivers, stated_all[name], slews, kit)
+            for point in found:
                 job = Job(f"{name}.{corner.name}.second.{point.key}", "second", name, corner.name,
                           deck(kit, cell, corner, config.gmin, point), [point.key])
                 jobs.append((corner, cell, stated_all[name], point, job))
     runner.run([job for *_, job in jobs])
-    gathered = {}
+    gathered, charged = {}, {}
     for corner, cell, stated, point, job in jobs:
         if job.status != "done":
             raise SecondError(f"{job.name}: {'; '.join(job.errors[:2])}")
+        if point.charge:
+            farads = charge_capacitance(job.results[point.key], point, corner, definition, job.name)
+            key = (corner.name, cell.name, point.arc.related, point.in_edge)
+            charged[key] = max(charged.get(key, 0.0), farads)
+            continue
         found = figures(job.results[point.key], point, cell, corner.vdd, stated)
         gathered.setdefault((corner.name, cell.name), (cell, stated, []))[2].append((point, found))
     for (corner_name, _), (cell, stated, found) in gathered.items():
+        if definition != "fast_total":
+            found = [(point, (charged[(corner_name, cell.name, point.arc.related, point.in_edge)], *figures[1:]))
+                     for point, figures in found]
         rows, unreached = rows_of(cell, found, stated)
         judged, missed = out.setdefault(corner_name, ([], []))
         judged.extend(rows)

@@ -39,15 +39,17 @@ class Point:
     dense_passes: int = 0
     kept: dict = None           # the energy of a first run, when the point runs again for its timing
     timing: bool = True         # False for an input edge that leaves the output where it is (its charge alone)
+    charge: bool = False        # True to measure the input charge up to the input's delay and slew thresholds
 
 
-def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None, timing=True):
+def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None, timing=True,
+               charge=False):
     times, shares = drivers[in_edge].pwl(slew)
     lower, upper = corner.thresholds[out_edge]
     first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     return Point(key=key, in_edge=in_edge, out_edge=out_edge, slew=slew, load=load, stop=stop, times=times,
                  shares=shares, input_pct=corner.input_pct, output_pct=corner.output_pct, first_pct=first,
-                 second_pct=second, state=state or {}, energy_stop=energy_stop, timing=timing)
+                 second_pct=second, state=state or {}, energy_stop=energy_stop, timing=timing, charge=charge)
 
 
 class PointSet:

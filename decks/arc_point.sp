@@ -12,5 +12,6 @@ echo "@ ${key} t_output = $$&t_output"
 echo "@ ${key} t_slew_start = $$&t_slew_start"
 echo "@ ${key} t_slew_end = $$&t_slew_end"
 echo "@ ${key} q_input = $$&q_input"
+${charge}
 destroy all
 ${energy}

@@ -2,7 +2,8 @@ Design review
 =============
 
 These are the faults found in the plan before design work (DR-1 to DR-12), the three cases of a later,
-second reading of it (R-1 to R-3), and the faults found in the plan's first revision (DR-13 to DR-17), in
+second reading of it (R-1 to R-3), the faults found in the plan's first revision (DR-13 to DR-17) and the
+one of its second revision taken up so far (DR-19), in
 our own words. Each row gives the failing case, its severity, the fix
 (or why there is none) and the test or run that covers it. A row whose part is not built yet says
 so, and that part stands in ``signoff/pending`` under the key given.
@@ -235,6 +236,36 @@ at 0.30 V on the plain netlists.
      - A run moves ``build/lib`` aside at its start, stages into a run-named folder, renames it at the end
        and writes ``summary.json`` last.
      - ``tests/test_run.py``: an interrupted run leaves no library and no summary in ``build/lib``.
+
+Faults found in the plan's second revision
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - The charge drawn up to the net's 50% crossing matches a driver's delay into real gates, but its
+       output slew stays up to 38% fast at 0.40 V rising. Delay below threshold grows roughly as slew to the
+       power 0.67, so the next stage comes out about 19 to 27% fast, a two-stage path can miss 10%, and every
+       later stage of a path is biased the same way.
+     - high
+     - The pin capacitance is chosen on paths together with the extraction points. Five definitions (the
+       whole charge of a 10 ps edge, the whole charge, twice the charge to the delay threshold, the charge
+       between the slew thresholds, and a per-pin value that nulls each two-stage path) are scored by the
+       worst two-stage path of the fanout study, with the sweep rerun for each. Twice the charge to the
+       delay threshold scored best among those not fitted to the paths, and the sweep then moved both
+       sub-threshold corners' extraction points, which are committed with it. The chain and the mapped
+       designs took no part in the choice.
+     - ``brinkliberty capacitance`` (``reports/capacitance.md``); the fanout sample held to 10% by signoff's
+       ``fanout_*`` rows and the chain by its ``chain_*`` rows; ``tests/test_fanout.py`` (the charge measure
+       on a linear capacitor and on a late Miller charge against hand figures, unset and shrinking charges,
+       the second simulation's figure, the worst path in both orders, a failed transistor-level run).
 
 A smaller point was taken too. ngspice is deterministic, so a job is run again only after a failure of the
 process itself (a signal, or a non-zero exit with no error line from the deck), once, and its record says so.

@@ -128,8 +128,9 @@ Measurements
      - an ideal capacitor on the output
    * - pin capacitance
      - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
-     - charge drawn from the input source over the probe's fast edge at 1 fF, over the swing;
-       ``capacitance`` is the larger edge
+     - twice the charge drawn from the input source up to the input's 50% crossing, over vdd, with the
+       library's driver waveform at the middle of the corner's slew index and the middle of the cell's load
+       index on its output (see below); ``capacitance`` is the larger edge
    * - leakage
      - ``leakage_power`` by state, ``cell_leakage_power``
      - DC power from every source at each input state; the cell figure is the mean over states
@@ -382,6 +383,84 @@ signoff holds the two path errors to 10% at every corner. Its ``chain`` bench ru
 chain-bench`` on the netlists and model header that signoff supplies and on the libraries in ``build/lib``,
 and prints the signed errors ``traversal_rise_pct``, ``traversal_fall_pct``, ``timed_rise_pct`` and
 ``timed_fall_pct``, which the ``chain_*`` rows of ``signoff/brinkliberty.toml`` bound to -10 and 10.
+
+Pin capacitance and the fanout study
+------------------------------------
+
+A driver below threshold sees a real gate as a capacitor that is too large late in its edge: the receiver
+draws much of its charge, its Miller charge, while it switches, which is after the driver's net has crossed
+50%. So the whole charge of a fast edge in one linear capacitor makes a driver too slow. We measure every
+input pin and edge at the middle of the corner's slew index and of its cell's load index, in a phase of its
+own after the tables, and keep four figures: the whole charge over vdd, twice the charge up to the input's
+50% crossing over vdd (the charge ratio of the CCS ``receiver_capacitance1``), and the charge between the
+input's slew thresholds over the voltage between them, beside the probe's whole charge of a 10 ps edge.
+The probe's figure still sets the start of the load indexes, because the ranges come before the tables.
+
+No linear capacitor gives both the driver's delay and its output slew, and the slew sets the next stage's
+delay, so the definition was chosen on paths. The fanout study times two-stage paths: a driver arc into
+fanout 1 or 3 of one receiver pin type, side inputs at their enabling level, every receiver output at 5 fF,
+and the driver's input at the middle of the slew index, in OpenSTA with our library against one ngspice
+transient of the whole path (``brinkliberty/fanout.py``, which builds the path as a small chain and reuses
+the chain's views). ``brinkliberty capacitance`` writes each definition into a copy of the libraries,
+scores it by the worst path of the CI sample, and reruns the chain's sweep on it. A fifth candidate scales
+each receiver pin's value to null its own path, so it scores zero there by construction and only the chain
+judges it.
+
+.. list-table:: Worst two-stage path error of the CI sample on the libraries of run ci-20261220T123329Z,
+   whose thresholds were the earlier ones (run ci-capacitance-20261220T125731Z)
+   :header-rows: 1
+
+   * - corner, input edge
+     - 10 ps whole charge
+     - whole charge
+     - to the delay threshold
+     - between the slew thresholds
+   * - tt_025C_0v30, fall
+     - +3.49%
+     - +3.42%
+     - -4.05%
+     - +19.38%
+   * - tt_025C_0v30, rise
+     - +8.22%
+     - +8.12%
+     - -5.50%
+     - +23.80%
+   * - tt_025C_0v40, fall
+     - +5.78%
+     - +5.77%
+     - -4.98%
+     - +4.59%
+   * - tt_025C_0v40, rise
+     - +6.57%
+     - +6.39%
+     - -8.09%
+     - -5.41%
+   * - tt_025C_1v80, fall
+     - +10.61%
+     - +10.62%
+     - -4.96%
+     - +3.32%
+   * - tt_025C_1v80, rise
+     - +5.49%
+     - +5.51%
+     - -7.28%
+     - -8.23%
+
+The earlier definition missed the path bound at 1.80 V, and the charge between the slew thresholds missed it
+below threshold, where 80 to 90% of a rising edge holds most of the Miller charge. The charge to the delay
+threshold kept every path within 8.1%, its stages running 8 to 22% fast in delay with their slews 35 to 48%
+fast, so its path errors are negative throughout. We took it. With those capacitances the sweep no longer
+chose the committed extraction points at either sub-threshold corner, from both starting pairs alike: it
+chose 20 to 40% (fall) and 40 to 50% (rise) at 0.30 V, and 20 to 40% and 50 to 60% at 0.40 V, with Vshape
+53.0, 128.8, 62.4 and 213.8 mV. Those are now committed, and the libraries are made with them. The scores
+above were taken on the earlier thresholds, so the fanout study on the committed libraries, below and in
+``reports/fanout.md``, is the figure that counts.
+
+The latch takes no part in the study. OpenSTA 3.1.0 follows its D to Q arc only when a clock opens the
+latch, so with SLEEP_B tied high it finds no path from the input port through it, and SLEEP_B has no
+combinational arc; ``signoff/pending`` lists this. signoff holds the CI sample's worst path per input edge
+to 10% at every corner through its ``fanout`` bench, which runs ``brinkliberty fanout-bench`` on signoff's
+netlists, and the ``fanout_worst_rise`` and ``fanout_worst_fall`` rows.
 
 Vshape and the extraction points
 --------------------------------

@@ -6,18 +6,18 @@ Today the libraries hold the six cells of the first cell list (`lpflow_clkbufkap
 
 | corner | vdd | slew thresholds (fall, rise) | library |
 |---|---|---|---|
-| tt_025C_0v30 | 0.30 V | 10 to 30%, 80 to 90% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
-| tt_025C_0v40 | 0.40 V | 10 to 70%, 40 to 80% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
+| tt_025C_0v30 | 0.30 V | 20 to 40%, 40 to 50% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
+| tt_025C_0v40 | 0.40 V | 20 to 40%, 50 to 60% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
 | tt_025C_1v80 | 1.80 V | 20 to 80%, 20 to 80% | `build/lib/tt_025C_1v80/brinkliberty_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
-The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`).
+The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`). An input pin's `rise_capacitance` and `fall_capacitance` are twice the charge it draws up to the input's 50% crossing, over vdd, which is what a driver sees of a real gate below threshold. That definition was chosen among five on two-stage paths of the library's own pin types (`reports/capacitance.md`), and a sample of those paths in OpenSTA is held within 10% of the same paths at transistor level at every corner (`reports/fanout.md`).
 
 Committed samples of these libraries are in `liberty/`, and short reports of the run that made them are in `reports/`. What is not built yet stands in `signoff/pending`.
 
 ## Setting up a machine
 
-    make library    # writes the libraries of config/full.toml into build/lib/, then runs the chain study
-    make test       # the CI sample of config/ci.toml, the chain, unit tests, our own checks and signoff
+    make library    # writes the libraries of config/full.toml into build/lib/, then runs the chain and fanout studies
+    make test       # the CI sample of config/ci.toml, the chain, the fanout sample, unit tests, our own checks and signoff
 
 Both create a virtual environment in `.venv` and install numpy, scipy, scikit-learn, matplotlib, pytest and liberty-parser from PyPI on first use. `.ci/run` does the same from scratch and then runs `make test`.
 
@@ -43,6 +43,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
 | `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
+| `brinkliberty fanout CONFIG` | two-stage paths of the configuration's `[fanout]` table (every driver arc into fanout 1 and 3 of every receiver pin type in `config/full.toml`, a fixed sample at fanout 3 in `config/ci.toml`) in OpenSTA against the transistor level at every corner; fails when a path misses 10%; writes `build/fanout/` |
+| `brinkliberty fanout-bench` | the fanout sample at `$SIGNOFF_CORNER` as signoff's `fanout` bench runs it, printing the worst path error per input edge |
+| `brinkliberty capacitance CONFIG` | the candidate definitions of pin capacitance scored on the fanout paths and on the chain, with the extraction-point sweep rerun for each; writes `build/capacitance/capacitance.md` |
 | `brinkliberty report CONFIG` | the cost table of the last run and chain run, into `build/reports/cost.md` |
 | `brinkliberty accuracy` | signed error histograms per arc class, edge and corner from signoff's report, the kit comparison, our between-point checks and the chain's stages, into `build/reports/accuracy.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
