@@ -13,6 +13,8 @@ STA_SCRIPT = ROOT / "sta" / "read_liberty.tcl"
 MAP_SCRIPT = ROOT / "synth" / "map.tcl"
 SMALL_DESIGN = ROOT / "designs" / "small_inverters.v"
 SMALL_TOP = "small_inverters"
+PATH_ENDS_SCRIPT = ROOT / "sta" / "path_ends.tcl"
+PATH_ENDS_DONE = "path ends done"
 STA_TIMEOUT = 120
 YOSYS_TIMEOUT = 600
 STA_DONE = "read_liberty done"
@@ -129,6 +131,34 @@ def mapped_cells(liberty, design=SMALL_DESIGN, top=SMALL_TOP, output=None, timeo
     return netlist_cells(output / "mapped.json", top)
 
 
+def path_ends(liberty, netlist, top, timeout=STA_TIMEOUT):
+    """[(endpoint, is a port of top)] of every unconstrained path that OpenSTA finds in a mapped netlist."""
+    liberty = needed(liberty, "Liberty file")
+    netlist = needed(netlist, "netlist")
+    script = needed(PATH_ENDS_SCRIPT, "OpenSTA script")
+    sta = tool("sta")
+
+    environment = dict(os.environ, LIBERTY_FILE=str(liberty), VERILOG_FILE=str(netlist), TOP_MODULE=top)
+    result = run([sta, "-no_init", "-no_splash", "-exit", str(script)], timeout, env=environment)
+    text = result.stdout + result.stderr
+    errors = [line.strip() for line in text.splitlines() if line.strip().startswith("Error")]
+    if result.returncode != 0 or errors:
+        raise ToolError(f"OpenSTA exited with status {result.returncode} timing {netlist} on {liberty}\n{shown(result)}")
+
+    ends, done = [], False
+    for line in text.splitlines():
+        fields = line.split()
+        if line.strip() == PATH_ENDS_DONE:
+            done = True
+        elif fields and fields[0] == "end":
+            if len(fields) != 3 or fields[2] not in ("port", "pin"):
+                raise ToolError(f"unparsed path end from OpenSTA timing {netlist}: {line!r}")
+            ends.append((fields[1], fields[2] == "port"))
+    if not (done and ends):
+        raise ToolError(f"OpenSTA did not list the path ends of {netlist}\n{shown(result)}")
+    return ends
+
+
 def netlist_cells(path, top):
     """Cell types instantiated in the non-blackbox modules of a Yosys JSON netlist that holds top."""
     try:
@@ -147,6 +177,21 @@ def netlist_cells(path, top):
                 raise ToolError(f"mapped netlist {path}: cell {instance} of {name} has no type")
             types.add(cell["type"])
     return types
+
+
+def output_bits(path, top):
+    """The output ports of top in a Yosys JSON netlist, a bus bit by bit as OpenSTA names it ("sum[3]")."""
+    try:
+        ports = json.loads(Path(path).read_text())["modules"][top]["ports"]
+        bits = {}
+        for name, port in ports.items():
+            if port["direction"] == "output":
+                bits[name] = len(port["bits"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ToolError(f"cannot read the ports of {top} in {path}: {error!r}") from error
+    if not bits:
+        raise ToolError(f"{top} in {path} has no output port")
+    return {name if width == 1 else f"{name}[{bit}]" for name, width in bits.items() for bit in range(width)}
 
 
 def liberty_cell_names(liberty):

@@ -12,6 +12,8 @@ from brinkliberty.tools import ToolError
 from brinkliberty.config import load_config
 
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
+# the small design, and an adder that ABC maps onto isobufsrc_4 too, through its SLEEP input
+DESIGNS = [("small_inverters.v", "small_inverters"), ("adder4.v", "adder4")]
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_8"
 BUFFER = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2"
 
@@ -144,6 +146,65 @@ def test_yosys_maps_onto_written_library(root, corner, tmp_path):
     assert INVERTER in cells
     assert cells <= ours, cells
     assert (tmp_path / "mapped.v").is_file() and "Chip area" in (tmp_path / "stat.txt").read_text()
+
+
+# every path of a mapped design ends at an output port
+
+def internal_ends(liberty, design, top, output):
+    """(endpoints that are not ports, endpoint ports, the design's output bits) of a design mapped onto liberty."""
+    tools.mapped_cells(liberty, design=design, top=top, output=output)
+    ends = tools.path_ends(liberty, output / "mapped.v", top)
+    return ([name for name, port in ends if not port], {name for name, port in ends if port},
+            tools.output_bits(output / "mapped.json", top))
+
+
+@pytest.mark.sim
+@pytest.mark.parametrize("design, top", DESIGNS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_mapped_design_keeps_every_path(root, corner, design, top, tmp_path):
+    internal, ports, outputs = internal_ends(written(root, corner), root / "designs" / design, top, tmp_path)
+    assert internal == [], f"paths end at internal pins: {internal}"
+    assert ports == outputs
+
+
+@pytest.mark.sim
+def test_a_missing_arc_ends_a_path_at_an_internal_pin(root, cases, tmp_path):
+    # the AND2 of this case has no B-to-X arc, so the paths from enable through the AND2's B pin end there
+    internal, ports, outputs = internal_ends(cases / "and2_without_b_arc.lib", root / "designs" / "small_inverters.v",
+                                             "small_inverters", tmp_path)
+    assert len(internal) == 4 and all(name.endswith("/B") for name in internal), internal
+    assert ports == outputs
+
+
+def test_path_ends_of_a_missing_netlist_raise(cases, tmp_path):
+    with pytest.raises(ToolError, match="no netlist"):
+        tools.path_ends(cases / "dr2_refined_8x7_and2.lib", tmp_path / "absent.v", "small_inverters")
+
+
+@pytest.mark.parametrize("body", ["exit 0", "echo 'end x/B'; echo 'path ends done'", "echo 'path ends done'",
+                                  "echo 'end out port'; echo 'Error: link failed'; exit 1"])
+def test_path_ends_that_cannot_be_read_raise(cases, monkeypatch, tmp_path, body):
+    netlist = tmp_path / "mapped.v"
+    netlist.write_text("module small_inverters; endmodule\n")
+    fake_tool(tmp_path / "bin", "sta", body)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ToolError):
+        tools.path_ends(cases / "dr2_refined_8x7_and2.lib", netlist, "small_inverters")
+
+
+@pytest.mark.parametrize("text", ["{ not json", '{"modules": {"other": {"ports": {}}}}',
+                                  '{"modules": {"top": {"ports": {"a": {"direction": "input", "bits": [2]}}}}}'])
+def test_output_bits_of_a_garbled_netlist_raise(tmp_path, text):
+    (tmp_path / "mapped.json").write_text(text)
+    with pytest.raises(ToolError):
+        tools.output_bits(tmp_path / "mapped.json", "top")
+
+
+def test_output_bits_name_each_bit_of_a_bus(tmp_path):
+    ports = {"sum": {"direction": "output", "bits": [2, 3, 4, 5]}, "carry_out": {"direction": "output", "bits": [6]},
+             "a": {"direction": "input", "bits": [7]}}
+    (tmp_path / "mapped.json").write_text(json.dumps({"modules": {"top": {"ports": ports}}}))
+    assert tools.output_bits(tmp_path / "mapped.json", "top") == {"sum[0]", "sum[1]", "sum[2]", "sum[3]", "carry_out"}
 
 
 # a check that cannot run fails
