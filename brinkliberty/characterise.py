@@ -143,6 +143,7 @@ class Table:
     worst_centre: float = 0.0          # worst between-point error, as a multiple of the arc bound
     worst_centre_text: str = ""
     centres: list = field(default_factory=list)   # [slew, load, delay error %, transition error %], table less direct
+    capped: list = field(default_factory=list)    # axes ("slews", "loads") that refused a wanted point at the cap
 
 
 @dataclass
@@ -514,7 +515,7 @@ class Characteriser:
         transition = np.array([[self._figure(grid, slew, load)[1] for load in loads] for slew in slews])
 
         # each centre against the tables
-        new_slews, new_loads = set(), set()
+        missed = []
         for i, j in itertools.product(range(len(slews) - 1), range(len(loads) - 1)):
             centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
             if (*centre, 0) not in grid["done"]:
@@ -528,14 +529,22 @@ class Characteriser:
             grid["checked"][centre] = worst
             grid.setdefault("signed", {})[centre] = tuple(signed)
             if worst > limits.REFINE_SHARE_OF_ARC_BOUND:
-                new_slews.add(waveform._round(centre[0]))
-                new_loads.add(waveform._round(centre[1]))
-        if last or not (new_slews or new_loads):
+                missed.append((worst, centre))
+        if last or not missed:
             return False
 
-        # new index points, up to the cap
-        new_slews = sorted(new_slews - set(slews))[:max(self.config.max_index - len(slews), 0)]
-        new_loads = sorted(new_loads - set(loads))[:max(self.config.max_index - len(loads), 0)]
+        # new index points, the worst centre first, up to the cap; an axis that refuses one stops at the cap
+        new_slews, new_loads = [], []
+        for _, centre in sorted(missed, key=lambda item: -item[0]):
+            for axis, index, added, value in (("slews", slews, new_slews, centre[0]),
+                                              ("loads", loads, new_loads, centre[1])):
+                value = waveform._round(value)
+                if value in index or value in added:
+                    continue
+                if len(index) + len(added) < self.config.max_index:
+                    added.append(value)
+                else:
+                    grid.setdefault("capped", set()).add(axis)
         if not new_slews and not new_loads:
             return False
         grid["slews"] = sorted(slews + new_slews)
@@ -553,6 +562,7 @@ class Characteriser:
         worst = max(grid["checked"].items(), key=lambda item: item[1], default=(None, 0.0))
         table.worst_centre = worst[1]
         table.centres = [[slew, load, *errors] for (slew, load), errors in sorted(grid.get("signed", {}).items())]
+        table.capped = sorted(grid.get("capped", ()))
         if worst[0]:
             table.worst_centre_text = (f"worst between-point error {worst[1]:.2f} of the arc bound at slew "
                                        f"{worst[0][0]:.4g} s, load {worst[0][1]:.4g} F")

@@ -101,7 +101,8 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "constraint_checks": r.constraint_checks,
                 "state_levels_v": r.state_levels,
                 "tables": {f"{arc}/{edge}": {"slews": t.slews, "loads": t.loads, "worst_centre": t.worst_centre,
-                                             "worst_centre_text": t.worst_centre_text, "centres": t.centres}
+                                             "worst_centre_text": t.worst_centre_text, "centres": t.centres,
+                                             "capped": t.capped}
                            for (arc, edge), t in r.tables.items()},
             } for r in lib["results"]},
         }

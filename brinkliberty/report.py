@@ -167,8 +167,8 @@ def grids_markdown(summary, max_index):
              "output slew at the smallest input capacitance up to it, and every load index from that capacitance up "
              "to the cell's max_capacitance, which is the kit's. Each table starts at 7 by 7, and the between-point "
              "check adds index points where a direct run at an interval centre differs from bilinear reading by more "
-             f"than half the arc bound, up to {max_index} points an axis. The last column is the worst centre error "
-             "as a multiple of the arc bound after the last round.", "",
+             f"than half the arc bound, the worst centres first, up to {max_index} points an axis. The last column "
+             "is the worst centre error as a multiple of the arc bound after the last round.", "",
              "| corner | slew index (s) | max_transition (s) | fixed-point rounds (input slew to slowest output slew, s) |",
              "|---|---|---|---|"]
     for corner, data in summary["corners"].items():
@@ -193,12 +193,16 @@ def grids_markdown(summary, max_index):
                 size = (len(table["slews"]), len(table["loads"]))
                 lines.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {name} | {size[0]} by {size[1]} | "
                              f"{table['loads'][0]:.3g} to {table['loads'][-1]:.3g} | {table['worst_centre']:.2f} |")
-                if max(size) >= max_index:
+                axes = table.get("capped")
+                if not isinstance(axes, list):
+                    raise CostError(f"table {name} of {cell} at {corner} does not say whether it stopped at the cap")
+                if axes:
                     capped.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {name} | {size[0]} by "
-                                  f"{size[1]} | {table['worst_centre']:.2f} |")
-    lines += ["", f"Tables that reached the cap of {max_index} points on an axis, with their remaining worst centre:", ""]
-    lines += (["| corner | cell | table | slews by loads | worst centre / bound |", "|---|---|---|---|---|"] + capped
-              if capped else ["None."])
+                                  f"{size[1]} | {', '.join(axes)} | {table['worst_centre']:.2f} |")
+    lines += ["", f"Tables whose between-point check wanted more points than the cap of {max_index} an axis allows, "
+              "with the axes that stopped there and their remaining worst centre:", ""]
+    lines += (["| corner | cell | table | slews by loads | stopped at the cap | worst centre / bound |",
+               "|---|---|---|---|---|---|"] + capped if capped else ["None."])
     return "\n".join(lines) + "\n"
 
 

@@ -101,9 +101,11 @@ Every interval centre of a table is then simulated directly and compared with bi
 delay and transition tables, as a timing engine reads them. Where a centre differs by more than half the
 arc bound (the specification's 5% or 2 ps, whichever is larger), the slew and load at that centre join the
 index, and the new intervals are checked in turn, up to a count of rounds and of points an axis set in the
-configuration. A table whose worst centre after the last round still exceeds the whole bound is left out of
-the library and listed. ``reports/grids.md`` gives the ranges, every table's size and its worst centre, and
-the tables that reached the cap.
+configuration. When an axis has room for fewer points than its missed centres want, the worst centres are
+taken first, and the table is marked as stopped at the cap on that axis. A table whose worst centre after the
+last round still exceeds the whole bound is left out of the library and listed. ``reports/grids.md`` gives
+the ranges, every table's size and its worst centre, and the tables that stopped at the cap with their
+remaining worst centre.
 
 Measurements
 ------------

@@ -1,4 +1,5 @@
 """Grid choice, the slowest side state and the between-point refinement, on made-up figures."""
+import dataclasses
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -43,6 +44,40 @@ def test_refine_adds_points_just_past_half_the_bound(work, step, grows):
         assert w["slews"] == [1e-6, 2e-6, 3e-6] and w["loads"] == [1e-15, 3e-15, 5e-15]
     else:
         assert w["slews"] == [1e-6, 3e-6] and list(w["checked"].values())[0] < 0.5
+
+
+def capped_grid(errors):
+    """Three slews and two loads on a plane; the centres of the two slew intervals are off by `errors`."""
+    slews, loads = [1e-6, 3e-6, 5e-6], [1e-15, 5e-15]
+    done = {(s, c, 0): (plane(s, c), 0.5 * plane(s, c), 1e-15) for s in slews for c in loads}
+    for (low, high), step in zip(((1e-6, 3e-6), (3e-6, 5e-6)), errors):
+        centre = ((low + high) / 2, 3e-15)
+        done[(*centre, 0)] = (plane(*centre) * (1 + step), 0.5 * plane(*centre), 1e-15)
+    return {"arc": arc(), "out": "rise", "slews": slews, "loads": loads, "done": done, "checked": {}}
+
+
+@pytest.mark.parametrize("errors, kept", [((0.08, 0.04), 2e-6), ((0.04, 0.08), 4e-6)])
+def test_refine_at_the_cap_keeps_the_worst_centre(work, monkeypatch, errors, kept):
+    # room for one more slew: both centres miss half the bound, and only the worse one's slew joins
+    monkeypatch.setattr(work, "config", dataclasses.replace(work.config, max_index=4))
+    w = capped_grid(errors)
+    assert work._refine(w, last=False) is True
+    assert w["slews"] == sorted([1e-6, 3e-6, 5e-6, kept]) and w["loads"] == [1e-15, 3e-15, 5e-15]
+    assert w["capped"] == {"slews"}
+
+
+def test_refine_under_the_cap_takes_every_missed_centre(work):
+    w = capped_grid((0.08, 0.04))
+    assert work._refine(w, last=False) is True
+    assert w["slews"] == [1e-6, 2e-6, 3e-6, 4e-6, 5e-6] and "capped" not in w
+
+
+def test_a_table_with_both_axes_full_stops_at_the_cap(work, monkeypatch):
+    monkeypatch.setattr(work, "config", dataclasses.replace(work.config, max_index=3))
+    w = grid([1e-6, 3e-6, 5e-6], [1e-15, 5e-15, 9e-15], plane, 0.08)
+    assert work._refine(w, last=False) is False
+    table = work._table(w)
+    assert table.capped == ["loads", "slews"] and table.worst_centre > 1
 
 
 def test_refine_on_the_last_round_records_and_adds_nothing(work):

@@ -148,8 +148,10 @@ def test_signoff_report_without_arcs_fails():
 
 
 def grid_summary():
-    table = {"slews": [1e-6] * 13, "loads": [1e-15, 2e-15], "worst_centre": 0.8, "worst_centre_text": ""}
-    small = {"slews": [1e-6] * 7, "loads": [1e-15] * 7, "worst_centre": 0.2, "worst_centre_text": ""}
+    table = {"slews": [1e-6] * 13, "loads": [1e-15, 2e-15], "worst_centre": 0.8, "worst_centre_text": "",
+             "capped": ["slews"]}
+    # at the cap's size, but it wanted no more points
+    small = {"slews": [1e-6] * 13, "loads": [1e-15] * 7, "worst_centre": 0.2, "worst_centre_text": "", "capped": []}
     cell = {"capacitance_f": {"A": {"rise": 1e-15, "fall": 2e-15}}, "max_capacitance_f": {"Y": 1e-13},
             "tables": {"A_Y/rise": table, "A_Y/fall": small}}
     return {"run": "r1", "config": "config/ci.toml", "corners": {
@@ -158,14 +160,28 @@ def grid_summary():
         "tt_025C_0v40": {"failed": "the ranges need every cell"}}}
 
 
-def test_grid_report_lists_tables_at_the_cap_and_failed_corners():
+def test_grid_report_lists_tables_stopped_at_the_cap_and_failed_corners():
     text = report.grids_markdown(grid_summary(), 13)
-    capped = text.split("reached the cap of 13")[1]
-    assert "| tt_025C_0v30 | inv_1 | A_Y/rise | 13 by 2 | 0.80 |" in capped
+    capped = text.split("than the cap of 13")[1]
+    assert "| tt_025C_0v30 | inv_1 | A_Y/rise | 13 by 2 | slews | 0.80 |" in capped
     assert "A_Y/fall" not in capped
     assert "| tt_025C_0v40 | no library: the ranges need every cell |" in text
     assert "0.0049 to 0.00495" in text
-    assert "None." in report.grids_markdown(grid_summary(), 14)
+    data = grid_summary()
+    data["corners"]["tt_025C_0v30"]["cells"]["sky130_fd_sc_hd__inv_1"]["tables"]["A_Y/rise"]["capped"] = []
+    assert "None." in report.grids_markdown(data, 13)
+
+
+@pytest.mark.parametrize("capped", [None, "slews"])
+def test_grid_report_refuses_a_table_without_its_cap_record(capped):
+    data = grid_summary()
+    table = data["corners"]["tt_025C_0v30"]["cells"]["sky130_fd_sc_hd__inv_1"]["tables"]["A_Y/rise"]
+    if capped is None:
+        del table["capped"]
+    else:
+        table["capped"] = capped
+    with pytest.raises(report.CostError):
+        report.grids_markdown(data, 13)
 
 
 def test_a_left_out_latch_constraint_needs_a_row_and_goes_stale_once_written():
