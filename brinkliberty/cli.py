@@ -26,6 +26,22 @@ class RunError(Exception):
     pass
 
 
+def settings_line(config, corner):
+    """The banner's line on the corner's slew thresholds and Vshape, and where they come from."""
+    thresholds = " and ".join(f"{corner.thresholds[edge][0]:g} to {corner.thresholds[edge][1]:g}% {word}"
+                              for edge, word in (("fall", "falling"), ("rise", "rising")))
+    vshape = " and ".join(f"{corner.vshape[edge] * 1e3:g} mV {word}"
+                          for edge, word in (("fall", "falling"), ("rise", "rising")))
+    if config.chain is None:
+        return (f"Slew thresholds {thresholds} and the driver's Vshape of {vshape} are as {config.path} holds "
+                f"them, with no chain fit or sweep behind them.")
+    if corner.name in config.chain.sweep_corners:
+        return (f"Slew thresholds {thresholds} come from the committed extraction-point sweep of the chain, and "
+                f"the driver's Vshape of {vshape} from its committed Vshape fit ({config.path}).")
+    return (f"Slew thresholds {thresholds} are the kit's, and the driver's Vshape of {vshape} comes from the "
+            f"committed Vshape fit of the chain ({config.path}).")
+
+
 def write_libraries(work, config, run_id, libraries, folder, partial=None):
     """{corner: path} of one Liberty file per corner under folder, from the results as they stand."""
     header = work.kit.header()
@@ -38,7 +54,7 @@ def write_libraries(work, config, run_id, libraries, folder, partial=None):
                   f"{kit.EXTRACTED}/CELL.spice.",
                   f"Kit files read: {work.kit.verilog.name}, {work.kit.lef.name}, header conventions and "
                   f"max_capacitance of {work.kit.typical_lib.name}.",
-                  "Vshape is the reference's starting value, not yet fitted on sky130."]
+                  settings_line(config, lib["corner"])]
         if partial:
             banner.insert(2, partial)
         writer = liberty.Writer(header, lib["corner"], lib["slews"], lib["max_transition"], lib["drivers"], banner)

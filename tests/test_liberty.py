@@ -112,6 +112,22 @@ def test_written_library_reads_back(corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_written_library_banner_gives_its_thresholds_and_vshape(corner):
+    import dataclasses
+    import json
+
+    from brinkliberty import cli
+
+    path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
+    # the configuration as the run named it
+    named = json.loads((ROOT / "build" / "lib" / "summary.json").read_text())["config"]
+    config = dataclasses.replace(load_config(ROOT / named, ROOT), path=named)
+    head = path.read_text().split("library (", 1)[0]
+    assert f"/* {cli.settings_line(config, [c for c in config.corners if c.name == corner][0])} */" in head
+    assert "not yet fitted" not in head
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_driver_table_slews_equal_their_index(corner):
     # the slew between the library's own thresholds, read back from its table, equals each row's index
     path = ROOT / "build" / "lib" / corner / f"brinkliberty_sky130_fd_sc_hd__{corner}.lib"
