@@ -254,8 +254,8 @@ def stage_rows(stages):
 
 def centre_rows(summary, where="summary.json", left_out=None):
     """Rows of the characteriser's between-point checks: every interval centre of the last round, table less
-    direct run, for delay and transition. A table without its centres raises. The centres of a table that the
-    library leaves out are counted into left_out, {table: centres}, and not returned."""
+    direct run, for delay and transition. A table without its centres raises. The centres of a table whose cell
+    the library leaves out are counted into left_out, {table: centres}, and not returned."""
     rows = []
     for corner, data in summary.get("corners", {}).items():
         for cell, result in data.get("cells", {}).items():
@@ -264,7 +264,7 @@ def centre_rows(summary, where="summary.json", left_out=None):
                 arc, _, edge = key.rpartition("/")
                 if edge not in EDGES or "centres" not in table:
                     raise AccuracyError(f"{where}: table {cell} {key} at {corner} has no centres or no edge")
-                if key in result.get("left_out", {}):
+                if result.get("failures"):
                     if left_out is not None:
                         left_out[f"{short} {key} at {corner}"] = len(table["centres"])
                     continue
@@ -474,7 +474,7 @@ def main_markdown(root=".", stages=None, folder=None, stage_source=None):
     dropped = {}
     rows += centre_rows(summary, str(SUMMARY), dropped)
     left_out += [(f"between-point checks of {table}", count,
-                  "the table is left out of the library (reports/grids.md, reports/latch.md)")
+                  "its cell is left out of the library (reports/grids.md, reports/latch.md)")
                  for table, count in sorted(dropped.items())]
     left_out += [(f"between-point checks of {table}", count, "each centre is a band of the error over the "
                   "constraint's bound, decided by runs about the reading, not a number (reports/latch.md)")

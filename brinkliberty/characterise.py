@@ -4,12 +4,14 @@ Per corner, every cell first gets a DC job (truth table and leakage per state) a
 capacitance, and delay and slew from a fast edge at loads up to the kit's max_capacitance). A ranges phase
 then finds max_transition as a fixed point over every cell of the configuration, and with it the corner's
 slew index and each cell's load index. Each arc and output edge then runs its grid, and a between-point
-check at every interval centre adds index points until bilinear reading agrees with a direct run.
+check at every interval centre adds index points until bilinear reading agrees with a direct run. An input
+pin whose delay passes through zero along the slew index stops at a max_transition of its own.
 """
 import itertools
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -125,6 +127,63 @@ def band_text(low, high):
     return f"{low:g} to {high:g}"
 
 
+def centre_of(slews, loads, i, j):
+    return ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+
+
+def needs_limit(table):
+    """True when a table's delay changes sign, or an interval centre misses the whole arc bound."""
+    delay = np.asarray(table.delay)
+    return max(table.checked.values(), default=0.0) > 1.0 or bool(np.any(delay > 0) and np.any(delay <= 0))
+
+
+def stops_cleanly(table, limit):
+    """True when a table can stop at slew `limit`: at least one index slew lies below it, every row up to it
+    holds positive delays, and every interval centre between those rows was checked within the arc bound. A
+    limit that the index lacks leaves its last interval unchecked, so it holds only once that row is run."""
+    kept = [i for i, slew in enumerate(table.slews) if slew <= limit]
+    if not any(table.slews[i] < limit for i in kept):
+        return False
+    if not np.all(np.asarray(table.delay)[kept] > 0):
+        return False
+    for i in kept[:-1]:
+        for j in range(len(table.loads) - 1):
+            if not table.checked.get(centre_of(table.slews, table.loads, i, j), np.inf) <= 1.0:
+                return False
+    return True
+
+
+def pin_limit(tables):
+    """The largest slew of any of a pin's tables at which every one of them stops cleanly, or None."""
+    for limit in sorted({slew for table in tables for slew in table.slews}, reverse=True):
+        if all(stops_cleanly(table, limit) for table in tables):
+            return limit
+    return None
+
+
+def limit_reason(name, table, limit):
+    """Why a table stops at `limit`, in words: where its delay turns, and its worst centre of the intervals that
+    reach past the limit where that misses the arc bound."""
+    delay = np.asarray(table.delay)
+    words = []
+    turned = [(i, j) for i in range(delay.shape[0]) for j in range(delay.shape[1]) if delay[i, j] <= 0]
+    if turned and np.any(delay > 0):
+        i, j = turned[0]
+        words.append(f"delay {delay[i, j]:.4g} s at slew {table.slews[i]:.4g} s, load {table.loads[j]:.4g} F")
+    # the intervals that reach past the limit
+    above = []
+    for i, j in itertools.product(range(len(table.slews) - 1), range(len(table.loads) - 1)):
+        centre = centre_of(table.slews, table.loads, i, j)
+        worst = table.checked.get(centre, 0.0)
+        if table.slews[i + 1] > limit and not worst <= 1.0:
+            above.append((worst, centre))
+    if above:
+        worst, centre = max(above)
+        words.append(f"worst between-point error {worst:.2f} of the arc bound at slew {centre[0]:.4g} s, "
+                     f"load {centre[1]:.4g} F")
+    return f"{name}: {'; '.join(words) or 'within the bound'}"
+
+
 def phase(text, cells):
     print(f"== {text} ({cells} cell-corners)", file=sys.stderr, flush=True)
 
@@ -159,7 +218,7 @@ class CellResult:
     max_capacitance: dict = field(default_factory=dict)   # output pin: farads, the kit's
     loads: dict = field(default_factory=dict)             # output pin: load index
     failures: list = field(default_factory=list)
-    left_out: dict = field(default_factory=dict)      # (arc name, out edge): reason
+    pin_limits: dict = field(default_factory=dict)    # input pin: (its own max_transition in s, why)
     left_out_power: dict = field(default_factory=dict)   # (arc name, out edge): reason
     points: int = 0
     constraints: dict = field(default_factory=dict)   # (kind, data edge): ConstraintTable, for a latch
@@ -432,21 +491,79 @@ class Characteriser:
                 break
             self._simulate(corner, grids, _grid_points)
 
-        # tables, and those still missing at a centre left out
+        self._limit_pins(corner, grids)
         for grid in grids:
             result = grid["result"]
             if grid.get("failed"):
                 result.failures.append(grid["failed"])
                 continue
-            table = self._table(grid)
-            result.tables[(grid["arc"].name, grid["out"])] = table
-            if table.worst_centre > 1.0:
-                result.left_out[(grid["arc"].name, grid["out"])] = table.worst_centre_text
+            result.tables[(grid["arc"].name, grid["out"])] = self._table(grid)
+
+    def _view(self, grid):
+        """The grid's slews, loads, delay of the slowest side state, and centre errors over the arc bound."""
+        delay = np.array([[self._figure(grid, slew, load)[0] for load in grid["loads"]] for slew in grid["slews"]])
+        return SimpleNamespace(slews=list(grid["slews"]), loads=list(grid["loads"]), delay=delay,
+                               checked=dict(grid["checked"]))
+
+    def _limit_pins(self, corner, grids):
+        """Stops the tables of an input pin whose delay passes through zero, or that still miss between points,
+        at the largest slew where all of them stop cleanly; that slew becomes the pin's own max_transition.
+
+        A table whose index lacks the chosen slew is run there and its new centres checked; if one of them
+        misses, the next lower slew is tried. A pin with no such slew fails its cell, which is then left out
+        of the library rather than written with an arc missing.
+        """
+        pins = {}
+        for grid in grids:
+            pins.setdefault((id(grid["result"]), grid["arc"].related), []).append(grid)
+        todo = []
+        for group in pins.values():
+            if any(grid.get("failed") for grid in group):
+                continue
+            views = [self._view(grid) for grid in group]
+            if any(needs_limit(view) for view in views):
+                for grid, view in zip(group, views):
+                    grid["before"] = view
+                todo.append(group)
+
+        while todo:
+            # the largest slew that every table's points allow, with the rows above it dropped
+            running = []
+            for group in todo:
+                result, pin = group[0]["result"], group[0]["arc"].related
+                limit = pin_limit([self._view(grid) for grid in group])
+                if limit is None:
+                    reasons = [limit_reason(f"{grid['arc'].name}/{grid['out']}", grid["before"], -np.inf)
+                               for grid in group if needs_limit(grid["before"])]
+                    result.failures.append(f"{pin}: no slew of its index leaves every table of the pin positive in "
+                                           f"delay and within the arc bound between points; {'; '.join(reasons)}")
+                    continue
+                for grid in group:
+                    grid["slews"] = [slew for slew in grid["slews"] if slew < limit] + [limit]
+                    grid["checked"], grid["signed"], grid["limit"] = {}, {}, limit
+                running.append(group)
+
+            # rows the tables lacked, and every centre below the limit checked again
+            every = [grid for group in running for grid in group]
+            self._simulate(corner, every, _grid_points)
+            self._simulate(corner, every, self._centres)
+            todo = []
+            for group in running:
+                if any(grid.get("failed") for grid in group):
+                    continue
+                for grid in group:
+                    self._refine(grid, last=True)
+                limit = group[0]["limit"]
+                if not all(stops_cleanly(self._view(grid), limit) for grid in group):
+                    todo.append(group)
+                    continue
+                reasons = [limit_reason(f"{grid['arc'].name}/{grid['out']}", grid["before"], limit)
+                           for grid in group if needs_limit(grid["before"])]
+                group[0]["result"].pin_limits[group[0]["arc"].related] = (limit, "; ".join(reasons))
 
     def _centres(self, grid):
         slews, loads = grid["slews"], grid["loads"]
-        centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                   for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        centres = [centre_of(slews, loads, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return [centre for centre in centres if centre not in grid["checked"]]
 
     def _simulate(self, corner, grids, wanted):
@@ -517,7 +634,7 @@ class Characteriser:
         # each centre against the tables
         missed = []
         for i, j in itertools.product(range(len(slews) - 1), range(len(loads) - 1)):
-            centre = ((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+            centre = centre_of(slews, loads, i, j)
             if (*centre, 0) not in grid["done"]:
                 continue
             direct = self._figure(grid, *centre)

@@ -102,7 +102,8 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
             "ranges": lib["ranges"].data(),
             "cells": {r.cell.name: {
                 "failures": r.failures,
-                "left_out": {f"{arc}/{edge}": why for (arc, edge), why in r.left_out.items()},
+                "pin_limits": {pin: {"max_transition_s": limit, "reason": why}
+                               for pin, (limit, why) in r.pin_limits.items()},
                 "left_out_power": {f"{arc}/{edge}": why for (arc, edge), why in r.left_out_power.items()},
                 "points": r.points,
                 "capacitance_f": r.capacitance,

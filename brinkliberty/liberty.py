@@ -107,7 +107,9 @@ class Writer:
         self.emit(3, f"fall_capacitance : {number(capacitance['fall'] * PF)};")
         if enable:
             self.emit(3, f'isolation_cell_{"enable" if pin == enable else "data"}_pin : "true";')
-        self.emit(3, f"max_transition : {number(self.max_transition * NS)};")
+        # a pin whose tables stop short of the library's slew index has a limit of its own
+        limit = result.pin_limits[pin][0] if pin in result.pin_limits else self.max_transition
+        self.emit(3, f"max_transition : {number(limit * NS)};")
         self.emit(3, f'related_ground_pin : "{GROUND}";')
         self.emit(3, f'related_power_pin : "{primary_supply(cell)}";')
         self.emit(3, f"rise_capacitance : {number(capacitance['rise'] * PF)};")
@@ -162,8 +164,7 @@ class Writer:
 
     def output_pin(self, result, pin):
         cell, supply = result.cell, primary_supply(result.cell)
-        arcs = [arc for arc in result.arcs if arc.pin == pin and not any(
-            (arc.name, edge) in result.left_out for edge in ("rise", "fall"))]
+        arcs = [arc for arc in result.arcs if arc.pin == pin]
         self.emit(2, f'pin ("{pin}") {{')
         self.emit(3, 'direction : "output";')
         self.emit(3, f'function : "{liberty_function(cell.functions[pin])}";')
@@ -306,27 +307,56 @@ class Writer:
 
 
 def closure_misses(text, tolerance):
-    """[(cell, table, worst value, max_transition)] for every transition table of a Liberty text with a value past
-    the library's default_max_transition times one plus the tolerance, so an output slew outside every slew index."""
+    """[(cell, where, slew, limit)] for every output slew of a Liberty text that lies outside a slew index it may
+    meet: past the library's default_max_transition times one plus the tolerance, or, while within an input
+    pin's own max_transition, past the last index slew of that pin's tables times one plus the tolerance."""
     from liberty.parser import parse_liberty
 
     library = parse_liberty(text)
     limit = float(library["default_max_transition"])
     if not limit > 0:
         raise ValueError(f"default_max_transition {limit} is not positive")
-    misses, tables = [], 0
+
+    # every output slew, and each input pin's own limit and the end of its index
+    misses, slews, ends = [], [], []
     for cell in library.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        tops = {}
         for pin in cell.get_groups("pin"):
+            for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                if group["related_pin"] is None:
+                    continue
+                related = str(group["related_pin"]).strip('"')
+                for table in group.groups:
+                    if table["index_1"] is not None:
+                        tops[related] = min(tops.get(related, np.inf), float(np.max(table.get_array("index_1"))))
             for timing in pin.get_groups("timing"):
                 for edge in ("rise", "fall"):
                     for table in timing.get_groups(f"{edge}_transition"):
-                        tables += 1
-                        worst = float(np.max(table.get_array("values")))
+                        values = np.asarray(table.get_array("values"), dtype=float)
+                        slews.append(values.ravel())
+                        worst = float(np.max(values))
                         if worst > limit * (1 + tolerance):
-                            misses.append((str(cell.args[0]).strip('"'), f"{pin.args[0]}/{timing['related_pin']}/{edge}",
-                                           worst, limit))
-    if not tables:
+                            misses.append((name, f"{pin.args[0]}/{timing['related_pin']}/{edge}", worst, limit))
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != "input":
+                continue
+            own = limit if pin["max_transition"] is None else float(pin["max_transition"])
+            where = str(pin.args[0]).strip('"')
+            if not own > 0:
+                raise ValueError(f"{name} pin {where}: max_transition {own} is not positive")
+            if where not in tops:
+                raise ValueError(f"{name} pin {where}: no table is related to it")
+            ends.append((name, where, own, tops[where]))
+    if not slews:
         raise ValueError("the library holds no transition table")
+
+    # an output slew that a pin allows must lie inside its index
+    every = np.concatenate(slews)
+    for name, where, own, top in ends:
+        allowed = every[(every <= own) & (every > top * (1 + tolerance))]
+        if allowed.size:
+            misses.append((name, f"{where} index", float(np.max(allowed)), top))
     return misses
 
 

@@ -52,8 +52,6 @@ def left_out_items(summary, name="brinkliberty"):
         for cell, found in data["cells"].items():
             if found["failures"]:
                 needed.append((f"{name}:liberty:{cell}/{corner}/present", found["failures"][0]))
-            for arc, why in found["left_out"].items():
-                needed.append((f"arc:{cell}/{corner}/{arc}", why))
             for table, why in found.get("left_out_power", {}).items():
                 needed.append((f"second:{corner}/{cell}/{table}_power", why))
             for kind, why in found.get("left_out_constraints", {}).items():
@@ -66,7 +64,8 @@ def unlisted(needed, rows):
     return [(key, why) for key, why in needed if key not in keys]
 
 
-# rows of these kinds are written for what a run left out, so a row that a run no longer needs must go
+# rows of these kinds are written for what a run left out, so a row that a run no longer needs must go; a run
+# leaves out no single arc now, so any arc row is stale
 RUN_KINDS = ("arc:", "second:", "constraint:")
 
 

@@ -199,6 +199,18 @@ def grids_markdown(summary, max_index):
                 if axes:
                     capped.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {name} | {size[0]} by "
                                   f"{size[1]} | {', '.join(axes)} | {table['worst_centre']:.2f} |")
+    limited = []
+    for corner, data in summary["corners"].items():
+        for cell, found in data.get("cells", {}).items():
+            if not isinstance(found.get("pin_limits"), dict):
+                raise CostError(f"{cell} at {corner} does not say which input pins have a max_transition of their own")
+            for pin, limit in sorted(found["pin_limits"].items()):
+                limited.append(f"| {corner} | {cell.removeprefix('sky130_fd_sc_hd__')} | {pin} | "
+                               f"{limit['max_transition_s']:.4g} | {limit['reason']} |")
+    lines += ["", "Input pins whose tables stop at a max_transition of their own, below the corner's, because their "
+              "delay passes through zero or their tables miss between points above it:", ""]
+    lines += (["| corner | cell | pin | max_transition (s) | what lies above it |", "|---|---|---|---|---|"] + limited
+              if limited else ["None."])
     lines += ["", f"Tables whose between-point check wanted more points than the cap of {max_index} an axis allows, "
               "with the axes that stopped there and their remaining worst centre:", ""]
     lines += (["| corner | cell | table | slews by loads | stopped at the cap | worst centre / bound |",

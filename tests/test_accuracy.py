@@ -248,9 +248,9 @@ def test_a_table_without_centres_raises():
         accuracy.centre_rows(summary)
 
 
-def test_centres_of_a_left_out_table_are_counted_apart():
+def test_centres_of_a_left_out_cell_are_counted_apart():
     summary = centre_summary([[1.5e-6, 2e-15, -142.0, 0.5], [2.5e-6, 3e-15, 1.0, 0.5]])
-    summary["corners"]["tt_025C_0v40"]["cells"]["cellA"]["left_out"] = {"A_X/rise": "worst centre 28 times the bound"}
+    summary["corners"]["tt_025C_0v40"]["cells"]["cellA"]["failures"] = ["A: worst centre 28 times the bound"]
     dropped = {}
     assert accuracy.centre_rows(summary, left_out=dropped) == []
     assert dropped == {"cellA A_X/rise at tt_025C_0v40": 2}

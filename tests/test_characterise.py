@@ -290,3 +290,160 @@ def test_a_missing_guarded_table_raises():
                                                (1.0, np.inf, "1 or more")])
 def test_a_band_reads_in_words(low, high, wanted):
     assert characterise.band_text(low, high) == wanted
+
+
+# an input pin's own max_transition, where its delay passes through zero or its tables miss between points
+
+LOADS = [1e-15, 1e-14]
+
+
+def table(slews, delay, checked=None, loads=LOADS):
+    """A table of delay(slew, load) on the index, every centre checked at `checked` of the bound (0.3 unless
+    given as {interval number: error})."""
+    checked = checked or {}
+    errors = {characterise.centre_of(slews, loads, i, j): checked.get(i, 0.3)
+              for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
+    return SimpleNamespace(slews=list(slews), loads=list(loads),
+                           delay=np.array([[delay(s, c) for c in loads] for s in slews]), checked=errors)
+
+
+def falling_through(zero):
+    """A delay that falls through zero at slew `zero` at every load."""
+    return lambda s, c: 2e-4 * (1 + c / 1e-14) * (1 - s / zero)
+
+
+SLEWS = [1e-4, 2e-4, 4e-4, 8e-4]
+
+
+@pytest.mark.parametrize("zero, limit", [(4e-4 * 1.001, 4e-4), (4e-4 * 0.999, 2e-4), (8e-4 * 0.999, 4e-4)])
+def test_the_limit_is_the_last_index_slew_below_the_crossing(zero, limit):
+    # a crossing just past an index slew keeps that slew; one just short of it ends at the slew below
+    found = table(SLEWS, falling_through(zero))
+    assert characterise.needs_limit(found)
+    assert characterise.pin_limit([found]) == limit
+
+
+@pytest.mark.parametrize("error, limit", [(1.0, 8e-4), (1.001, 4e-4)])
+def test_a_centre_just_past_the_bound_ends_the_index_below_it(error, limit):
+    found = table(SLEWS, lambda s, c: 1e-4 + s, {2: error})
+    assert characterise.needs_limit(found) is (error > 1.0)
+    assert characterise.pin_limit([found]) == limit
+
+
+def test_a_table_that_passes_and_keeps_its_sign_needs_no_limit():
+    assert not characterise.needs_limit(table(SLEWS, lambda s, c: 1e-4 + s))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_pin_limit_holds_for_every_table_of_the_pin(order):
+    # the falling table crosses zero past 6e-4 and the rising one misses past 2e-4: the lower of the two ends wins
+    fall = table([1e-4, 2e-4, 4e-4, 6e-4, 8e-4], falling_through(7e-4))
+    rise = table(SLEWS, lambda s, c: 1e-4 + s, {1: 2.0})
+    assert characterise.pin_limit([fall, rise] if order == 0 else [rise, fall]) == 2e-4
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_slew_that_another_table_lacks_may_be_the_limit(order):
+    # the rising table has no row at 6e-4, so it holds only once that row is run
+    fall = table([1e-4, 2e-4, 4e-4, 6e-4, 8e-4], falling_through(7e-4))
+    rise = table(SLEWS, lambda s, c: 1e-4 + s)
+    assert characterise.pin_limit([fall, rise] if order == 0 else [rise, fall]) == 6e-4
+    assert characterise.stops_cleanly(rise, 6e-4) and characterise.stops_cleanly(fall, 6e-4)
+    assert not characterise.stops_cleanly(fall, 8e-4)
+
+
+@pytest.mark.parametrize("zero", [1.5e-4, 0.5e-4])
+def test_no_limit_when_fewer_than_two_slews_would_stay(zero):
+    assert characterise.pin_limit([table(SLEWS, falling_through(zero))]) is None
+
+
+def test_a_centre_that_was_never_checked_or_a_garbled_figure_is_no_clean_end():
+    found = table(SLEWS, lambda s, c: 1e-4 + s)
+    del found.checked[characterise.centre_of(SLEWS, LOADS, 0, 0)]
+    assert not characterise.stops_cleanly(found, 2e-4)
+    found = table(SLEWS, lambda s, c: 1e-4 + s, {0: float("nan")})
+    assert not characterise.stops_cleanly(found, 2e-4)
+    found = table(SLEWS, lambda s, c: float("nan") if s == 2e-4 else 1e-4)
+    assert not characterise.stops_cleanly(found, 2e-4)
+
+
+def pin_grids(fall, rise, fall_slews, rise_slews):
+    """Both output edges of one input pin, their points and centres made by the delay functions fall and rise."""
+    result = SimpleNamespace(failures=[], pin_limits={}, cell=SimpleNamespace(name="cell"))
+    made = []
+    for out, slews in (("fall", fall_slews), ("rise", rise_slews)):
+        made.append({"result": result, "arc": arc(), "out": out, "slews": list(slews), "loads": list(LOADS),
+                     "done": {}, "checked": {}})
+    return result, made
+
+
+def fake_simulate(work, monkeypatch, delays):
+    def simulate(corner, grids, wanted):
+        for grid in grids:
+            for slew, load in wanted(grid):
+                grid["done"][(slew, load, 0)] = (delays[grid["out"]](slew, load), 1e-6, 1e-15)
+    monkeypatch.setattr(work, "_simulate", simulate)
+
+
+def refined(work, grids):
+    work._simulate(None, grids, characterise._grid_points)
+    work._simulate(None, grids, work._centres)
+    for grid in grids:
+        work._refine(grid, last=True)
+
+
+def bump(s, c):
+    """A rising delay with a narrow bump at 1.75e-4, which a centre there sees and the rows around it do not."""
+    return 1e-4 + 0.1 * s + 1e-4 * np.exp(-((s - 1.75e-4) / 1e-5) ** 2)
+
+
+@pytest.mark.parametrize("rise, limit, rise_slews", [
+    (lambda s, c: 1e-4 + 0.1 * s, 2.5e-4, [1e-5, 1e-4, 2.5e-4]),
+    # the rising table's run at 2.5e-4 finds the bump at its new centre, so the next lower slew is tried
+    (bump, 2e-4, [1e-5, 1e-4, 2e-4]),
+])
+def test_the_pin_stops_at_a_slew_every_table_is_run_at(work, monkeypatch, rise, limit, rise_slews):
+    delays = {"fall": lambda s, c: 3e-4 - s + 1e9 * c * 1e-4, "rise": rise}
+    fake_simulate(work, monkeypatch, delays)
+    result, grids = pin_grids(*delays.values(), [1e-5, 1e-4, 2e-4, 2.5e-4, 4e-4, 1e-3], [1e-5, 1e-4, 4e-4, 1e-3])
+    refined(work, grids)
+    work._limit_pins(None, grids)
+    assert result.failures == []
+    assert result.pin_limits["A"] == (limit, "A_Y/fall: delay -0.0001 s at slew 0.0004 s, load 1e-15 F")
+    assert grids[0]["slews"] == [s for s in [1e-5, 1e-4, 2e-4, 2.5e-4] if s <= limit]
+    assert grids[1]["slews"] == rise_slews
+    tables = [work._table(grid) for grid in grids]
+    assert all(t.worst_centre <= 1.0 and t.delay.shape == (len(t.slews), len(LOADS)) for t in tables)
+    assert all(np.all(t.delay > 0) and t.slews[-1] == limit for t in tables)
+
+
+def test_a_limit_set_by_a_miss_gives_the_worst_centre_above_it(work, monkeypatch):
+    # the rising table's bump lies above 2e-4 on its own index, so its centre there misses before any cut
+    delays = {"fall": lambda s, c: 1e-4 + s, "rise": bump}
+    fake_simulate(work, monkeypatch, delays)
+    result, grids = pin_grids(*delays.values(), [1e-5, 1e-4, 2e-4, 2.5e-4], [1e-5, 1e-4, 2.5e-4])
+    refined(work, grids)
+    work._limit_pins(None, grids)
+    limit, why = result.pin_limits["A"]
+    assert limit == 2e-4 and why.startswith("A_Y/rise: worst between-point error ")
+    assert "of the arc bound at slew 0.000175 s, load 5.5e-15 F" in why
+
+
+def test_a_pin_with_no_clean_end_fails_its_cell(work, monkeypatch):
+    delays = {"fall": lambda s, c: 5e-5 - s, "rise": lambda s, c: 1e-4 + 0.1 * s}
+    fake_simulate(work, monkeypatch, delays)
+    result, grids = pin_grids(*delays.values(), [1e-5, 1e-4, 1e-3], [1e-5, 1e-4, 1e-3])
+    refined(work, grids)
+    work._limit_pins(None, grids)
+    assert result.pin_limits == {}
+    assert len(result.failures) == 1 and result.failures[0].startswith("A: no slew of its index")
+    assert "A_Y/fall: delay -5e-05 s at slew 0.0001 s" in result.failures[0]
+
+
+def test_a_pin_whose_tables_pass_keeps_the_library_index(work, monkeypatch):
+    delays = {"fall": lambda s, c: 1e-4 + s, "rise": lambda s, c: 1e-4 + 0.1 * s}
+    fake_simulate(work, monkeypatch, delays)
+    result, grids = pin_grids(*delays.values(), [1e-5, 1e-4, 1e-3], [1e-5, 1e-4, 1e-3])
+    refined(work, grids)
+    work._limit_pins(None, grids)
+    assert result.pin_limits == {} and result.failures == [] and grids[0]["slews"] == [1e-5, 1e-4, 1e-3]

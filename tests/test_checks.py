@@ -47,16 +47,23 @@ def test_garbled_row_fails(tmp_path, line):
         pending.read(write(tmp_path, CLEAN + line + "\n"))
 
 
-def summary(failures=(), left_out=None):
-    return {"corners": {"tt_025C_0v30": {"cells": {"cellA": {"failures": list(failures), "left_out": left_out or {}}}}}}
+def summary(failures=()):
+    return {"corners": {"tt_025C_0v30": {"cells": {"cellA": {"failures": list(failures)}}}}}
 
 
-def test_left_out_cell_and_arc_need_rows():
-    needed = pending.left_out_items(summary(["probe: unset"], {"A_Y/fall": "worst 1.2 of the bound"}))
-    assert [key for key, _ in needed] == ["brinkliberty:liberty:cellA/tt_025C_0v30/present", "arc:cellA/tt_025C_0v30/A_Y/fall"]
-    rows = [("brinkliberty:liberty:cellA/tt_025C_0v30/present", "left out, probe unset")]
-    assert [key for key, _ in pending.unlisted(needed, rows)] == ["arc:cellA/tt_025C_0v30/A_Y/fall"]
+def test_a_left_out_cell_needs_a_row():
+    needed = pending.left_out_items(summary(["A: no slew of its index leaves every table of the pin positive"]))
+    assert [key for key, _ in needed] == ["brinkliberty:liberty:cellA/tt_025C_0v30/present"]
+    assert pending.unlisted(needed, []) == needed
+    rows = [("brinkliberty:liberty:cellA/tt_025C_0v30/present", "left out, its arc misses")]
+    assert pending.unlisted(needed, rows) == []
     assert pending.left_out_items(summary()) == []
+
+
+def test_a_row_for_a_single_arc_is_stale():
+    # a run never leaves one arc out now: its cell goes, or its pin stops at a max_transition of its own
+    assert pending.stale(pending.left_out_items(summary()), [("arc:cellA/tt_025C_0v30/A_Y/fall", "left out")]) == \
+        ["arc:cellA/tt_025C_0v30/A_Y/fall"]
 
 
 def test_a_failed_corner_and_a_left_out_power_table_need_rows():
@@ -153,7 +160,7 @@ def grid_summary():
     # at the cap's size, but it wanted no more points
     small = {"slews": [1e-6] * 13, "loads": [1e-15] * 7, "worst_centre": 0.2, "worst_centre_text": "", "capped": []}
     cell = {"capacitance_f": {"A": {"rise": 1e-15, "fall": 2e-15}}, "max_capacitance_f": {"Y": 1e-13},
-            "tables": {"A_Y/rise": table, "A_Y/fall": small}}
+            "tables": {"A_Y/rise": table, "A_Y/fall": small}, "pin_limits": {}}
     return {"run": "r1", "config": "config/ci.toml", "corners": {
         "tt_025C_0v30": {"slews_s": [1e-6, 5e-3], "max_transition_s": 5e-3, "ranges": {"rounds_s": [[4.9e-3, 4.95e-3]]},
                          "cells": {"sky130_fd_sc_hd__inv_1": cell}},
@@ -170,6 +177,22 @@ def test_grid_report_lists_tables_stopped_at_the_cap_and_failed_corners():
     data = grid_summary()
     data["corners"]["tt_025C_0v30"]["cells"]["sky130_fd_sc_hd__inv_1"]["tables"]["A_Y/rise"]["capped"] = []
     assert "None." in report.grids_markdown(data, 13)
+
+
+def test_grid_report_lists_pins_with_a_limit_of_their_own():
+    data = grid_summary()
+    assert "above it:\n\nNone." in report.grids_markdown(data, 13)
+    data["corners"]["tt_025C_0v30"]["cells"]["sky130_fd_sc_hd__inv_1"]["pin_limits"] = {
+        "A": {"max_transition_s": 4.342e-4, "reason": "A_Y/fall: delay -1.03e-3 s at slew 1.68e-3 s"}}
+    text = report.grids_markdown(data, 13)
+    assert "| tt_025C_0v30 | inv_1 | A | 0.0004342 | A_Y/fall: delay -1.03e-3 s at slew 1.68e-3 s |" in text
+
+
+def test_grid_report_refuses_a_cell_without_its_pin_limits():
+    data = grid_summary()
+    del data["corners"]["tt_025C_0v30"]["cells"]["sky130_fd_sc_hd__inv_1"]["pin_limits"]
+    with pytest.raises(report.CostError):
+        report.grids_markdown(data, 13)
 
 
 @pytest.mark.parametrize("capped", [None, "slews"])

@@ -14,7 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_025C_0v30", "tt_025C_0v40", "tt_025C_1v80"]
 
 
-def fake_result(kit, caps, left_out_power=()):
+def fake_result(kit, caps, left_out_power=(), table_slews=None):
+    """A library of clkinvkapwr_8 whose slew index ends at its max_transition of 20 us; with table_slews, pin A's
+    tables stop at the last of them, which is its own max_transition."""
     config = load_config(ROOT / "config" / "ci.toml", ROOT)
     corner = config.corners[1]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
@@ -22,10 +24,13 @@ def fake_result(kit, caps, left_out_power=()):
     result.leakage = {"A": 2e-14, "!A": 4e-14}
     result.capacitance = {"A": caps}
     result.arcs = arcs.combinational_arcs(cell)
-    slews, loads = [1e-6, 2e-6, 4e-6], [1e-15, 3e-15]
-    grid = np.arange(6.0).reshape(3, 2)
+    slews, loads = [1e-6, 4e-6, 20e-6], [1e-15, 3e-15]
+    if table_slews:
+        result.pin_limits = {"A": (table_slews[-1], "made up")}
+    rows = table_slews or slews
+    grid = np.arange(2.0 * len(rows)).reshape(len(rows), 2)
     for edge in ("rise", "fall"):
-        result.tables[("A_Y", edge)] = characterise.Table(slews, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
+        result.tables[("A_Y", edge)] = characterise.Table(rows, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
     result.left_out_power = {key: "missed" for key in left_out_power}
     drivers = simulation.driver_waveforms(corner, slews)
     writer = liberty.Writer(kit.header(), corner, slews, 20e-6, drivers, ["test library"])
@@ -94,6 +99,16 @@ def check_templates(lib):
 def test_each_table_names_a_template_of_its_own_size(kit):
     lib, _ = fake_result(kit, {"rise": 2e-15, "fall": 2e-15})
     assert check_templates(lib) == 6
+
+
+def test_tables_stopped_at_a_pin_limit_name_templates_of_their_own_size(kit):
+    lib, writer = fake_result(kit, {"rise": 2e-15, "fall": 2e-15}, table_slews=[1e-6, 4e-6])
+    assert check_templates(lib) == 6
+    assert set(writer.templates) == {"del_1_2_2", "power_2_2"}
+    pins = {str(pin.args[0]).strip('"'): pin for pin in lib.get_groups("cell")[0].get_groups("pin")}
+    assert float(pins["A"]["max_transition"]) == pytest.approx(4000.0)
+    assert float(pins["Y"]["max_transition"]) == pytest.approx(20000.0)
+    assert float(lib["default_max_transition"]) == pytest.approx(20000.0)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -177,6 +192,42 @@ def test_closure_holds_within_its_tolerance(kit, top, misses, where):
     found = liberty.closure_misses(closure_case(kit, top, where), limits.SLEW_CLOSURE_TOLERANCE)
     assert len(found) == misses
     assert all(worst == pytest.approx(20000 * top, rel=1e-9) for _, _, worst, _ in found)
+
+
+def pin_closure_case(kit, own, slowest):
+    """The fake library with pin A's tables stopped at 12 us, its max_transition written as `own` times that, and
+    the slowest output slew at `slowest` times it."""
+    _, writer = fake_result(kit, {"rise": 2e-15, "fall": 2e-15}, table_slews=[1e-6, 4e-6, 12e-6])
+    text = "\n".join(writer.lines) + "\n"
+    # pin A's limit, and the last row of both transition tables, which hold 2000 to 12000 ns
+    assert text.count("max_transition : 12000;") == 1 and text.count('"10000, 12000");') == 2
+    text = text.replace("max_transition : 12000;", f"max_transition : {12000 * own:.8g};")
+    return re.sub(r"(fall|rise)_transition \(\"del_1_3_2\"\) \{(.*?)\}",
+                  lambda m: m.group(0).replace('"10000, 12000");', f'"10000, {12000 * slowest:.8g}");'), text, flags=re.S)
+
+
+@pytest.mark.parametrize("own, slowest, misses", [
+    (1.0, 1.0, 0),
+    # the pin allows a slew just past the end of its index and the tolerance, and an output gives one
+    (1.00101, 1.00101, 1),
+    (1.00101, 1.00099, 0),
+    # a slew past the pin's own limit is a violation that STA reports, so the pin's index need not hold it
+    (1.0, 1.00101, 0),
+])
+def test_closure_holds_each_pin_to_its_own_limit(kit, own, slowest, misses):
+    found = liberty.closure_misses(pin_closure_case(kit, own, slowest), limits.SLEW_CLOSURE_TOLERANCE)
+    assert len(found) == misses
+    assert all(where == "A index" and worst == pytest.approx(12000 * slowest) and top == pytest.approx(12000)
+               for _, where, worst, top in found)
+
+
+@pytest.mark.parametrize("old, new", [("max_transition : 12000;", "max_transition : 0;"),
+                                      ("max_transition : 12000;", "max_transition : -5;"),
+                                      ('related_pin : "A";', 'related_pin : "B";')])
+def test_closure_of_a_garbled_pin_limit_or_a_pin_without_tables_fails(kit, old, new):
+    text = pin_closure_case(kit, 1.0, 1.0).replace(old, new)
+    with pytest.raises(ValueError):
+        liberty.closure_misses(text, limits.SLEW_CLOSURE_TOLERANCE)
 
 
 @pytest.mark.parametrize("text", ["library (x) {\n default_max_transition : 1;\n}\n", "not liberty at all {"])

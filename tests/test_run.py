@@ -104,7 +104,7 @@ def test_a_partial_run_takes_the_full_run_slew_index(project, monkeypatch):
 
 def left_out_summary(failures):
     return {"run": "r", "corners": {"tt_025C_0v30": {"cells": {BUFFER: {
-        "failures": failures, "left_out": {}, "left_out_power": {}}}}}}
+        "failures": failures, "left_out_power": {}}}}}}
 
 
 def test_a_left_out_cell_fails_the_run_unless_it_has_a_row(project, capsys):
