@@ -246,7 +246,8 @@ def stage_rows(stages):
         error = stage["error_pct"]
         if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
             raise AccuracyError(f"stage error {number} has error_pct {error!r}, not a finite number")
-        rows.append({"source": f"chain, {stage['view']} view", "corner": stage["corner"], "cell": None, "arc": None,
+        source = stage.get("source") or f"chain, {stage['view']} view"
+        rows.append({"source": source, "corner": stage["corner"], "cell": None, "arc": None,
                      "arc_class": "stage", "edge": stage["edge"], "error_pct": float(error),
                      "name": f"stage {stage['stage']}", "point": None, "spread": False})
     return rows

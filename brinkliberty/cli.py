@@ -554,8 +554,20 @@ def cmd_accuracy(args):
         for number, error in enumerate(view.get("stages_pct", []), 1):
             stages.append({"corner": view["corner"], "edge": view["edge"], "view": view["view"], "stage": number,
                            "error_pct": error})
-    accuracy.main_markdown(root, stages=stages, folder=root / "build" / "reports",
-                           stage_source=f"{CHAIN / 'summary.json'} (chain run {data['run']})")
+    source = f"{CHAIN / 'summary.json'} (chain run {data['run']})"
+    fanout_summary = root / FANOUT / "summary.json"
+    if not fanout_summary.is_file():
+        raise RunError(f"{fanout_summary} is missing: run brinkliberty fanout first")
+    found = json.loads(fanout_summary.read_text())
+    for path in found["paths"]:
+        for kind, key in (("stage delay", "delays_pct"), ("stage slew", "slews_pct")):
+            for number, error in enumerate(path[key], 1):
+                stages.append({"corner": path["corner"], "edge": path["edge"], "view": "fanout", "stage": number,
+                               "error_pct": error, "source": f"fanout, {kind}"})
+        stages.append({"corner": path["corner"], "edge": path["edge"], "view": "fanout", "stage": "path",
+                       "error_pct": path["path_pct"], "source": "fanout, two-stage path"})
+    source += f", {FANOUT / 'summary.json'} (fanout run {found['run']})"
+    accuracy.main_markdown(root, stages=stages, folder=root / "build" / "reports", stage_source=source)
     return 0
 
 

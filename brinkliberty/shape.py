@@ -19,7 +19,10 @@ HIGHEST_VSHAPE_PER_VDD = 2.0
 REFERENCE_VSHAPE = {"fall": 0.026, "rise": 0.054}
 FIT_SAMPLES = 48
 GRID_POINTS = 61
-TIE = 1e-9
+# pair scores (percent) this close count as equal. Below threshold the rising pairs' scores lie within 0.03
+# points of each other (0.30 V: 40 to 50% and 30 to 50% both 4.37), and with 1e-9 the choice flipped between
+# them with the chain's own drive, so neither was ever chosen from both starts (chain run sweep-a)
+TIE = 0.05
 
 # a fitted Vshape closer than this to a bound, in ln(V), is taken as the bound
 AT_BOUND = 1e-3
@@ -230,8 +233,8 @@ def spread(errors):
 def choose_pair(scores):
     """The pair minimising the larger of |path error| and spread, from {(lower, upper): (path %, spread %)}.
 
-    Values within 1e-9 of the best count as equal. Ties go to the smaller sum of the two, then to the smaller
-    |path error|, then to the smaller pair.
+    Values within TIE (percentage points) of the best count as equal. Ties go to the smaller sum of the two,
+    then to the smaller |path error|, then to the smaller pair.
     """
     if not scores:
         raise ShapeError("no scored pair to choose from")

@@ -453,9 +453,14 @@ below threshold, where 80 to 90% of a rising edge holds most of the Miller charg
 threshold kept every path within 8.1%, its stages running 8 to 22% fast in delay with their slews 35 to 48%
 fast, so its path errors are negative throughout. We took it. With those capacitances the sweep no longer
 chose the committed extraction points at either sub-threshold corner, from both starting pairs alike: it
-chose 20 to 40% (fall) and 40 to 50% (rise) at 0.30 V, and 20 to 40% and 50 to 60% at 0.40 V, with Vshape
-53.0, 128.8, 62.4 and 213.8 mV. Those are now committed, and the libraries are made with them. The scores
-above were taken on the earlier thresholds, so the fanout study on the committed libraries, below and in
+chose 20 to 40% (fall) and 40 to 50% (rise) at 0.30 V, and 20 to 40% and 50 to 60% at 0.40 V (run
+sweep-threshold). Committed, those rising pairs were not chosen again from the committed start, which took
+30 to 50% and 40 to 60%, and those in turn gave back 40 to 50% and 50 to 60% (runs sweep-check and
+sweep-a). The two pairs of each corner score within 0.03 points of each other (4.37 and 4.37 at 0.30 V), so
+the sweep now counts scores within 0.05 points as equal and takes the smaller sum of path error and spread
+among them, which is 30 to 50% and 40 to 60% from both starts. Those are committed with Vshape 52.9 and
+126.4 mV at 0.30 V and 62.0 and 195.6 mV at 0.40 V, and the libraries are made with them. The scores above
+were taken on the earlier thresholds, so the fanout study on the committed libraries, in
 ``reports/fanout.md``, is the figure that counts.
 
 The latch takes no part in the study. OpenSTA 3.1.0 follows its D to Q arc only when a clock opens the

@@ -185,6 +185,10 @@ def test_a_broken_reference_raises(tmp_path, text):
 def test_stage_rows():
     rows = accuracy.stage_rows([{"corner": "tt_025C_0v30", "edge": "rise", "view": "sta", "stage": 2, "error_pct": -3.5}])
     assert rows[0]["error_pct"] == -3.5 and rows[0]["arc_class"] == "stage" and rows[0]["edge"] == "rise"
+    assert rows[0]["source"] == "chain, sta view"
+    named = accuracy.stage_rows([{"corner": "c", "edge": "fall", "view": "fanout", "stage": "path", "error_pct": 2.0,
+                                  "source": "fanout, two-stage path"}])
+    assert named[0]["source"] == "fanout, two-stage path"
 
 
 @pytest.mark.parametrize("stage", [

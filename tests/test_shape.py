@@ -135,8 +135,8 @@ def test_larger_of_path_error_and_spread_decides():
 
 
 def test_tie_within_tolerance_goes_to_the_smaller_sum():
-    tied = {(10, 50): (2.0, 2.0), (40, 80): (2.0 + 5e-10, 0.5)}
-    apart = {(10, 50): (2.0, 2.0), (40, 80): (2.0 + 2e-9, 0.5)}
+    tied = {(10, 50): (2.0, 2.0), (40, 80): (2.0 + 0.999 * shape.TIE, 0.5)}
+    apart = {(10, 50): (2.0, 2.0), (40, 80): (2.0 + 1.001 * shape.TIE, 0.5)}
 
     assert shape.choose_pair(tied) == (40, 80)
     assert shape.choose_pair(apart) == (10, 50)
