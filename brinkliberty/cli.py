@@ -136,6 +136,21 @@ def left_out_verdict(root, summary):
     return 1 if pending.unlisted(needed, rows) else 0
 
 
+def grid_notes(summary):
+    """Lines on the input pins that stop at a max_transition of their own and the tables that stopped at the cap."""
+    lines = []
+    for corner, data in summary["corners"].items():
+        for cell, found in data.get("cells", {}).items():
+            for pin, limit in sorted(found["pin_limits"].items()):
+                lines.append(f"max_transition of {cell}/{corner}/{pin} stops at {limit['max_transition_s']:.4g} s: "
+                             f"{limit['reason']}")
+            for name, table in sorted(found["tables"].items()):
+                if table["capped"]:
+                    lines.append(f"at the cap on its {' and '.join(table['capped'])}: {cell}/{corner}/{name}, worst "
+                                 f"centre {table['worst_centre']:.2f} of the arc bound")
+    return lines
+
+
 def set_aside(root):
     """Moves the last libraries out of build/lib, so that an interrupted run leaves none there."""
     lib, aside = Path(root) / LIB, Path(root) / ASIDE
@@ -200,6 +215,8 @@ def cmd_characterise(args):
     (runner.folder / "lib").rename(out)
     (out / "summary.json").write_text(json.dumps(summary, indent=1))
 
+    for line in grid_notes(summary):
+        print(line, file=sys.stderr)
     status = left_out_verdict(root, summary)
     print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s"
           + (f"; partial, written to {out}" if partial else ""), file=sys.stderr)

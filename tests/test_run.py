@@ -156,3 +156,12 @@ def test_the_banner_of_a_configuration_without_a_chain_claims_no_fit():
     line = cli.settings_line(config, config.corners[1])
     assert "10 to 70% falling and 40 to 80% rising" in line and "46 mV falling and 185.2 mV rising" in line
     assert "no chain fit or sweep" in line and "committed" not in line
+
+
+def test_the_run_names_pins_with_their_own_limit_and_tables_at_the_cap():
+    tables = {"A_X/fall": {"capped": ["slews"], "worst_centre": 0.73}, "A_X/rise": {"capped": [], "worst_centre": 0.2}}
+    summary = {"corners": {"tt_025C_0v30": {"cells": {BUFFER: {
+        "pin_limits": {"A": {"max_transition_s": 4.342e-4, "reason": "A_X/fall: delay -1e-05 s"}}, "tables": tables}}}}}
+    assert cli.grid_notes(summary) == [
+        f"max_transition of {BUFFER}/tt_025C_0v30/A stops at 0.0004342 s: A_X/fall: delay -1e-05 s",
+        f"at the cap on its slews: {BUFFER}/tt_025C_0v30/A_X/fall, worst centre 0.73 of the arc bound"]
