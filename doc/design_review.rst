@@ -36,7 +36,8 @@ Faults found in the plan
      - One template per table shape, named by its sizes (``del_1_8_7``, ``power_7_8``).
      - ``tests/test_tools.py`` with ``tests/cases/dr2_*``: abc aborts on an 8 by 7 table that names a 7 by 7
        template, and maps the 8 by 7 and 7 by 8 tables that name their own sizes beside an AND2. The
-       written libraries, whose refined tables reach 13 points an axis, map too. The first case, an
+       written libraries, whose refined tables reach 13 points an axis, map too, and so do tables stopped
+       at a pin's own ``max_transition`` (``tests/test_liberty.py``). The first case, an
        inverter and a buffer alone, fails because abc refuses any library of two cell classes; it stays
        in as a listed miss.
    * - DR-3
@@ -226,7 +227,8 @@ at 0.30 V on the plain netlists.
        than 0.1%; the top is raised by 0.1% and rounded up to three digits. That tolerance is stated once,
        in ``brinkliberty/limits.py``.
      - ``tests/test_liberty.py``: every written library's transition tables lie within
-       ``default_max_transition`` and 0.1%, with cases just inside and just past it;
+       ``default_max_transition`` and 0.1%, and within the index of every input pin whose own
+       ``max_transition`` allows them, with cases just inside and just past each;
        ``tests/test_characterise.py``: the fixed point stops just below the tolerance and not just above it.
    * - DR-17
      - Libraries moved into place only at the end of a run: an interrupted second run leaves the first run's

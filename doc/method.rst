@@ -90,7 +90,9 @@ same slew. This is a fixed point: every arc is run at the last round's slowest s
 grows by less than 0.1%, and the result is raised by 0.1% and rounded up to three digits. The slew index then
 runs geometrically from the fastest output slew at the smallest input capacitance up to ``max_transition``,
 so every output slew of the library lies inside every input index. A test reads each written library and
-checks that no transition table holds a value above ``default_max_transition`` by more than that 0.1%. If
+checks that no transition table holds a value above ``default_max_transition`` by more than that 0.1%, and
+that every output slew within an input pin's own ``max_transition`` (below) lies inside the index of that
+pin's tables, within the same 0.1%. If
 any cell fails its DC job, its probe or the fixed point at a corner, that corner's ranges fail and its
 library is not written, because ranges taken from the cells that survive would move every other table.
 The ranges are stored with the run id in the run's ``summary.json`` and ``ranges.json``, and a full run also
@@ -102,9 +104,44 @@ delay and transition tables, as a timing engine reads them. Where a centre diffe
 arc bound (the specification's 5% or 2 ps, whichever is larger), the slew and load at that centre join the
 index, and the new intervals are checked in turn, up to a count of rounds and of points an axis set in the
 configuration. When an axis has room for fewer points than its missed centres want, the worst centres are
-taken first, and the table is marked as stopped at the cap on that axis. A table whose worst centre after the
-last round still exceeds the whole bound is left out of the library and listed. ``reports/grids.md`` gives
-the ranges, every table's size and its worst centre, and the tables that stopped at the cap with their
+taken first, and the table is marked as stopped at the cap on that axis.
+
+An arc whose delay passes through zero along the slew index cannot meet a relative bound near the crossing
+on any rectilinear grid. isobufsrc_4 from SLEEP to a falling X at 0.30 V is such an arc: when SLEEP rises
+slowly, X falls through 50% before SLEEP reaches its own 50%. So after the last round, an input pin whose
+tables change sign in delay, or still miss the whole bound at a centre, stops at a ``max_transition`` of its
+own. That is the largest index slew at which every table related to the pin (delay, transition and
+``internal_power``) holds only positive delays up to it and meets the bound at every centre below it. A
+table of the pin whose index lacks that slew is run there and its new centres are checked, and if one of
+them misses, the next lower slew is tried. The tables stop at that slew and the pin's ``max_transition`` is
+written there, below the library's ``default_max_transition``, so OpenSTA reports a slower driver as a slew
+violation instead of losing the arc. A pin with no such slew, or with fewer than two slews left, leaves its
+whole cell out of that corner's library, listed in ``signoff/pending`` with its measured error. No cell is
+ever written with one arc missing, because Yosys maps onto the cell's function and OpenSTA would then end
+the path at the pin.
+
+.. list-table:: isobufsrc_4 SLEEP at tt_025C_0v30 (run ci-20261220T124921Z)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - falling delay at 1.2 fF, input at 0.533 ms
+     - 66.9 us
+   * - falling delay at 1.2 fF, input at 0.631 ms
+     - -2.52 us
+   * - worst centre above 0.533 ms, falling table
+     - 28.4 times the arc bound
+   * - SLEEP's ``max_transition``, against the corner's 1.68 ms
+     - 0.533 ms
+   * - tables of SLEEP, falling and rising, slews by loads
+     - 13 by 19 and 6 by 9
+
+The rising table had no row at 0.533 ms and was run there. A partial run on the same ranges (run
+ci-20261220T132439Z) gave the same limit, and signoff's arcs check, run on that partial library alone, passed
+its SLEEP tables at a grid point and between points.
+
+``reports/grids.md`` gives the ranges, every table's size and its worst centre, the pins with a
+``max_transition`` of their own and what lies above it, and the tables that stopped at the cap with their
 remaining worst centre.
 
 Measurements
@@ -212,7 +249,7 @@ configuration, the tool versions and every job with its points, seconds and any 
 is made from it. A full run moves the last ``build/lib`` to ``build/lib.previous`` at its start, which no
 signoff glob reaches, writes its libraries into ``build/runs/<run>/lib``, moves that folder into place at the
 end and writes ``summary.json`` last, so a run that fails or is stopped leaves no library in ``build/lib``. At
-its end it prints every cell, arc, table or corner that it left out, with its reason, and exits with status 1
+its end it prints every cell, table or corner that it left out, with its reason, and exits with status 1
 if any of them has no row in ``signoff/pending``.
 
 Second simulation
@@ -428,7 +465,9 @@ runs. ``reports/signoff.md`` gives its verdict, the worst delay or slew error pe
 error against the kit's tables at tt_025C_1v80, for the run named in it. ``brinkliberty check`` fails CI
 when an open item names an accuracy gate, when a left-out part has no row, when a row names a part that the
 run wrote, or when a CI part takes more runs than its count in ``config/ci.toml``. A test reads every written
-library and checks that each output slew lies inside the slew index, within the fixed point's 0.1%.
+library and checks that each output slew lies inside the slew index of every input pin whose
+``max_transition`` allows it, within the fixed point's 0.1%. Another maps the small design and the 4-bit
+adder of ``designs/`` onto every written library and fails when an OpenSTA path ends at a cell's pin.
 
 ``reports/accuracy.md`` gives the signed error of every compared point as text histograms, per source, arc
 class (delay, transition, chain stage), edge and corner: signoff's table points against its own ngspice

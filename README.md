@@ -39,15 +39,15 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | command | what it does |
 |---|---|
 | `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
-| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement, a latch's setup, hold and pulse width by bisection with their own between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
-| `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell or arc has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
+| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement (an input pin whose delay passes through zero stops at a `max_transition` of its own, or its cell is left out), a latch's setup, hold and pulse width by bisection with their own between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
+| `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell, table or corner has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
 | `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
 | `brinkliberty report CONFIG` | the cost table of the last run and chain run, into `build/reports/cost.md` |
 | `brinkliberty accuracy` | signed error histograms per arc class, edge and corner from signoff's report, the kit comparison, our between-point checks and the chain's stages, into `build/reports/accuracy.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
 
-A run prints every cell, arc, table or corner that it left out, with its reason, at its end, and exits with status 1 when any of them has no row in `signoff/pending`. A configuration mistake (an unknown key, a missing file, a supply that is not positive, an unknown cell) stops it with one line before any deck is written; `brinkliberty --debug` shows the traceback.
+A run prints every cell, table or corner that it left out, with its reason, at its end, and exits with status 1 when any of them has no row in `signoff/pending`. A configuration mistake (an unknown key, a missing file, a supply that is not positive, an unknown cell) stops it with one line before any deck is written; `brinkliberty --debug` shows the traceback.
 
 A full run sets the last libraries aside in `build/lib.previous`, stages its own in `build/runs/<run>/lib`, and moves them into `build/lib` at its end with `summary.json` last, so an interrupted run leaves no library in `build/lib`. It also stores its ranges in `build/ranges/<configuration>.json`. A partial run reruns some cells or corners in minutes on those stored ranges, so its indexes are the full run's, and writes into `build/partial/<run>/`, never over the full libraries:
 
