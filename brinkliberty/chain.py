@@ -6,6 +6,7 @@ tau from the previous stage's slew, into one lumped capacitor: the Liberty pin c
 the wire. The timed path is OpenSTA on the same netlist with a SPEF of the same wires.
 """
 import dataclasses
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -84,8 +85,9 @@ class View:
 
 
 class Chain:
-    def __init__(self, kit, spec, root="."):
-        self.kit, self.spec, self.root = kit, spec, Path(root)
+    def __init__(self, kit, spec, root=".", label=""):
+        # label tells the traversal jobs of several chains in one run apart
+        self.kit, self.spec, self.root, self.label = kit, spec, Path(root), label
         path = self.root / spec.netlist
         cells = {instance.cell for instance in netlist.read(path, {}).instances}
         self.design = netlist.read(path, {cell: kit.pin_directions(cell) for cell in cells})
@@ -263,7 +265,7 @@ class Chain:
             points.append(simulation.make_point(key, variant, drivers, in_edge, out_edge, slew, load, stop,
                                                 state=dict(stage.ties)))
         arc = arcs.Arc(stage.in_pin, stage.out_pin, stage.sense, [stage.ties])
-        return simulation.PointSet(f"trav-{corner.name}-{edge}-s{number}", "chain", self.cells[stage.cell], corner,
+        return simulation.PointSet(f"trav{self.label}-{corner.name}-{edge}-s{number}", "chain", self.cells[stage.cell], corner,
                                    arc, dict(stage.ties), points)
 
     def traverse(self, runner, config, jobs):
@@ -348,6 +350,34 @@ class Study:
     choices: dict = field(default_factory=dict)      # (tag, corner, edge): pair
     problems: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
+
+
+def start_key(name, edge):
+    """The open-items key of a sweep whose two starts choose different pairs."""
+    return f"sweep:{name}/{edge}/second_start"
+
+
+def problem_key(problem):
+    """start_key of a problem that says the two starts chose different pairs, else None."""
+    match = re.fullmatch(r"(\S+) (rise|fall): the sweep chose .* from the committed start and .* from the second "
+                         r"starting pair .*", problem)
+    return start_key(*match.groups()) if match else None
+
+
+def held_problems(problems, rows):
+    """(failing problems, [(key, problem)] held by an open item, stale keys): a problem that the two starts
+    disagree may stand in signoff/pending under its start_key; a sweep row that no problem needs is stale."""
+    listed = {key for key, _ in rows}
+    failing, held = [], []
+    for problem in problems:
+        key = problem_key(problem)
+        if key is not None and key in listed:
+            held.append((key, problem))
+        else:
+            failing.append(problem)
+    needed = {key for key, _ in held}
+    stale = sorted(key for key in listed if key.startswith("sweep:") and key not in needed)
+    return failing, held, stale
 
 
 def committed_problems(choices, fits, corners, second_start):
@@ -448,6 +478,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
 
     # second start: the transistor-level chain again, driven from another pair and its own Vshape
     sweep_corners = [name for name in spec.sweep_corners if name in corners] if sweep else []
+    starts = {("", name): corners[name] for name in sweep_corners}
     tags = [""]
     if sweep_corners:
         tags.append("start2")
@@ -460,6 +491,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                 fit = shape.fit_vshape(output_waveforms(study.transients, "", name, edge, chain.nets), edge,
                                        corner.vdd, *pair)
                 start = variant(start, edge, pair, fit.vshape)
+            starts[("start2", name)] = start
             drivers = simulation.driver_waveforms(start, [spec.slew[name]])
             for edge in waveform.EDGES:
                 tasks.append(("start2", start, edge, spec.slew[name],
@@ -499,7 +531,14 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                                          "traversal": traversed[("", name, edge)]["committed"],
                                          "timed path": sta_view}
 
-    # the sweep: every pair with its own Vshape, scored against its own transistor-level chain
+    # the fanout sample's two-stage paths, traversed with every pair of the sweep
+    fanout_scores = {}
+    if sweep_corners and config.fanout is not None:
+        from . import fanout
+        fanout_scores = fanout.sweep_scores(config, kit, runner, libraries, starts, fits)
+
+    # the sweep: every pair with its own Vshape, scored against its own transistor-level chain and the fanout
+    # sample's paths; a pair's path score is the larger in size of the chain's and the worst fanout path's
     for tag in tags:
         for name in sweep_corners:
             for edge in waveform.EDGES:
@@ -508,13 +547,16 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                 for pair, fit in fits[(tag, name, edge)].items():
                     if fit is None:
                         rows[pair] = {"fit": None, "vshape": None, "rms": None, "path_pct": None, "stages_pct": None,
-                                      "spread_pct": None}
+                                      "spread_pct": None, "fanout_pct": None, "score_pct": None}
                         continue
                     view = traversed[(tag, name, edge)][pair_key(pair)]
                     path, stages = errors(view, reference)
+                    fanout_path = fanout_scores.get((tag, name, edge), {}).get(pair)
+                    score = path if fanout_path is None else max(path, fanout_path, key=abs)
                     rows[pair] = {"fit": fit, "vshape": fit.vshape, "rms": fit.rms, "path_pct": path,
-                                  "stages_pct": list(map(float, stages)), "spread_pct": shape.spread(stages)}
-                    scores[pair] = (path, rows[pair]["spread_pct"])
+                                  "stages_pct": list(map(float, stages)), "spread_pct": shape.spread(stages),
+                                  "fanout_pct": fanout_path, "score_pct": score}
+                    scores[pair] = (score, rows[pair]["spread_pct"])
                 study.sweeps[(tag, name, edge)] = rows
                 study.choices[(tag, name, edge)] = shape.choose_pair(scores)
 
@@ -596,7 +638,8 @@ REFERENCE_VSHAPE = {"fall": 0.026, "rise": 0.054}
 
 def sweep_table(study):
     """{(corner, edge): {pair: (fit, path %, spread %)}} of the committed start, for shape.sweep_markdown."""
-    return {(name, edge): {pair: (row["fit"], row["path_pct"], row["spread_pct"]) for pair, row in rows.items()}
+    return {(name, edge): {pair: (row["fit"], row.get("score_pct", row["path_pct"]), row["spread_pct"])
+                           for pair, row in rows.items()}
             for (tag, name, edge), rows in study.sweeps.items() if tag == ""}
 
 

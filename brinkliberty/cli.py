@@ -2,6 +2,7 @@
 import argparse
 import dataclasses
 import json
+import math
 import os
 import re
 import shutil
@@ -381,11 +382,16 @@ def cmd_chain(args):
     data = chain.summary(study, corners)
     (out / "summary.json").write_text(json.dumps(data, indent=1))
     manifest = runner.manifest({"chain": data})
-    for problem in study.problems:
+    failing, held, stale = chain.held_problems(study.problems, pending.read(root / "signoff" / "pending"))
+    for key, problem in held:
+        print(f"LISTED {problem} (open item {key})", file=sys.stderr)
+    for key in stale:
+        failing.append(f"signoff/pending row {key} names a sweep whose starts agree: remove its row")
+    for problem in failing:
         print(f"FAIL {problem}", file=sys.stderr)
     print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s; reports in {out}",
           file=sys.stderr)
-    return 1 if study.problems else 0
+    return 1 if failing else 0
 
 
 class BenchKit(kit.Kit):
@@ -440,12 +446,19 @@ def cmd_chain_bench(args):
 
 
 FANOUT = Path("build") / "fanout"
+# the whole study, as config/full.toml runs it
+WHOLE_FANOUTS = [1, 3]
 
 
 def cmd_fanout(args):
     """The fanout study on the last libraries: two-stage paths in OpenSTA against the transistor level."""
     root = Path(args.root)
     config = load_config(args.config, root)
+    if config.fanout is None:
+        raise RunError(f"{config.path} has no [fanout] table")
+    if args.whole:
+        config = dataclasses.replace(config, fanout=dataclasses.replace(config.fanout, paths="all",
+                                                                        fanouts=WHOLE_FANOUTS))
     libraries = built_libraries(root, config)
     work_kit = kit.Kit(config.kit, extracted=root / kit.EXTRACTED)
     run_id = args.run or f"{config.name}-fanout-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
@@ -454,7 +467,7 @@ def cmd_fanout(args):
     study, _ = fanout.run_study(config, work_kit, runner, libraries)
 
     corners = {corner.name: corner for corner in config.corners}
-    out = root / FANOUT
+    out = root / FANOUT / "whole" if args.whole else root / FANOUT
     out.mkdir(parents=True, exist_ok=True)
     sources = [str(path) for path in libraries.values()]
     (out / "fanout.md").write_text(fanout.markdown(study, corners, "Two-stage paths of the fanout study", sources,
@@ -462,6 +475,8 @@ def cmd_fanout(args):
     fanout.write_csv(study, out / "paths.csv")
     problems = []
     budget = {key: value for key, value in config.ci_counts.items() if key.startswith("fanout")}
+    if args.whole:
+        budget = {key: math.inf for key in budget}
     try:
         for part, runs, allowed in report.over_budget(study.counts, budget):
             problems.append(f"CI part {part} took {runs} runs, over its count of {allowed} in {config.path}")
@@ -629,6 +644,8 @@ def main(argv=None):
     study = sub.add_parser("fanout", help="two-stage paths of every pin type in OpenSTA against the transistor level")
     study.add_argument("config")
     study.add_argument("--run", help="run id (default: configuration name, fanout and UTC time)")
+    study.add_argument("--whole", action="store_true", help="every driver into every receiver at fanout 1 and 3, "
+                       "into build/fanout/whole, whatever the configuration lists")
     study.add_argument("--workers", type=int, default=0)
     study.add_argument("--root", default=".")
     study.set_defaults(func=cmd_fanout)

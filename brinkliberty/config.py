@@ -20,7 +20,7 @@ TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "
             "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "pin_capacitance")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
-                 "chain_runs", "chain_points", "fanout_paths", "capacitance_points")
+                 "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths", "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
 # the shape of each corner key, for the messages

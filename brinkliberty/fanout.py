@@ -13,7 +13,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
 
-import numpy as np
 from liberty.parser import parse_liberty
 
 from . import arcs, limits, shape, simulation, timedpath, waveform
@@ -155,7 +154,7 @@ def worst(values):
 # the study
 
 @dataclass
-class Path2:
+class TwoStage:
     """One case at one corner and input edge, in both views."""
     case: Case
     corner: str
@@ -193,7 +192,7 @@ class Fanout:
             spec = SimpleNamespace(netlist=f"{case.name}.v", layer=self.layer,
                                    length_um={net: 0.0 for net in design_nets})
             try:
-                self.chains[case.name] = Chain(self.kit, spec, folder)
+                self.chains[case.name] = Chain(self.kit, spec, folder, label=f"-{case.name}")
             except ChainError as error:
                 raise FanoutError(f"{case.name}: {error}") from error
         return self.chains[case.name]
@@ -247,6 +246,7 @@ class Fanout:
                 except ChainError as error:
                     raise FanoutError(f"{job.name}: {error}") from error
                 if complete:
+                    transient.drivers = simulation.driver_waveforms(corner, [slew])
                     found[key] = transient
                     del pending[key]
                 else:
@@ -257,46 +257,102 @@ class Fanout:
                           "doublings of the window")
 
 
-def run_study(config, kit, runner, libraries, sample=None):
-    """Both views of every case of the configuration's [fanout] table at each corner of libraries."""
-    spec = config.fanout
-    if spec is None:
-        raise FanoutError(f"{config.path} has no [fanout] table")
-    fanout = Fanout(kit, config.cells, runner.folder / "fanout", spec.layer)
-    cases = select(fanout.types, spec.paths if sample is None else sample, spec.fanouts)
-    study = Study(run=runner.run_id, load=spec.load, unserved=fanout.unserved)
-    corners = {corner.name: corner for corner in config.corners if corner.name in libraries}
+def timed_tasks(fanout, cases, corners, libraries, load, folder, skipped):
+    """({(case, corner, edge): timed View}, transistor-level tasks) of cases at corners {name: Corner}.
 
-    # timed paths first: they size the transistor-level windows
+    The timed path sizes each transistor-level window. A case that a library cannot time goes to skipped.
+    """
     tasks, timed = [], {}
     for name, corner in corners.items():
         stated = read_library(libraries[name])
         slew = middle_slew(libraries[name])
-        folder = runner.folder / "fanout" / "sta" / name
-        folder.mkdir(parents=True, exist_ok=True)
+        target = Path(folder) / name
+        target.mkdir(parents=True, exist_ok=True)
         drivers = simulation.driver_waveforms(corner, [slew])
         for case in cases:
             reason = held(case, stated)
             if reason:
-                study.skipped.append((case.name, name, reason))
+                skipped.append((case.name, name, reason))
                 continue
             for edge in waveform.EDGES:
-                result, view = fanout.timed(case, name, edge, slew, libraries[name], spec.load, folder)
+                result, view = fanout.timed(case, name, edge, slew, libraries[name], load, target)
                 timed[(case.name, name, edge)] = view
                 stop = stage_window(SimpleNamespace(delay=max(result.delay, sum(map(abs, view.delays)))), slew,
                                     drivers, edge)
                 tasks.append((case, corner, edge, slew, stop))
+    return timed, tasks
 
+
+def sample_of(config, kit, folder):
+    """(Fanout, cases) of the configuration's [fanout] table."""
+    spec = config.fanout
+    if spec is None:
+        raise FanoutError(f"{config.path} has no [fanout] table")
+    fanout = Fanout(kit, config.cells, folder, spec.layer)
+    return fanout, select(fanout.types, spec.paths, spec.fanouts)
+
+
+def run_study(config, kit, runner, libraries):
+    """Both views of every case of the configuration's [fanout] table at each corner of libraries."""
+    spec = config.fanout
+    fanout, cases = sample_of(config, kit, runner.folder / "fanout")
+    study = Study(run=runner.run_id, load=spec.load, unserved=fanout.unserved)
+    corners = {corner.name: corner for corner in config.corners if corner.name in libraries}
+    timed, tasks = timed_tasks(fanout, cases, corners, libraries, spec.load, runner.folder / "fanout" / "sta",
+                               study.skipped)
     transients = fanout.transistor_level(runner, config.gmin, tasks, spec.load)
     for case, corner, edge, slew, _ in tasks:
         key = (case.name, corner.name, edge)
         transient = transients[key]
         reference = fanout.chain(case).transistor_view(transient, corner.thresholds, corner.derate)
-        entry = Path2(case, corner.name, edge, slew, reference, timed[key], doublings=transient.doublings)
+        entry = TwoStage(case, corner.name, edge, slew, reference, timed[key], doublings=transient.doublings)
         entry.error = errors(entry.timed, reference)
         study.paths.append(entry)
     study.counts = {"fanout_paths": sum(1 for job in runner.done if job.kind == "fanout")}
     return study, fanout
+
+
+def sweep_scores(config, kit, runner, libraries, starts, fits):
+    """{(tag, corner, edge): {pair: worst path error %}}: the sample's two-stage paths traversed with every pair
+    of the sweep, against the same paths at transistor level driven from each start.
+
+    starts is {(tag, corner name): Corner of that start}, and fits the sweep's {(tag, corner, edge): {pair: fit}}.
+    A path is scored under the pairs of its net's edge, the edge its receiver takes in.
+    """
+    from . import chain as chain_mod
+
+    spec = config.fanout
+    fanout, cases = sample_of(config, kit, runner.folder / "fanout-sweep")
+    committed = {corner.name: corner for corner in config.corners}
+    names = sorted({name for _, name in starts})
+    skipped, found = [], {}
+    for tag in sorted({tag for tag, _ in starts}):
+        corners = {name: starts[(tag, name)] for name in names}
+        _, tasks = timed_tasks(fanout, cases, corners, libraries, spec.load,
+                               runner.folder / "fanout-sweep" / f"sta{tag}", skipped)
+        transients = fanout.transistor_level(runner, config.gmin, tasks, spec.load)
+        for case in cases:
+            chain = fanout.chain(case)
+            jobs = []
+            for name in names:
+                library = read_library(libraries[name])
+                for edge in waveform.EDGES:
+                    transient = transients.get((case.name, name, edge))
+                    if transient is None:
+                        continue
+                    net_edge = chain.edges(edge)["n1"]
+                    variants = chain_mod.sweep_variants(committed[name], net_edge, fits[(tag, name, net_edge)])
+                    reference = chain.transistor_view(transient, corners[name].thresholds, corners[name].derate)
+                    jobs.append((corners[name], edge, variants, library, transient, reference))
+            for (name, edge), views in chain.traverse(runner, config, jobs).items():
+                reference = next(job[5] for job in jobs if (job[0].name, job[1]) == (name, edge))
+                scores = found.setdefault((tag, name, chain.edges(edge)["n1"]), {})
+                for key, view in views.items():
+                    pair = next(pair for pair in fits[(tag, name, chain.edges(edge)["n1"])]
+                                if chain_mod.pair_key(pair) == key)
+                    error = shape.path_error(view.delays, reference.delays)
+                    scores[pair] = worst([scores[pair], error]) if pair in scores else error
+    return found
 
 
 def retime(study, fanout, libraries, folder):

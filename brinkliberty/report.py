@@ -40,12 +40,16 @@ def runs_per_part(*manifests):
 
 
 def chain_parts(data):
-    """{part: (runs, core-seconds)} of a chain run: whole transistor-level chains, and traversal stage points."""
-    found = {"chain_runs": [0, 0.0], "chain_points": [0, 0.0]}
+    """{part: (runs, core-seconds)} of a chain run: whole transistor-level chains, traversal stage points, and the
+    fanout sample's transistor-level paths that the sweep scores."""
+    found = {"chain_runs": [0, 0.0], "chain_points": [0, 0.0], "chain_fanout_runs": [0, 0.0]}
     for job in data["jobs"]:
-        if job["kind"] != "chain":
+        if job["kind"] not in ("chain", "fanout"):
             raise CostError(f"chain run {data['run']} holds job {job['name']} of kind {job['kind']}")
-        part = "chain_runs" if job["name"].startswith("chain") else "chain_points"
+        if job["kind"] == "fanout":
+            part = "chain_fanout_runs"
+        else:
+            part = "chain_runs" if job["name"].startswith("chain") else "chain_points"
         found[part][0] += job["points"]
         found[part][1] += job["seconds"]
     return {part: tuple(value) for part, value in found.items()}
@@ -134,7 +138,8 @@ def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
     total = sum(seconds.values())
     lines.append(f"| all ngspice jobs of the characterisation | {sum(counts.values())} | | {total / 60:.2f} |")
     if chain:
-        names = {"chain_runs": "transistor-level chains", "chain_points": "traversal and sweep stage points"}
+        names = {"chain_runs": "transistor-level chains", "chain_points": "traversal and sweep stage points",
+                 "chain_fanout_runs": "fanout sample paths for the sweep"}
         for part, (runs, core) in chain_parts(chain).items():
             lines.append(f"| {names[part]} (chain run {chain['run']}, {chain['wall_seconds']:.0f} s wall) | {runs} | "
                          f"{budget.get(part, 'none')} | {core / 60:.2f} |")

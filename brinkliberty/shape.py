@@ -23,6 +23,7 @@ GRID_POINTS = 61
 # points of each other (0.30 V: 40 to 50% and 30 to 50% both 4.37), and with 1e-9 the choice flipped between
 # them with the chain's own drive, so neither was ever chosen from both starts (chain run sweep-a)
 TIE = 0.05
+EXACT = 1e-9
 
 # a fitted Vshape closer than this to a bound, in ln(V), is taken as the bound
 AT_BOUND = 1e-3
@@ -234,7 +235,7 @@ def choose_pair(scores):
     """The pair minimising the larger of |path error| and spread, from {(lower, upper): (path %, spread %)}.
 
     Values within TIE (percentage points) of the best count as equal. Ties go to the smaller sum of the two,
-    then to the smaller |path error|, then to the smaller pair.
+    then to the smaller |path error|, then to the smaller pair, each of these taken exactly.
     """
     if not scores:
         raise ShapeError("no scored pair to choose from")
@@ -255,9 +256,11 @@ def choose_pair(scores):
     rules = (lambda candidate: max(candidate[1], candidate[2]),
              lambda candidate: candidate[1] + candidate[2],
              lambda candidate: candidate[1])
-    for rank in rules:
+    for number, rank in enumerate(rules):
         least = min(rank(candidate) for candidate in candidates)
-        candidates = [candidate for candidate in candidates if rank(candidate) <= least + TIE]
+        # the later rules break ties exactly, or a tolerance at each would hand the choice to the smallest pair
+        tolerance = TIE if number == 0 else EXACT
+        candidates = [candidate for candidate in candidates if rank(candidate) <= least + tolerance]
     return candidates[0][0]
 
 
@@ -327,8 +330,9 @@ def sweep_markdown(run_id, sweep):
         raise ShapeError("an empty sweep")
     lines = [f"# Slew threshold sweep of run {run_id}", "",
              "Vshape was fitted to the recorded gate outputs for every pair of slew thresholds. Each pair was "
-             "then scored by the path error of the stage-by-stage traversal and the spread of its stage errors, "
-             "and we chose the pair for which the larger of the two is smallest."]
+             "then scored by the path error of the stage-by-stage traversal (the larger in size of the chain's "
+             "and of the worst two-stage path of the fanout sample, where the run had one) and the spread of the "
+             "chain's stage errors, and we chose the pair for which the larger of the two is smallest."]
     for corner, edge in sorted(sweep):
         table = sweep[(corner, edge)]
         scored = {pair: (path, deviation) for pair, (fit, path, deviation) in table.items() if fit is not None}

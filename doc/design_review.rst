@@ -261,13 +261,16 @@ Faults found in the plan's second revision
        whole charge of a 10 ps edge, the whole charge, twice the charge to the delay threshold, the charge
        between the slew thresholds, and a per-pin value that nulls each two-stage path) are scored by the
        worst two-stage path of the fanout study, with the sweep rerun for each. Twice the charge to the
-       delay threshold scored best among those not fitted to the paths, and the sweep then moved both
-       sub-threshold corners' extraction points, which are committed with it. The chain and the mapped
-       designs took no part in the choice.
+       delay threshold scored best among those not fitted to the paths. The sweep then moved the extraction
+       points, and a chain-only sweep chose rising points at 0.30 V that left a fanout path 11.2% slow, so the
+       sweep now scores the fanout sample's paths beside the chain. The chain and the mapped designs took no
+       part in the choice of the definition.
      - ``brinkliberty capacitance`` (``reports/capacitance.md``); the fanout sample held to 10% by signoff's
        ``fanout_*`` rows and the chain by its ``chain_*`` rows; ``tests/test_fanout.py`` (the charge measure
        on a linear capacitor and on a late Miller charge against hand figures, unset and shrinking charges,
-       the second simulation's figure, the worst path in both orders, a failed transistor-level run).
+       the second simulation's figure, the worst path in both orders, a failed transistor-level run, and a
+       hand-written deck of a driver into three real pins against a linear capacitor of the written value).
+       The two starts of the sweep disagree at 0.40 V rising (``sweep:tt_025C_0v40/rise/second_start``).
 
 A smaller point was taken too. ngspice is deterministic, so a job is run again only after a failure of the
 process itself (a signal, or a non-zero exit with no error line from the deck), once, and its record says so.

@@ -261,8 +261,9 @@ def test_chain_cost_splits_whole_chains_from_stage_points():
 
     parts = report.chain_parts(chain_manifest(("chain-tt_025C_0v40-rise.try0", "chain", 1, 12.0),
                                               ("trav-tt_025C_0v40-rise-s1.0.try0", "chain", 24, 3.0),
-                                              ("chain-start2-tt_025C_0v40-fall.try0", "chain", 1, 13.0)))
-    assert parts == {"chain_runs": (2, 25.0), "chain_points": (24, 3.0)}
+                                              ("chain-start2-tt_025C_0v40-fall.try0", "chain", 1, 13.0),
+                                              ("fanout-a-tt_025C_0v40-fall.try0", "fanout", 1, 2.0)))
+    assert parts == {"chain_runs": (2, 25.0), "chain_points": (24, 3.0), "chain_fanout_runs": (1, 2.0)}
 
 
 def test_a_chain_run_holding_another_kind_of_job_raises():
@@ -309,3 +310,20 @@ def test_another_pair_from_either_start_is_a_problem():
     assert len(chain.committed_problems(split, {}, corners, START)) == 1
     split = {("", "c", "rise"): (50, 80), ("start2", "c", "rise"): (40, 80)}
     assert len(chain.committed_problems(split, {}, corners, START)) == 2
+
+
+def test_a_split_between_the_starts_may_stand_as_an_open_item_and_nothing_else_may():
+    split = ("tt_025C_0v40 rise: the sweep chose (50, 70) from the committed start and (50, 60) from the second "
+             "starting pair (30, 70)")
+    moved = "tt_025C_0v40 rise: the sweep chose (50, 60), not the committed (50.0, 70.0)"
+    rows = [("sweep:tt_025C_0v40/rise/second_start", "the starts disagree by a hair")]
+    assert chain.problem_key(split) == "sweep:tt_025C_0v40/rise/second_start"
+    assert chain.problem_key(moved) is None
+    failing, held, stale = chain.held_problems([split, moved], rows)
+    assert failing == [moved] and held == [(rows[0][0], split)] and stale == []
+    # unlisted, the split fails; listed with no split, the row is stale
+    assert chain.held_problems([split], [])[0] == [split]
+    assert chain.held_problems([], rows)[2] == ["sweep:tt_025C_0v40/rise/second_start"]
+    # a row for the other edge holds nothing
+    other = [("sweep:tt_025C_0v40/fall/second_start", "the starts disagree by a hair")]
+    assert chain.held_problems([split], other)[0] == [split]

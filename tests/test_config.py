@@ -91,7 +91,7 @@ def test_loading_writes_nothing(root):
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nrefine_round = 5\n", "refine_round"),
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nmax_transiton_ns = 5\n", "max_transiton_ns"),
     ("table_points = 16500", "table_point = 16500", "table_point"),
-    ("rise = [40, 60]}", "rise = [40, 60], both = [10, 90]}", "both"),
+    ("rise = [50, 70]}", "rise = [50, 70], both = [10, 90]}", "both"),
 ])
 def test_unknown_key_fails_naming_it(root, old, new, key):
     edit(root / "config" / "ci.toml", old, new)
@@ -193,8 +193,8 @@ def test_other_kit_fails(root):
     ("gmin = 1e-18", "gmin = 1.1e-18", "gmin"),
     ("gmin = 1e-18", "gmin = 0", "gmin"),
     ("max_index = 19", "max_index = 6", "max_index"),
-    ("constraint_max_index = 7", "constraint_max_index = 2", "constraint_max_index"),
-    ("constraint_max_index = 7", "constraint_max_index = 5.5", "constraint_max_index"),
+    ("constraint_max_index = 9", "constraint_max_index = 2", "constraint_max_index"),
+    ("constraint_max_index = 9", "constraint_max_index = 5.5", "constraint_max_index"),
     ("grid = 7", "grid = 1", "grid"),
     ("grid = 7", "grid = true", "grid"),
     ("refine_rounds = 5", "refine_rounds = -1", "refine_rounds"),
@@ -219,7 +219,7 @@ def test_value_past_its_limit_fails(root, old, new, key):
     ("fall = [20, 80]", "fall = [1, 99]"),
     ("gmin = 1e-18", "gmin = 1e-21"),
     ("max_index = 19", "max_index = 7"),
-    ("constraint_max_index = 7", "constraint_max_index = 3"),
+    ("constraint_max_index = 9", "constraint_max_index = 3"),
 ])
 def test_value_at_its_limit_loads(root, old, new):
     edit(root / "config" / "ci.toml", old, new)

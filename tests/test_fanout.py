@@ -261,3 +261,41 @@ def test_fanout_table_refuses_values_just_past_its_limits(tmp_path):
             config.load_config(fanout_config(tmp_path, **{key: value}), ROOT)
     with pytest.raises(config.ConfigError, match="pin_capacitance"):
         config.load_config(fanout_config(tmp_path, pin_capacitance='"nothing"'), ROOT)
+
+
+# the written capacitance against a hand-written deck: a driver into real pins and into a linear capacitor
+
+@pytest.mark.sim
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_written_capacitance_gives_the_drivers_delay_into_real_pins(kit, tmp_path, edge):
+    from string import Template
+
+    from brinkliberty import waveform
+    from brinkliberty.jobs import Job, Runner
+    from brinkliberty.second import read_library
+
+    settings = config.load_config(ROOT / "config" / "ci.toml", ROOT)
+    corner = next(c for c in settings.corners if c.name == "tt_025C_0v40")
+    library = sorted((ROOT / "build" / "lib" / corner.name).glob("*.lib"))
+    assert len(library) == 1, "no built library at tt_025C_0v40: run brinkliberty characterise first"
+    pins = read_library(library[0])["sky130_fd_sc_hd__lpflow_clkinvkapwr_8"]["pins"]
+    # clkbufkapwr_2 is positive unate, so the net makes the input's edge
+    farads = 3 * float(pins["A"][f"{edge}_capacitance"]) * 1e-12
+    slew = fanout.middle_slew(library[0])
+    times, shares = simulation.driver_waveforms(corner, [slew])[edge].pwl(slew)
+    pwl = waveform.pwl_volts([0.0] + [t + slew for t in times], [shares[0]] + list(shares), edge, corner.vdd)
+    cells = [kit.cell(f"sky130_fd_sc_hd__lpflow_{name}").netlist for name in ("clkbufkapwr_2", "clkinvkapwr_8")]
+    stop = 40 * slew
+    deck = Template((CASES / "driver_into_pins.sp").read_text()).substitute(
+        models="\n".join(kit.model_lines(corner.section)), cells="\n".join(cells), vdd=f"{corner.vdd:g}",
+        pwl=" ".join(f"{t:.9e} {v:.9g}" for t, v in pwl), farads=f"{farads:.6e}", step=f"{stop / 4000:.6e}",
+        stop=f"{stop:.6e}", half=f"{corner.vdd / 2:g}", edge=edge)
+    runner = Runner(tmp_path, "hand", 1, {})
+    job = Job("hand", "hand", "driver", corner.name, deck, ["d"])
+    runner.run([job])
+    assert job.status == "done", job.errors
+    found = job.results["d"]
+    real, linear = found["t_real"] - found["t_in"], found["t_linear"] - found["t_in"]
+    assert real > 0 and linear > 0
+    # the probe of the capacitance's definition matched the driver's delay within 0.6% in all its cases
+    assert linear == pytest.approx(real, rel=0.02), f"{edge}: linear {linear:.4g} s against real pins {real:.4g} s"

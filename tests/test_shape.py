@@ -142,6 +142,13 @@ def test_tie_within_tolerance_goes_to_the_smaller_sum():
     assert shape.choose_pair(apart) == (10, 50)
 
 
+def test_a_tie_goes_to_the_smaller_sum_even_within_the_tolerance():
+    # (20, 40) and (20, 30) tie on the larger value; their sums differ by less than TIE, and the smaller decides
+    scores = {(20, 40): (-2.36, 2.36), (20, 30): (-2.37, 2.39)}
+    assert shape.choose_pair(scores) == (20, 40)
+    assert shape.choose_pair(dict(reversed(list(scores.items())))) == (20, 40)
+
+
 def test_full_tie_goes_to_the_smaller_pair_whatever_the_order():
     pairs = [(40, 80), (10, 50), (20, 60)]
     forward = {pair: (1.0, 1.0) for pair in pairs}
