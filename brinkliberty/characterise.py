@@ -818,7 +818,7 @@ class Characteriser:
         """Each input edge's charge at the middle slew and load, as every candidate definition, and the written
         capacitance by the configuration's definition. An edge that no timing arc makes (a latch's enable
         falling) keeps the probe's whole charge of a fast edge."""
-        definition = self.config.pin_capacitance
+        definition = corner.pin_capacitance
         slew = measure.middle(slews)
         drivers = driver_waveforms(corner, [slew])
         sets = []

@@ -420,23 +420,8 @@ def split_netlist(path, folder):
 def cmd_chain_bench(args):
     """signoff's bench: the chain at SIGNOFF_CORNER, printing the signed path errors of traversal and timed path."""
     root = Path(args.root)
-    corner_name, header, netlist, folder = _bench_environment("chain")
-    # the configuration that made the libraries, whose thresholds and Vshape they carry
-    config = load_config(_summary(root)["config"], root)
-    if config.chain is None:
-        raise RunError(f"{config.path} has no [chain] table")
-    corners = [corner for corner in config.corners if corner.name == corner_name]
-    if not corners:
-        raise RunError(f"corner {corner_name} is not in {config.path}")
-    config = dataclasses.replace(config, corners=corners)
-    libraries = sorted((root / LIB / corner_name).glob("*.lib"))
-    if len(libraries) != 1:
-        raise RunError(f"expected one library in {root / LIB / corner_name}, found {len(libraries)}")
-    folder = Path(folder)
-    split_netlist(netlist, folder / "extracted")
-    bench_kit = BenchKit(config.kit, header, folder / "extracted")
-    runner = Runner(folder, "bench", args.workers, {"file": config.path, "corner": corner_name})
-    study = chain.run_study(config, bench_kit, runner, root, {corner_name: libraries[0]}, sweep=False)
+    config, bench_kit, runner, library = _bench("chain", root, args.workers)
+    study = chain.run_study(config, bench_kit, runner, root, {config.corners[0].name: library}, sweep=False)
     for (name, edge), views in study.views.items():
         for view, label in (("traversal", "traversal"), ("timed path", "timed")):
             path, _ = chain.errors(views[view], views["transistor level"])
@@ -501,22 +486,8 @@ def cmd_fanout_bench(args):
     """signoff's bench: the configuration's fanout sample at SIGNOFF_CORNER, printing the worst path error per
     input edge."""
     root = Path(args.root)
-    corner_name, header, netlist, folder = _bench_environment("fanout")
-    config = load_config(_summary(root)["config"], root)
-    if config.fanout is None:
-        raise RunError(f"{config.path} has no [fanout] table")
-    corners = [corner for corner in config.corners if corner.name == corner_name]
-    if not corners:
-        raise RunError(f"corner {corner_name} is not in {config.path}")
-    config = dataclasses.replace(config, corners=corners)
-    libraries = sorted((root / LIB / corner_name).glob("*.lib"))
-    if len(libraries) != 1:
-        raise RunError(f"expected one library in {root / LIB / corner_name}, found {len(libraries)}")
-    folder = Path(folder)
-    split_netlist(netlist, folder / "extracted")
-    bench_kit = BenchKit(config.kit, header, folder / "extracted")
-    runner = Runner(folder, "bench", args.workers, {"file": config.path, "corner": corner_name})
-    study, _ = fanout.run_study(config, bench_kit, runner, {corner_name: libraries[0]})
+    config, bench_kit, runner, library = _bench("fanout", root, args.workers)
+    study, _ = fanout.run_study(config, bench_kit, runner, {config.corners[0].name: library})
     for name, value in fanout.bench_figures(study.paths).items():
         print(f"{name} = {value:.4f}")
     runner.manifest({"fanout": fanout.summary(study)})
@@ -566,12 +537,30 @@ def cmd_capacitance(args):
     return 0
 
 
-def _bench_environment(name):
+def _bench(name, root, workers):
+    """(configuration at signoff's corner, kit of signoff's netlists, runner, library) of a bench run.
+
+    The configuration is the one that made the libraries, whose thresholds and Vshape they carry.
+    """
     names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [key for key in names if not os.environ.get(key)]
     if missing:
         raise RunError(f"the {name} bench runs under signoff, and {', '.join(missing)} is not set")
-    return tuple(os.environ[key] for key in names)
+    corner_name, header, netlist, folder = (os.environ[key] for key in names)
+    config = load_config(_summary(root)["config"], root)
+    if getattr(config, name) is None:
+        raise RunError(f"{config.path} has no [{name}] table")
+    corners = [corner for corner in config.corners if corner.name == corner_name]
+    if not corners:
+        raise RunError(f"corner {corner_name} is not in {config.path}")
+    libraries = sorted((root / LIB / corner_name).glob("*.lib"))
+    if len(libraries) != 1:
+        raise RunError(f"expected one library in {root / LIB / corner_name}, found {len(libraries)}")
+    folder = Path(folder)
+    split_netlist(netlist, folder / "extracted")
+    bench_kit = BenchKit(config.kit, header, folder / "extracted")
+    runner = Runner(folder, "bench", workers, {"file": config.path, "corner": corner_name})
+    return dataclasses.replace(config, corners=corners), bench_kit, runner, libraries[0]
 
 
 def cmd_accuracy(args):

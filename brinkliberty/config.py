@@ -17,8 +17,8 @@ from .kit import KIT_NAME, LIBRARY
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
             "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "pin_capacitance")
-CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns")
+            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout")
+CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns", "pin_capacitance")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
                  "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths", "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
@@ -30,6 +30,7 @@ CORNER_FORMS = {
     "probe_slew_ns": "probe_slew_ns = ns",
     "probe_window_ns": "probe_window_ns = ns",
     "energy_floor_ns": "energy_floor_ns = ns",
+    "pin_capacitance": "pin_capacitance = one of " + ", ".join(f'"{name}"' for name in measure.CAPACITANCE_DEFINITIONS),
 }
 # integer run sizes, with their defaults and least values; max_index has the grid as its least value
 COUNTS = {"grid": (7, 2), "refine_rounds": (3, 0), "points_per_job": (24, 1),
@@ -60,6 +61,7 @@ class Corner:
     probe_slew: float
     probe_window: float
     energy_floor: float       # least energy window, for the slowest inner nodes to settle
+    pin_capacitance: str = "fast_total"   # the definition of the written rise and fall capacitance
     input_pct: float = 50.0
     output_pct: float = 50.0
     derate: float = 1.0
@@ -84,7 +86,6 @@ class Config:
     raw: dict = field(default_factory=dict)
     chain: "Chain" = None
     fanout: "Fanout" = None
-    pin_capacitance: str = "fast_total"
 
 
 @dataclass
@@ -215,6 +216,10 @@ def check_corner(path, name, entry):
         millivolts = entry["vshape_mv"][edge]
         if not is_number(millivolts) or millivolts <= 0:
             raise ConfigError(f"{path}: {where} vshape_mv.{edge} = {millivolts!r} must be a number of mV > 0")
+
+    if entry["pin_capacitance"] not in measure.CAPACITANCE_DEFINITIONS:
+        raise ConfigError(f"{path}: {where} pin_capacitance = {entry['pin_capacitance']!r} must be one of "
+                          f"{', '.join(measure.CAPACITANCE_DEFINITIONS)}")
 
     # probe and energy times
     for key in ("probe_slew_ns", "probe_window_ns", "energy_floor_ns"):
@@ -371,10 +376,6 @@ def load_config(path, root="."):
     check_counts(path, raw)
     chain = check_chain(path, raw)
     fanout = check_fanout(path, raw)
-    definition = raw.get("pin_capacitance", "fast_total")
-    if definition not in measure.CAPACITANCE_DEFINITIONS:
-        raise ConfigError(f"{path}: pin_capacitance = {definition!r} must be one of "
-                          f"{', '.join(measure.CAPACITANCE_DEFINITIONS)}")
     known = read_corners(path, raw, root)
 
     corners = []
@@ -385,10 +386,10 @@ def load_config(path, root="."):
             thresholds={edge: tuple(entry["slew_pct"][edge]) for edge in waveform.EDGES},
             vshape={edge: entry["vshape_mv"][edge] / 1000 for edge in waveform.EDGES},
             probe_slew=entry["probe_slew_ns"] * 1e-9, probe_window=entry["probe_window_ns"] * 1e-9,
-            energy_floor=entry["energy_floor_ns"] * 1e-9))
+            energy_floor=entry["energy_floor_ns"] * 1e-9, pin_capacitance=entry["pin_capacitance"]))
     return Config(name=raw.get("name", path.stem), path=str(path), kit=raw.get("kit", KIT_NAME), cells=raw["cells"],
                   corners=corners, workers=sizes["workers"], gmin=float(sizes["gmin"]), grid=sizes["grid"],
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
                   constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
-                  chain=chain, fanout=fanout, pin_capacitance=definition)
+                  chain=chain, fanout=fanout)

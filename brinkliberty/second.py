@@ -288,8 +288,9 @@ def run(kit, config, runner, libraries):
     """
     out = {}
     jobs = []
-    definition = config.pin_capacitance
+    corners = {}
     for corner, path, slews in libraries:
+        corners[corner.name] = corner
         stated_all = read_library(path)
         drivers = simulation.driver_waveforms(corner, slews)
         if not stated_all:
@@ -297,7 +298,7 @@ def run(kit, config, runner, libraries):
         for name in stated_all:
             cell = kit.cell(name)
             found = points(cell, corner, drivers, stated_all[name], kit)
-            if definition != "fast_total":
+            if corner.pin_capacitance != "fast_total":
                 found += charge_points(cell, corner, drivers, stated_all[name], slews, kit)
             for point in found:
                 job = Job(f"{name}.{corner.name}.second.{point.key}", "second", name, corner.name,
@@ -309,14 +310,14 @@ def run(kit, config, runner, libraries):
         if job.status != "done":
             raise SecondError(f"{job.name}: {'; '.join(job.errors[:2])}")
         if point.charge:
-            farads = charge_capacitance(job.results[point.key], point, corner, definition, job.name)
+            farads = charge_capacitance(job.results[point.key], point, corner, corner.pin_capacitance, job.name)
             key = (corner.name, cell.name, point.arc.related, point.in_edge)
             charged[key] = max(charged.get(key, 0.0), farads)
             continue
         found = figures(job.results[point.key], point, cell, corner.vdd, stated)
         gathered.setdefault((corner.name, cell.name), (cell, stated, []))[2].append((point, found))
     for (corner_name, _), (cell, stated, found) in gathered.items():
-        if definition != "fast_total":
+        if corners[corner_name].pin_capacitance != "fast_total":
             found = [(point, (charged[(corner_name, cell.name, point.arc.related, point.in_edge)], *figures[1:]))
                      for point, figures in found]
         rows, unreached = rows_of(cell, found, stated)

@@ -91,11 +91,11 @@ def job(kind, points, seconds=1.0, cell="c", corner="k"):
 
 def test_runs_per_part_and_counts():
     counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10),
-                                            job("constraint", 12)]))
+                                            job("constraint", 12), job("capacitance", 3)]))
     assert counts == {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
-                      "constraint_points": 12}
+                      "constraint_points": 12, "capacitance_points": 3}
     budget = {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
-              "constraint_points": 12}
+              "constraint_points": 12, "capacitance_points": 3}
     assert report.over_budget(counts, budget) == []
     assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
 

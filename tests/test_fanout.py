@@ -261,6 +261,8 @@ def test_fanout_table_refuses_values_just_past_its_limits(tmp_path):
             config.load_config(fanout_config(tmp_path, **{key: value}), ROOT)
     with pytest.raises(config.ConfigError, match="pin_capacitance"):
         config.load_config(fanout_config(tmp_path, pin_capacitance='"nothing"'), ROOT)
+    loaded = config.load_config(ROOT / "config" / "ci.toml", ROOT)
+    assert [corner.pin_capacitance for corner in loaded.corners] == ["threshold", "threshold", "between"]
 
 
 # the written capacitance against a hand-written deck: a driver into real pins and into a linear capacitor
@@ -299,3 +301,46 @@ def test_the_written_capacitance_gives_the_drivers_delay_into_real_pins(kit, tmp
     assert real > 0 and linear > 0
     # the probe of the capacitance's definition matched the driver's delay within 0.6% in all its cases
     assert linear == pytest.approx(real, rel=0.02), f"{edge}: linear {linear:.4g} s against real pins {real:.4g} s"
+
+
+# the bench as signoff runs it
+
+def fanout_bench_environment(tmp_path, header_text):
+    import os
+
+    from brinkliberty.kit import EXTRACTED
+
+    header = tmp_path / "header.spice"
+    header.write_text(header_text)
+    cells = config.load_config(ROOT / "config" / "ci.toml", ROOT).cells
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / EXTRACTED / f"{cell}.spice").read_text() for cell in cells))
+    folder = tmp_path / "bench"
+    folder.mkdir()
+    return dict(os.environ, SIGNOFF_CORNER="tt_025C_0v40", SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                SIGNOFF_DIR=str(folder))
+
+
+@pytest.mark.sim
+def test_the_fanout_bench_fails_when_its_transistor_level_runs_fail(tmp_path, kit):
+    import subprocess
+    import sys
+
+    # a model header whose include is missing makes every ngspice run fail
+    environment = fanout_bench_environment(tmp_path, '* broken header\n.include "/nonexistent/models.spice"\n')
+    done = subprocess.run([sys.executable, "-m", "brinkliberty.cli", "fanout-bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode != 0
+    assert "_pct =" not in done.stdout
+
+
+def test_the_fanout_bench_refuses_to_run_outside_signoff():
+    import os
+    import subprocess
+    import sys
+
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "brinkliberty.cli", "fanout-bench"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "SIGNOFF_CORNER" in done.stderr

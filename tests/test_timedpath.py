@@ -78,15 +78,15 @@ def test_spef_lumps_the_wire_on_each_net(spef, wires):
 
 @pytest.mark.sim
 def test_net_capacitance_is_load_pins_plus_wire(root, verilog, design, spef, library):
-    # OpenSTA takes the larger of the rise and fall sums; on n1 that is the rise_capacitance sum
+    # OpenSTA takes the larger of the rise and fall sums
     loads = design.loads("n1")
     rise = sum(pin_capacitance(library, instance.cell, pin, "rise_capacitance") for instance, pin in loads) * 1e-12
     fall = sum(pin_capacitance(library, instance.cell, pin, "fall_capacitance") for instance, pin in loads) * 1e-12
     found = timedpath.net_capacitance(written(root), verilog, spef, "n1")
 
-    assert rise > fall
+    assert abs(rise - fall) > 1e-4 * max(rise, fall)
     assert found.wire == pytest.approx(WIRE, rel=1e-6)
-    assert found.total == pytest.approx(rise + WIRE, rel=1e-4)
+    assert found.total == pytest.approx(max(rise, fall) + WIRE, rel=1e-4)
 
 
 def test_spef_missing_net_raises(design, wires, tmp_path):

@@ -25,8 +25,8 @@ tran ${step} ${stop}
 meas tran t_in when v(in)=${half} ${edge}=1
 meas tran t_real when v(real)=${half} ${edge}=1
 meas tran t_linear when v(linear)=${half} ${edge}=1
-echo "@ d t_in = $&t_in"
-echo "@ d t_real = $&t_real"
-echo "@ d t_linear = $&t_linear"
+echo "@ d t_in = $$&t_in"
+echo "@ d t_real = $$&t_real"
+echo "@ d t_linear = $$&t_linear"
 .endc
 .end
