@@ -273,27 +273,38 @@ class Chain:
 
         Returns {(corner name, edge): {variant key: View}}.
         """
-        previous = {(job[0].name, job[1]): {} for job in jobs}
-        delays = {(job[0].name, job[1]): {key: [] for key in job[2]} for job in jobs}
-        slews = {(job[0].name, job[1]): {key: [] for key in job[2]} for job in jobs}
-        for number in range(1, len(self.stages) + 1):
-            sets = {}
+        return traverse_all(runner, config, [(self, jobs)])[0]
+
+
+def traverse_all(runner, config, work):
+    """Chain.traverse of several chains, [(chain, jobs)], whose stages of one number run in one batch.
+
+    Returns one {(corner name, edge): {variant key: View}} a chain, in the order of work.
+    """
+    previous = [{(job[0].name, job[1]): {} for job in jobs} for _, jobs in work]
+    delays = [{(job[0].name, job[1]): {key: [] for key in job[2]} for job in jobs} for _, jobs in work]
+    slews = [{(job[0].name, job[1]): {key: [] for key in job[2]} for job in jobs} for _, jobs in work]
+    for number in range(1, max(len(chain.stages) for chain, _ in work) + 1):
+        sets = {}
+        for index, (chain, jobs) in enumerate(work):
+            if number > len(chain.stages):
+                continue
             for corner, edge, variants, library, transient, reference in jobs:
-                sets[(corner.name, edge)] = self.traversal_sets(corner, edge, number, variants, library,
-                                                                transient, reference, previous[(corner.name, edge)])
-            simulation.run_sets(runner, self.kit, config, list(sets.values()))
-            for (name, edge), point_set in sets.items():
-                if point_set.failed:
-                    raise ChainError(f"traversal at {name}, {edge} input, stage {number}: {point_set.failed}")
-                corner = point_set.corner
-                for key, point in point_set.points.items():
-                    delay, slew = measure.timing(point_set.results[key], point, corner.derate,
-                                                 f"{point_set.name} {key}")
-                    delays[(name, edge)][key].append(delay)
-                    slews[(name, edge)][key].append(slew)
-                    previous[(name, edge)][key] = slew
-        return {(name, edge): {key: View("traversal", name, edge, delays[(name, edge)][key], slews[(name, edge)][key])
-                               for key in delays[(name, edge)]} for (name, edge) in delays}
+                sets[(index, corner.name, edge)] = chain.traversal_sets(
+                    corner, edge, number, variants, library, transient, reference, previous[index][(corner.name, edge)])
+        simulation.run_sets(runner, work[0][0].kit, config, list(sets.values()))
+        for (index, name, edge), point_set in sets.items():
+            if point_set.failed:
+                raise ChainError(f"traversal at {name}, {edge} input, stage {number}: {point_set.failed}")
+            corner = point_set.corner
+            for key, point in point_set.points.items():
+                delay, slew = measure.timing(point_set.results[key], point, corner.derate, f"{point_set.name} {key}")
+                delays[index][(name, edge)][key].append(delay)
+                slews[index][(name, edge)][key].append(slew)
+                previous[index][(name, edge)][key] = slew
+    return [{(name, edge): {key: View("traversal", name, edge, found[(name, edge)][key], slews[index][(name, edge)][key])
+                            for key in found[(name, edge)]} for (name, edge) in found}
+            for index, found in enumerate(delays)]
 
 
 def crossing(transient, net, vdd, share):
@@ -531,11 +542,22 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                                          "traversal": traversed[("", name, edge)]["committed"],
                                          "timed path": sta_view}
 
-    # the fanout sample's two-stage paths, traversed with every pair of the sweep
+    # the fanout sample's two-stage paths, traversed with the pairs that the choice needs
     fanout_scores = {}
     if sweep_corners and config.fanout is not None:
         from . import fanout
-        fanout_scores = fanout.sweep_scores(config, kit, runner, libraries, starts, fits)
+        chain_scores = {}
+        for tag in tags:
+            for name in sweep_corners:
+                for edge in waveform.EDGES:
+                    reference = references[(tag, name, edge)]
+                    scores = chain_scores.setdefault((tag, name, edge), {})
+                    for pair, fit in fits[(tag, name, edge)].items():
+                        if fit is not None:
+                            path, stages = errors(traversed[(tag, name, edge)][pair_key(pair)], reference)
+                            scores[pair] = (path, shape.spread(stages))
+        paths = fanout.SweepPaths(config, kit, runner, libraries, starts)
+        fanout_scores = fanout.sweep_scores(paths, fits, chain_scores)
 
     # the sweep: every pair with its own Vshape, scored against its own transistor-level chain and the fanout
     # sample's paths; a pair's path score is the larger in size of the chain's and the worst fanout path's

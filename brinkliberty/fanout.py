@@ -312,47 +312,90 @@ def run_study(config, kit, runner, libraries):
     return study, fanout
 
 
-def sweep_scores(config, kit, runner, libraries, starts, fits):
-    """{(tag, corner, edge): {pair: worst path error %}}: the sample's two-stage paths traversed with every pair
-    of the sweep, against the same paths at transistor level driven from each start.
+class SweepPaths:
+    """The fanout sample's two-stage paths as the sweep scores them, at transistor level once per start."""
 
-    starts is {(tag, corner name): Corner of that start}, and fits the sweep's {(tag, corner, edge): {pair: fit}}.
-    A path is scored under the pairs of its net's edge, the edge its receiver takes in.
-    """
-    from . import chain as chain_mod
+    def __init__(self, config, kit, runner, libraries, starts):
+        self.config, self.runner, self.libraries, self.starts = config, runner, libraries, starts
+        self.fanout, self.cases = sample_of(config, kit, runner.folder / "fanout-sweep")
+        self.names = sorted({name for _, name in starts})
+        self.transients, self.skipped = {}, []
+        for tag in sorted({tag for tag, _ in starts}):
+            corners = {name: starts[(tag, name)] for name in self.names}
+            _, tasks = timed_tasks(self.fanout, self.cases, corners, libraries, config.fanout.load,
+                                   runner.folder / "fanout-sweep" / f"sta{tag}", self.skipped)
+            self.transients[tag] = self.fanout.transistor_level(runner, config.gmin, tasks, config.fanout.load)
 
-    spec = config.fanout
-    fanout, cases = sample_of(config, kit, runner.folder / "fanout-sweep")
-    committed = {corner.name: corner for corner in config.corners}
-    names = sorted({name for _, name in starts})
-    skipped, found = [], {}
-    for tag in sorted({tag for tag, _ in starts}):
-        corners = {name: starts[(tag, name)] for name in names}
-        _, tasks = timed_tasks(fanout, cases, corners, libraries, spec.load,
-                               runner.folder / "fanout-sweep" / f"sta{tag}", skipped)
-        transients = fanout.transistor_level(runner, config.gmin, tasks, spec.load)
-        for case in cases:
-            chain = fanout.chain(case)
-            jobs = []
-            for name in names:
-                library = read_library(libraries[name])
-                for edge in waveform.EDGES:
-                    transient = transients.get((case.name, name, edge))
-                    if transient is None:
-                        continue
-                    net_edge = chain.edges(edge)["n1"]
-                    variants = chain_mod.sweep_variants(committed[name], net_edge, fits[(tag, name, net_edge)])
-                    reference = chain.transistor_view(transient, corners[name].thresholds, corners[name].derate)
-                    jobs.append((corners[name], edge, variants, library, transient, reference))
-            for (name, edge), views in chain.traverse(runner, config, jobs).items():
+    def scores(self, fits, wanted):
+        """{(tag, corner, edge): {pair: worst path error %}} of the wanted pairs, {(tag, corner, edge): pairs}.
+
+        fits is the sweep's {(tag, corner, edge): {pair: fit}}. A path is scored under the pairs of its net's
+        edge, the edge its receiver takes in; every path of that edge counts.
+        """
+        from . import chain as chain_mod
+
+        committed = {corner.name: corner for corner in self.config.corners}
+        work, owners = [], []
+        for tag, transients in self.transients.items():
+            for case in self.cases:
+                chain = self.fanout.chain(case)
+                jobs = []
+                for name in self.names:
+                    start = self.starts[(tag, name)]
+                    library = read_library(self.libraries[name])
+                    for edge in waveform.EDGES:
+                        transient = transients.get((case.name, name, edge))
+                        net_edge = chain.edges(edge)["n1"]
+                        pairs = wanted.get((tag, name, net_edge), ())
+                        if transient is None or not pairs:
+                            continue
+                        variants = chain_mod.sweep_variants(committed[name], net_edge,
+                                                            {pair: fits[(tag, name, net_edge)][pair] for pair in pairs})
+                        reference = chain.transistor_view(transient, start.thresholds, start.derate)
+                        jobs.append((start, edge, variants, library, transient, reference))
+                if jobs:
+                    work.append((chain, jobs))
+                    owners.append(tag)
+        found = {}
+        for tag, (chain, jobs), views_of in zip(owners, work, chain_mod.traverse_all(self.runner, self.config, work)
+                                                 if work else []):
+            for (name, edge), views in views_of.items():
                 reference = next(job[5] for job in jobs if (job[0].name, job[1]) == (name, edge))
-                scores = found.setdefault((tag, name, chain.edges(edge)["n1"]), {})
-                for key, view in views.items():
-                    pair = next(pair for pair in fits[(tag, name, chain.edges(edge)["n1"])]
-                                if chain_mod.pair_key(pair) == key)
-                    error = shape.path_error(view.delays, reference.delays)
+                key = (tag, name, chain.edges(edge)["n1"])
+                scores = found.setdefault(key, {})
+                for pair in wanted[key]:
+                    error = shape.path_error(views[chain_mod.pair_key(pair)].delays, reference.delays)
                     scores[pair] = worst([scores[pair], error]) if pair in scores else error
-    return found
+        return found
+
+
+def sweep_scores(paths, fits, chain_scores, batch=6):
+    """The fanout scores that the sweep's choice needs, found in batches of the best pairs on the chain.
+
+    A pair's score is the larger in size of its chain path error and its worst fanout path, so it is never below
+    its chain-only score. Pairs are scored in order of their chain-only score, batch at a time, until every pair
+    left scores more than the best scored pair plus shape.TIE on the chain alone and so cannot be chosen.
+    chain_scores is {(tag, corner, edge): {pair: (chain path %, spread %)}}. Returns {(tag, corner, edge):
+    {pair: worst fanout path %}} for the pairs scored.
+    """
+    def larger(score):
+        return max(abs(score[0]), score[1])
+
+    order = {key: sorted(scores, key=lambda pair: (larger(scores[pair]), pair)) for key, scores in chain_scores.items()}
+    found = {key: {} for key in chain_scores}
+    while True:
+        wanted = {}
+        for key, pairs in order.items():
+            done = found[key]
+            best = min((max(abs(chain_scores[key][pair][0]), abs(error), chain_scores[key][pair][1])
+                        for pair, error in done.items()), default=math.inf)
+            left = [pair for pair in pairs if pair not in done and larger(chain_scores[key][pair]) <= best + shape.TIE]
+            if left:
+                wanted[key] = left[:batch]
+        if not wanted:
+            return found
+        for key, scores in paths.scores(fits, wanted).items():
+            found[key].update(scores)
 
 
 def retime(study, fanout, libraries, folder):

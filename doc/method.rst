@@ -167,9 +167,10 @@ Measurements
      - an ideal capacitor on the output
    * - pin capacitance
      - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
-     - twice the charge drawn from the input source up to the input's 50% crossing, over vdd, with the
-       library's driver waveform at the middle of the corner's slew index and the middle of the cell's load
-       index on its output (see below); ``capacitance`` is the larger edge
+     - below threshold, twice the charge drawn from the input source up to the input's 50% crossing, over
+       vdd; at 1.80 V, the charge drawn between the input's slew thresholds over the voltage between them.
+       Either is taken with the library's driver waveform at the middle of the corner's slew index and the
+       middle of the cell's load index on its output (see below); ``capacitance`` is the larger edge
    * - leakage
      - ``leakage_power`` by state, ``cell_leakage_power``
      - DC power from every source at each input state; the cell figure is the mean over states
@@ -490,7 +491,12 @@ judges it.
 The earlier definition missed the path bound at 1.80 V, and the charge between the slew thresholds missed it
 below threshold, where 80 to 90% of a rising edge holds most of the Miller charge. The charge to the delay
 threshold kept every path within 8.1%, its stages running 8 to 22% fast in delay with their slews 35 to 48%
-fast, so its path errors are negative throughout. We took it.
+fast, so its path errors are negative throughout. We took it below threshold. At 1.80 V it puts the falling
+capacitance of clkinvkapwr_8 A at 15.9 fF against a whole charge of 22.1 fF, past the factor of 1.35 within
+which signoff holds a pin's capacitance to its charge over the swing (signoff run of ci-20261220T141457Z), so
+at 1.80 V we write the charge between the slew thresholds, the best of the definitions within that factor
+there (+3.32% and -8.23% on the paths above). The configuration names the definition per corner
+(``pin_capacitance``).
 
 The extraction points then had to be chosen again, and the chain alone chose badly. With the new
 capacitances the chain's sweep moved the rising points at 0.30 V to 30 to 50%, and on libraries made there

@@ -344,3 +344,49 @@ def test_the_fanout_bench_refuses_to_run_outside_signoff():
                           capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "SIGNOFF_CORNER" in done.stderr
+
+
+# the sweep's fanout scores, in batches of the best pairs on the chain
+
+class FakePaths:
+    def __init__(self, fanout_errors):
+        self.fanout_errors, self.asked = fanout_errors, []
+
+    def scores(self, fits, wanted):
+        self.asked.append({key: list(pairs) for key, pairs in wanted.items()})
+        return {key: {pair: self.fanout_errors[key][pair] for pair in pairs} for key, pairs in wanted.items()}
+
+
+def brute_force(chain_scores, fanout_errors):
+    from brinkliberty import shape
+
+    key = next(iter(chain_scores))
+    return shape.choose_pair({pair: (max(path, fanout_errors[key][pair], key=abs), spread)
+                              for pair, (path, spread) in chain_scores[key].items()})
+
+
+def test_sweep_scores_reach_the_brute_force_choice_in_batches():
+    from brinkliberty import shape
+
+    key = ("", "c", "rise")
+    pairs = [(lower, lower + 10) for lower in range(10, 90, 10)]
+    # the chain favours the low pairs, whose fanout paths are bad; the best combined pair is (60, 70)
+    chain_scores = {key: {pair: (1.0 + 0.1 * number, 0.5) for number, pair in enumerate(pairs)}}
+    fanout_errors = {key: {pair: (9.0 - number if number < 5 else 1.9) for number, pair in enumerate(pairs)}}
+    paths = FakePaths(fanout_errors)
+    found = fanout.sweep_scores(paths, {}, chain_scores, batch=3)
+    combined = {pair: (max(chain_scores[key][pair][0], found[key][pair], key=abs), chain_scores[key][pair][1])
+                for pair in found[key]}
+    assert shape.choose_pair(combined) == brute_force(chain_scores, fanout_errors) == (60, 70)
+    assert len(paths.asked) >= 2 and len(found[key]) < len(pairs)
+
+
+def test_sweep_scores_stop_once_the_chain_alone_rules_out_the_rest():
+    key = ("", "c", "fall")
+    chain_scores = {key: {(10, 20): (1.0, 0.5), (20, 30): (1.04, 0.5), (30, 40): (5.0, 0.5), (40, 50): (6.0, 0.5)}}
+    fanout_errors = {key: {(10, 20): -0.8, (20, 30): 0.9, (30, 40): 0.1, (40, 50): 0.1}}
+    for batch in (1, 2):
+        paths = FakePaths(fanout_errors)
+        found = fanout.sweep_scores(paths, {}, chain_scores, batch=batch)
+        # (30, 40) and (40, 50) lie past the best 1.0 plus the tie on the chain alone
+        assert sorted(found[key]) == [(10, 20), (20, 30)]

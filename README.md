@@ -10,7 +10,7 @@ Today the libraries hold the six cells of the first cell list (`lpflow_clkbufkap
 | tt_025C_0v40 | 0.40 V | 20 to 40%, 50 to 70% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
 | tt_025C_1v80 | 1.80 V | 20 to 80%, 20 to 80% | `build/lib/tt_025C_1v80/brinkliberty_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
-The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells and on two-stage paths of their pin types (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`). An input pin's `rise_capacitance` and `fall_capacitance` are twice the charge it draws up to the input's 50% crossing, over vdd, which is what a driver sees of a real gate below threshold. That definition was chosen among five on two-stage paths of the library's own pin types (`reports/capacitance.md`), and a sample of those paths in OpenSTA is held within 10% of the same paths at transistor level at every corner (`reports/fanout.md`).
+The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells and on two-stage paths of their pin types (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`). An input pin's `rise_capacitance` and `fall_capacitance` below threshold are twice the charge it draws up to the input's 50% crossing, over vdd, which is what a driver sees of a real gate there, and at 1.80 V the charge drawn between the slew thresholds over the voltage between them. The definitions were chosen among five on two-stage paths of the library's own pin types (`reports/capacitance.md`), and a sample of those paths in OpenSTA is held within 10% of the same paths at transistor level at every corner (`reports/fanout.md`).
 
 Committed samples of these libraries are in `liberty/`, and short reports of the run that made them are in `reports/`. What is not built yet stands in `signoff/pending`.
 
