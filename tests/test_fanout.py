@@ -371,7 +371,7 @@ def test_sweep_scores_reach_the_brute_force_choice_in_batches():
     key = ("", "c", "rise")
     pairs = [(lower, lower + 10) for lower in range(10, 90, 10)]
     # the chain favours the low pairs, whose fanout paths are bad; the best combined pair is (60, 70)
-    chain_scores = {key: {pair: (1.0 + 0.1 * number, 0.5) for number, pair in enumerate(pairs)}}
+    chain_scores = {key: {pair: (1.0 + 0.1 * number if number < 6 else 3.0, 0.5) for number, pair in enumerate(pairs)}}
     fanout_errors = {key: {pair: (9.0 - number if number < 5 else 1.9) for number, pair in enumerate(pairs)}}
     paths = FakePaths(fanout_errors)
     found = fanout.sweep_scores(paths, {}, chain_scores, batch=3)
