@@ -290,8 +290,12 @@ def traverse_all(runner, config, work):
             if number > len(chain.stages):
                 continue
             for corner, edge, variants, library, transient, reference in jobs:
-                sets[(index, corner.name, edge)] = chain.traversal_sets(
-                    corner, edge, number, variants, library, transient, reference, previous[index][(corner.name, edge)])
+                point_set = chain.traversal_sets(corner, edge, number, variants, library, transient, reference,
+                                                 previous[index][(corner.name, edge)])
+                # one chain can come twice (once a start), and its jobs must not share a folder
+                if len(work) > 1:
+                    point_set.name += f"-w{index}"
+                sets[(index, corner.name, edge)] = point_set
         simulation.run_sets(runner, work[0][0].kit, config, list(sets.values()))
         for (index, name, edge), point_set in sets.items():
             if point_set.failed:
