@@ -1,22 +1,22 @@
-# Accuracy of run ci-20261220T082236Z
+# Accuracy of run ci-20261220T145211Z
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T083020Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T151846Z), build/fanout/summary.json (fanout run ci-fanout-20261220T152456Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 
 | source | class | edge | corner | points | median | worst | worst point |
 |---|---|---|---|---|---|---|---|
-| signoff | delay | rise | tt_025C_0v30 | 18 | -0.12% | -1.17% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A-X/rise/between |
-| signoff | delay | rise | tt_025C_0v40 | 20 | -0.07% | -2.13% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A-X/rise/between |
+| signoff | delay | rise | tt_025C_0v30 | 20 | -0.11% | -1.23% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A-X/rise/between |
+| signoff | delay | rise | tt_025C_0v40 | 20 | -0.04% | -2.16% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP-X/rise/between |
 | signoff | delay | rise | tt_025C_1v80 | 20 | -0.16% | -2.06% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise/between |
-| signoff | delay | fall | tt_025C_0v30 | 21 | -0.10% | -3.38% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
-| signoff | delay | fall | tt_025C_0v40 | 20 | -0.10% | -2.03% | lpflow_inputiso1n_1/tt_025C_0v40/delay/A-X/fall/between |
+| signoff | delay | fall | tt_025C_0v30 | 23 | -0.10% | -3.55% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
+| signoff | delay | fall | tt_025C_0v40 | 20 | -0.15% | -2.15% | lpflow_inputiso1n_1/tt_025C_0v40/delay/SLEEP_B-X/fall/between |
 | signoff | delay | fall | tt_025C_1v80 | 20 | -0.06% | -2.12% | lpflow_inputisolatch_1/tt_025C_1v80/delay/SLEEP_B-Q/fall/between |
-| signoff | transition | rise | tt_025C_0v30 | 18 | -1.20% | -2.42% | lpflow_isobufsrc_4/tt_025C_0v30/slew/A-X/rise |
-| signoff | transition | rise | tt_025C_0v40 | 20 | -0.16% | +1.49% | lpflow_isobufsrc_4/tt_025C_0v40/slew/SLEEP-X/rise/between |
+| signoff | transition | rise | tt_025C_0v30 | 20 | -1.16% | -3.22% | lpflow_inputiso0p_1/tt_025C_0v30/slew/SLEEP-X/rise/between |
+| signoff | transition | rise | tt_025C_0v40 | 20 | -0.16% | -0.92% | lpflow_clkbufkapwr_2/tt_025C_0v40/slew/A-X/rise/between |
 | signoff | transition | rise | tt_025C_1v80 | 20 | -0.22% | -0.65% | lpflow_clkbufkapwr_2/tt_025C_1v80/slew/A-X/rise |
-| signoff | transition | fall | tt_025C_0v30 | 21 | -0.23% | +1.66% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
-| signoff | transition | fall | tt_025C_0v40 | 20 | -0.29% | -1.11% | lpflow_inputiso0p_1/tt_025C_0v40/slew/SLEEP-X/fall |
+| signoff | transition | fall | tt_025C_0v30 | 23 | -0.41% | +1.94% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | fall | tt_025C_0v40 | 20 | -0.21% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
 | signoff | transition | fall | tt_025C_1v80 | 20 | -0.24% | -1.43% | lpflow_inputisolatch_1/tt_025C_1v80/slew/SLEEP_B-Q/fall/between |
 | kit | delay | rise | tt_025C_1v80 | 569 | +1.71% | +21.14% | lpflow_inputiso1n_1/SLEEP_B-X/cell_rise at 5 0 |
 | kit | delay | fall | tt_025C_1v80 | 580 | +3.79% | +78.40% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 10 0 |
@@ -24,36 +24,54 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | kit | transition | fall | tt_025C_1v80 | 580 | -1.81% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
 | kit | constraint | rise | tt_025C_1v80 | 34 | -23.65% | -1454.31% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
 | kit | constraint | fall | tt_025C_1v80 | 14 | -9.27% | +66.73% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
-| between-point check | delay | rise | tt_025C_0v30 | 813 | -0.51% | -2.49% | lpflow_inputiso1n_1/tt_025C_0v30/delay/A_X/rise/centre |
-| between-point check | delay | rise | tt_025C_0v40 | 637 | -0.49% | -2.37% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/rise/centre |
+| between-point check | delay | rise | tt_025C_0v30 | 881 | -0.47% | -2.24% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/rise/centre |
+| between-point check | delay | rise | tt_025C_0v40 | 743 | -0.51% | -2.44% | lpflow_inputisolatch_1/tt_025C_0v40/delay/D_Q/rise/centre |
 | between-point check | delay | rise | tt_025C_1v80 | 586 | -0.50% | -2.29% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A_X/rise/centre |
-| between-point check | delay | fall | tt_025C_0v30 | 821 | -0.50% | -2.49% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/fall/centre |
-| between-point check | delay | fall | tt_025C_0v40 | 693 | -0.58% | -2.48% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP_X/fall/centre |
+| between-point check | delay | fall | tt_025C_0v30 | 1114 | -0.55% | -2.34% | lpflow_inputiso0p_1/tt_025C_0v30/delay/SLEEP_X/fall/centre |
+| between-point check | delay | fall | tt_025C_0v40 | 992 | -0.55% | -2.41% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/centre |
 | between-point check | delay | fall | tt_025C_1v80 | 560 | -0.72% | -2.49% | lpflow_inputiso0p_1/tt_025C_1v80/delay/SLEEP_X/fall/centre |
-| between-point check | transition | rise | tt_025C_0v30 | 813 | +0.01% | +2.12% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/rise/centre |
-| between-point check | transition | rise | tt_025C_0v40 | 637 | +0.02% | +2.12% | lpflow_isobufsrc_4/tt_025C_0v40/transition/SLEEP_X/rise/centre |
+| between-point check | transition | rise | tt_025C_0v30 | 881 | +0.01% | +2.37% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/rise/centre |
+| between-point check | transition | rise | tt_025C_0v40 | 743 | +0.01% | +2.22% | lpflow_isobufsrc_4/tt_025C_0v40/transition/SLEEP_X/rise/centre |
 | between-point check | transition | rise | tt_025C_1v80 | 586 | +0.04% | -1.68% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/rise/centre |
-| between-point check | transition | fall | tt_025C_0v30 | 821 | +0.13% | +2.43% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/fall/centre |
-| between-point check | transition | fall | tt_025C_0v40 | 693 | +0.10% | +2.24% | lpflow_clkbufkapwr_2/tt_025C_0v40/transition/A_X/fall/centre |
+| between-point check | transition | fall | tt_025C_0v30 | 1114 | +0.13% | +2.13% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
+| between-point check | transition | fall | tt_025C_0v40 | 992 | +0.10% | +2.28% | lpflow_isobufsrc_4/tt_025C_0v40/transition/A_X/fall/centre |
 | between-point check | transition | fall | tt_025C_1v80 | 560 | -0.21% | -2.45% | lpflow_clkbufkapwr_2/tt_025C_1v80/transition/A_X/fall/centre |
-| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | +7.42% | +10.80% | stage 3 |
-| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | +5.55% | +13.21% | stage 3 |
-| chain, timed path view | stage | rise | tt_025C_1v80 | 5 | -1.08% | -7.32% | stage 2 |
-| chain, timed path view | stage | fall | tt_025C_0v30 | 5 | +1.27% | -3.99% | stage 2 |
-| chain, timed path view | stage | fall | tt_025C_0v40 | 5 | +2.07% | +3.64% | stage 4 |
-| chain, timed path view | stage | fall | tt_025C_1v80 | 5 | +6.25% | +9.79% | stage 4 |
-| chain, traversal view | stage | rise | tt_025C_0v30 | 5 | +8.33% | +11.05% | stage 3 |
-| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | +7.18% | +13.21% | stage 3 |
-| chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -0.66% | -7.22% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v30 | 5 | +1.45% | -4.23% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | +2.33% | +3.65% | stage 4 |
-| chain, traversal view | stage | fall | tt_025C_1v80 | 5 | +6.70% | +10.01% | stage 4 |
+| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | -4.27% | -14.81% | stage 2 |
+| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | -4.96% | -12.79% | stage 2 |
+| chain, timed path view | stage | rise | tt_025C_1v80 | 5 | -4.55% | -8.59% | stage 2 |
+| chain, timed path view | stage | fall | tt_025C_0v30 | 5 | -0.58% | -5.88% | stage 2 |
+| chain, timed path view | stage | fall | tt_025C_0v40 | 5 | -0.36% | -6.06% | stage 2 |
+| chain, timed path view | stage | fall | tt_025C_1v80 | 5 | +3.01% | -7.16% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_0v30 | 5 | -3.73% | -13.83% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | -3.24% | -12.16% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -3.79% | -8.33% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v30 | 5 | -0.57% | -5.96% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.12% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_1v80 | 5 | +3.33% | -6.88% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +0.02% | -12.34% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +0.05% | -18.87% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_1v80 | 16 | +2.20% | -9.20% | stage 1 |
+| fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | -0.08% | -9.69% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | +0.00% | -13.87% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_1v80 | 16 | +0.78% | -14.86% | stage 2 |
+| fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | -0.23% | -40.26% | stage 1 |
+| fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | -0.07% | -44.49% | stage 2 |
+| fanout, stage slew | stage | rise | tt_025C_1v80 | 16 | -0.28% | -35.81% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.41% | -48.11% | stage 1 |
+| fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | -0.15% | -34.23% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.42% | -27.38% | stage 2 |
+| fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | -0.61% | -5.58% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +0.38% | -7.29% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_1v80 | 8 | +1.69% | -8.23% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v30 | 8 | -0.97% | -3.31% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v40 | 8 | +0.07% | +5.89% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_1v80 | 8 | +0.70% | +3.32% | stage path |
 
 ## Histograms
 
 ### delay, rise, tt_025C_0v30 (signoff)
 
-18 points, median -0.12%, worst -1.17%.
+20 points, median -0.11%, worst -1.23%.
 
 ```text
 bin (%)     points
@@ -63,7 +81,7 @@ bin (%)     points
 [-2, -1)         2  ##
 [-1, -0.5)       3  ###
 [-0.5, 0)        9  #########
-[0, 0.5)         4  ####
+[0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -73,7 +91,7 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.07%, worst -2.13%.
+20 points, median -0.04%, worst -2.16%.
 
 ```text
 bin (%)     points
@@ -82,8 +100,8 @@ bin (%)     points
 [-5, -2)         1  #
 [-2, -1)         2  ##
 [-1, -0.5)       1  #
-[-0.5, 0)       11  ###########
-[0, 0.5)         5  #####
+[-0.5, 0)        8  ########
+[0, 0.5)         8  ########
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -113,17 +131,17 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v30 (signoff)
 
-21 points, median -0.10%, worst -3.38%.
+23 points, median -0.10%, worst -3.55%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         1  #
-[-1, -0.5)       2  ##
-[-0.5, 0)        8  ########
-[0, 0.5)         9  #########
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)       11  ###########
+[0, 0.5)        10  ##########
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -133,17 +151,17 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.10%, worst -2.03%.
+20 points, median -0.15%, worst -2.15%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         3  ###
-[-1, -0.5)       2  ##
-[-0.5, 0)        6  ######
-[0, 0.5)         8  ########
+[-2, -1)         1  #
+[-1, -0.5)       5  #####
+[-0.5, 0)        7  #######
+[0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -173,17 +191,17 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v30 (signoff)
 
-18 points, median -1.20%, worst -2.42%.
+20 points, median -1.16%, worst -3.22%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         3  ###
+[-5, -2)         6  ######
 [-2, -1)         7  #######
 [-1, -0.5)       7  #######
 [-0.5, 0)        0
-[0, 0.5)         1  #
+[0, 0.5)         0
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -193,7 +211,7 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.16%, worst +1.49%.
+20 points, median -0.16%, worst -0.92%.
 
 ```text
 bin (%)     points
@@ -201,11 +219,11 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       6  ######
+[-1, -0.5)       5  #####
 [-0.5, 0)       10  ##########
 [0, 0.5)         3  ###
-[0.5, 1)         0
-[1, 2)           1  #
+[0.5, 1)         2  ##
+[1, 2)           0
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -233,7 +251,7 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v30 (signoff)
 
-21 points, median -0.23%, worst +1.66%.
+23 points, median -0.41%, worst +1.94%.
 
 ```text
 bin (%)     points
@@ -241,11 +259,11 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         3  ###
-[-1, -0.5)       5  #####
+[-1, -0.5)       6  ######
 [-0.5, 0)        4  ####
-[0, 0.5)         5  #####
-[0.5, 1)         2  ##
-[1, 2)           2  ##
+[0, 0.5)         6  ######
+[0.5, 1)         3  ###
+[1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -253,19 +271,19 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.29%, worst -1.11%.
+20 points, median -0.21%, worst +2.00%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         1  #
-[-1, -0.5)       7  #######
-[-0.5, 0)        5  #####
-[0, 0.5)         6  ######
-[0.5, 1)         1  #
-[1, 2)           0
+[-2, -1)         2  ##
+[-1, -0.5)       2  ##
+[-0.5, 0)       10  ##########
+[0, 0.5)         2  ##
+[0.5, 1)         3  ###
+[1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -413,17 +431,17 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v30 (between-point check)
 
-813 points, median -0.51%, worst -2.49%.
+881 points, median -0.47%, worst -2.24%.
 
 ```text
-bin (%)     points  (# = 10 points)
+bin (%)     points  (# = 11 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        18  ##
-[-2, -1)       166  #################
-[-1, -0.5)     230  #######################
-[-0.5, 0)      370  #####################################
-[0, 0.5)        29  ###
+[-5, -2)        15  ##
+[-2, -1)       169  ################
+[-1, -0.5)     236  ######################
+[-0.5, 0)      424  #######################################
+[0, 0.5)        37  ####
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -433,17 +451,17 @@ bin (%)     points  (# = 10 points)
 
 ### delay, rise, tt_025C_0v40 (between-point check)
 
-637 points, median -0.49%, worst -2.37%.
+743 points, median -0.51%, worst -2.44%.
 
 ```text
 bin (%)     points  (# = 8 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        17  ###
-[-2, -1)       145  ###################
-[-1, -0.5)     148  ###################
-[-0.5, 0)      294  #####################################
-[0, 0.5)        33  #####
+[-5, -2)        22  ###
+[-2, -1)       188  ########################
+[-1, -0.5)     165  #####################
+[-0.5, 0)      320  ########################################
+[0, 0.5)        48  ######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -473,17 +491,17 @@ bin (%)     points  (# = 7 points)
 
 ### delay, fall, tt_025C_0v30 (between-point check)
 
-821 points, median -0.50%, worst -2.49%.
+1114 points, median -0.55%, worst -2.34%.
 
 ```text
-bin (%)     points  (# = 10 points)
+bin (%)     points  (# = 12 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        21  ###
-[-2, -1)       133  ##############
-[-1, -0.5)     259  ##########################
-[-0.5, 0)      393  ########################################
-[0, 0.5)        15  ##
+[-5, -2)        14  ##
+[-2, -1)       217  ###################
+[-1, -0.5)     382  ################################
+[-0.5, 0)      476  ########################################
+[0, 0.5)        25  ###
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -493,17 +511,17 @@ bin (%)     points  (# = 10 points)
 
 ### delay, fall, tt_025C_0v40 (between-point check)
 
-693 points, median -0.58%, worst -2.48%.
+992 points, median -0.55%, worst -2.41%.
 
 ```text
-bin (%)     points  (# = 8 points)
+bin (%)     points  (# = 11 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        38  #####
-[-2, -1)       181  #######################
-[-1, -0.5)     172  ######################
-[-0.5, 0)      282  ####################################
-[0, 0.5)        20  ###
+[-5, -2)        13  ##
+[-2, -1)       231  #####################
+[-1, -0.5)     293  ###########################
+[-0.5, 0)      438  ########################################
+[0, 0.5)        17  ##
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -533,40 +551,40 @@ bin (%)     points  (# = 6 points)
 
 ### transition, rise, tt_025C_0v30 (between-point check)
 
-813 points, median +0.01%, worst +2.12%.
+881 points, median +0.01%, worst +2.37%.
 
 ```text
-bin (%)     points  (# = 13 points)
+bin (%)     points  (# = 15 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         1  #
-[-1, -0.5)      18  ##
-[-0.5, 0)      225  ##################
-[0, 0.5)       489  ######################################
-[0.5, 1)        55  #####
-[1, 2)          24  ##
-[2, 5)           1  #
+[-2, -1)         9  #
+[-1, -0.5)      16  ##
+[-0.5, 0)      220  ###############
+[0, 0.5)       564  ######################################
+[0.5, 1)        51  ####
+[1, 2)          19  ##
+[2, 5)           2  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, rise, tt_025C_0v40 (between-point check)
 
-637 points, median +0.02%, worst +2.12%.
+743 points, median +0.01%, worst +2.22%.
 
 ```text
-bin (%)     points  (# = 11 points)
+bin (%)     points  (# = 12 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         0
-[-2, -1)         0
-[-1, -0.5)       2  #
-[-0.5, 0)      159  ###############
-[0, 0.5)       409  ######################################
-[0.5, 1)        41  ####
-[1, 2)          24  ###
-[2, 5)           2  #
+[-5, -2)         1  #
+[-2, -1)         7  #
+[-1, -0.5)      24  ##
+[-0.5, 0)      158  ##############
+[0, 0.5)       466  #######################################
+[0.5, 1)        48  ####
+[1, 2)          38  ####
+[2, 5)           1  #
 [5, 10)          0
 >= 10            0
 ```
@@ -593,40 +611,40 @@ bin (%)     points  (# = 10 points)
 
 ### transition, fall, tt_025C_0v30 (between-point check)
 
-821 points, median +0.13%, worst +2.43%.
+1114 points, median +0.13%, worst +2.13%.
 
 ```text
-bin (%)     points  (# = 11 points)
+bin (%)     points  (# = 13 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         0
-[-1, -0.5)       8  #
-[-0.5, 0)      189  ##################
-[0, 0.5)       401  #####################################
-[0.5, 1)       132  ############
-[1, 2)          81  ########
-[2, 5)          10  #
+[-2, -1)         3  #
+[-1, -0.5)      11  #
+[-0.5, 0)      311  ########################
+[0, 0.5)       486  ######################################
+[0.5, 1)       192  ###############
+[1, 2)         107  #########
+[2, 5)           4  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_0v40 (between-point check)
 
-693 points, median +0.10%, worst +2.24%.
+992 points, median +0.10%, worst +2.28%.
 
 ```text
-bin (%)     points  (# = 8 points)
+bin (%)     points  (# = 12 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         0
-[-2, -1)        11  ##
-[-1, -0.5)      84  ###########
-[-0.5, 0)      134  #################
-[0, 0.5)       310  #######################################
-[0.5, 1)        99  #############
-[1, 2)          52  #######
-[2, 5)           3  #
+[-5, -2)         5  #
+[-2, -1)        31  ###
+[-1, -0.5)      75  #######
+[-0.5, 0)      186  ################
+[0, 0.5)       471  ########################################
+[0.5, 1)       138  ############
+[1, 2)          85  ########
+[2, 5)           1  #
 [5, 10)          0
 >= 10            0
 ```
@@ -653,57 +671,57 @@ bin (%)     points  (# = 6 points)
 
 ### stage, rise, tt_025C_0v30 (chain, timed path view)
 
-5 points, median +7.42%, worst +10.80%.
+5 points, median -4.27%, worst -14.81%.
 
 ```text
 bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           1  #
-[5, 10)          2  ##
->= 10            1  #
-```
-
-### stage, rise, tt_025C_0v40 (chain, timed path view)
-
-5 points, median +5.55%, worst +13.21%.
-
-```text
-bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           1  #
-[5, 10)          1  #
->= 10            2  ##
-```
-
-### stage, rise, tt_025C_1v80 (chain, timed path view)
-
-5 points, median -1.08%, worst -7.32%.
-
-```text
-bin (%)     points
-< -10            0
+< -10            1  #
 [-10, -5)        1  #
 [-5, -2)         1  #
 [-2, -1)         1  #
 [-1, -0.5)       1  #
 [-0.5, 0)        0
-[0, 0.5)         1  #
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v40 (chain, timed path view)
+
+5 points, median -4.96%, worst -12.79%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        1  #
+[-5, -2)         1  #
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        1  #
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           1  #
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_1v80 (chain, timed path view)
+
+5 points, median -4.55%, worst -8.59%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        2  ##
+[-5, -2)         2  ##
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -713,19 +731,19 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (chain, timed path view)
 
-5 points, median +1.27%, worst -3.99%.
+5 points, median -0.58%, worst -5.88%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        0
-[-5, -2)         1  #
+[-10, -5)        2  ##
+[-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         1  #
+[-1, -0.5)       1  #
+[-0.5, 0)        2  ##
+[0, 0.5)         0
 [0.5, 1)         0
-[1, 2)           3  ###
+[1, 2)           0
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -733,87 +751,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (chain, timed path view)
 
-5 points, median +2.07%, worst +3.64%.
-
-```text
-bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           1  #
-[2, 5)           3  ###
-[5, 10)          0
->= 10            0
-```
-
-### stage, fall, tt_025C_1v80 (chain, timed path view)
-
-5 points, median +6.25%, worst +9.79%.
-
-```text
-bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           1  #
-[5, 10)          3  ###
->= 10            0
-```
-
-### stage, rise, tt_025C_0v30 (chain, traversal view)
-
-5 points, median +8.33%, worst +11.05%.
-
-```text
-bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           1  #
-[5, 10)          2  ##
->= 10            1  #
-```
-
-### stage, rise, tt_025C_0v40 (chain, traversal view)
-
-5 points, median +7.18%, worst +13.21%.
-
-```text
-bin (%)     points
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
-[5, 10)          2  ##
->= 10            2  ##
-```
-
-### stage, rise, tt_025C_1v80 (chain, traversal view)
-
-5 points, median -0.66%, worst -7.22%.
+5 points, median -0.36%, worst -6.06%.
 
 ```text
 bin (%)     points
@@ -821,10 +759,90 @@ bin (%)     points
 [-10, -5)        1  #
 [-5, -2)         1  #
 [-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        3  ###
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_1v80 (chain, timed path view)
+
+5 points, median +3.01%, worst -7.16%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         1  #
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           3  ###
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v30 (chain, traversal view)
+
+5 points, median -3.73%, worst -13.83%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        1  #
+[-5, -2)         1  #
+[-2, -1)         1  #
 [-1, -0.5)       1  #
 [-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v40 (chain, traversal view)
+
+5 points, median -3.24%, worst -12.16%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        0
+[-5, -2)         2  ##
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
 [0, 0.5)         1  #
-[0.5, 1)         1  #
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_1v80 (chain, traversal view)
+
+5 points, median -3.79%, worst -8.33%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        2  ##
+[-5, -2)         2  ##
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
 [5, 10)          0
@@ -833,52 +851,52 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (chain, traversal view)
 
-5 points, median +1.45%, worst -4.23%.
+5 points, median -0.57%, worst -5.96%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        0
+[-10, -5)        1  #
 [-5, -2)         1  #
 [-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        0
+[-1, -0.5)       1  #
+[-0.5, 0)        1  #
 [0, 0.5)         1  #
 [0.5, 1)         0
-[1, 2)           1  #
-[2, 5)           2  ##
+[1, 2)           0
+[2, 5)           0
 [5, 10)          0
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_0v40 (chain, traversal view)
 
-5 points, median +2.33%, worst +3.65%.
+5 points, median -0.35%, worst -6.12%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        0
+[-10, -5)        1  #
 [-5, -2)         1  #
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        0
-[0, 0.5)         0
+[-0.5, 0)        2  ##
+[0, 0.5)         1  #
 [0.5, 1)         0
-[1, 2)           1  #
-[2, 5)           3  ###
+[1, 2)           0
+[2, 5)           0
 [5, 10)          0
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_1v80 (chain, traversal view)
 
-5 points, median +6.70%, worst +10.01%.
+5 points, median +3.33%, worst -6.88%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        0
+[-10, -5)        1  #
 [-5, -2)         1  #
 [-2, -1)         0
 [-1, -0.5)       0
@@ -886,9 +904,369 @@ bin (%)     points
 [0, 0.5)         0
 [0.5, 1)         0
 [1, 2)           0
+[2, 5)           3  ###
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v30 (fanout, stage delay)
+
+16 points, median +0.02%, worst -12.34%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        0
+[-5, -2)         3  ###
+[-2, -1)         2  ##
+[-1, -0.5)       0
+[-0.5, 0)        1  #
+[0, 0.5)         7  #######
+[0.5, 1)         1  #
+[1, 2)           1  #
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v40 (fanout, stage delay)
+
+16 points, median +0.05%, worst -18.87%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        2  ##
+[0, 0.5)         7  #######
+[0.5, 1)         2  ##
+[1, 2)           2  ##
+[2, 5)           0
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, rise, tt_025C_1v80 (fanout, stage delay)
+
+16 points, median +2.20%, worst -9.20%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         2  ##
+[-1, -0.5)       2  ##
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         1  #
+[1, 2)           1  #
+[2, 5)           8  ########
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v30 (fanout, stage delay)
+
+16 points, median -0.08%, worst -9.69%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        2  ##
+[-5, -2)         2  ##
+[-2, -1)         1  #
+[-1, -0.5)       2  ##
+[-0.5, 0)        2  ##
+[0, 0.5)         5  #####
+[0.5, 1)         1  #
+[1, 2)           0
 [2, 5)           1  #
-[5, 10)          2  ##
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v40 (fanout, stage delay)
+
+16 points, median +0.00%, worst -13.87%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        5  #####
+[0, 0.5)         4  ####
+[0.5, 1)         1  #
+[1, 2)           0
+[2, 5)           2  ##
+[5, 10)          0
 >= 10            1  #
+```
+
+### stage, fall, tt_025C_1v80 (fanout, stage delay)
+
+16 points, median +0.78%, worst -14.86%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         1  #
+[-1, -0.5)       1  #
+[-0.5, 0)        0
+[0, 0.5)         3  ###
+[0.5, 1)         2  ##
+[1, 2)           4  ####
+[2, 5)           2  ##
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v30 (fanout, stage slew)
+
+16 points, median -0.23%, worst -40.26%.
+
+```text
+bin (%)     points
+< -10            4  ####
+[-10, -5)        0
+[-5, -2)         2  ##
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        5  #####
+[0, 0.5)         4  ####
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v40 (fanout, stage slew)
+
+16 points, median -0.07%, worst -44.49%.
+
+```text
+bin (%)     points
+< -10            2  ##
+[-10, -5)        0
+[-5, -2)         1  #
+[-2, -1)         2  ##
+[-1, -0.5)       2  ##
+[-0.5, 0)        2  ##
+[0, 0.5)         5  #####
+[0.5, 1)         1  #
+[1, 2)           1  #
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_1v80 (fanout, stage slew)
+
+16 points, median -0.28%, worst -35.81%.
+
+```text
+bin (%)     points
+< -10            2  ##
+[-10, -5)        0
+[-5, -2)         1  #
+[-2, -1)         2  ##
+[-1, -0.5)       1  #
+[-0.5, 0)        5  #####
+[0, 0.5)         1  #
+[0.5, 1)         1  #
+[1, 2)           1  #
+[2, 5)           1  #
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v30 (fanout, stage slew)
+
+16 points, median -0.41%, worst -48.11%.
+
+```text
+bin (%)     points
+< -10            4  ####
+[-10, -5)        2  ##
+[-5, -2)         1  #
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        7  #######
+[0, 0.5)         2  ##
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v40 (fanout, stage slew)
+
+16 points, median -0.15%, worst -34.23%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         2  ##
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        3  ###
+[0, 0.5)         7  #######
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_1v80 (fanout, stage slew)
+
+16 points, median -0.42%, worst -27.38%.
+
+```text
+bin (%)     points
+< -10            4  ####
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       2  ##
+[-0.5, 0)        4  ####
+[0, 0.5)         2  ##
+[0.5, 1)         0
+[1, 2)           2  ##
+[2, 5)           2  ##
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v30 (fanout, two-stage path)
+
+8 points, median -0.61%, worst -5.58%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         2  ##
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        1  #
+[0, 0.5)         1  #
+[0.5, 1)         2  ##
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_0v40 (fanout, two-stage path)
+
+8 points, median +0.38%, worst -7.29%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        0
+[0, 0.5)         3  ###
+[0.5, 1)         2  ##
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          0
+>= 10            0
+```
+
+### stage, rise, tt_025C_1v80 (fanout, two-stage path)
+
+8 points, median +1.69%, worst -8.23%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         1  #
+[1, 2)           3  ###
+[2, 5)           3  ###
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v30 (fanout, two-stage path)
+
+8 points, median -0.97%, worst -3.31%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        0
+[-5, -2)         3  ###
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        2  ##
+[0, 0.5)         1  #
+[0.5, 1)         1  #
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v40 (fanout, two-stage path)
+
+8 points, median +0.07%, worst +5.89%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        0
+[-5, -2)         2  ##
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        2  ##
+[0, 0.5)         1  #
+[0.5, 1)         1  #
+[1, 2)           1  #
+[2, 5)           0
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, fall, tt_025C_1v80 (fanout, two-stage path)
+
+8 points, median +0.70%, worst +3.32%.
+
+```text
+bin (%)     points
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        0
+[0, 0.5)         2  ##
+[0.5, 1)         2  ##
+[1, 2)           1  #
+[2, 5)           2  ##
+[5, 10)          0
+>= 10            0
 ```
 
 ## Not in the histograms
@@ -897,24 +1275,23 @@ bin (%)     points
 |---|---|---|
 | signoff capacitance | 30 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff energy | 18 | signoff states these in words only, with no table_ps or ngspice_ps |
-| signoff hold | 6 | signoff states these in words only, with no table_ps or ngspice_ps |
+| signoff hold | 4 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff leakage | 61 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff pulse | 3 | signoff states these in words only, with no table_ps or ngspice_ps |
-| signoff setup | 6 | signoff states these in words only, with no table_ps or ngspice_ps |
-| between-point checks of lpflow_isobufsrc_4 SLEEP_X/fall at tt_025C_0v30 | 324 | the table is left out of the library (reports/grids.md, reports/latch.md) |
+| signoff setup | 4 | signoff states these in words only, with no table_ps or ngspice_ps |
 | between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v40 | 42 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_1v80 | 12 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v40 | 42 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v30 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v40 | 5 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v40 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_1v80 | 3 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 20 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v40 | 40 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_1v80 | 15 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v40 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | second simulation | not kept | its rows are not kept; reports/second.md gives the worst of each corner and figure |
