@@ -393,11 +393,13 @@ The transistor-level window is twice the timed path's delay plus the input edge,
 four times, until every path net has made 95% of its swing. Each traversal stage's window is its input edge
 plus three times that stage's transistor-level delay and slew. Both views report every stage's delay and
 slew, because single stages miss by more than the path: lumping a gate's input charge into one linear
-capacitor puts a stage up to 13% off at 0.40 V (isobufsrc_4 driving clkbufkapwr_2, inputiso0p_1 and
-clkinvkapwr_8, chain run ci-chain-20261220T023113Z), and these errors partly cancel along the path.
-``reports/chain.md`` gives every stage.
+capacitor put a stage up to 13% off at 0.40 V on the earlier capacitances (isobufsrc_4 driving clkbufkapwr_2,
+inputiso0p_1 and clkinvkapwr_8, chain run ci-chain-20261220T023113Z), and on the present ones a stage runs
+up to 14.8% fast at 0.30 V rising (chain run ci-chain-20261220T151846Z). These errors partly cancel along
+the path. ``reports/chain.md`` gives every stage.
 
-.. list-table:: Path errors against the transistor level (chain run ci-chain-20261220T023113Z)
+.. list-table:: Path errors against the transistor level (chain run ci-chain-20261220T151846Z, on the
+   libraries of run ci-20261220T145211Z)
    :header-rows: 1
 
    * - corner
@@ -407,19 +409,19 @@ clkinvkapwr_8, chain run ci-chain-20261220T023113Z), and these errors partly can
      - timed path
    * - tt_025C_0v30
      - fall, rise
-     - 2308 us, 4209 us
-     - +0.55%, +4.75%
-     - +0.30%, +4.19%
+     - 2389 us, 4209 us
+     - -1.32%, -6.25%
+     - -1.54%, -6.77%
    * - tt_025C_0v40
      - fall, rise
-     - 167.3 us, 300.7 us
-     - +1.41%, +6.01%
-     - +1.25%, +5.40%
+     - 197.3 us, 321.7 us
+     - -1.19%, -3.88%
+     - -1.38%, -4.60%
    * - tt_025C_1v80
      - fall, rise
      - 1022.6 ps, 1080.4 ps
-     - +4.87%, -2.30%
-     - +4.44%, -2.80%
+     - +0.59%, -4.52%
+     - +0.27%, -5.04%
 
 signoff holds the two path errors to 10% at every corner. Its ``chain`` bench runs ``brinkliberty
 chain-bench`` on the netlists and model header that signoff supplies and on the libraries in ``build/lib``,
@@ -523,7 +525,12 @@ driven by the committed waveform chooses again, and the disagreement stands in `
 The committed points and Vshape are 20 to 40% and 52.9 mV (fall) and 80 to 90% and 20.0 mV (rise) at 0.30 V,
 20 to 40% and 62.0 mV and 50 to 70% and 216.8 mV at 0.40 V, and the kit's 20 to 80% with 330.0 and 438.4 mV
 at 1.80 V. The scores in the table above were taken on the earlier points, so the fanout study on the
-committed libraries, in ``reports/fanout.md``, is the figure that counts.
+committed libraries is the figure that counts. On the libraries of run ci-20261220T145211Z the CI sample's
+worst path is -8.23% (1.80 V, rising input; fanout run ci-fanout-20261220T152456Z, ``reports/fanout.md``), and
+the whole study, every driver arc into fanout 1 and 3 of every receiver pin type (768 paths), has its worst
+at -8.49%, also at 1.80 V rising (``brinkliberty fanout --whole``, fanout run ci-fanout-20261220T151902Z,
+``reports/fanout_whole.md``). The stages of those paths run up to 18.9% fast in delay and 58% fast in slew,
+so the path bound holds by the partial cancelling that the choice of definition aimed at, not stage by stage.
 
 The latch takes no part in the study. OpenSTA 3.1.0 follows its D to Q arc only when a clock opens the
 latch, so with SLEEP_B tied high it finds no path from the input port through it, and SLEEP_B has no
