@@ -140,6 +140,10 @@ The rising table had no row at 0.533 ms and was run there. A partial run on the 
 ci-20261220T132439Z) gave the same limit, and signoff's arcs check, run on that partial library alone, passed
 its SLEEP tables at a grid point and between points.
 
+Those figures come from the earlier extraction points. On the committed ones, SLEEP stops at 0.6129 ms: the
+falling delay at 1.2 fF is -0.209 ms at a 0.880 ms input, and the worst centre above the limit is 8.18 times
+the arc bound, at 0.746 ms and 3.47 fF (run ci-20261220T145211Z).
+
 ``reports/grids.md`` gives the ranges, every table's size and its worst centre, the pins with a
 ``max_transition`` of their own and what lies above it, and the tables that stopped at the cap with their
 remaining worst centre.
