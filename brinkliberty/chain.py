@@ -365,6 +365,7 @@ class Study:
     choices: dict = field(default_factory=dict)      # (tag, corner, edge): pair
     problems: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
+    fanout_left_out: list = field(default_factory=list)   # (case, corner, reason) the sweep could not score
 
 
 def start_key(name, edge):
@@ -562,6 +563,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                             scores[pair] = (path, shape.spread(stages))
         paths = fanout.SweepPaths(config, kit, runner, libraries, starts)
         fanout_scores = fanout.sweep_scores(paths, fits, chain_scores)
+        study.fanout_left_out = sorted(set(paths.skipped))
 
     # the sweep: every pair with its own Vshape, scored against its own transistor-level chain and the fanout
     # sample's paths; a pair's path score is the larger in size of the chain's and the worst fanout path's
@@ -653,6 +655,9 @@ def views_markdown(study, corners, sources):
                      f"{fit.rms:.4f} | {corner.vshape[edge] * 1e3:.2f} | {REFERENCE_VSHAPE[edge] * 1e3:g} |")
     lines += ["", f"Runs: {study.counts.get('chain_runs', 0)} transistor-level chains and "
               f"{study.counts.get('chain_points', 0)} traversal stage points.", ""]
+    if study.fanout_left_out:
+        lines += ["## Fanout paths the sweep could not score", ""]
+        lines += [f"- {case} at {corner}: {reason}" for case, corner, reason in study.fanout_left_out] + [""]
     if study.problems:
         lines += ["## Problems", ""] + [f"- {problem}" for problem in study.problems] + [""]
     return "\n".join(lines)
@@ -672,6 +677,7 @@ def sweep_table(study):
 def summary(study, corners):
     """Figures of the study as JSON-ready data, for the accuracy report and the closing checks."""
     data = {"run": study.run, "views": [], "fits": [], "choices": [], "problems": study.problems,
+            "fanout_left_out": [list(row) for row in study.fanout_left_out],
             "counts": study.counts}
     for (name, edge), views in study.views.items():
         reference = views["transistor level"]

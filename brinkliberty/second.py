@@ -118,11 +118,11 @@ def points(cell, corner, drivers, stated, kit=None):
     return found
 
 
-def charge_points(cell, corner, drivers, stated, slews, kit=None):
-    """One point per input pin and edge that an arc makes, at the middle of the corner's slew index and of the
-    arc's load index, for the capacitance at the input's thresholds. A pin's edge made by two arcs takes both."""
+def charge_points(found_points, corner, drivers, stated, slews):
+    """For each of points()'s points, one at the middle of the corner's slew index and of the arc's load index,
+    for the capacitance at the input's thresholds. A pin's edge made by two arcs takes both."""
     found = []
-    for point in points(cell, corner, drivers, stated, kit):
+    for point in found_points:
         figures = stated["arcs"][(point.arc.related, point.arc.pin, point.out_edge)]
         slew, load = measure.middle(slews), measure.middle(figures["loads"])
         times, _ = drivers[point.in_edge].pwl(slew)
@@ -299,7 +299,7 @@ def run(kit, config, runner, libraries):
             cell = kit.cell(name)
             found = points(cell, corner, drivers, stated_all[name], kit)
             if corner.pin_capacitance != "fast_total":
-                found += charge_points(cell, corner, drivers, stated_all[name], slews, kit)
+                found += charge_points(found, corner, drivers, stated_all[name], slews)
             for point in found:
                 job = Job(f"{name}.{corner.name}.second.{point.key}", "second", name, corner.name,
                           deck(kit, cell, corner, config.gmin, point), [point.key])
