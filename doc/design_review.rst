@@ -262,9 +262,9 @@ Faults found in the plan's second revision
        between the slew thresholds, and a per-pin value that nulls each two-stage path) are scored by the
        worst two-stage path of the fanout study, with the sweep rerun for each. Twice the charge to the
        delay threshold scored best among those not fitted to the paths. The sweep then moved the extraction
-       points, and a chain-only sweep chose rising points at 0.30 V that left a fanout path 11.2% slow, so the
-       sweep now scores the fanout sample's paths beside the chain. The chain and the mapped designs took no
-       part in the choice of the definition.
+       points, and a chain-only sweep chose rising points at 0.30 V that left a fanout path 11.2% slow (fanout
+       run ci-fanout-20261220T134752Z), so the sweep now scores the fanout sample's paths beside the chain. The
+       chain took no part in the choice of the definition; the mapped designs' paths have not been simulated.
      - ``brinkliberty capacitance`` (``reports/capacitance.md``); the fanout sample held to 10% by signoff's
        ``fanout_*`` rows and the chain by its ``chain_*`` rows; ``tests/test_fanout.py`` (the charge measure
        on a linear capacitor and on a late Miller charge against hand figures, unset and shrinking charges,
