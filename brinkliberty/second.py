@@ -120,18 +120,22 @@ def points(cell, corner, drivers, stated, kit=None):
 
 def charge_points(found_points, corner, drivers, stated, slews):
     """For each of points()'s points, one at the middle of the corner's slew index and of the arc's load index,
-    for the capacitance at the input's thresholds. A pin's edge made by two arcs takes both."""
+    for the capacitance at the input's thresholds. A pin's edge made by two arcs takes both. These points hold
+    no leakage window."""
     found = []
     for point in found_points:
         figures = stated["arcs"][(point.arc.related, point.arc.pin, point.out_edge)]
         slew, load = measure.middle(slews), measure.middle(figures["loads"])
         times, _ = drivers[point.in_edge].pwl(slew)
         response = figures["delay"] + figures["transition"]
+        fine = times[-1] + FINE_RESPONSES * response
+        # the thresholds' charges lie inside the input edge, so only the whole charge needs the long window
+        stop = max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor) \
+            if corner.pin_capacitance == "total" else fine
         made = simulation.make_point(f"{point.key}_charge", corner, drivers, point.in_edge, point.out_edge, slew,
-                                     load, max(times[-1] + WINDOW_RESPONSES * response, corner.energy_floor),
-                                     point.state, charge=True)
-        found.append(SecondPoint(**vars(made), arc=point.arc, step=STEP_RESPONSES * response,
-                                 fine=times[-1] + FINE_RESPONSES * response, hold=point.hold, initial=point.initial))
+                                     load, stop, point.state, charge=True)
+        found.append(SecondPoint(**vars(made), arc=point.arc, step=STEP_RESPONSES * response, fine=fine,
+                                 initial=point.initial))
     return found
 
 
@@ -147,8 +151,9 @@ def deck(kit, cell, corner, gmin, point):
         name = decks.node(supply)
         measures.append(f"meas tran q_{name} integ i(v{name}) from=0 to={stop:.6e}")
         echoes.append(f'echo "@ {point.key} q_{name} = $&q_{name}"')
-        holds.append(f"meas tran i_{name} avg i(v{name}) from={0.9 * hold:.6e} to={hold * (1 - 1e-6):.6e}")
-        held.append(f'echo "@ {point.key} i_{name} = $&i_{name}"')
+        if hold:
+            holds.append(f"meas tran i_{name} avg i(v{name}) from={0.9 * hold:.6e} to={hold * (1 - 1e-6):.6e}")
+            held.append(f'echo "@ {point.key} i_{name} = $&i_{name}"')
     related, pin = point.arc.related, point.arc.pin
     body = decks.template("second_point").substitute(
         key=point.key, in_edge=point.in_edge, out_edge=point.out_edge, slew=f"{point.slew:.6g}",
@@ -158,8 +163,9 @@ def deck(kit, cell, corner, gmin, point):
         pwl=" ".join(f"{t:.6e} {v:.6g}" for t, v in pwl), related_node=decks.node(related), pin_node=decks.node(pin),
         in_volts=f"{vdd * point.input_pct / 100:.6g}", out_volts=f"{vdd * point.output_pct / 100:.6g}",
         supply_measures="\n".join(measures + charge_measures(point, corner)), supply_echoes="\n".join(echoes),
-        hold=f"{hold:.6e}",
-        hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds), hold_echoes="\n".join(held))
+        hold=decks.template("second_hold").substitute(
+            hold=f"{hold:.6e}", hold_step=f"{hold / PRINT_STEPS:.6e}", hold_measures="\n".join(holds),
+            hold_echoes="\n".join(held)) if hold else "")
     return decks.template("second").substitute(
         decks.common(kit, cell, corner, gmin), related=related, pin=pin, related_node=decks.node(related),
         pin_node=decks.node(pin), start_volts=f"{start:.6g}", side_sources="\n".join(sources), points=body,

@@ -13,8 +13,4 @@ echo "@ ${key} m0_input = $$&m0_input"
 echo "@ ${key} m1_input = $$&m1_input"
 ${supply_echoes}
 destroy all
-* the same edge held to ${hold}, for the leakage of the state it ends in
-tran ${hold_step} ${hold}
-${hold_measures}
-${hold_echoes}
-destroy all
+${hold}

@@ -271,6 +271,13 @@ current over the last tenth of the same edge held for 400 times the delay and tr
 capacitance, energy and leakage reached must agree with the library within 5%. An edge's energy is judged
 against the mean size of its rise and fall entries, since one of them can lie near zero.
 
+Where a corner takes its pin capacitance at the input's thresholds, each pin edge also runs at the middle slew
+and load of its table, and the capacitance rows come from there. Those charges lie inside the input edge, so that
+run ends 40 responses after the edge and holds no leakage window. On the CI library at 0.40 V this took 37.6 s of
+ngspice against 99.7 s with the whole energy window, and moved no capacitance by more than 0.06% (runs
+new-tt_025C_0v40 and old-tt_025C_0v40 of a scratch script that calls ``second.run`` on the library of run
+ci-20261220T162509Z, 3 workers).
+
 A miss leaves its figure out of the library that is then written to ``build/lib``: an energy miss leaves out
 that ``internal_power`` table, and a capacitance or leakage miss, which belongs to the cell itself, leaves out
 the cell. Each stands in ``signoff/pending`` with its measured error until it passes, and ``brinkliberty

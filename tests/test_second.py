@@ -144,3 +144,24 @@ def test_an_arc_with_one_edge_or_no_energy_fails(corner_and_drivers, missing):
     tables[missing] = arc_figures(energy=False)
     with pytest.raises(second.SecondError):
         second.points(two_input_cell(), corner, drivers, {"arcs": tables})
+
+
+@pytest.mark.parametrize("definition, long_window", [("threshold", False), ("between", False), ("total", True)])
+def test_charge_points_hold_no_leakage_window(kit, corner_and_drivers, definition, long_window):
+    import dataclasses
+    corner, drivers = corner_and_drivers
+    corner = dataclasses.replace(corner, pin_capacitance=definition)
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
+    figures = {**arc_figures(), "loads": [1e-15, 2e-15, 4e-15]}
+    stated = {"arcs": {("A", "Y", edge): figures for edge in ("rise", "fall")}}
+    plain = second.points(cell, corner, drivers, stated, kit)
+    charged = second.charge_points(plain, corner, drivers, stated, [1e-6, 2e-6, 4e-6])
+    assert len(charged) == len(plain) == 2
+    for made in charged:
+        assert made.charge and made.hold is None
+        assert (made.stop > 10 * made.fine) == long_window
+        assert made.stop >= made.fine
+        text = second.deck(kit, cell, corner, 1e-18, made)
+        assert text.count("\ntran ") == 1 and "held to" not in text
+    text = second.deck(kit, cell, corner, 1e-18, plain[0])
+    assert text.count("\ntran ") == 2 and "held to" in text
