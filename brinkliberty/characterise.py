@@ -96,6 +96,11 @@ def round_up(value, digits):
     return float(f"{np.ceil(value / scale - 1e-9) * scale:.{digits}g}")
 
 
+def needs_run(found, energy):
+    """Whether a point runs: it has no figures yet, or it wants its energy and has run without it."""
+    return found is None or (energy and found[2] is None)
+
+
 def _grid_points(grid):
     return [(slew, load) for slew in grid["slews"] for load in grid["loads"]]
 
@@ -482,7 +487,7 @@ class Characteriser:
         # grid points, then rounds of centre checks and added points
         self._simulate(corner, grids, _grid_points)
         for number in range(self.config.refine_rounds + 1):
-            self._simulate(corner, grids, self._centres)
+            self._simulate(corner, grids, self._centres, energy=False)
             growing = False
             for grid in grids:
                 if grid.get("failed"):
@@ -547,7 +552,7 @@ class Characteriser:
             # rows the tables lacked, and every centre below the limit checked again
             every = [grid for group in running for grid in group]
             self._simulate(corner, every, _grid_points)
-            self._simulate(corner, every, self._centres)
+            self._simulate(corner, every, self._centres, energy=False)
             todo = []
             for group in running:
                 if any(grid.get("failed") for grid in group):
@@ -567,7 +572,12 @@ class Characteriser:
         centres = [centre_of(slews, loads, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return [centre for centre in centres if centre not in grid["checked"]]
 
-    def _simulate(self, corner, grids, wanted):
+    def _simulate(self, corner, grids, wanted, energy=True):
+        """Runs the wanted points of every grid that lacks them; energy=False leaves out the energy window.
+
+        Interval centres are only checked for delay and slew, so they run without it. A centre that later becomes
+        a grid point runs again with its energy.
+        """
         sets, owners = [], []
         for grid in grids:
             if grid.get("failed"):
@@ -578,12 +588,12 @@ class Characteriser:
             for number, side in arc.sides_for(out_edge):
                 points = []
                 for slew, load in wanted(grid):
-                    if (slew, load, number) in grid["done"]:
+                    if not needs_run(grid["done"].get((slew, load, number)), energy):
                         continue
                     key = f"p{len(grid['done']) + len(points)}"
                     stop = self.window(grid["drivers"], estimate, in_edge, slew, load)
                     energy_stop = max(self.window(grid["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES),
-                                      corner.energy_floor)
+                                      corner.energy_floor) if energy else None
                     points.append(make_point(key, corner, grid["drivers"], in_edge, out_edge, slew, load, stop, side,
                                              energy_stop))
                 if points:
@@ -607,7 +617,8 @@ class Characteriser:
                 for key, point in point_set.points.items():
                     where = f"{point_set.name} {key}"
                     delay, slew = measure.timing(point_set.results[key], point, corner.derate, where)
-                    joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage, where)
+                    joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage,
+                                            where) if point.energy_stop else None
                     grid["done"][(point.slew, point.load, number)] = (delay, slew, joules)
             except (measure.MeasureError, CellFailure) as error:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
@@ -674,6 +685,8 @@ class Characteriser:
     def _table(self, grid):
         slews, loads = grid["slews"], grid["loads"]
         figures = [[self._figure(grid, slew, load) for load in loads] for slew in slews]
+        if any(point[2] is None for row in figures for point in row):
+            raise CellFailure(f"{grid['arc'].name}/{grid['out']}: a grid point has no energy")
         table = Table(slews=slews, loads=loads, delay=np.array([[point[0] for point in row] for row in figures]),
                       transition=np.array([[point[1] for point in row] for row in figures]),
                       energy=np.array([[point[2] for point in row] for row in figures]))

@@ -104,7 +104,10 @@ delay and transition tables, as a timing engine reads them. Where a centre diffe
 arc bound (the specification's 5% or 2 ps, whichever is larger), the slew and load at that centre join the
 index, and the new intervals are checked in turn, up to a count of rounds and of points an axis set in the
 configuration. When an axis has room for fewer points than its missed centres want, the worst centres are
-taken first, and the table is marked as stopped at the cap on that axis.
+taken first, and the table is marked as stopped at the cap on that axis. A centre is judged on delay and
+transition alone, so its run leaves out the energy window, and a centre that joins the grid runs again with
+it. On clkbufkapwr_2 at 0.40 V this wrote the same library, table for table, from 791 runs and 102 s of
+ngspice against 787 runs and 116 s (partial runs new-clkbuf and base-clkbuf, one worker).
 
 An arc whose delay passes through zero along the slew index cannot meet a relative bound near the crossing
 on any rectilinear grid. isobufsrc_4 from SLEEP to a falling X at 0.30 V is such an arc: when SLEEP rises

@@ -378,16 +378,17 @@ def pin_grids(fall, rise, fall_slews, rise_slews):
 
 
 def fake_simulate(work, monkeypatch, delays):
-    def simulate(corner, grids, wanted):
+    def simulate(corner, grids, wanted, energy=True):
         for grid in grids:
             for slew, load in wanted(grid):
-                grid["done"][(slew, load, 0)] = (delays[grid["out"]](slew, load), 1e-6, 1e-15)
+                if characterise.needs_run(grid["done"].get((slew, load, 0)), energy):
+                    grid["done"][(slew, load, 0)] = (delays[grid["out"]](slew, load), 1e-6, 1e-15 if energy else None)
     monkeypatch.setattr(work, "_simulate", simulate)
 
 
 def refined(work, grids):
     work._simulate(None, grids, characterise._grid_points)
-    work._simulate(None, grids, work._centres)
+    work._simulate(None, grids, work._centres, energy=False)
     for grid in grids:
         work._refine(grid, last=True)
 
@@ -447,3 +448,19 @@ def test_a_pin_whose_tables_pass_keeps_the_library_index(work, monkeypatch):
     refined(work, grids)
     work._limit_pins(None, grids)
     assert result.pin_limits == {} and result.failures == [] and grids[0]["slews"] == [1e-5, 1e-4, 1e-3]
+
+
+@pytest.mark.parametrize("found, energy, runs", [
+    (None, True, True), (None, False, True),
+    ((1e-6, 1e-6, 1e-15), True, False), ((1e-6, 1e-6, 1e-15), False, False),
+    ((1e-6, 1e-6, None), True, True), ((1e-6, 1e-6, None), False, False)])
+def test_a_centre_run_without_energy_runs_again_as_a_grid_point(found, energy, runs):
+    assert characterise.needs_run(found, energy) is runs
+
+
+def test_a_table_with_a_grid_point_lacking_energy_fails(work):
+    made = grid([1e-6, 2e-6], [1e-15, 2e-15], plane, 0.0)
+    work._table(made)
+    made["done"][(2e-6, 2e-15, 0)] = (*made["done"][(2e-6, 2e-15, 0)][:2], None)
+    with pytest.raises(characterise.CellFailure, match="no energy"):
+        work._table(made)
