@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, chain, characterise, fanout, kit, liberty, limits, measure, pending, report, second, shape
+from . import accuracy, chain, characterise, fanout, kit, liberty, limits, mapped, measure, pending, report, second, shape
 from .config import ConfigError, load_config
 from .jobs import JobError, Runner
 
@@ -494,6 +494,37 @@ def cmd_fanout_bench(args):
     return 0
 
 
+MAPPED = Path("build") / "mapped"
+
+
+def cmd_mapped(args):
+    """The worst paths of the configuration's mapped design on the last libraries, in OpenSTA against the
+    transistor level."""
+    root = Path(args.root)
+    config = load_config(args.config, root)
+    libraries = built_libraries(root, config)
+    work_kit = kit.Kit(config.kit, extracted=root / kit.EXTRACTED)
+    run_id = args.run or f"{config.name}-mapped-{time.strftime('%Y%m%dT%H%M%SZ', time.gmtime())}"
+    workers = args.workers or config.workers or len(os.sched_getaffinity(0))
+    runner = Runner(root, run_id, workers, {"file": config.path, **config.raw})
+    study = mapped.run_study(config, work_kit, runner, libraries, root)
+
+    out = root / MAPPED
+    out.mkdir(parents=True, exist_ok=True)
+    corners = {corner.name: corner for corner in config.corners}
+    sources = [config.mapped.design] + [str(path) for path in libraries.values()]
+    (out / "mapped.md").write_text(mapped.markdown(study, corners, sources))
+    data = mapped.summary(study)
+    data["problems"] = mapped.problems(study)
+    (out / "summary.json").write_text(json.dumps(data, indent=1))
+    manifest = runner.manifest({"mapped": {"run": run_id, "counts": study.counts}})
+    for problem in data["problems"]:
+        print(f"FAIL {problem}", file=sys.stderr)
+    print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s; reports in {out}",
+          file=sys.stderr)
+    return 1 if data["problems"] else 0
+
+
 def cmd_capacitance(args):
     """The candidate pin capacitances scored on the fanout study's paths and, with the sweep rerun for each, on
     the chain."""
@@ -649,6 +680,12 @@ def main(argv=None):
     study.add_argument("--no-sweep", action="store_true", help="leave out the extraction-point sweep")
     study.add_argument("--root", default=".")
     study.set_defaults(func=cmd_capacitance)
+    study = sub.add_parser("mapped", help="the worst paths of a mapped design in OpenSTA against the transistor level")
+    study.add_argument("config")
+    study.add_argument("--run", help="run id (default: configuration name, mapped and UTC time)")
+    study.add_argument("--workers", type=int, default=0)
+    study.add_argument("--root", default=".")
+    study.set_defaults(func=cmd_mapped)
     histograms = sub.add_parser("accuracy", help="error histograms per arc class into build/reports")
     histograms.add_argument("--root", default=".")
     histograms.set_defaults(func=cmd_accuracy)
@@ -665,7 +702,7 @@ def main(argv=None):
 # errors that say what is wrong in one line; any other is a fault of the code and keeps its traceback
 EXPECTED = (ConfigError, RunError, JobError, kit.KitError, pending.PendingError, report.CostError,
             second.SecondError, FileNotFoundError, characterise.CellFailure, chain.ChainError, shape.ShapeError,
-            accuracy.AccuracyError, fanout.FanoutError)
+            accuracy.AccuracyError, fanout.FanoutError, mapped.MappedError)
 
 
 if __name__ == "__main__":

@@ -17,12 +17,13 @@ from .kit import KIT_NAME, LIBRARY
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
             "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout")
+            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "mapped")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns", "pin_capacitance")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
                  "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths", "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
+MAPPED_KEYS = ("design", "top", "paths", "load_ff")
 # the shape of each corner key, for the messages
 CORNER_FORMS = {
     "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
@@ -86,6 +87,7 @@ class Config:
     raw: dict = field(default_factory=dict)
     chain: "Chain" = None
     fanout: "Fanout" = None
+    mapped: "Mapped" = None
 
 
 @dataclass
@@ -322,6 +324,35 @@ def check_fanout(path, raw):
                   paths=paths if paths == "all" else [list(item) for item in paths])
 
 
+@dataclass
+class Mapped:
+    design: str                 # Verilog file, relative to the root
+    top: str
+    paths: int                  # worst paths a corner and input edge, one an endpoint
+    load: float                 # F on every output port
+
+
+def check_mapped(path, raw):
+    """The [mapped] table, or None without one."""
+    if "mapped" not in raw:
+        return None
+    entry = raw["mapped"]
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: mapped = {entry!r} must be a table; write it as [mapped]")
+    check_keys(path, entry, MAPPED_KEYS, " in [mapped]")
+    for key in MAPPED_KEYS:
+        if key not in entry:
+            raise ConfigError(f"{path}: [mapped] lacks {key}")
+    for key in ("design", "top"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise ConfigError(f"{path}: [mapped] {key} = {entry[key]!r} must be a non-empty string")
+    if not is_integer(entry["paths"]) or entry["paths"] < 1:
+        raise ConfigError(f"{path}: [mapped] paths = {entry['paths']!r} must be an integer >= 1")
+    if not is_number(entry["load_ff"]) or entry["load_ff"] <= 0:
+        raise ConfigError(f"{path}: [mapped] load_ff = {entry['load_ff']!r} must be a number of fF > 0")
+    return Mapped(design=entry["design"], top=entry["top"], paths=entry["paths"], load=entry["load_ff"] * 1e-15)
+
+
 def read_corners(path, raw, root):
     """The specification's corners by name, each used one checked."""
     limits_path = Path(root) / raw.get("limits", DEFAULT_LIMITS)
@@ -376,6 +407,7 @@ def load_config(path, root="."):
     check_counts(path, raw)
     chain = check_chain(path, raw)
     fanout = check_fanout(path, raw)
+    mapped = check_mapped(path, raw)
     known = read_corners(path, raw, root)
 
     corners = []
@@ -392,4 +424,4 @@ def load_config(path, root="."):
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
                   constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
-                  chain=chain, fanout=fanout)
+                  chain=chain, fanout=fanout, mapped=mapped)

@@ -46,6 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | `brinkliberty fanout CONFIG` | two-stage paths of the configuration's `[fanout]` table (every driver arc into fanout 1 and 3 of every receiver pin type in `config/full.toml`, a fixed sample at fanout 3 in `config/ci.toml`) in OpenSTA against the transistor level at every corner; fails when a path misses 10%; writes `build/fanout/` |
 | `brinkliberty fanout-bench` | the fanout sample at `$SIGNOFF_CORNER` as signoff's `fanout` bench runs it, printing the worst path error per input edge |
 | `brinkliberty capacitance CONFIG` | the candidate definitions of pin capacitance scored on the fanout paths and on the chain, with the extraction-point sweep rerun for each; writes `build/capacitance/capacitance.md` |
+| `brinkliberty mapped CONFIG` | the worst paths of the design in the configuration's `[mapped]` table, mapped by Yosys onto each corner's last library, in OpenSTA against one transistor-level transient of the whole netlist with the other inputs held so that the path propagates; a path that no input levels sensitise is reported as false; fails when a path misses 10%; writes `build/mapped/` |
 | `brinkliberty report CONFIG` | the cost table of the last run and chain run, into `build/reports/cost.md` |
 | `brinkliberty accuracy` | signed error histograms per arc class, edge and corner from signoff's report, the kit comparison, our between-point checks and the chain's stages, into `build/reports/accuracy.md` |
 | `brinkliberty samples` | copies the built libraries and reports into `liberty/` and `reports/` |
