@@ -1,4 +1,4 @@
-# make library: the libraries of config/full.toml, the chain study and the fanout study; make test: the CI
+# make library: the libraries of config/full.toml, the chain study, the fanout study and the mapped design's paths; make test: the CI
 # sample, the chain, the fanout sample, unit tests and signoff
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
@@ -21,6 +21,7 @@ library: venv
 	$(PYTHON) -m brinkliberty.cli characterise config/full.toml --workers $(WORKERS)
 	$(PYTHON) -m brinkliberty.cli chain config/full.toml --workers $(WORKERS)
 	$(PYTHON) -m brinkliberty.cli fanout config/full.toml --workers $(WORKERS)
+	$(PYTHON) -m brinkliberty.cli mapped config/full.toml --workers $(WORKERS)
 
 # every step runs, so CI prints the signoff verdict even when a test fails
 test: venv

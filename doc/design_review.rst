@@ -264,8 +264,12 @@ Faults found in the plan's second revision
        delay threshold scored best among those not fitted to the paths. The sweep then moved the extraction
        points, and a chain-only sweep chose rising points at 0.30 V that left a fanout path 11.2% slow (fanout
        run ci-fanout-20261220T134752Z), so the sweep now scores the fanout sample's paths beside the chain. The
-       chain took no part in the choice of the definition; the mapped designs' paths have not been simulated.
-     - ``brinkliberty capacitance`` (``reports/capacitance.md``); the fanout sample held to 10% by signoff's
+       chain took no part in the choice of the definition, and neither did the worst paths of adder4 mapped
+       onto each corner's library, which agree with the transistor level within +2.61% (run
+       ci-mapped-20261220T175541Z). OpenSTA's two worst falling-input paths of that mapping are false at every
+       corner, so falling inputs rest on one path a corner there.
+     - ``brinkliberty capacitance`` (``reports/capacitance.md``); ``brinkliberty mapped`` (``reports/mapped.md``,
+       run by ``make library``); the fanout sample held to 10% by signoff's
        ``fanout_*`` rows and the chain by its ``chain_*`` rows; ``tests/test_fanout.py`` (the charge measure
        on a linear capacitor and on a late Miller charge against hand figures, unset and shrinking charges,
        the second simulation's figure, the worst path in both orders, a failed transistor-level run, and a
