@@ -24,6 +24,10 @@ LAST_SHARE = 0.95
 STAGE_WINDOW = 3.0
 # the transistor-level window holds the input edge and this many times the path delay of the timed path
 CHAIN_WINDOW = 2.0
+# a traversal stage's output edge is predicted from the transistor-level stage's, with this share of its width as
+# the narrowest to resolve. In run ci-chain-20261220T164617Z the traversal's edges came out as narrow as 0.59 of
+# the transistor-level ones, and at this share 11 of the chain's 442 narrow stage edges would still run again
+PREDICTED_WIDTH_SHARE = 0.7
 PF = 1e-12
 
 
@@ -262,8 +266,12 @@ class Chain:
                 drivers = simulation.driver_waveforms(variant, [slew])
             times, _ = drivers[in_edge].pwl(slew)
             stop = times[-1] + STAGE_WINDOW * (abs(reference.delays[number - 1]) + reference.slews[number - 1])
-            points.append(simulation.make_point(key, variant, drivers, in_edge, out_edge, slew, load, stop,
-                                                state=dict(stage.ties)))
+            point = simulation.make_point(key, variant, drivers, in_edge, out_edge, slew, load, stop,
+                                          state=dict(stage.ties))
+            # a transient without the stage's waveforms leaves the edge to the check after the run
+            if stage.in_net in transient.volts and stage.out_net in transient.volts:
+                point.predicted = predicted_edge(transient, stage, point)
+            points.append(point)
         arc = arcs.Arc(stage.in_pin, stage.out_pin, stage.sense, [stage.ties])
         return simulation.PointSet(f"trav{self.label}-{corner.name}-{edge}-s{number}", "chain", self.cells[stage.cell], corner,
                                    arc, dict(stage.ties), points)
@@ -309,6 +317,20 @@ def traverse_all(runner, config, work):
     return [{(name, edge): {key: View("traversal", name, edge, found[(name, edge)][key], slews[index][(name, edge)][key])
                             for key in found[(name, edge)]} for (name, edge) in found}
             for index, found in enumerate(delays)]
+
+
+def predicted_edge(transient, stage, point):
+    """(earliest, latest, narrowest width) of a traversal point's output crossings: the transistor-level stage's
+    output crossings at the point's thresholds, shifted by the difference of the two input crossings."""
+    vdd = transient.vdd
+    in_edge, out_edge = transient.edges[stage.in_net], transient.edges[stage.out_net]
+    shares = [made(out_edge, pct) for pct in (point.output_pct, point.first_pct, point.second_pct)]
+    crossings = shape.edge_crossings(transient.times, transient.volts[stage.out_net], vdd, out_edge, shares)
+    started = shape.edge_crossings(transient.times, transient.volts[stage.in_net], vdd, in_edge,
+                                   [made(in_edge, point.input_pct)])[0]
+    shift = simulation.input_crossing(point) - started
+    width = float(crossings.max() - crossings.min())
+    return float(crossings.min() + shift), float(crossings.max() + shift), PREDICTED_WIDTH_SHARE * width
 
 
 def crossing(transient, net, vdd, share):

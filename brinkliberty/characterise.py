@@ -19,7 +19,7 @@ from . import arcs as arcs_mod
 from . import decks, latch, limits, measure, waveform
 from .jobs import Job
 from .kit import EXTRACTED, Kit
-from .simulation import PointSet, driver_waveforms, holding, initial_state, make_point, run_sets
+from .simulation import PointSet, driver_waveforms, holding, initial_state, input_crossing, make_point, run_sets
 
 PROBE_LOADS = (1e-15, 10e-15, 100e-15)
 # significant digits to which max_transition is rounded up
@@ -29,6 +29,8 @@ TOP_DIGITS = 3
 ENERGY_RESPONSES = 300
 # a constraint run lets the output settle for this many delays and slews after its last input edge
 CONSTRAINT_RESPONSES = 4
+# a new table point's output edge is predicted from this many simulated points nearest to it
+NEIGHBOURS = 4
 
 
 class CellFailure(Exception):
@@ -130,6 +132,35 @@ def band_text(low, high):
     if not np.isfinite(high):
         return f"{low:g} or more"
     return f"{low:g} to {high:g}"
+
+
+def output_edge(result):
+    """(first, last, width) of a point's output crossings, relative to its input's crossing."""
+    crossings = [result[name] - result["t_input"] for name in ("t_output", "t_slew_start", "t_slew_end")]
+    return min(crossings), max(crossings), max(crossings) - min(crossings)
+
+
+def predicted_edge(edges, slew, load, t_input):
+    """(earliest, latest, narrowest width) of a new point's output crossings, or None with no point simulated.
+
+    edges holds {(slew, load): (first, last, width)} of simulated points, their crossings relative to their input's.
+    The prediction is the union of the nearest points' edges in log slew and log load, shifted by the new point's
+    input crossing t_input. Where delay changes fast along an index, that union spans so many edge widths that no
+    spacing within ngspice's alter resolves the edge, so it is clipped to one narrowest width about the edge of
+    their mean weighted by inverse distance.
+    """
+    if not edges:
+        return None
+    where = np.log(np.array(list(edges), dtype=float))
+    distance = np.hypot(*(where - np.log([slew, load])).T)
+    nearest = np.argsort(distance)[:NEIGHBOURS]
+    found = np.array(list(edges.values()), dtype=float)[nearest]
+    weights = 1 / np.maximum(distance[nearest], 1e-12)
+    first, last = (weights @ found[:, :2]) / weights.sum()
+    narrowest = found[:, 2].min()
+    earliest = max(found[:, 0].min(), first - narrowest)
+    latest = min(found[:, 1].max(), last + narrowest)
+    return t_input + earliest, t_input + latest, narrowest
 
 
 def centre_of(slews, loads, i, j):
@@ -482,7 +513,8 @@ class Characteriser:
             for arc in result.arcs:
                 for out_edge in waveform.EDGES:
                     grids.append({"result": result, "arc": arc, "out": out_edge, "slews": list(slews),
-                                  "loads": list(result.loads[arc.pin]), "done": {}, "checked": {}, "drivers": drivers})
+                                  "loads": list(result.loads[arc.pin]), "done": {}, "edges": {}, "checked": {},
+                                  "drivers": drivers})
 
         # grid points, then rounds of centre checks and added points
         self._simulate(corner, grids, _grid_points)
@@ -594,8 +626,10 @@ class Characteriser:
                     stop = self.window(grid["drivers"], estimate, in_edge, slew, load)
                     energy_stop = max(self.window(grid["drivers"], estimate, in_edge, slew, load, ENERGY_RESPONSES),
                                       corner.energy_floor) if energy else None
-                    points.append(make_point(key, corner, grid["drivers"], in_edge, out_edge, slew, load, stop, side,
-                                             energy_stop))
+                    made = make_point(key, corner, grid["drivers"], in_edge, out_edge, slew, load, stop, side,
+                                      energy_stop)
+                    made.predicted = predicted_edge(grid["edges"].get(number, {}), slew, load, input_crossing(made))
+                    points.append(made)
                 if points:
                     name = f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
                     sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points,
@@ -620,6 +654,7 @@ class Characteriser:
                     joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage,
                                             where) if point.energy_stop else None
                     grid["done"][(point.slew, point.load, number)] = (delay, slew, joules)
+                    grid["edges"].setdefault(number, {})[(point.slew, point.load)] = output_edge(point_set.results[key])
             except (measure.MeasureError, CellFailure) as error:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
 

@@ -100,6 +100,7 @@ def point_block(cell, corner, related, pin, point):
     # a point run again for its timing keeps the energy of its first run
     stop = point.stop
     energy_stop = None if point.kept else point.energy_stop
+    plain = pwl_text(waveform.pwl_volts(point.times, point.shares, edge, vdd, start=point.start))
     measures = []
     for supply in power_pins(cell) if energy_stop else []:
         name, key = node(supply), point.key
@@ -114,7 +115,7 @@ def point_block(cell, corner, related, pin, point):
         out_volts=f"{vdd * point.output_pct / 100:.6g}", first_volts=f"{vdd * point.first_pct / 100:.6g}",
         second_volts=f"{vdd * point.second_pct / 100:.6g}", charge=charge_lines(point, corner),
         energy=template("arc_energy").substitute(
-            key=point.key, pin_node=node(pin), out_volts=f"{vdd * point.output_pct / 100:.6g}",
+            key=point.key, pwl=plain, pin_node=node(pin), out_volts=f"{vdd * point.output_pct / 100:.6g}",
             out_edge=point.out_edge, energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
             marks=pwl_text(energy_marks(stop, energy_stop)), meter_measures="\n".join(measures)) if energy_stop else "")
 

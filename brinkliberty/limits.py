@@ -25,6 +25,10 @@ DENSE_POINTS = 300
 DENSE_BEFORE = 5
 DENSE_AFTER = 1
 DENSE_PASSES = 2
+# a point whose output edge is predicted gets its points on its first run, enough that its narrowest predicted
+# width over one plus this margin spans DENSE_MIN_STEPS of them. In run ci-20261220T162509Z every table point's
+# edge was at least 0.958 times as wide as the narrowest of its four nearest simulated neighbours
+DENSE_PREDICTION_MARGIN = 0.05
 # max_transition: the fixed point stops when the slowest output slew grows by less than this share, and every
 # written transition table must lie within max_transition times one plus this share
 SLEW_CLOSURE_TOLERANCE = 0.001

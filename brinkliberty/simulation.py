@@ -2,9 +2,13 @@
 
 A point set is one cell, arc and corner with its points. run_sets turns sets into ngspice jobs, runs a point again
 with a longer window until its output crosses, and again with time points laid around its output edge until
-that edge is resolved, and fails the set when either runs out.
+that edge is resolved, and fails the set when either runs out. A point whose output edge is predicted narrow
+gets its time points on its first run.
 """
+import math
 from dataclasses import dataclass, field
+
+import numpy as np
 
 from . import decks, limits, waveform
 from .jobs import Job
@@ -36,6 +40,7 @@ class Point:
     start: float = 0.0
     doublings: int = 0
     dense: tuple = None         # (start, end, count) of time points laid around the output edge
+    predicted: tuple = None     # (earliest, latest, narrowest width) of the output crossings, in absolute time
     dense_passes: int = 0
     kept: dict = None           # the energy of a first run, when the point runs again for its timing
     timing: bool = True         # False for an input edge that leaves the output where it is (its charge alone)
@@ -67,9 +72,17 @@ def run_sets(runner, kit, config, sets):
 
     A point whose output has not crossed both thresholds by its window's end runs again with twice the window.
     One whose output edge spans too few print steps, as at slow input edges where the window is mostly input
-    edge, runs again with time points laid around that edge (dense_region).
+    edge, runs again with time points laid around that edge (dense_region). A point that carries a predicted
+    output edge gets such points on its first run already (predicted_region), which uses up no pass.
     """
     pending = {id(point_set): list(point_set.points) for point_set in sets}
+
+    # time points laid on the first run where the output edge is predicted narrow
+    for point_set in sets:
+        for point in point_set.points.values():
+            if point.predicted is not None and point.dense is None and point.timing:
+                point.dense = predicted_region(point)
+
     for attempt in range(limits.WINDOW_DOUBLINGS + limits.DENSE_PASSES + 1):
         jobs, owners = [], {}
         for point_set in sets:
@@ -148,6 +161,37 @@ def dense_region(result, point):
     if width >= limits.DENSE_MIN_STEPS * step:
         return None
     return (max(low - limits.DENSE_BEFORE * width, 0.0), high + limits.DENSE_AFTER * width, limits.DENSE_POINTS)
+
+
+def predicted_region(point):
+    """None if the predicted output edge spans enough print steps, else (start, end, count) of the points to lay.
+
+    The region follows dense_region's rule about the predicted edge, with the narrowest predicted width as the
+    edge width, and takes enough points that this width over one plus DENSE_PREDICTION_MARGIN still spans
+    DENSE_MIN_STEPS of them, as far as ngspice's alter allows.
+    """
+    try:
+        earliest, latest, narrowest = map(float, point.predicted)
+    except (TypeError, ValueError):
+        raise ValueError(f"{point.key}: the predicted output edge {point.predicted!r} is not three times")
+    if not all(math.isfinite(value) for value in (earliest, latest, narrowest)) or not earliest <= latest or \
+            not narrowest > 0:
+        raise ValueError(f"{point.key}: the predicted output edge from {earliest:.6g} s to {latest:.6g} s, "
+                         f"narrowest {narrowest:.6g} s, is garbled")
+    step = point.stop / decks.PRINT_STEPS
+    if narrowest >= limits.DENSE_MIN_STEPS * step:
+        return None
+    start = max(earliest - limits.DENSE_BEFORE * narrowest, 0.0)
+    end = latest + limits.DENSE_AFTER * narrowest
+    wanted = math.ceil(limits.DENSE_MIN_STEPS * (1 + limits.DENSE_PREDICTION_MARGIN) * (end - start) / narrowest) + 1
+    room = decks.ALTER_POINTS - len(point.times) - (1 if point.start > 0 else 0)
+    return start, end, min(wanted, room)
+
+
+def input_crossing(point):
+    """Time at which the point's input edge crosses its delay threshold."""
+    share = point.input_pct / 100 if point.in_edge == "rise" else 1 - point.input_pct / 100
+    return point.start + float(np.interp(share, point.shares, point.times))
 
 
 def _energy_names(cell):

@@ -1,4 +1,6 @@
 * the same edge over a window long enough for inner nodes to settle, for its energy
+* without laid time points, which would only slow this long window
+alter @vin[pwl] = [ ${pwl} ]
 alter @vmark[pwl] = [ ${marks} ]
 tran ${energy_step} ${energy_stop}
 meas tran t_output_energy when v(${pin_node})=${out_volts} ${out_edge}=1

@@ -218,6 +218,41 @@ finely there only. That point then gave 46.83 us at about the cost of one more r
 region reaches back because the output leaves its rail well before its first threshold; laid over the edge
 alone, the same point gave 47.35 us.
 
+In run ci-20261220T162509Z a third of all table points ran again for this reason, and each such run repeats
+the timing transient of the first. So we lay the corners on the first run wherever the output edge can be
+predicted. Every table point keeps its three output crossings relative to its own input's delay crossing, per
+grid and side state. A point added later (an interval centre, or a new row or column) takes the union of the
+edges of its four nearest simulated points in log slew and log load, shifted to its own input crossing. Where
+delay changes fast along the slew index, that union spans so many edge widths that no spacing within ngspice's
+alter would resolve the edge, so it is clipped to one narrowest width about the neighbours' edge weighted by
+inverse distance. A traversal stage takes the transistor-level chain's own output crossings of that stage at
+the point's thresholds, shifted by the difference of the two input crossings, and asks for 0.7 of that edge's
+width, because the traversal's lumped loads gave edges as narrow as 0.59 of the transistor level's. Where the
+narrowest predicted width spans fewer than 30 print steps, the point's first run lays its corners from five of
+those widths before the predicted edge to one after it, enough that the narrowest width over 1.05 spans 30 of
+them, since every table point's edge in that run was at least 0.958 of its narrowest neighbour's. The initial
+grid has no neighbours and runs as before. The check after the run is unchanged, so a prediction that misses
+costs one run again, as before. The energy window then sets the input back to the plain edge, which gives the
+same waveform. On 58 points of clkbufkapwr_2 at 0.30 V, the energy transients took 7.6 s with 300 laid corners
+and 2.5 s without. Partial runs of two cells with three workers gave the figures below, before and after. Every
+energy figure stayed the same, and delay and transition figures moved by at most 0.017% and 0.085%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and corner
+     - point runs
+     - refinement points run again
+     - job seconds
+   * - inputiso0p_1 at 0.30 V
+     - 1,263 to 904
+     - 363 to 4
+     - 191.7 to 164.6
+   * - clkinvkapwr_8 at 0.40 V
+     - 1,251 to 848
+     - 408 to 5
+     - 363.2 to 303.0
+
 Each point then runs the same edge again over an energy window, the longer of 300 times the probe's delay
 and slew and a floor in absolute time for its corner (0.1 s at 0.30 and 0.40 V, 1 ms at 1.80 V). The floor
 is there because two arcs settle far more slowly than their response. In isobufsrc_4, SLEEP rising turns off

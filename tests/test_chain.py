@@ -185,6 +185,37 @@ echo "delay = $&delay"
 """
 
 
+def test_traversal_points_carry_the_transistor_level_edge(setup):
+    settings, kit, study = setup
+    corner = corner_of(settings)
+    slew = 20e-6
+    drivers = simulation.driver_waveforms(corner, [slew])
+    times = np.linspace(0.0, 1e-3, 1001)
+    edges = study.edges("rise")
+    volts = {net: corner.vdd * (np.clip((times - 1e-4 * number) / 1e-4, 0, 1) if edges[net] == "rise" else
+                                1 - np.clip((times - 1e-4 * number) / 1e-4, 0, 1))
+             for number, net in enumerate(study.nets, 1)}
+    reference = chain.View("transistor level", corner.name, "rise", [60e-6] * 5, [40e-6] * 5)
+    found = {}
+    for held in (volts, {}):
+        transient = chain.Transient(corner=corner.name, edge="rise", vdd=corner.vdd, slew=slew, times=times,
+                                    volts=held, edges=edges, stop=1e-3, drivers=drivers)
+        point_set = study.traversal_sets(corner, "rise", 2, {"committed": corner}, None, transient, reference,
+                                         {"committed": slew}, loads={study.stages[1].out_net: 10e-15})
+        found[bool(held)] = point_set.points["committed"]
+
+    # the second stage's output ramp starts 0.1 ms after its input's, which crosses half of vdd halfway
+    point = found[True]
+    out_edge = edges[study.stages[1].out_net]
+    lower, upper = corner.thresholds[out_edge]
+    shares = sorted([chain.made(out_edge, lower), chain.made(out_edge, upper), 0.5])
+    earliest, latest, narrowest = point.predicted
+    assert earliest - simulation.input_crossing(point) == pytest.approx(1e-4 * (shares[0] + 0.5), rel=1e-6)
+    assert latest - simulation.input_crossing(point) == pytest.approx(1e-4 * (shares[-1] + 0.5), rel=1e-6)
+    assert narrowest == pytest.approx(chain.PREDICTED_WIDTH_SHARE * 1e-4 * (shares[-1] - shares[0]), rel=1e-6)
+    assert found[False].predicted is None
+
+
 def test_traversal_first_stage_matches_a_direct_run(setup, tmp_path):
     settings, kit, study = setup
     corner = corner_of(settings)

@@ -107,12 +107,13 @@ class FakeRunner:
         return jobs
 
 
-def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None, unset_on=()):
+def fake_sets(monkeypatch, kit, root, width, shrink, energy_stop=None, unset_on=(), predicted=None):
     config = load_config(root / "config" / "ci.toml", root)
     corner = config.corners[0]
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
     drivers = simulation.driver_waveforms(corner, [1e-4])
     made = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, STOP, energy_stop=energy_stop)
+    made.predicted = predicted
     point_set = simulation.PointSet("unit", "arc", cell, corner, arcs.combinational_arcs(cell)[0], {}, [made])
 
     def deck(*args):
@@ -253,3 +254,193 @@ def test_table_energy_with_its_floor_matches_the_second_simulation(tmp_path, roo
     assert again == pytest.approx(table, rel=0.02)
     # the settled figure of this edge from long runs with log-spaced steps, about 5.69 fJ
     assert 5.4e-15 < table < 6.0e-15
+
+
+# time points laid on the first run from a predicted output edge
+
+def predicted(earliest, latest, narrowest, **changes):
+    return SimpleNamespace(**{"key": "p0", "stop": STOP, "times": [0.0] * 30, "start": 0.0,
+                              "predicted": (earliest, latest, narrowest), **changes})
+
+
+@pytest.mark.parametrize("width, laid", [(30 * STEP, False), (29.9 * STEP, True), (5 * STEP, True)])
+def test_a_predicted_edge_needs_thirty_print_steps(width, laid):
+    region = simulation.predicted_region(predicted(1e-3, 1e-3 + width, width))
+    assert (region is not None) is laid
+    if laid:
+        start, end, count = region
+        assert start == pytest.approx(1e-3 - 5 * width) and end == pytest.approx(1e-3 + 2 * width)
+        # the narrowest width over one plus the margin still spans thirty laid points, and not many more
+        spacing = (end - start) / (count - 1)
+        assert spacing <= width / (limits.DENSE_MIN_STEPS * (1 + limits.DENSE_PREDICTION_MARGIN))
+        assert spacing > width / (limits.DENSE_MIN_STEPS * (1 + limits.DENSE_PREDICTION_MARGIN)) * 0.99
+
+
+def test_a_predicted_region_takes_its_widths_from_the_narrowest():
+    # the union of neighbours spans four narrowest widths
+    width = 4 * STEP
+    start, end, count = simulation.predicted_region(predicted(1e-3, 1e-3 + 4 * width, width))
+    assert start == pytest.approx(1e-3 - 5 * width) and end == pytest.approx(1e-3 + 5 * width)
+    assert (end - start) / (count - 1) <= width / (limits.DENSE_MIN_STEPS * (1 + limits.DENSE_PREDICTION_MARGIN))
+
+
+@pytest.mark.parametrize("start", [0.0, 1e-4])
+def test_a_wide_predicted_union_stays_within_the_alter(root, kit, start):
+    config = load_config(root / "config" / "ci.toml", root)
+    corner = config.corners[0]
+    drivers = simulation.driver_waveforms(corner, [1e-4])
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
+    made = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, STOP, energy_stop=0.1)
+    made.start = start
+    made.predicted = (1e-4, 1e-4 + 100 * STEP, STEP)
+    made.dense = simulation.predicted_region(made)
+    assert made.dense[2] == decks.ALTER_POINTS - len(made.times) - (1 if start else 0)
+    text = decks.point_block(cell, corner, "A", "X", made)
+    assert len(text.split("alter @vin[pwl] = [")[1].split("]")[0].split()) <= 2 * decks.ALTER_POINTS
+
+
+@pytest.mark.parametrize("prediction", [
+    (float("nan"), 2e-3, STEP), (1e-3, float("inf"), STEP), (1e-3, 2e-3, float("nan")),
+    (2e-3, 1e-3, STEP), (1e-3, 2e-3, 0.0), (1e-3, 2e-3, -STEP), (1e-3, 2e-3), (1e-3, None, STEP), "edge"])
+def test_a_garbled_prediction_raises(prediction):
+    with pytest.raises(ValueError):
+        simulation.predicted_region(predicted(0, 0, 0, predicted=prediction))
+
+
+def test_run_sets_refuses_a_garbled_prediction_before_any_run(monkeypatch, kit, root):
+    with pytest.raises(ValueError):
+        fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0, predicted=(2e-3, 1e-3, STEP))
+
+
+def test_a_point_without_a_prediction_runs_bare_first(monkeypatch, kit, root):
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0, energy_stop=0.1)
+    assert made.predicted is None
+    assert runner.decks == ["bare energy", "laid"] and made.dense_passes == 1
+
+
+def test_a_prediction_wide_enough_lays_nothing(monkeypatch, kit, root):
+    # the output edge is resolved at the print step, and so predicted
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 40 * STEP, 1.0, energy_stop=0.1,
+                                        predicted=(2e-3, 2e-3 + 40 * STEP, 40 * STEP))
+    assert runner.decks == ["bare energy"] and made.dense is None and point_set.failed is None
+
+
+def test_a_predicted_edge_that_hits_runs_once(monkeypatch, kit, root):
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0, energy_stop=0.1,
+                                        predicted=(2e-3, 2e-3 + 5 * STEP, 5 * STEP))
+    assert point_set.failed is None
+    assert runner.decks == ["laid energy"] and made.dense_passes == 0 and made.kept is None
+    assert point_set.results["p0"]["m1_vpwr"] == -1.0
+
+
+@pytest.mark.parametrize("prediction", [
+    (4e-3, 4e-3 + 5 * STEP, 5 * STEP),       # in the wrong place
+    (2e-3, 2e-3 + 20 * STEP, 20 * STEP),     # four times too wide, so its points lie too far apart
+])
+def test_a_predicted_edge_that_misses_runs_again_as_before(monkeypatch, kit, root, prediction):
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1.0, energy_stop=0.1, predicted=prediction)
+    assert point_set.failed is None
+    assert runner.decks == ["laid energy", "laid"] and made.dense_passes == 1
+    # the laid points of the run again come from the edge it found
+    assert made.dense == (pytest.approx(2e-3 - 25 * STEP), pytest.approx(2e-3 + 10 * STEP), limits.DENSE_POINTS)
+    assert made.kept["m1_vpwr"] == -1.0 and point_set.results["p0"]["m1_vpwr"] == -1.0
+    assert point_set.results["p0"]["t_slew_end"] == pytest.approx(2e-3 + 5 * STEP)
+
+
+def test_a_predicted_region_uses_no_pass(monkeypatch, kit, root):
+    # each run again finds the edge a thousand times narrower, so the point fails after every pass it has
+    point_set, made, runner = fake_sets(monkeypatch, kit, root, 5 * STEP, 1000.0,
+                                        predicted=(4e-3, 4e-3 + 5 * STEP, 5 * STEP))
+    assert point_set.failed and "fewer than 30" in point_set.failed
+    assert made.dense_passes == limits.DENSE_PASSES and runner.calls == limits.DENSE_PASSES + 1
+
+
+def test_the_energy_window_runs_on_the_plain_edge(root, kit):
+    config = load_config(root / "config" / "ci.toml", root)
+    corner = config.corners[0]
+    drivers = simulation.driver_waveforms(corner, [1e-4])
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
+    bare = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 1e-3, energy_stop=0.1)
+    laid = dataclasses.replace(bare, dense=(2e-4, 3e-4, 101))
+    plain = decks.point_block(cell, corner, "A", "X", bare)
+    text = decks.point_block(cell, corner, "A", "X", laid)
+    alters = [line for line in text.splitlines() if line.startswith("alter @vin[pwl]")]
+    timing, energy = text.split("* the same edge over")
+    assert len(alters) == 2 and alters[0] in timing and alters[1] in energy
+    assert alters[0] != alters[1] and alters[1] == plain.splitlines()[1]
+    assert energy.index("alter @vin[pwl]") < energy.index("tran ")
+
+
+# a table point's edge from its simulated neighbours
+
+def neighbours(order):
+    # four corners about (2e-5 s, 2e-15 F): crossings after the input's, and their widths
+    edges = [((1e-5, 1e-15), (10.0, 11.0, 1.0)), ((4e-5, 1e-15), (10.5, 11.5, 1.0)),
+             ((1e-5, 4e-15), (10.2, 11.0, 0.8)), ((4e-5, 4e-15), (10.6, 11.6, 1.0)),
+             # far off in slew, and so left out
+             ((1e-3, 1e-15), (10.0, 10.1, 0.1))]
+    return dict(edges if order == 0 else reversed(edges))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_new_point_takes_the_union_of_its_four_nearest(order):
+    earliest, latest, narrowest = characterise.predicted_edge(neighbours(order), 2e-5, 2e-15, 100.0)
+    assert narrowest == pytest.approx(0.8)
+    assert earliest == pytest.approx(110.0) and latest == pytest.approx(111.6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_wide_union_is_clipped_about_the_weighted_edge(order):
+    # one neighbour close by, three farther in load whose edges lie many widths later
+    edges = [((2e-5, 2.1e-15), (10.0, 11.0, 1.0)), ((2e-5, 8e-15), (40.0, 41.0, 1.0)),
+             ((2e-5, 9e-15), (42.0, 43.0, 1.0)), ((2e-5, 1e-14), (44.0, 45.0, 1.0))]
+    earliest, latest, narrowest = characterise.predicted_edge(dict(edges if order == 0 else reversed(edges)),
+                                                              2e-5, 2e-15, 0.0)
+    weights = np.array([1 / abs(np.log(load / 2e-15)) for (_, load), _ in edges])
+    first = weights @ [edge[0] for _, edge in edges] / weights.sum()
+    last = weights @ [edge[1] for _, edge in edges] / weights.sum()
+    assert narrowest == 1.0
+    assert earliest == pytest.approx(first - 1.0) and latest == pytest.approx(last + 1.0)
+    assert 10.0 < earliest < latest < 45.0 and latest - earliest < 5.0
+
+
+def test_a_grid_without_simulated_points_predicts_nothing():
+    assert characterise.predicted_edge({}, 2e-5, 2e-15, 0.0) is None
+
+
+@pytest.mark.parametrize("crossings, edge", [((5.0, 4.0, 7.0), (2.0, 5.0, 3.0)), ((5.0, 7.0, 4.0), (2.0, 5.0, 3.0))])
+def test_a_simulated_edge_is_kept_relative_to_its_input(crossings, edge):
+    found = {"t_input": 2.0, **dict(zip(("t_output", "t_slew_start", "t_slew_end"), crossings))}
+    assert characterise.output_edge(found) == pytest.approx(edge)
+
+
+# a traversal stage's edge from the transistor-level chain
+
+def ramps(vdd):
+    # the input rises through half of vdd at 2 us, the output falls from 5 to 9 us
+    times = np.linspace(0.0, 12e-6, 1201)
+    rising = np.clip((times - 1e-6) / 2e-6, 0, 1) * vdd
+    falling = (1 - np.clip((times - 5e-6) / 4e-6, 0, 1)) * vdd
+    return times, rising, falling
+
+
+def test_a_traversal_point_takes_the_stage_edge_at_its_own_thresholds(root):
+    from brinkliberty import chain
+
+    config = load_config(root / "config" / "ci.toml", root)
+    corner = config.corners[0]
+    times, rising, falling = ramps(corner.vdd)
+    transient = chain.Transient(corner=corner.name, edge="rise", vdd=corner.vdd, slew=1e-6, times=times,
+                                volts={"a": rising, "y": falling}, edges={"a": "rise", "y": "fall"}, stop=12e-6)
+    stage = SimpleNamespace(in_net="a", out_net="y")
+    drivers = simulation.driver_waveforms(corner, [1e-6])
+    made = simulation.make_point("p0", corner, drivers, "rise", "fall", 1e-6, 1e-15, 1e-4)
+    shift = simulation.input_crossing(made) - 2e-6
+    earliest, latest, narrowest = chain.predicted_edge(transient, stage, made)
+
+    # a falling output crosses its upper threshold first and its lower one last
+    lower, upper = corner.thresholds["fall"]
+    assert earliest == pytest.approx(5e-6 + 4e-6 * min(1 - upper / 100, 0.5) + shift, rel=1e-6)
+    assert latest == pytest.approx(5e-6 + 4e-6 * max(1 - lower / 100, 0.5) + shift, rel=1e-6)
+    width = 4e-6 * (max(1 - lower / 100, 0.5) - min(1 - upper / 100, 0.5))
+    assert narrowest == pytest.approx(chain.PREDICTED_WIDTH_SHARE * width, rel=1e-6)
