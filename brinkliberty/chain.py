@@ -552,10 +552,11 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                     variants.update(sweep_variants(corner, edge, fits[(tag, name, edge)]))
                 jobs.append((tag, corner, edge, variants, library[name], transient, reference))
 
+    # both starts in one batch a stage, each in folders of its own
     traversed = {}
-    for tag in tags:
-        mine = [job[1:] for job in jobs if job[0] == tag]
-        for key, views in chain.traverse(runner, config, mine).items():
+    work = [(chain, [job[1:] for job in jobs if job[0] == tag]) for tag in tags]
+    for tag, found in zip(tags, traverse_all(runner, config, work)):
+        for key, views in found.items():
             traversed[(tag, *key)] = views
 
     # views and errors
