@@ -708,7 +708,7 @@ class Characteriser:
             enable_arc = f"{cell.latch['enable']}_{cell.outputs[0]}"
             searches, counts, batches = {}, {}, [0]
 
-            def make(kind, data_edge, enable_slew, data_slew):
+            def make(kind, data_edge, enable_slew, data_slew, prediction=None, half_width=None):
                 # a pulse's data level is steady, and the data slew of its search is not used
                 data_slew = index[0] if data_slew is None else data_slew
                 estimate = result.estimates[(enable_arc if kind == "pulse" else data_arc, data_edge)]
@@ -722,21 +722,44 @@ class Characteriser:
                 else:
                     low, high = 0.0, 2 * latch.edge_length(drivers["rise"], enable_slew) + settle
                 number = counts[(kind, data_edge)] = counts.get((kind, data_edge), -1) + 1
+                bisection = latch.Bisection(low, high, prediction=prediction, half_width=half_width,
+                                            anchored=kind != "hold")
                 return latch.Search(f"{kind}_{data_edge}_{number:02d}", kind, data_edge, enable_slew, data_slew, load,
-                                    settle, latch.Bisection(low, high))
+                                    settle, bisection)
+
+            def predict(grid, point, edge):
+                """(reading, bound) of the table before its last growth at a point, or (None, None) on the first
+                table; a pulse width reads its own stored level's values."""
+                level = None
+                if grid.kind == "pulse":
+                    level = {known: search.bisection.value for (token, known), found in searches.items()
+                             if token == id(grid) for search in found if search.data_edge == edge}
+                reading = grid.prediction(point, level)
+                if reading is None:
+                    return None, None
+                return reading, latch.tolerance(self.spec["limits"], reading,
+                                                guarded_delays(result, grid.kind, grid.edge, point, load))
 
             def measure_points(wanted):
-                """Searches at (grid, point) pairs; a pulse width is the worse of its two stored levels."""
-                made = {}
-                for grid, (enable_slew, data_slew) in wanted:
+                """Searches at (grid, point) pairs; a pulse width is the worse of its two stored levels.
+
+                A search at a point that the table read before its last growth starts from a bracket of the
+                constraint's bound either side of that reading. Points are added where a reading misses by more
+                than half the bound, and a table whose last readings miss by the whole bound is left out, so that
+                bracket takes in most misses; a larger miss costs two runs a doubling of the bracket.
+                """
+                made, values = {}, {}
+                for grid, point in wanted:
                     edges = waveform.EDGES if grid.kind == "pulse" else [grid.edge]
-                    made[(id(grid), (enable_slew, data_slew))] = [make(grid.kind, edge, enable_slew, data_slew)
-                                                                   for edge in edges]
+                    try:
+                        made[(id(grid), point)] = [make(grid.kind, edge, *point, *predict(grid, point, edge))
+                                                   for edge in edges]
+                    except latch.SearchError as error:
+                        values[(id(grid), point)] = error
                 every = [search for found in made.values() for search in found]
                 work.run(self.runner, every, f"{cell.name}.{corner.name}.constraints{batches[0]}")
                 batches[0] += 1
                 result.points += sum(search.runs for search in every)
-                values = {}
                 for key, found in made.items():
                     searches[key] = found
                     failed = [search for search in found if search.bisection.failed]

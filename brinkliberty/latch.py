@@ -1,9 +1,10 @@
 """Constraints of a latch: setup and hold of its data on the enable's falling edge, and the enable's least high
 pulse, each found by bisection on transients that drive both inputs with the library's driver waveform.
 
-Every search first runs its two bracket offsets (one must pass and the other fail), then halves the bracket a
-fixed number of times; the tabled value is the passing end. All searches of a corner step together, so each
-step is one batch of ngspice jobs.
+Every search first runs its two bracket offsets (one must pass and the other fail), then halves the bracket
+until it is as narrow as a fixed count of halvings makes the wide bracket; the tabled value is the passing end.
+A search at a point where the table already reads a value starts from a narrow bracket about that reading. All
+searches of a corner step together, so each step is one batch of ngspice jobs.
 
 A table starts on the kit's 3 by 3 (or 3) shape and gains index points where runs at the centre of an
 interval, at the table's reading plus and less half its bound, show that the reading misses by more.
@@ -25,26 +26,52 @@ class SearchError(Exception):
 
 
 class Bisection:
-    """The least passing offset between a failing low end and a passing high end, in a fixed count of halvings."""
+    """The least passing offset between a failing low end and a passing high end, found by halving the bracket
+    until it is no wider than the wide bracket (low, high) over 2 ** steps.
 
-    def __init__(self, low, high, steps=limits.CONSTRAINT_STEPS):
+    Given a prediction, the search starts from a bracket of half_width (at least 0.75 of that resolution) about
+    it, inside the wide one. An end that decides the wrong way moves the bracket outwards on its side at twice
+    its width, up to the wide bracket's end. An anchored search about a prediction first runs the wide bracket's
+    high end alone, which must pass, for the reference delay.
+    """
+
+    def __init__(self, low, high, steps=limits.CONSTRAINT_STEPS, prediction=None, half_width=None, anchored=False):
         if not low < high:
             raise SearchError(f"bracket ({low:.4g}, {high:.4g}) does not rise")
         if steps < 1:
             raise SearchError("a bisection needs at least one step")
-        self.low, self.high, self.steps = float(low), float(high), steps
-        self.done, self.bracketed, self.failed = 0, False, None
+        self.floor, self.ceiling, self.steps = float(low), float(high), steps
+        self.resolution = (self.ceiling - self.floor) / 2 ** steps
+        self.low, self.high, self.anchoring = self.floor, self.ceiling, False
+        if prediction is not None:
+            for number in (prediction, half_width):
+                if number is None or isinstance(number, bool) or not np.isfinite(number):
+                    raise SearchError(f"no narrow bracket about {prediction!r} of half width {half_width!r}")
+            if half_width <= 0:
+                raise SearchError(f"a narrow bracket of half width {half_width:.4g} s")
+            # a bracket a power of two resolutions wide can need one halving more for rounding
+            half = max(float(half_width), 0.75 * self.resolution)
+            centre = min(max(float(prediction), self.floor), self.ceiling)
+            self.low, self.high = max(centre - half, self.floor), min(centre + half, self.ceiling)
+            self.anchoring = anchored
+        self.open = [self.low, self.high]       # ends not run yet
+        self.done, self.grown, self.bracketed, self.failed = 0, 0, False, None
 
     @property
     def finished(self):
-        return self.failed is not None or self.done >= self.steps
+        # steps halvings bring any bracket inside the wide one to the resolution
+        if self.failed is not None:
+            return True
+        return self.bracketed and (self.done >= self.steps or self.high - self.low <= self.resolution)
 
     def wanted(self):
-        """Offsets to run next: both ends first, then the middle."""
+        """Offsets to run next: the wide high end of an anchored search, then the ends, then the middle."""
         if self.finished:
             return []
+        if self.anchoring:
+            return [self.ceiling]
         if not self.bracketed:
-            return [self.low, self.high]
+            return list(self.open)
         return [(self.low + self.high) / 2]
 
     def record(self, passed):
@@ -53,13 +80,15 @@ class Bisection:
             if offset not in passed or passed[offset] is None:
                 self.failed = f"the run at offset {offset:.6g} s gave no decision"
                 return
+        if self.anchoring:
+            if not passed[self.ceiling]:
+                self.failed = f"the high end {self.ceiling:.6g} s of the bracket fails"
+            elif self.high >= self.ceiling:
+                self.open = [self.low]
+            self.anchoring = False
+            return
         if not self.bracketed:
-            if passed[self.low]:
-                self.failed = f"the low end {self.low:.6g} s of the bracket passes already"
-            elif not passed[self.high]:
-                self.failed = f"the high end {self.high:.6g} s of the bracket fails"
-            else:
-                self.bracketed = True
+            self._bracket(passed)
             return
         middle = (self.low + self.high) / 2
         if passed[middle]:
@@ -68,12 +97,33 @@ class Bisection:
             self.low = middle
         self.done += 1
 
+    def _bracket(self, passed):
+        # an end run in an earlier step has decided its side already
+        low_passes = passed[self.low] if self.low in self.open else False
+        high_passes = passed[self.high] if self.high in self.open else True
+        width = self.high - self.low
+        if low_passes and not high_passes:
+            self.failed = f"the low end {self.low:.6g} s passes and the high end {self.high:.6g} s fails"
+        elif low_passes and self.low <= self.floor:
+            self.failed = f"the low end {self.low:.6g} s of the bracket passes already"
+        elif low_passes:
+            self.high, self.low = self.low, max(self.low - 2 * width, self.floor)
+            self.open, self.grown = [self.low], self.grown + 1
+        elif not high_passes and self.high >= self.ceiling:
+            self.failed = f"the high end {self.high:.6g} s of the bracket fails"
+        elif not high_passes:
+            self.low, self.high = self.high, min(self.high + 2 * width, self.ceiling)
+            self.open, self.grown = [self.high], self.grown + 1
+        else:
+            self.bracketed, self.open = True, []
+
     @property
     def value(self):
         if self.failed:
             raise SearchError(f"search failed: {self.failed}")
         if not self.finished:
-            raise SearchError(f"search stopped after {self.done} of {self.steps} steps")
+            raise SearchError(f"search stopped at a bracket of {self.high - self.low:.4g} s, "
+                              f"wider than its {self.resolution:.4g} s")
         return self.high
 
 
@@ -283,7 +333,7 @@ class Constraints:
         meet the definition, for the reference delay.
         """
         failed = {}
-        wanted = [(search, search.bisection.high) for searches, _, _ in checks.values() for search in searches
+        wanted = [(search, search.bisection.ceiling) for searches, _, _ in checks.values() for search in searches
                   if search.kind != "hold"]
         for search, offset, key, job in self._batch(runner, wanted, f"{name}.reference") if wanted else []:
             where = f"{job.name} {key}"
@@ -348,7 +398,8 @@ class Constraints:
         return verdicts
 
     def run(self, runner, searches, name):
-        """Steps every search to its end; the reference delay of a setup or pulse is its passing bracket end's."""
+        """Steps every search to its end; the reference delay of a setup or pulse is that of the wide bracket's
+        passing high end."""
         step = 0
         while True:
             wanted = [(search, offset) for search in searches if not search.bisection.finished
@@ -370,12 +421,13 @@ class Constraints:
                 if search.bisection.finished or id(search) not in decided:
                     continue
                 passed = decided[id(search)]
-                if not search.bisection.bracketed and search.kind != "hold" and passed.get(search.bisection.high):
+                if search.reference is None and search.kind != "hold" and passed.get(search.bisection.ceiling):
                     start = "t_data" if search.kind == "setup" else "t_enable"
-                    search.reference = delay(search.results[search.bisection.high], start, search.key)
+                    search.reference = delay(search.results[search.bisection.ceiling], start, search.key)
                 search.bisection.record(passed)
             step += 1
-            if step > limits.CONSTRAINT_STEPS + 2:
+            # the anchor, the ends, at most steps + 1 growths and steps halvings
+            if step > 2 * limits.CONSTRAINT_STEPS + 4:
                 raise SearchError(f"{name}: searches still running after {step} batches")
         return searches
 
@@ -442,6 +494,7 @@ class Grid:
         self.values = {}            # point: value
         self.checked = {}           # centre: (read, bound, low, high, runs), the error over the bound in [low, high)
         self.sides = {}             # side midpoint of a missed centre's cell: (read, bound, low, high, runs)
+        self.before = None          # the table before its last growth
         self.failed = None
 
     @property
@@ -505,6 +558,17 @@ class Grid:
             return float(np.interp(point[0], self.enable_slews, values))
         return measure.interpolate(self.enable_slews, self.data_slews, values, point[0], point[1])
 
+    def prediction(self, point, values=None):
+        """The reading at a point of the table before its last growth, or None before any growth. values, {point:
+        value} over that table's points, are read in place of its own (a pulse width's single stored level)."""
+        if self.before is None:
+            return None
+        before = self.before
+        if values is not None:
+            before = Grid(self.kind, self.edge, before.enable_slews, before.data_slews)
+            before.values = {known: values[known] for known in self.before.points() if known in values}
+        return before.read(point)
+
     def check(self, centre, bound, passes):
         """Adds runs at multiples of the bound about the reading at a centre, {multiple: passed}, to those it has,
         and keeps the band [low, high) of the reading's error over the bound; returns its least miss."""
@@ -559,6 +623,8 @@ class Grid:
                 datas.append(data)
         if not enables and not datas:
             return False
+        self.before = Grid(self.kind, self.edge, self.enable_slews, self.data_slews)
+        self.before.values = dict(self.values)
         self.enable_slews = sorted(self.enable_slews + enables)
         if self.data_slews is not None:
             self.data_slews = sorted(self.data_slews + datas)

@@ -327,9 +327,19 @@ Constraint tables start from the first, middle and last entries of the corner's 
 the cell's smallest load on Q. Both inputs are driven with the library's driver waveform. A search first runs
 both ends of its bracket, one of which must meet the definition and the other not, and then halves the
 bracket 12 times; the tabled value is the end that meets it, so it lies within a 4096th of the bracket above
-the least value. A search whose bracket does not bracket, or one of whose runs leaves a measure unset, fails
-its table, which is then left out and listed. At the first grid point of every table, a direct run at the
-tabled value must meet the definition and a run 10% short of it must not, or the table is left out too.
+the least value. A search at a point that refinement has added starts instead from a narrow bracket about the
+table's reading there before the point was added, as wide as the constraint's bound (below) either side, and
+halves it until it is no wider than the wide bracket after its 12 halvings. We chose the bound because points
+are added where a reading misses by more than half of it, and a table whose readings still miss by the whole
+bound is left out. The two stored levels of a pulse width each start about a reading of their own values,
+which differ by a factor of two at the fastest SLEEP_B slew at 1.80 V (0.215 against 0.104 ns in run
+ci-20261220T162509Z). An end of the narrow bracket that decides the wrong way moves the bracket outwards on its
+side at twice its width, never past the wide bracket's ends. A setup or pulse search of this kind first runs
+the wide bracket's passing end alone, for the reference delay, because its narrow ends lie close to the
+constraint where the delay has grown. A search whose bracket does not bracket, or one of whose runs leaves a
+measure unset, fails its table, which is then left out and listed. At the first grid point of every table, a
+direct run at the tabled value must meet the definition and a run 10% short of it must not, or the table is
+left out too.
 The pulse's searches start with the latch closed at the other level (``.ic``); setup and hold start
 transparent.
 

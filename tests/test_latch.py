@@ -59,6 +59,197 @@ def test_a_garbled_bisection_raises(low, high, steps):
         latch.Bisection(low, high, steps)
 
 
+# a search about a prediction, from a narrow bracket
+
+WIDE = (-8e-6, 8e-6)
+RESOLUTION = 16e-6 / 2 ** limits.CONSTRAINT_STEPS
+
+
+def search_about(threshold, prediction, half_width, anchored=False):
+    """Runs a bisection about a prediction against a response that passes at and above threshold; returns it and
+    every offset it ran, in order."""
+    bisection = latch.Bisection(*WIDE, prediction=prediction, half_width=half_width, anchored=anchored)
+    offsets = []
+    while not bisection.finished:
+        offsets += bisection.wanted()
+        bisection.record({offset: offset >= threshold for offset in bisection.wanted()})
+    return bisection, offsets
+
+
+def lands(bisection, threshold):
+    """The value lies within the wide search's resolution above the threshold, from a bracket no wider."""
+    assert bisection.high - bisection.low <= RESOLUTION
+    assert threshold <= bisection.value < threshold + RESOLUTION
+
+
+# 0.4 us halved to the resolution of 3.9 ns takes 7 steps, against 12 from the wide bracket; at 7.9 us the
+# bracket is cut to (7.8, 8) us by the wide high end and takes 6
+@pytest.mark.parametrize("threshold, steps", [(-3.3e-6, 7), (0.0, 7), (1.234e-6, 7), (7.9e-6, 6)])
+def test_a_search_about_a_good_prediction_lands_as_the_wide_search_does_in_fewer_runs(threshold, steps):
+    found, offsets = search_about(threshold, threshold + 0.1e-6, 0.2e-6)
+    lands(found, threshold)
+    assert found.grown == 0
+    assert len(offsets) == 2 + steps and found.done == steps
+    assert abs(found.value - search(threshold, *WIDE).value) <= RESOLUTION
+
+
+@pytest.mark.parametrize("share, grown", [(0.99, 0), (1.01, 1), (-0.99, 0), (-1.01, 1)])
+def test_a_prediction_just_inside_and_just_outside_its_bracket(share, grown):
+    # the threshold lies share of the half width above the prediction
+    prediction, half_width = 1e-6, 0.2e-6
+    threshold = prediction + share * half_width
+    found, offsets = search_about(threshold, prediction, half_width)
+    lands(found, threshold)
+    assert found.grown == grown
+    assert all(WIDE[0] <= offset <= WIDE[1] for offset in offsets)
+
+
+def test_a_bracket_grows_by_doubling_and_keeps_its_decided_end():
+    # from (0.8, 1.2) us: the high end fails, so (1.2, 2.0) us, then (2.0, 3.6) us
+    found, offsets = search_about(3e-6, 1e-6, 0.2e-6)
+    assert offsets[:4] == pytest.approx([0.8e-6, 1.2e-6, 2.0e-6, 3.6e-6])
+    assert found.grown == 2
+    lands(found, 3e-6)
+
+
+@pytest.mark.parametrize("prediction, threshold", [(20e-6, 7.5e-6), (20e-6, -7.5e-6), (-20e-6, -7.5e-6),
+                                                   (-20e-6, 7.5e-6), (8e-6, 7.999e-6), (-8e-6, -7.999e-6)])
+def test_a_prediction_past_the_wide_bracket_searches_inside_it(prediction, threshold):
+    found, offsets = search_about(threshold, prediction, 0.2e-6)
+    lands(found, threshold)
+    assert all(WIDE[0] <= offset <= WIDE[1] for offset in offsets)
+
+
+@pytest.mark.parametrize("threshold, wanted", [(8.5e-6, "high end"), (-8.5e-6, "passes already")])
+def test_a_bracket_that_grows_to_a_wide_end_without_bracketing_fails(threshold, wanted):
+    found, offsets = search_about(threshold, 0.0, 0.2e-6)
+    assert found.failed and wanted in found.failed
+    assert max(offsets) <= WIDE[1] and min(offsets) >= WIDE[0]
+    with pytest.raises(latch.SearchError):
+        found.value
+
+
+def test_a_narrow_low_end_that_passes_where_the_high_end_fails_fails_the_search():
+    bisection = latch.Bisection(*WIDE, prediction=0.0, half_width=0.2e-6)
+    bisection.record({-0.2e-6: True, 0.2e-6: False})
+    assert bisection.failed and "passes" in bisection.failed
+
+
+@pytest.mark.parametrize("undecided", ["ends", "growth", "middle", "anchor"])
+def test_an_undecided_run_fails_a_search_about_a_prediction(undecided):
+    bisection = latch.Bisection(*WIDE, prediction=1e-6, half_width=0.2e-6, anchored=undecided == "anchor")
+    threshold = 1.5e-6 if undecided == "growth" else 1e-6
+    stage = {"ends": 0, "anchor": 0, "growth": 1, "middle": 1}[undecided]
+    for _ in range(stage):
+        bisection.record({offset: offset >= threshold for offset in bisection.wanted()})
+    assert bisection.grown == (1 if undecided == "growth" else 0)
+    bisection.record({offset: None for offset in bisection.wanted()})
+    assert bisection.failed and "no decision" in bisection.failed
+    with pytest.raises(latch.SearchError):
+        bisection.value
+
+
+def test_an_anchored_search_runs_the_wide_high_end_alone_first():
+    bisection = latch.Bisection(*WIDE, prediction=1e-6, half_width=0.2e-6, anchored=True)
+    assert bisection.wanted() == [WIDE[1]]
+    bisection.record({WIDE[1]: True})
+    assert bisection.wanted() == pytest.approx([0.8e-6, 1.2e-6])
+    found, offsets = search_about(1.1e-6, 1e-6, 0.2e-6, anchored=True)
+    assert offsets[0] == WIDE[1] and WIDE[1] not in offsets[1:]
+    lands(found, 1.1e-6)
+
+
+def test_an_anchored_search_whose_wide_high_end_fails_fails():
+    bisection = latch.Bisection(*WIDE, prediction=1e-6, half_width=0.2e-6, anchored=True)
+    bisection.record({WIDE[1]: False})
+    assert bisection.failed and "high end" in bisection.failed
+
+
+def test_an_anchored_search_at_the_wide_high_end_runs_it_once():
+    found, offsets = search_about(7.9e-6, 7.95e-6, 0.2e-6, anchored=True)
+    assert offsets.count(WIDE[1]) == 1
+    lands(found, 7.9e-6)
+
+
+def test_a_half_width_under_the_resolution_brackets_at_the_resolution():
+    found, offsets = search_about(1e-6, 1e-6, 1e-15)
+    lands(found, 1e-6)
+    assert found.done <= 1 and len(offsets) <= 3
+
+
+@pytest.mark.parametrize("prediction, half_width", [(float("-inf"), 1e-6), (float("nan"), 1e-6), (True, 1e-6),
+                                                    (0.0, None), (0.0, float("inf")), (0.0, 0.0), (0.0, -1e-6)])
+def test_a_garbled_prediction_or_half_width_raises(prediction, half_width):
+    with pytest.raises(latch.SearchError):
+        latch.Bisection(*WIDE, prediction=prediction, half_width=half_width)
+
+
+# a setup search about a prediction, stepped through Constraints.run
+
+def degrading(store_at, degrade_at):
+    """A Constraints whose setup runs store from store_at and come within the degrade from degrade_at: below it
+    the delay from the data grows by 20%. Keeps every batch's (search key, offset) pairs."""
+    work = latch.Constraints.__new__(latch.Constraints)
+    work.corner = SimpleNamespace(vdd=1.0)
+    work.batches = []
+
+    def batch(runner, wanted, name):
+        work.batches.append([(search.key, offset) for search, offset in wanted])
+        found = []
+        for search, offset in wanted:
+            search.runs += 1
+            delay = 1e-6 if offset >= degrade_at else 1.2e-6
+            result = {"v_end": 1.0 if offset >= store_at else 0.0, "t_data": 0.0, "t_output": delay}
+            found.append((search, offset, "k", SimpleNamespace(status="done", name=name, errors=[],
+                                                                results={"k": result})))
+        return found
+    work._batch = batch
+    return work
+
+
+def setup_search(prediction=None, half_width=None):
+    return latch.Search("setup_rise_09", "setup", "rise", 1e-6, 1e-6, 1e-15, 1e-5,
+                        latch.Bisection(*WIDE, prediction=prediction, half_width=half_width, anchored=True))
+
+
+def test_a_search_about_a_prediction_is_judged_against_the_wide_high_ends_delay():
+    # the output stores from 0.5 us, but is degraded past the definition below 1 us
+    work = degrading(0.5e-6, 1e-6)
+    found = setup_search(prediction=0.9e-6, half_width=0.2e-6)
+    work.run(None, [found], "search")
+    assert work.batches[0] == [("setup_rise_09", WIDE[1])]
+    assert found.reference == pytest.approx(1e-6)
+    assert 1e-6 <= found.bisection.value < 1e-6 + RESOLUTION
+    # every run is counted: the wide high end, the two ends, then the halvings
+    assert found.runs == sum(len(runs) for runs in work.batches) == 3 + found.bisection.done
+
+
+def test_a_search_without_a_prediction_runs_as_the_wide_search():
+    work = degrading(0.5e-6, 1e-6)
+    found = setup_search()
+    work.run(None, [found], "search")
+    assert work.batches[0] == [("setup_rise_09", WIDE[0]), ("setup_rise_09", WIDE[1])]
+    assert found.runs == 2 + limits.CONSTRAINT_STEPS
+    assert 1e-6 <= found.bisection.value < 1e-6 + RESOLUTION
+
+
+def test_a_job_that_fails_during_growth_fails_its_search():
+    work = degrading(0.5e-6, 1e-6)
+    ran = work._batch
+
+    def batch(runner, wanted, name):
+        found = ran(runner, wanted, name)
+        if len(work.batches) == 3:
+            found = [(search, offset, key, SimpleNamespace(status="failed", name=name, errors=["timestep too small"],
+                                                           results={})) for search, offset, key, _ in found]
+        return found
+    work._batch = batch
+    # the bracket (2, 2.4) us passes at both ends, so the third batch is its first growth downwards
+    found = setup_search(prediction=2.2e-6, half_width=0.2e-6)
+    work.run(None, [found], "search")
+    assert found.bisection.failed and "timestep" in found.bisection.failed
+
+
 @pytest.mark.parametrize("values, wanted", [([3e-6, 5e-6], 5e-6), ([5e-6, 3e-6], 5e-6)])
 def test_worse_of_two_levels_in_both_orders(values, wanted):
     assert latch.worse(values) == wanted
@@ -346,6 +537,22 @@ def test_a_garbled_index_raises(index):
         latch.Grid("hold", "fall", index, [1.0, 2.0])
 
 
+def test_a_table_predicts_added_points_from_its_reading_before_it_grew():
+    grid = corner_table()
+    assert grid.prediction((1.5, 15.0)) is None
+    before = corner_table()
+    grid.check((1.5, 15.0), 1.0, runs_for(0.5, 1.0))
+    assert grid.refine(0.5, 7)
+    for point in [(1.5, 15.0), (1.5, 40.0), (4.0, 15.0)]:
+        assert grid.prediction(point) == pytest.approx(before.read(point))
+    # another level's values on the table before it grew, twice these
+    level = {point: 2 * value for point, value in before.values.items()}
+    assert grid.prediction((1.5, 15.0), level) == pytest.approx(2 * before.read((1.5, 15.0)))
+    del level[(4.0, 40.0)]
+    with pytest.raises(latch.SearchError):
+        grid.prediction((1.5, 15.0), level)
+
+
 def test_a_centre_past_half_its_bound_refines_and_one_inside_does_not():
     grid = corner_table()
     centre = (1.5, 15.0)
@@ -474,6 +681,20 @@ def test_a_bend_gains_points_along_its_own_axis_until_the_cap_and_keeps_its_last
     # at the whole bound
     assert [kind for kind, _ in calls] == ["points", "checks", "checks"] * 3 + ["whole"]
     assert calls[-1] == ("whole", 4)
+
+
+def test_searches_at_added_points_are_offered_the_reading_before_the_table_grew():
+    measure_points, check_points, _ = synthetic(lambda enable, data: enable ** 2 + data)
+    offered = []
+
+    def predicting(wanted):
+        offered.append([grid.prediction(point) for grid, point in wanted])
+        return measure_points(wanted)
+    grid = latch.Grid("hold", "rise", [0.0, 4.0, 8.0], [0.0, 4.0, 8.0])
+    latch.refine([grid], predicting, check_points, rounds=1, cap=7)
+    assert offered[0] == [None] * 9
+    # enable slews 2 and 6 added at data slews 0, 4 and 8: the first table read them at 8 and 40 above the data
+    assert sorted(offered[1]) == [8.0, 12.0, 16.0, 40.0, 44.0, 48.0]
 
 
 def test_a_bend_in_the_data_slew_adds_data_slews_only():
