@@ -220,8 +220,9 @@ alone, the same point gave 47.35 us.
 
 ``doc/probes/dense_region.py`` repeats this on 40 points of run ci-20261220T162509Z that ran again with laid
 corners, each compared with its own transient at a 32 times finer print step and no laid corners. It also
-tried regions that reach back fewer edge widths, at the same spacing. Five widths keep the slew closest to the
-fine run, and the nearer regions save less than a fifth of the laid run's cost, so the rule stays at five. The
+tried regions that reach back fewer edge widths, at the same spacing. Two widths would save about a sixth of a
+laid deck's time and one width about a quarter, but one width loses delay, and five widths keep the slew
+closest to the fine run, so the rule stays at five. The
 cost column is the time of a 24-point deck (16 at 1.80 V) over the same deck at the plain step, for three
 decks of the same run.
 
