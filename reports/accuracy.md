@@ -1,6 +1,6 @@
-# Accuracy of run ci-20261220T145211Z
+# Accuracy of run ci-20261220T181332Z
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T151846Z), build/fanout/summary.json (fanout run ci-fanout-20261220T152456Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T182854Z), build/fanout/summary.json (fanout run ci-fanout-20261220T183328Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 
@@ -10,31 +10,31 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | signoff | delay | rise | tt_025C_0v40 | 20 | -0.04% | -2.16% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP-X/rise/between |
 | signoff | delay | rise | tt_025C_1v80 | 20 | -0.16% | -2.06% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise/between |
 | signoff | delay | fall | tt_025C_0v30 | 23 | -0.10% | -3.55% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
-| signoff | delay | fall | tt_025C_0v40 | 20 | -0.15% | -2.15% | lpflow_inputiso1n_1/tt_025C_0v40/delay/SLEEP_B-X/fall/between |
+| signoff | delay | fall | tt_025C_0v40 | 20 | -0.18% | -2.15% | lpflow_inputiso1n_1/tt_025C_0v40/delay/SLEEP_B-X/fall/between |
 | signoff | delay | fall | tt_025C_1v80 | 20 | -0.06% | -2.12% | lpflow_inputisolatch_1/tt_025C_1v80/delay/SLEEP_B-Q/fall/between |
 | signoff | transition | rise | tt_025C_0v30 | 20 | -1.16% | -3.22% | lpflow_inputiso0p_1/tt_025C_0v30/slew/SLEEP-X/rise/between |
 | signoff | transition | rise | tt_025C_0v40 | 20 | -0.16% | -0.92% | lpflow_clkbufkapwr_2/tt_025C_0v40/slew/A-X/rise/between |
 | signoff | transition | rise | tt_025C_1v80 | 20 | -0.22% | -0.65% | lpflow_clkbufkapwr_2/tt_025C_1v80/slew/A-X/rise |
 | signoff | transition | fall | tt_025C_0v30 | 23 | -0.41% | +1.94% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
-| signoff | transition | fall | tt_025C_0v40 | 20 | -0.21% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | fall | tt_025C_0v40 | 20 | -0.25% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
 | signoff | transition | fall | tt_025C_1v80 | 20 | -0.24% | -1.43% | lpflow_inputisolatch_1/tt_025C_1v80/slew/SLEEP_B-Q/fall/between |
 | kit | delay | rise | tt_025C_1v80 | 569 | +1.71% | +21.14% | lpflow_inputiso1n_1/SLEEP_B-X/cell_rise at 5 0 |
-| kit | delay | fall | tt_025C_1v80 | 580 | +3.79% | +78.40% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 10 0 |
+| kit | delay | fall | tt_025C_1v80 | 580 | +3.79% | +78.41% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 10 0 |
 | kit | transition | rise | tt_025C_1v80 | 569 | +3.65% | +21.30% | lpflow_inputiso1n_1/SLEEP_B-X/rise_transition at 3 0 |
-| kit | transition | fall | tt_025C_1v80 | 580 | -1.81% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
-| kit | constraint | rise | tt_025C_1v80 | 34 | -23.65% | -1454.31% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
-| kit | constraint | fall | tt_025C_1v80 | 14 | -9.27% | +66.73% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
-| between-point check | delay | rise | tt_025C_0v30 | 881 | -0.47% | -2.24% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/rise/centre |
+| kit | transition | fall | tt_025C_1v80 | 580 | -1.82% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
+| kit | constraint | rise | tt_025C_1v80 | 34 | -23.76% | -1477.55% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
+| kit | constraint | fall | tt_025C_1v80 | 14 | -9.25% | +65.06% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
+| between-point check | delay | rise | tt_025C_0v30 | 881 | -0.47% | -2.25% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/rise/centre |
 | between-point check | delay | rise | tt_025C_0v40 | 743 | -0.51% | -2.44% | lpflow_inputisolatch_1/tt_025C_0v40/delay/D_Q/rise/centre |
-| between-point check | delay | rise | tt_025C_1v80 | 586 | -0.50% | -2.29% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A_X/rise/centre |
-| between-point check | delay | fall | tt_025C_0v30 | 1114 | -0.55% | -2.34% | lpflow_inputiso0p_1/tt_025C_0v30/delay/SLEEP_X/fall/centre |
-| between-point check | delay | fall | tt_025C_0v40 | 992 | -0.55% | -2.41% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/centre |
-| between-point check | delay | fall | tt_025C_1v80 | 560 | -0.72% | -2.49% | lpflow_inputiso0p_1/tt_025C_1v80/delay/SLEEP_X/fall/centre |
+| between-point check | delay | rise | tt_025C_1v80 | 586 | -0.49% | -2.29% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A_X/rise/centre |
+| between-point check | delay | fall | tt_025C_0v30 | 1122 | -0.55% | -2.34% | lpflow_inputiso0p_1/tt_025C_0v30/delay/SLEEP_X/fall/centre |
+| between-point check | delay | fall | tt_025C_0v40 | 982 | -0.55% | -2.41% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/centre |
+| between-point check | delay | fall | tt_025C_1v80 | 560 | -0.72% | -2.48% | lpflow_inputiso0p_1/tt_025C_1v80/delay/SLEEP_X/fall/centre |
 | between-point check | transition | rise | tt_025C_0v30 | 881 | +0.01% | +2.37% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/rise/centre |
 | between-point check | transition | rise | tt_025C_0v40 | 743 | +0.01% | +2.22% | lpflow_isobufsrc_4/tt_025C_0v40/transition/SLEEP_X/rise/centre |
-| between-point check | transition | rise | tt_025C_1v80 | 586 | +0.04% | -1.68% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/rise/centre |
-| between-point check | transition | fall | tt_025C_0v30 | 1114 | +0.13% | +2.13% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
-| between-point check | transition | fall | tt_025C_0v40 | 992 | +0.10% | +2.28% | lpflow_isobufsrc_4/tt_025C_0v40/transition/A_X/fall/centre |
+| between-point check | transition | rise | tt_025C_1v80 | 586 | +0.04% | -1.69% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/rise/centre |
+| between-point check | transition | fall | tt_025C_0v30 | 1122 | +0.12% | +2.14% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
+| between-point check | transition | fall | tt_025C_0v40 | 982 | +0.09% | +2.46% | lpflow_inputiso1n_1/tt_025C_0v40/transition/A_X/fall/centre |
 | between-point check | transition | fall | tt_025C_1v80 | 560 | -0.21% | -2.45% | lpflow_clkbufkapwr_2/tt_025C_1v80/transition/A_X/fall/centre |
 | chain, timed path view | stage | rise | tt_025C_0v30 | 5 | -4.27% | -14.81% | stage 2 |
 | chain, timed path view | stage | rise | tt_025C_0v40 | 5 | -4.96% | -12.79% | stage 2 |
@@ -43,23 +43,23 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | chain, timed path view | stage | fall | tt_025C_0v40 | 5 | -0.36% | -6.06% | stage 2 |
 | chain, timed path view | stage | fall | tt_025C_1v80 | 5 | +3.01% | -7.16% | stage 2 |
 | chain, traversal view | stage | rise | tt_025C_0v30 | 5 | -3.73% | -13.83% | stage 2 |
-| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | -3.24% | -12.16% | stage 2 |
-| chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -3.79% | -8.33% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | -3.24% | -12.15% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -3.79% | -8.35% | stage 2 |
 | chain, traversal view | stage | fall | tt_025C_0v30 | 5 | -0.57% | -5.96% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.12% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.13% | stage 2 |
 | chain, traversal view | stage | fall | tt_025C_1v80 | 5 | +3.33% | -6.88% | stage 2 |
 | fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +0.02% | -12.34% | stage 2 |
 | fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +0.05% | -18.87% | stage 2 |
 | fanout, stage delay | stage | rise | tt_025C_1v80 | 16 | +2.20% | -9.20% | stage 1 |
-| fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | -0.08% | -9.69% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | -0.05% | -9.68% | stage 2 |
 | fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | +0.00% | -13.87% | stage 2 |
 | fanout, stage delay | stage | fall | tt_025C_1v80 | 16 | +0.78% | -14.86% | stage 2 |
 | fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | -0.23% | -40.26% | stage 1 |
 | fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | -0.07% | -44.49% | stage 2 |
 | fanout, stage slew | stage | rise | tt_025C_1v80 | 16 | -0.28% | -35.81% | stage 2 |
-| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.41% | -48.11% | stage 1 |
+| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.39% | -48.11% | stage 1 |
 | fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | -0.15% | -34.23% | stage 2 |
-| fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.42% | -27.38% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.42% | -27.40% | stage 2 |
 | fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | -0.61% | -5.58% | stage path |
 | fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +0.38% | -7.29% | stage path |
 | fanout, two-stage path | stage | rise | tt_025C_1v80 | 8 | +1.69% | -8.23% | stage path |
@@ -120,8 +120,8 @@ bin (%)     points
 [-5, -2)         2  ##
 [-2, -1)         1  #
 [-1, -0.5)       2  ##
-[-0.5, 0)       12  ############
-[0, 0.5)         3  ###
+[-0.5, 0)       13  #############
+[0, 0.5)         2  ##
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -139,8 +139,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         1  #
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)       11  ###########
+[-1, -0.5)       2  ##
+[-0.5, 0)       10  ##########
 [0, 0.5)        10  ##########
 [0.5, 1)         0
 [1, 2)           0
@@ -151,7 +151,7 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.15%, worst -2.15%.
+20 points, median -0.18%, worst -2.15%.
 
 ```text
 bin (%)     points
@@ -259,8 +259,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         3  ###
-[-1, -0.5)       6  ######
-[-0.5, 0)        4  ####
+[-1, -0.5)       7  #######
+[-0.5, 0)        3  ###
 [0, 0.5)         6  ######
 [0.5, 1)         3  ###
 [1, 2)           1  #
@@ -271,7 +271,7 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.21%, worst +2.00%.
+20 points, median -0.25%, worst +2.00%.
 
 ```text
 bin (%)     points
@@ -279,8 +279,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         2  ##
-[-1, -0.5)       2  ##
-[-0.5, 0)       10  ##########
+[-1, -0.5)       3  ###
+[-0.5, 0)        9  #########
 [0, 0.5)         2  ##
 [0.5, 1)         3  ###
 [1, 2)           1  #
@@ -331,7 +331,7 @@ bin (%)     points  (# = 4 points)
 
 ### delay, fall, tt_025C_1v80 (kit)
 
-580 points, median +3.79%, worst +78.40%.
+580 points, median +3.79%, worst +78.41%.
 
 ```text
 bin (%)     points  (# = 4 points)
@@ -360,8 +360,8 @@ bin (%)     points  (# = 6 points)
 [-5, -2)        47  ########
 [-2, -1)        22  ####
 [-1, -0.5)      32  ######
-[-0.5, 0)       21  ####
-[0, 0.5)        17  ###
+[-0.5, 0)       22  ####
+[0, 0.5)        16  ###
 [0.5, 1)        14  ###
 [1, 2)           9  ##
 [2, 5)          53  #########
@@ -371,14 +371,14 @@ bin (%)     points  (# = 6 points)
 
 ### transition, fall, tt_025C_1v80 (kit)
 
-580 points, median -1.81%, worst +25.20%.
+580 points, median -1.82%, worst +25.20%.
 
 ```text
 bin (%)     points  (# = 5 points)
 < -10           39  ########
 [-10, -5)       71  ###############
-[-5, -2)       168  ##################################
-[-2, -1)        44  #########
+[-5, -2)       169  ##################################
+[-2, -1)        43  #########
 [-1, -0.5)      27  ######
 [-0.5, 0)       15  ###
 [0, 0.5)        21  #####
@@ -391,7 +391,7 @@ bin (%)     points  (# = 5 points)
 
 ### constraint, rise, tt_025C_1v80 (kit)
 
-34 points, median -23.65%, worst -1454.31%.
+34 points, median -23.76%, worst -1477.55%.
 
 ```text
 bin (%)     points
@@ -411,7 +411,7 @@ bin (%)     points
 
 ### constraint, fall, tt_025C_1v80 (kit)
 
-14 points, median -9.27%, worst +66.73%.
+14 points, median -9.25%, worst +65.06%.
 
 ```text
 bin (%)     points
@@ -431,7 +431,7 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v30 (between-point check)
 
-881 points, median -0.47%, worst -2.24%.
+881 points, median -0.47%, worst -2.25%.
 
 ```text
 bin (%)     points  (# = 11 points)
@@ -439,8 +439,8 @@ bin (%)     points  (# = 11 points)
 [-10, -5)        0
 [-5, -2)        15  ##
 [-2, -1)       169  ################
-[-1, -0.5)     236  ######################
-[-0.5, 0)      424  #######################################
+[-1, -0.5)     237  ######################
+[-0.5, 0)      423  #######################################
 [0, 0.5)        37  ####
 [0.5, 1)         0
 [1, 2)           0
@@ -457,10 +457,10 @@ bin (%)     points  (# = 11 points)
 bin (%)     points  (# = 8 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        22  ###
-[-2, -1)       188  ########################
-[-1, -0.5)     165  #####################
-[-0.5, 0)      320  ########################################
+[-5, -2)        23  ###
+[-2, -1)       184  #######################
+[-1, -0.5)     169  ######################
+[-0.5, 0)      319  ########################################
 [0, 0.5)        48  ######
 [0.5, 1)         0
 [1, 2)           0
@@ -471,17 +471,17 @@ bin (%)     points  (# = 8 points)
 
 ### delay, rise, tt_025C_1v80 (between-point check)
 
-586 points, median -0.50%, worst -2.29%.
+586 points, median -0.49%, worst -2.29%.
 
 ```text
 bin (%)     points  (# = 7 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         9  ##
-[-2, -1)       121  ##################
-[-1, -0.5)     161  #######################
-[-0.5, 0)      271  #######################################
-[0, 0.5)        24  ####
+[-2, -1)       120  ##################
+[-1, -0.5)     162  ########################
+[-0.5, 0)      270  #######################################
+[0, 0.5)        25  ####
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -491,17 +491,17 @@ bin (%)     points  (# = 7 points)
 
 ### delay, fall, tt_025C_0v30 (between-point check)
 
-1114 points, median -0.55%, worst -2.34%.
+1122 points, median -0.55%, worst -2.34%.
 
 ```text
-bin (%)     points  (# = 12 points)
+bin (%)     points  (# = 13 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)        14  ##
-[-2, -1)       217  ###################
-[-1, -0.5)     382  ################################
-[-0.5, 0)      476  ########################################
-[0, 0.5)        25  ###
+[-2, -1)       218  #################
+[-1, -0.5)     384  ##############################
+[-0.5, 0)      482  ######################################
+[0, 0.5)        24  ##
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -511,16 +511,16 @@ bin (%)     points  (# = 12 points)
 
 ### delay, fall, tt_025C_0v40 (between-point check)
 
-992 points, median -0.55%, worst -2.41%.
+982 points, median -0.55%, worst -2.41%.
 
 ```text
 bin (%)     points  (# = 11 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)        13  ##
-[-2, -1)       231  #####################
-[-1, -0.5)     293  ###########################
-[-0.5, 0)      438  ########################################
+[-2, -1)       241  ######################
+[-1, -0.5)     283  ##########################
+[-0.5, 0)      428  #######################################
 [0, 0.5)        17  ##
 [0.5, 1)         0
 [1, 2)           0
@@ -531,14 +531,14 @@ bin (%)     points  (# = 11 points)
 
 ### delay, fall, tt_025C_1v80 (between-point check)
 
-560 points, median -0.72%, worst -2.49%.
+560 points, median -0.72%, worst -2.48%.
 
 ```text
 bin (%)     points  (# = 6 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        16  ###
-[-2, -1)       160  ###########################
+[-5, -2)        15  ###
+[-2, -1)       161  ###########################
 [-1, -0.5)     202  ##################################
 [-0.5, 0)      168  ############################
 [0, 0.5)        14  ###
@@ -554,15 +554,15 @@ bin (%)     points  (# = 6 points)
 881 points, median +0.01%, worst +2.37%.
 
 ```text
-bin (%)     points  (# = 15 points)
+bin (%)     points  (# = 14 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         9  #
-[-1, -0.5)      16  ##
-[-0.5, 0)      220  ###############
-[0, 0.5)       564  ######################################
-[0.5, 1)        51  ####
+[-2, -1)         8  #
+[-1, -0.5)      18  ##
+[-0.5, 0)      225  #################
+[0, 0.5)       560  ########################################
+[0.5, 1)        49  ####
 [1, 2)          19  ##
 [2, 5)           2  #
 [5, 10)          0
@@ -579,9 +579,9 @@ bin (%)     points  (# = 12 points)
 [-10, -5)        0
 [-5, -2)         1  #
 [-2, -1)         7  #
-[-1, -0.5)      24  ##
-[-0.5, 0)      158  ##############
-[0, 0.5)       466  #######################################
+[-1, -0.5)      23  ##
+[-0.5, 0)      169  ###############
+[0, 0.5)       456  ######################################
 [0.5, 1)        48  ####
 [1, 2)          38  ####
 [2, 5)           1  #
@@ -591,17 +591,17 @@ bin (%)     points  (# = 12 points)
 
 ### transition, rise, tt_025C_1v80 (between-point check)
 
-586 points, median +0.04%, worst -1.68%.
+586 points, median +0.04%, worst -1.69%.
 
 ```text
 bin (%)     points  (# = 10 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)        12  ##
+[-2, -1)        11  ##
 [-1, -0.5)      28  ###
-[-0.5, 0)      125  #############
-[0, 0.5)       394  ########################################
+[-0.5, 0)      128  #############
+[0, 0.5)       392  ########################################
 [0.5, 1)        22  ###
 [1, 2)           5  #
 [2, 5)           0
@@ -611,27 +611,27 @@ bin (%)     points  (# = 10 points)
 
 ### transition, fall, tt_025C_0v30 (between-point check)
 
-1114 points, median +0.13%, worst +2.13%.
+1122 points, median +0.12%, worst +2.14%.
 
 ```text
-bin (%)     points  (# = 13 points)
+bin (%)     points  (# = 12 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         3  #
+[-2, -1)         4  #
 [-1, -0.5)      11  #
-[-0.5, 0)      311  ########################
-[0, 0.5)       486  ######################################
-[0.5, 1)       192  ###############
-[1, 2)         107  #########
-[2, 5)           4  #
+[-0.5, 0)      319  ###########################
+[0, 0.5)       479  ########################################
+[0.5, 1)       196  #################
+[1, 2)         108  #########
+[2, 5)           5  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_0v40 (between-point check)
 
-992 points, median +0.10%, worst +2.28%.
+982 points, median +0.09%, worst +2.46%.
 
 ```text
 bin (%)     points  (# = 12 points)
@@ -639,12 +639,12 @@ bin (%)     points  (# = 12 points)
 [-10, -5)        0
 [-5, -2)         5  #
 [-2, -1)        31  ###
-[-1, -0.5)      75  #######
-[-0.5, 0)      186  ################
-[0, 0.5)       471  ########################################
-[0.5, 1)       138  ############
-[1, 2)          85  ########
-[2, 5)           1  #
+[-1, -0.5)      76  #######
+[-0.5, 0)      195  #################
+[0, 0.5)       453  ######################################
+[0.5, 1)       129  ###########
+[1, 2)          88  ########
+[2, 5)           5  #
 [5, 10)          0
 >= 10            0
 ```
@@ -659,10 +659,10 @@ bin (%)     points  (# = 6 points)
 [-10, -5)        0
 [-5, -2)         4  #
 [-2, -1)        14  ###
-[-1, -0.5)      95  ################
-[-0.5, 0)      227  ######################################
-[0, 0.5)       173  #############################
-[0.5, 1)        38  #######
+[-1, -0.5)      96  ################
+[-0.5, 0)      222  #####################################
+[0, 0.5)       176  ##############################
+[0.5, 1)        39  #######
 [1, 2)           9  ##
 [2, 5)           0
 [5, 10)          0
@@ -811,7 +811,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v40 (chain, traversal view)
 
-5 points, median -3.24%, worst -12.16%.
+5 points, median -3.24%, worst -12.15%.
 
 ```text
 bin (%)     points
@@ -831,7 +831,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_1v80 (chain, traversal view)
 
-5 points, median -3.79%, worst -8.33%.
+5 points, median -3.79%, worst -8.35%.
 
 ```text
 bin (%)     points
@@ -871,7 +871,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (chain, traversal view)
 
-5 points, median -0.35%, worst -6.12%.
+5 points, median -0.35%, worst -6.13%.
 
 ```text
 bin (%)     points
@@ -921,8 +921,8 @@ bin (%)     points
 [-2, -1)         2  ##
 [-1, -0.5)       0
 [-0.5, 0)        1  #
-[0, 0.5)         7  #######
-[0.5, 1)         1  #
+[0, 0.5)         6  ######
+[0.5, 1)         2  ##
 [1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
@@ -971,7 +971,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, stage delay)
 
-16 points, median -0.08%, worst -9.69%.
+16 points, median -0.05%, worst -9.68%.
 
 ```text
 bin (%)     points
@@ -1038,8 +1038,8 @@ bin (%)     points
 < -10            4  ####
 [-10, -5)        0
 [-5, -2)         2  ##
-[-2, -1)         1  #
-[-1, -0.5)       0
+[-2, -1)         0
+[-1, -0.5)       1  #
 [-0.5, 0)        5  #####
 [0, 0.5)         4  ####
 [0.5, 1)         0
@@ -1060,8 +1060,8 @@ bin (%)     points
 [-5, -2)         1  #
 [-2, -1)         2  ##
 [-1, -0.5)       2  ##
-[-0.5, 0)        2  ##
-[0, 0.5)         5  #####
+[-0.5, 0)        1  #
+[0, 0.5)         6  ######
 [0.5, 1)         1  #
 [1, 2)           1  #
 [2, 5)           0
@@ -1091,7 +1091,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, stage slew)
 
-16 points, median -0.41%, worst -48.11%.
+16 points, median -0.39%, worst -48.11%.
 
 ```text
 bin (%)     points
@@ -1131,7 +1131,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_1v80 (fanout, stage slew)
 
-16 points, median -0.42%, worst -27.38%.
+16 points, median -0.42%, worst -27.40%.
 
 ```text
 bin (%)     points
@@ -1288,7 +1288,7 @@ bin (%)     points
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v30 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v40 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_1v80 | 3 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 20 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v40 | 40 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_1v80 | 15 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
