@@ -14,6 +14,7 @@ from pathlib import Path
 from . import accuracy, chain, characterise, fanout, kit, liberty, limits, mapped, measure, pending, report, second, shape
 from .config import ConfigError, load_config
 from .jobs import JobError, Runner
+from .ranges import Ranges
 
 
 LIB = Path("build") / "lib"
@@ -79,7 +80,7 @@ def stored_ranges(root, config, corners):
         raise RunError(f"{path} (run {data.get('run')}) holds no ranges of {', '.join(missing)}: run "
                        f"brinkliberty characterise {config.path} in full first")
     try:
-        return data["run"], {corner: characterise.Ranges.from_data(data["corners"][corner]) for corner in corners}
+        return data["run"], {corner: Ranges.from_data(data["corners"][corner]) for corner in corners}
     except characterise.CellFailure as error:
         raise RunError(f"{path}: {error}")
 

@@ -7,6 +7,11 @@ import numpy as np
 import pytest
 
 from brinkliberty import arcs, characterise, simulation
+from brinkliberty import ranges as range_phase
+from brinkliberty.cellresult import Estimate
+from brinkliberty.grid import _grid_points, centre_of, needs_limit, needs_run, pin_limit, stops_cleanly, Table
+from brinkliberty.probe import PROBE_LOADS
+from brinkliberty.ranges import fixed_point_reached, round_up
 from brinkliberty.config import ConfigError, load_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,8 +100,8 @@ def test_slowest_side_state_is_kept(work, first, second):
 
 
 def estimate(slew_at_1f, slope):
-    loads = characterise.PROBE_LOADS
-    return characterise.Estimate(loads, [2 * slew_at_1f] * 3, [slew_at_1f + slope * (c - loads[0]) for c in loads])
+    loads = PROBE_LOADS
+    return Estimate(loads, [2 * slew_at_1f] * 3, [slew_at_1f + slope * (c - loads[0]) for c in loads])
 
 
 def fake(caps, slew_at_1f, slope, heaviest=100e-15, failures=None):
@@ -149,19 +154,19 @@ def test_a_failed_cell_fails_the_corner_ranges_instead_of_shrinking_them(work, o
 
 @pytest.mark.parametrize("grown, reached", [(1.000999, True), (1.001001, False), (0.9, True)])
 def test_fixed_point_stops_below_the_tolerance(grown, reached):
-    assert characterise.fixed_point_reached(1.0, grown) is reached
+    assert fixed_point_reached(1.0, grown) is reached
 
 
 @pytest.mark.parametrize("value, wanted", [(4.9972e-3, 5.0e-3), (1.7943e-9, 1.8e-9), (1.23e-6, 1.23e-6),
                                            (1.231e-6, 1.24e-6)])
 def test_round_up_to_three_digits(value, wanted):
-    assert characterise.round_up(value, 3) == pytest.approx(wanted, rel=1e-12)
+    assert round_up(value, 3) == pytest.approx(wanted, rel=1e-12)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-6, float("nan")])
 def test_round_up_refuses_a_value_that_is_not_positive(value):
     with pytest.raises(characterise.CellFailure):
-        characterise.round_up(value, 3)
+        round_up(value, 3)
 
 
 def fake_sets(slews_by_cell):
@@ -181,7 +186,7 @@ def test_slowest_at_limit_takes_the_slowest_cell(work, monkeypatch, order):
     b = fake({"rise": 2e-15, "fall": 2e-15}, 1e-6, 2e6)
     a.arcs[0] = arcs.Arc("A", "Y", "positive_unate", [{}])
     b.arcs[0] = a.arcs[0]
-    monkeypatch.setattr(characterise, "run_sets", fake_sets({a.cell.name: 3e-6, b.cell.name: 7e-6}))
+    monkeypatch.setattr(range_phase, "run_sets", fake_sets({a.cell.name: 3e-6, b.cell.name: 7e-6}))
     assert work._slowest_at_limit(corner, [a, b] if order == 0 else [b, a], 1e-6, 0) == pytest.approx(7e-6)
 
 
@@ -195,7 +200,7 @@ def test_slowest_at_limit_fails_on_an_unset_measure(work, monkeypatch):
             for key in s.points:
                 s.results[key] = {"t_input": 0.5e-6, "t_output": 1e-6, "t_slew_start": 1e-6, "t_slew_end": None}
         return sets
-    monkeypatch.setattr(characterise, "run_sets", unset)
+    monkeypatch.setattr(range_phase, "run_sets", unset)
     with pytest.raises(characterise.CellFailure, match="t_slew_end"):
         work._slowest_at_limit(corner, [a], 1e-6, 0)
 
@@ -261,7 +266,7 @@ def latch_result():
 
     def table(offset):
         # rows by input slew, columns by load; every corner differs
-        return characterise.Table(slews=[1.0, 3.0], loads=[10.0, 20.0], delay=np.array([[1.0, 2.0], [5.0, 7.0]]) + offset,
+        return Table(slews=[1.0, 3.0], loads=[10.0, 20.0], delay=np.array([[1.0, 2.0], [5.0, 7.0]]) + offset,
                                   transition=np.zeros((2, 2)), energy=np.zeros((2, 2)))
     tables = {("D_Q", "rise"): table(0.0), ("D_Q", "fall"): table(100.0),
               ("SLEEP_B_Q", "rise"): table(200.0), ("SLEEP_B_Q", "fall"): table(300.0)}
@@ -301,7 +306,7 @@ def table(slews, delay, checked=None, loads=LOADS):
     """A table of delay(slew, load) on the index, every centre checked at `checked` of the bound (0.3 unless
     given as {interval number: error})."""
     checked = checked or {}
-    errors = {characterise.centre_of(slews, loads, i, j): checked.get(i, 0.3)
+    errors = {centre_of(slews, loads, i, j): checked.get(i, 0.3)
               for i in range(len(slews) - 1) for j in range(len(loads) - 1)}
     return SimpleNamespace(slews=list(slews), loads=list(loads),
                            delay=np.array([[delay(s, c) for c in loads] for s in slews]), checked=errors)
@@ -319,19 +324,19 @@ SLEWS = [1e-4, 2e-4, 4e-4, 8e-4]
 def test_the_limit_is_the_last_index_slew_below_the_crossing(zero, limit):
     # a crossing just past an index slew keeps that slew; one just short of it ends at the slew below
     found = table(SLEWS, falling_through(zero))
-    assert characterise.needs_limit(found)
-    assert characterise.pin_limit([found]) == limit
+    assert needs_limit(found)
+    assert pin_limit([found]) == limit
 
 
 @pytest.mark.parametrize("error, limit", [(1.0, 8e-4), (1.001, 4e-4)])
 def test_a_centre_just_past_the_bound_ends_the_index_below_it(error, limit):
     found = table(SLEWS, lambda s, c: 1e-4 + s, {2: error})
-    assert characterise.needs_limit(found) is (error > 1.0)
-    assert characterise.pin_limit([found]) == limit
+    assert needs_limit(found) is (error > 1.0)
+    assert pin_limit([found]) == limit
 
 
 def test_a_table_that_passes_and_keeps_its_sign_needs_no_limit():
-    assert not characterise.needs_limit(table(SLEWS, lambda s, c: 1e-4 + s))
+    assert not needs_limit(table(SLEWS, lambda s, c: 1e-4 + s))
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -339,7 +344,7 @@ def test_the_pin_limit_holds_for_every_table_of_the_pin(order):
     # the falling table crosses zero past 6e-4 and the rising one misses past 2e-4: the lower of the two ends wins
     fall = table([1e-4, 2e-4, 4e-4, 6e-4, 8e-4], falling_through(7e-4))
     rise = table(SLEWS, lambda s, c: 1e-4 + s, {1: 2.0})
-    assert characterise.pin_limit([fall, rise] if order == 0 else [rise, fall]) == 2e-4
+    assert pin_limit([fall, rise] if order == 0 else [rise, fall]) == 2e-4
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -347,24 +352,24 @@ def test_a_slew_that_another_table_lacks_may_be_the_limit(order):
     # the rising table has no row at 6e-4, so it holds only once that row is run
     fall = table([1e-4, 2e-4, 4e-4, 6e-4, 8e-4], falling_through(7e-4))
     rise = table(SLEWS, lambda s, c: 1e-4 + s)
-    assert characterise.pin_limit([fall, rise] if order == 0 else [rise, fall]) == 6e-4
-    assert characterise.stops_cleanly(rise, 6e-4) and characterise.stops_cleanly(fall, 6e-4)
-    assert not characterise.stops_cleanly(fall, 8e-4)
+    assert pin_limit([fall, rise] if order == 0 else [rise, fall]) == 6e-4
+    assert stops_cleanly(rise, 6e-4) and stops_cleanly(fall, 6e-4)
+    assert not stops_cleanly(fall, 8e-4)
 
 
 @pytest.mark.parametrize("zero", [1.5e-4, 0.5e-4])
 def test_no_limit_when_fewer_than_two_slews_would_stay(zero):
-    assert characterise.pin_limit([table(SLEWS, falling_through(zero))]) is None
+    assert pin_limit([table(SLEWS, falling_through(zero))]) is None
 
 
 def test_a_centre_that_was_never_checked_or_a_garbled_figure_is_no_clean_end():
     found = table(SLEWS, lambda s, c: 1e-4 + s)
-    del found.checked[characterise.centre_of(SLEWS, LOADS, 0, 0)]
-    assert not characterise.stops_cleanly(found, 2e-4)
+    del found.checked[centre_of(SLEWS, LOADS, 0, 0)]
+    assert not stops_cleanly(found, 2e-4)
     found = table(SLEWS, lambda s, c: 1e-4 + s, {0: float("nan")})
-    assert not characterise.stops_cleanly(found, 2e-4)
+    assert not stops_cleanly(found, 2e-4)
     found = table(SLEWS, lambda s, c: float("nan") if s == 2e-4 else 1e-4)
-    assert not characterise.stops_cleanly(found, 2e-4)
+    assert not stops_cleanly(found, 2e-4)
 
 
 def pin_grids(fall, rise, fall_slews, rise_slews):
@@ -381,13 +386,13 @@ def fake_simulate(work, monkeypatch, delays):
     def simulate(corner, grids, wanted, energy=True):
         for grid in grids:
             for slew, load in wanted(grid):
-                if characterise.needs_run(grid["done"].get((slew, load, 0)), energy):
+                if needs_run(grid["done"].get((slew, load, 0)), energy):
                     grid["done"][(slew, load, 0)] = (delays[grid["out"]](slew, load), 1e-6, 1e-15 if energy else None)
     monkeypatch.setattr(work, "_simulate", simulate)
 
 
 def refined(work, grids):
-    work._simulate(None, grids, characterise._grid_points)
+    work._simulate(None, grids, _grid_points)
     work._simulate(None, grids, work._centres, energy=False)
     for grid in grids:
         work._refine(grid, last=True)
@@ -455,7 +460,7 @@ def test_a_pin_whose_tables_pass_keeps_the_library_index(work, monkeypatch):
     ((1e-6, 1e-6, 1e-15), True, False), ((1e-6, 1e-6, 1e-15), False, False),
     ((1e-6, 1e-6, None), True, True), ((1e-6, 1e-6, None), False, False)])
 def test_a_centre_run_without_energy_runs_again_as_a_grid_point(found, energy, runs):
-    assert characterise.needs_run(found, energy) is runs
+    assert needs_run(found, energy) is runs
 
 
 def test_a_table_with_a_grid_point_lacking_energy_fails(work):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from brinkliberty import arcs, characterise, decks, limits, measure, simulation, waveform
+from brinkliberty.grid import output_edge, predicted_edge
 from brinkliberty.jobs import Runner
 from brinkliberty.config import load_config
 
@@ -384,7 +385,7 @@ def neighbours(order):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_a_new_point_takes_the_union_of_its_four_nearest(order):
-    earliest, latest, narrowest = characterise.predicted_edge(neighbours(order), 2e-5, 2e-15, 100.0)
+    earliest, latest, narrowest = predicted_edge(neighbours(order), 2e-5, 2e-15, 100.0)
     assert narrowest == pytest.approx(0.8)
     assert earliest == pytest.approx(110.0) and latest == pytest.approx(111.6)
 
@@ -394,7 +395,7 @@ def test_a_wide_union_is_clipped_about_the_weighted_edge(order):
     # one neighbour close by, three farther in load whose edges lie many widths later
     edges = [((2e-5, 2.1e-15), (10.0, 11.0, 1.0)), ((2e-5, 8e-15), (40.0, 41.0, 1.0)),
              ((2e-5, 9e-15), (42.0, 43.0, 1.0)), ((2e-5, 1e-14), (44.0, 45.0, 1.0))]
-    earliest, latest, narrowest = characterise.predicted_edge(dict(edges if order == 0 else reversed(edges)),
+    earliest, latest, narrowest = predicted_edge(dict(edges if order == 0 else reversed(edges)),
                                                               2e-5, 2e-15, 0.0)
     weights = np.array([1 / abs(np.log(load / 2e-15)) for (_, load), _ in edges])
     first = weights @ [edge[0] for _, edge in edges] / weights.sum()
@@ -405,13 +406,13 @@ def test_a_wide_union_is_clipped_about_the_weighted_edge(order):
 
 
 def test_a_grid_without_simulated_points_predicts_nothing():
-    assert characterise.predicted_edge({}, 2e-5, 2e-15, 0.0) is None
+    assert predicted_edge({}, 2e-5, 2e-15, 0.0) is None
 
 
 @pytest.mark.parametrize("crossings, edge", [((5.0, 4.0, 7.0), (2.0, 5.0, 3.0)), ((5.0, 7.0, 4.0), (2.0, 5.0, 3.0))])
 def test_a_simulated_edge_is_kept_relative_to_its_input(crossings, edge):
     found = {"t_input": 2.0, **dict(zip(("t_output", "t_slew_start", "t_slew_end"), crossings))}
-    assert characterise.output_edge(found) == pytest.approx(edge)
+    assert output_edge(found) == pytest.approx(edge)
 
 
 # a traversal stage's edge from the transistor-level chain

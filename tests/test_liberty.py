@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from brinkliberty import arcs, characterise, liberty, limits, simulation
+from brinkliberty.grid import Table
 from brinkliberty.config import load_config
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +31,7 @@ def fake_result(kit, caps, left_out_power=(), table_slews=None):
     rows = table_slews or slews
     grid = np.arange(2.0 * len(rows)).reshape(len(rows), 2)
     for edge in ("rise", "fall"):
-        result.tables[("A_Y", edge)] = characterise.Table(rows, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
+        result.tables[("A_Y", edge)] = Table(rows, loads, 1e-6 * (grid + 1), 2e-6 * (grid + 1), 1e-16 * (grid + 1))
     result.left_out_power = {key: "missed" for key in left_out_power}
     drivers = simulation.driver_waveforms(corner, slews)
     writer = liberty.Writer(kit.header(), corner, slews, 20e-6, drivers, ["test library"])
