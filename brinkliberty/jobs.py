@@ -119,9 +119,13 @@ class Runner:
         self.started = time.time()
 
     def run(self, jobs):
-        """Runs jobs and returns them with results; failed jobs keep their errors for the caller to fail its cell."""
+        """Runs jobs and returns them with results; failed jobs keep their errors for the caller to fail its cell.
+
+        The decks with the most points start first, so that the short ones fill the workers at a batch's end.
+        """
+        largest_first = sorted(jobs, key=lambda job: -len(job.points))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = {pool.submit(self.run_with_retry, job): job for job in jobs}
+            futures = {pool.submit(self.run_with_retry, job): job for job in largest_first}
             for count, future in enumerate(as_completed(futures), 1):
                 job = future.result()
                 self.done.append(job)

@@ -259,3 +259,20 @@ def test_progress_counts_each_job_of_its_batch(tmp_path, monkeypatch, capsys):
     runner.run([Job(f"unit{number}", "arc", BUFFER, CORNER, "* unit\n.end\n", ["p0"]) for number in range(3)])
     lines = [line for line in capsys.readouterr().err.splitlines() if line.startswith("[fake ")]
     assert [re.match(r"\[fake (\d+)/3, \d+ s\] done", line).group(1) for line in lines] == ["1", "2", "3"]
+
+
+def test_the_decks_with_most_points_start_first(tmp_path, monkeypatch):
+    started = []
+
+    def run(job):
+        started.append(job.name)
+        job.status = "done"
+        return job
+
+    runner = Runner(tmp_path, "order", 1, {})
+    monkeypatch.setattr(runner, "run_with_retry", run)
+    sizes = {"a": 2, "b": 5, "c": 2, "d": 9, "e": 1}
+    jobs = [Job(name, "arc", BUFFER, CORNER, "* unit\n.end\n", [f"p{k}" for k in range(size)])
+            for name, size in sizes.items()]
+    assert runner.run(jobs) == jobs
+    assert started == ["d", "b", "a", "c", "e"]
