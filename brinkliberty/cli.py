@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, chain, characterise, fanout, kit, liberty, limits, mapped, measure, pending, report, second, shape
+from . import accuracy, chain, characterise, fanout, fit, kit, liberty, limits, mapped, measure, pending, report, second, shape
 from .config import ConfigError, load_config
 from .jobs import JobError, Runner
 from .ranges import Ranges
@@ -122,7 +122,7 @@ def summary_of(run_id, config, libraries, failed_corners, paths, root):
                 "state_levels_v": r.state_levels,
                 "tables": {f"{arc}/{edge}": {"slews": t.slews, "loads": t.loads, "worst_centre": t.worst_centre,
                                              "worst_centre_text": t.worst_centre_text, "centres": t.centres,
-                                             "capped": t.capped}
+                                             "capped": t.capped, "fit": t.fit}
                            for (arc, edge), t in r.tables.items()},
             } for r in lib["results"]},
         }
@@ -221,6 +221,12 @@ def cmd_characterise(args):
     for line in grid_notes(summary):
         print(line, file=sys.stderr)
     status = left_out_verdict(root, summary)
+    if config.fit is not None:
+        # the unseen-point check of the fitted tables: an accuracy gate, never a listed item
+        (reports / "fit.md").write_text(fit.markdown(summary))
+        for line in fit.unseen_misses(summary):
+            print(f"unseen points: {line}", file=sys.stderr)
+            status = 1
     print(f"run {run_id}: {len(manifest['jobs'])} jobs, {manifest['wall_seconds']} s"
           + (f"; partial, written to {out}" if partial else ""), file=sys.stderr)
     return status

@@ -17,13 +17,16 @@ from .kit import KIT_NAME, LIBRARY
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
             "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "mapped")
+            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "mapped", "fit")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns", "pin_capacitance")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
                  "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths", "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
 MAPPED_KEYS = ("design", "top", "paths", "load_ff")
+FIT_KEYS = ("first_pct", "limit_pct", "batch", "restarts", "seed", "unseen")
+# what a fitted run simulates of the points its fits never saw, to measure them
+FIT_UNSEEN = ("all",)
 # the shape of each corner key, for the messages
 CORNER_FORMS = {
     "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
@@ -88,6 +91,7 @@ class Config:
     chain: "Chain" = None
     fanout: "Fanout" = None
     mapped: "Mapped" = None
+    fit: "Fit" = None
 
 
 @dataclass
@@ -353,6 +357,42 @@ def check_mapped(path, raw):
     return Mapped(design=entry["design"], top=entry["top"], paths=entry["paths"], load=entry["load_ff"] * 1e-15)
 
 
+@dataclass
+class Fit:
+    first_share: float          # share of a table's non-corner points in its first subset
+    limit_share: float          # a table's count limit, as a share of its grid points
+    batch: int                  # points a table asks for at once
+    restarts: int               # optimizer restarts of each fit
+    seed: int                   # first subset and the optimizer's random_state
+    unseen: str                 # "all": every point a fit never saw is simulated and compared
+
+
+def check_fit(path, raw):
+    """The [fit] table, or None without one: then every table point is simulated."""
+    if "fit" not in raw:
+        return None
+    entry = raw["fit"]
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: fit = {entry!r} must be a table; write it as [fit]")
+    check_keys(path, entry, FIT_KEYS, " in [fit]")
+    for key in FIT_KEYS:
+        if key not in entry:
+            raise ConfigError(f"{path}: [fit] lacks {key}")
+    first, limit = entry["first_pct"], entry["limit_pct"]
+    if not is_number(first) or not 0 <= first < 100:
+        raise ConfigError(f"{path}: [fit] first_pct = {first!r} must be a percentage >= 0 and < 100")
+    if not is_number(limit) or not first < limit <= 100:
+        raise ConfigError(f"{path}: [fit] limit_pct = {limit!r} must be a percentage > first_pct and <= 100")
+    for key, least in (("batch", 1), ("restarts", 0), ("seed", 0)):
+        if not is_integer(entry[key]) or entry[key] < least:
+            raise ConfigError(f"{path}: [fit] {key} = {entry[key]!r} must be an integer >= {least}")
+    if entry["unseen"] not in FIT_UNSEEN:
+        raise ConfigError(f"{path}: [fit] unseen = {entry['unseen']!r} must be one of "
+                          f"{', '.join(map(repr, FIT_UNSEEN))}")
+    return Fit(first_share=first / 100, limit_share=limit / 100, batch=entry["batch"], restarts=entry["restarts"],
+               seed=entry["seed"], unseen=entry["unseen"])
+
+
 def read_corners(path, raw, root):
     """The specification's corners by name, each used one checked."""
     limits_path = Path(root) / raw.get("limits", DEFAULT_LIMITS)
@@ -408,6 +448,7 @@ def load_config(path, root="."):
     chain = check_chain(path, raw)
     fanout = check_fanout(path, raw)
     mapped = check_mapped(path, raw)
+    fit = check_fit(path, raw)
     known = read_corners(path, raw, root)
 
     corners = []
@@ -424,4 +465,4 @@ def load_config(path, root="."):
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
                   constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
-                  chain=chain, fanout=fanout, mapped=mapped)
+                  chain=chain, fanout=fanout, mapped=mapped, fit=fit)

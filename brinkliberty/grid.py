@@ -2,13 +2,14 @@
 run directly and compared with bilinear reading, and index points are added where it misses. An input pin whose
 delay passes through zero along the slew index stops at a max_transition of its own."""
 import itertools
+import time
 from types import SimpleNamespace
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import arcs as arcs_mod
-from . import limits, measure, waveform
+from . import fit, limits, measure, waveform
 from .cellresult import CellFailure, Phase
 from .simulation import PointSet, driver_waveforms, initial_state, input_crossing, make_point, run_sets
 
@@ -56,6 +57,11 @@ def predicted_edge(edges, slew, load, t_input):
     earliest = max(found[:, 0].min(), first - narrowest)
     latest = min(found[:, 1].max(), last + narrowest)
     return t_input + earliest, t_input + latest, narrowest
+
+
+def _fitted(grid):
+    """True for a grid whose points the fit fills: its centres are read from the fit, not run."""
+    return "filled" in grid and not grid.get("direct") and not grid.get("failed")
 
 
 def centre_of(slews, loads, i, j):
@@ -126,6 +132,7 @@ class Table:
     worst_centre_text: str = ""
     centres: list = field(default_factory=list)   # [slew, load, delay error %, transition error %], table less direct
     capped: list = field(default_factory=list)    # axes ("slews", "loads") that refused a wanted point at the cap
+    fit: dict = field(default_factory=dict)       # a fitted run's record of the table's fit, else empty
 
 
 class GridPhase(Phase):
@@ -144,9 +151,9 @@ class GridPhase(Phase):
                                   "drivers": drivers})
 
         # grid points, then rounds of centre checks and added points
-        self._simulate(corner, grids, _grid_points)
+        self._fill(corner, grids)
         for number in range(self.config.refine_rounds + 1):
-            self._simulate(corner, grids, self._centres, energy=False)
+            self._simulate(corner, [grid for grid in grids if not _fitted(grid)], self._centres, energy=False)
             growing = False
             for grid in grids:
                 if grid.get("failed"):
@@ -154,15 +161,105 @@ class GridPhase(Phase):
                 growing |= self._refine(grid, last=number == self.config.refine_rounds)
             if not growing:
                 break
-            self._simulate(corner, grids, _grid_points)
+            self._fill(corner, grids)
 
         self._limit_pins(corner, grids)
+        if self.config.fit is not None:
+            self._unseen(corner, grids)
         for grid in grids:
             result = grid["result"]
             if grid.get("failed"):
                 result.failures.append(grid["failed"])
                 continue
             result.tables[(grid["arc"].name, grid["out"])] = self._table(grid)
+
+    # fitted tables (use case 2)
+
+    def _fill(self, corner, grids):
+        """Every point of every grid, simulated or filled. Without [fit] every point runs. With it, each grid's
+        fit asks for points until it is decided; a grid whose fit is not filled runs every point from then on."""
+        direct = [grid for grid in grids if not grid.get("failed") and (self.config.fit is None or grid.get("direct"))]
+        self._simulate(corner, direct, _grid_points)
+        fitted = [grid for grid in grids if not grid.get("failed") and grid not in direct]
+        for grid in fitted:
+            grid.pop("filled", None)
+            self._ask(grid, None)
+        while True:
+            asking = [grid for grid in fitted if grid.get("asked") and not grid.get("failed")]
+            if not asking:
+                break
+            self._simulate(corner, asking, lambda grid: grid["asked"])
+            for grid in asking:
+                if not grid.get("failed"):
+                    self._ask(grid, {point: self._figure(grid, *point) for point in grid["asked"]})
+        for grid in fitted:
+            if grid.get("failed"):
+                continue
+            loop = grid["fit"]
+            if loop.filled:
+                grid["filled"] = {point: figures for point, figures in loop.values().items()
+                                  if point not in loop.known}
+            else:
+                grid["direct"] = loop.reason
+
+    def _ask(self, grid, figures):
+        """One request of a grid's fit, timed: with figures None a new fit of the grid as it stands, from the
+        points it has simulated. A fit that fails fails its arc edge."""
+        start = time.process_time()
+        try:
+            if figures is None:
+                grid["fit"] = fit.ActiveFit(grid["slews"], grid["loads"], self.spec["limits"], self._fit_settings(),
+                                            known=self._known(grid))
+                figures = {}
+            grid["asked"] = grid["fit"].ask(figures)
+        except fit.FitError as error:
+            grid["failed"] = f"{grid['arc'].name}/{grid['out']}: fit: {error}"
+            grid["asked"] = []
+        grid["fit_seconds"] = grid.get("fit_seconds", 0.0) + time.process_time() - start
+
+    def _fit_settings(self):
+        chosen = self.config.fit
+        return fit.Settings(first_share=chosen.first_share, limit_share=chosen.limit_share, batch=chosen.batch,
+                            seed=chosen.seed, restarts=chosen.restarts)
+
+    def _known(self, grid):
+        """{(slew, load): (delay, transition, energy)} of the grid's points simulated with their energy."""
+        known = {}
+        for slew, load in _grid_points(grid):
+            found = [grid["done"].get((slew, load, number)) for number, _ in grid["arc"].sides_for(grid["out"])]
+            if all(figures is not None and figures[2] is not None for figures in found):
+                known[(slew, load)] = max(found, key=lambda figures: figures[0])
+        return known
+
+    def _make_direct(self, grid, reason):
+        """A fitted grid that from now on runs every point."""
+        if _fitted(grid):
+            grid.pop("filled", None)
+            grid["direct"] = reason
+
+    def _unseen(self, corner, grids):
+        """Runs every point that a filled table's fit never saw and records the worst error of the filled values
+        against them, as a share of the arc bound (delay and transition) and of the energy's bound."""
+        fitted = [grid for grid in grids if _fitted(grid)]
+        self._simulate(corner, fitted, lambda grid: list(grid["filled"]))
+        bounds = self.spec["limits"]
+        for grid in fitted:
+            if grid.get("failed"):
+                continue
+            worst, worst_energy, where = 0.0, 0.0, None
+            tolerance = fit.energy_tolerance([figures[2] for figures in grid["fit"].known.values()])
+            for point, filled in grid["filled"].items():
+                found = [grid["done"][(*point, number)] for number, _ in grid["arc"].sides_for(grid["out"])]
+                direct = max(found, key=lambda figures: figures[0])
+                for k in (0, 1):
+                    share = abs(filled[k] - direct[k]) / limits.arc_tolerance(bounds, direct[k])
+                    if share > worst:
+                        worst, where = share, (point, fit.FIGURES[k], filled[k], direct[k])
+                worst_energy = max(worst_energy, abs(filled[2] - direct[2]) / tolerance(direct[2]))
+            grid["unseen"] = {"points": len(grid["filled"]), "worst": worst, "worst_energy": worst_energy,
+                              "where": None if where is None else
+                              f"{where[1]} at slew {where[0][0]:.4g} s, load {where[0][1]:.4g} F: filled "
+                              f"{where[2]:.4g} s, simulated {where[3]:.4g} s"}
 
     def _view(self, grid):
         """The grid's slews, loads, delay of the slowest side state, and centre errors over the arc bound."""
@@ -189,6 +286,7 @@ class GridPhase(Phase):
             if any(needs_limit(view) for view in views):
                 for grid, view in zip(group, views):
                     grid["before"] = view
+                    self._make_direct(grid, "its pin stops at a max_transition of its own")
                 todo.append(group)
 
         while todo:
@@ -294,7 +392,9 @@ class GridPhase(Phase):
             raise CellFailure(f"no leakage for state {missing}")
 
     def _figure(self, grid, slew, load):
-        """(delay, slew, energy) of the slowest side state at a simulated point."""
+        """(delay, slew, energy) of the slowest side state at a simulated point, or the fit's at a filled one."""
+        if _fitted(grid) and (slew, load) in grid["filled"]:
+            return grid["filled"][(slew, load)]
         found = [grid["done"][(slew, load, number)] for number, _ in grid["arc"].sides_for(grid["out"])]
         return max(found, key=lambda figures: figures[0])
 
@@ -309,9 +409,12 @@ class GridPhase(Phase):
         missed = []
         for i, j in itertools.product(range(len(slews) - 1), range(len(loads) - 1)):
             centre = centre_of(slews, loads, i, j)
-            if (*centre, 0) not in grid["done"]:
+            if _fitted(grid):
+                direct = grid["fit"].predict([centre])[0]
+            elif (*centre, 0) not in grid["done"]:
                 continue
-            direct = self._figure(grid, *centre)
+            else:
+                direct = self._figure(grid, *centre)
             worst, signed = 0.0, []
             for values, found in ((delay, direct[0]), (transition, direct[1])):
                 read = measure.interpolate(slews, loads, values, *centre)
@@ -356,6 +459,14 @@ class GridPhase(Phase):
         table.worst_centre = worst[1]
         table.centres = [[slew, load, *errors] for (slew, load), errors in sorted(grid.get("signed", {}).items())]
         table.capped = sorted(grid.get("capped", ()))
+        if "fit" in grid:
+            loop = grid["fit"]
+            table.fit = {"filled": _fitted(grid), "simulated": len(slews) * len(loads) - len(grid.get("filled", {})),
+                         "points": len(slews) * len(loads), "reason": grid.get("direct") or loop.reason,
+                         "seconds": grid.get("fit_seconds", 0.0), "unseen": grid.get("unseen")}
+            if _fitted(grid):
+                # the centres were read from the fit, not run: they are no direct comparison
+                table.centres = []
         if worst[0]:
             table.worst_centre_text = (f"worst between-point error {worst[1]:.2f} of the arc bound at slew "
                                        f"{worst[0][0]:.4g} s, load {worst[0][1]:.4g} F")

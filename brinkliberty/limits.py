@@ -34,6 +34,14 @@ DENSE_PREDICTION_MARGIN = 0.05
 SLEW_CLOSURE_TOLERANCE = 0.001
 # rounds of the fixed point before the corner's ranges fail
 RANGE_ROUNDS = 8
+# the fit of a table (use case 2) stops asking for points when the predictive sigma of log value at every point
+# it has not simulated is under FIT_SIGMA and the leave-one-out residual of every simulated point is under this
+# share of the arc bound (the architecture's Fewer simulations; DR-20 of the design review)
+FIT_SIGMA = 0.01
+FIT_LOO_SHARE_OF_ARC_BOUND = 0.5
+# a table's internal energy is filled too; its leave-one-out residuals are held to the same share of this
+# percentage of the table's largest simulated energy (the own second-simulation check's 5%)
+FIT_ENERGY_PCT = 5.0
 # capacitance, leakage and energy against a second simulation of our own
 SECOND_SIMULATION_PCT = 5.0
 

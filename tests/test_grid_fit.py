@@ -1,0 +1,116 @@
+"""The table grid with [fit] on made-up figures: which points run, what is filled, the centres read from the fit,
+and the unseen points compared. No ngspice: a stand-in for the runs fills each asked point from a formula."""
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from brinkliberty import arcs, characterise, config as config_mod
+from brinkliberty.grid import _fitted, _grid_points
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEWS = [float(v) for v in np.geomspace(1e-7, 1e-4, 7)]
+LOADS = [float(v) for v in np.geomspace(1e-15, 1e-13, 7)]
+FIT = config_mod.Fit(first_share=0.2, limit_share=0.7, batch=4, restarts=1, seed=0, unseen="all")
+
+
+def smooth(slew, load):
+    return (2e-6 * (slew / 1e-7) ** 0.67 * (1 + load / 2e-15) ** 0.8,
+            3e-6 * (slew / 1e-7) ** 0.5 * (1 + load / 1e-15) ** 0.9,
+            1e-15 * (1 + load / 1e-14))
+
+
+@pytest.fixture
+def work(monkeypatch):
+    config = config_mod.load_config(ROOT / "config" / "ci.toml", ROOT)
+    phase = characterise.Characteriser(dataclasses.replace(config, fit=FIT), None, ROOT)
+    phase.runs = []
+    return phase
+
+
+def stand_in(work, truth, fails=None):
+    """Replaces the runs: each wanted point's figures come from truth; a point in `fails` fails its grid."""
+    def simulate(corner, grids, wanted, energy=True):
+        for grid in grids:
+            if grid.get("failed"):
+                continue
+            points = [point for point in wanted(grid)]
+            work.runs.append(len(points))
+            for slew, load in points:
+                if fails and (slew, load) in fails:
+                    grid["failed"] = f"{grid['arc'].name}/{grid['out']}: a run failed"
+                    break
+                delay, transition, joules = truth(slew, load)
+                for number, _ in grid["arc"].sides_for(grid["out"]):
+                    grid["done"][(slew, load, number)] = (delay, transition, joules if energy else None)
+    work._simulate = simulate
+
+
+def new_grid():
+    return {"arc": arcs.Arc("A", "Y", "positive_unate", [{}]), "out": "rise", "slews": list(SLEWS),
+            "loads": list(LOADS), "done": {}, "edges": {}, "checked": {}}
+
+
+def test_a_smooth_grid_is_filled_from_a_subset_and_its_centres_are_read_from_the_fit(work):
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid) and grid["filled"]
+    simulated = {(slew, load) for slew, load, _ in grid["done"]}
+    assert simulated.isdisjoint(grid["filled"]) and len(simulated) + len(grid["filled"]) == 49
+    assert len(simulated) < 49 / 2
+    # a filled point against the formula, tight enough to catch a factor of 2 or swapped figures
+    point = next(iter(grid["filled"]))
+    assert work._figure(grid, *point) == pytest.approx(smooth(*point), rel=0.02)
+    runs = sum(work.runs)
+    work._refine(grid, last=True)
+    assert sum(work.runs) == runs and grid["checked"]
+    table = work._table(grid)
+    assert table.fit["filled"] and table.fit["simulated"] == len(simulated) and table.centres == []
+
+
+def test_the_unseen_points_run_and_the_library_keeps_the_filled_values(work):
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    filled = dict(grid["filled"])
+    # a truth a little off the fitted one on the unseen points: 2% on delay is 0.4 of the 5% bound
+    stand_in(work, lambda slew, load: (smooth(slew, load)[0] * 1.02, *smooth(slew, load)[1:]))
+    work._unseen(None, [grid])
+    assert grid["unseen"]["points"] == len(filled)
+    assert grid["unseen"]["worst"] == pytest.approx(0.4, abs=0.06)
+    assert all(work._figure(grid, *point) == figures for point, figures in filled.items())
+    table = work._table(grid)
+    assert table.fit["unseen"]["worst"] == grid["unseen"]["worst"]
+
+
+def test_a_grid_with_a_step_is_not_filled_and_runs_every_point(work):
+    def step(slew, load):
+        delay, transition, joules = smooth(slew, load)
+        return (delay * (1.5 if slew > 3e-6 and load > 5e-15 else 1.0), transition, joules)
+    stand_in(work, step)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert not _fitted(grid) and "count limit" in grid["direct"]
+    assert {(slew, load) for slew, load, _ in grid["done"]} == set(_grid_points(grid))
+
+
+def test_a_point_the_fit_asked_for_that_fails_fails_its_table(work):
+    grid = new_grid()
+    stand_in(work, smooth, fails={(SLEWS[0], LOADS[0])})
+    work._fill(None, [grid])
+    assert "a run failed" in grid["failed"] and not _fitted(grid)
+
+
+def test_a_grown_grid_is_fitted_again_from_its_simulated_points(work):
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    before = {(slew, load) for slew, load, _ in grid["done"]}
+    grid["slews"] = sorted(grid["slews"] + [(SLEWS[5] + SLEWS[6]) / 2])
+    work._fill(None, [grid])
+    assert before <= {(slew, load) for slew, load, _ in grid["done"]}
+    assert set(grid.get("filled", {})) | {(s, c) for s, c, _ in grid["done"]} >= set(_grid_points(grid))
+    table = work._table(grid)
+    assert table.delay.shape == (8, 7)
