@@ -40,10 +40,10 @@ class Settings:
     sigma: float = limits.FIT_SIGMA            # predictive sigma of log value under which a point need not run
     loo_share: float = limits.FIT_LOO_SHARE_OF_ARC_BOUND
     first_share: float = 0.2                   # share of the non-corner points in the first subset
-    batch: int = 4                             # points asked for at once
+    batch: int = 8                             # points asked for at once
     limit_share: float = 0.7                   # the table's count limit, as a share of its grid points
     seed: int = 0                              # first subset and the optimizer's random_state
-    restarts: int = 3
+    restarts: int = 0
 
 
 class Axes:

@@ -241,7 +241,7 @@ class GridPhase(Phase):
         """Runs every point that a filled table's fit never saw and records the worst error of the filled values
         against them, as a share of the arc bound (delay and transition) and of the energy's bound."""
         fitted = [grid for grid in grids if _fitted(grid)]
-        self._simulate(corner, fitted, lambda grid: list(grid["filled"]))
+        self._simulate(corner, fitted, lambda grid: list(grid["filled"]), tag=".unseen")
         bounds = self.spec["limits"]
         for grid in fitted:
             if grid.get("failed"):
@@ -329,8 +329,9 @@ class GridPhase(Phase):
         centres = [centre_of(slews, loads, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return [centre for centre in centres if centre not in grid["checked"]]
 
-    def _simulate(self, corner, grids, wanted, energy=True):
-        """Runs the wanted points of every grid that lacks them; energy=False leaves out the energy window.
+    def _simulate(self, corner, grids, wanted, energy=True, tag=""):
+        """Runs the wanted points of every grid that lacks them; energy=False leaves out the energy window. A
+        tag marks the deck names of a kind of run (".unseen"), so that the run's manifest counts them apart.
 
         Interval centres are only checked for delay and slew, so they run without it. A centre that later becomes
         a grid point runs again with its energy.
@@ -356,7 +357,8 @@ class GridPhase(Phase):
                     made.predicted = predicted_edge(grid["edges"].get(number, {}), slew, load, input_crossing(made))
                     points.append(made)
                 if points:
-                    name = f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
+                    name = (f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
+                            f"{tag}")
                     sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points,
                                          initial_state(self.kit, result.cell, arc, out_edge)))
                     owners.append((grid, number))

@@ -31,12 +31,12 @@ def work(monkeypatch):
 
 def stand_in(work, truth, fails=None):
     """Replaces the runs: each wanted point's figures come from truth; a point in `fails` fails its grid."""
-    def simulate(corner, grids, wanted, energy=True):
+    def simulate(corner, grids, wanted, energy=True, tag=""):
         for grid in grids:
             if grid.get("failed"):
                 continue
             points = [point for point in wanted(grid)]
-            work.runs.append(len(points))
+            work.runs.append((tag, len(points)))
             for slew, load in points:
                 if fails and (slew, load) in fails:
                     grid["failed"] = f"{grid['arc'].name}/{grid['out']}: a run failed"
@@ -63,9 +63,9 @@ def test_a_smooth_grid_is_filled_from_a_subset_and_its_centres_are_read_from_the
     # a filled point against the formula, tight enough to catch a factor of 2 or swapped figures
     point = next(iter(grid["filled"]))
     assert work._figure(grid, *point) == pytest.approx(smooth(*point), rel=0.02)
-    runs = sum(work.runs)
+    runs = len(work.runs)
     work._refine(grid, last=True)
-    assert sum(work.runs) == runs and grid["checked"]
+    assert len(work.runs) == runs and grid["checked"]
     table = work._table(grid)
     assert table.fit["filled"] and table.fit["simulated"] == len(simulated) and table.centres == []
 
@@ -78,6 +78,7 @@ def test_the_unseen_points_run_and_the_library_keeps_the_filled_values(work):
     # a truth a little off the fitted one on the unseen points: 2% on delay is 0.4 of the 5% bound
     stand_in(work, lambda slew, load: (smooth(slew, load)[0] * 1.02, *smooth(slew, load)[1:]))
     work._unseen(None, [grid])
+    assert work.runs[-1] == (".unseen", len(filled))
     assert grid["unseen"]["points"] == len(filled)
     assert grid["unseen"]["worst"] == pytest.approx(0.4, abs=0.06)
     assert all(work._figure(grid, *point) == figures for point, figures in filled.items())
