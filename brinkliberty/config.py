@@ -359,8 +359,9 @@ def check_mapped(path, raw):
 
 @dataclass
 class Fit:
-    first_share: float          # share of a table's non-corner points in its first subset
-    limit_share: float          # a table's count limit, as a share of its grid points
+    first_share: float          # share of a table's non-corner points in its first subset; 1 runs the start grid whole
+    limit_share: float          # a table's count limit, as a share of its grid points (of a grown grid, when the
+                                # first subset is larger)
     batch: int                  # points a table asks for at once
     restarts: int               # optimizer restarts of each fit
     seed: int                   # first subset and the optimizer's random_state
@@ -379,10 +380,10 @@ def check_fit(path, raw):
         if key not in entry:
             raise ConfigError(f"{path}: [fit] lacks {key}")
     first, limit = entry["first_pct"], entry["limit_pct"]
-    if not is_number(first) or not 0 <= first < 100:
-        raise ConfigError(f"{path}: [fit] first_pct = {first!r} must be a percentage >= 0 and < 100")
-    if not is_number(limit) or not first < limit <= 100:
-        raise ConfigError(f"{path}: [fit] limit_pct = {limit!r} must be a percentage > first_pct and <= 100")
+    if not is_number(first) or not 0 <= first <= 100:
+        raise ConfigError(f"{path}: [fit] first_pct = {first!r} must be a percentage >= 0 and <= 100")
+    if not is_number(limit) or not 0 < limit <= 100:
+        raise ConfigError(f"{path}: [fit] limit_pct = {limit!r} must be a percentage > 0 and <= 100")
     for key, least in (("batch", 1), ("restarts", 0), ("seed", 0)):
         if not is_integer(entry[key]) or entry[key] < least:
             raise ConfigError(f"{path}: [fit] {key} = {entry[key]!r} must be an integer >= {least}")

@@ -39,7 +39,7 @@ class FitError(Exception):
 class Settings:
     sigma: float = limits.FIT_SIGMA            # predictive sigma of log value under which a point need not run
     loo_share: float = limits.FIT_LOO_SHARE_OF_ARC_BOUND
-    first_share: float = 0.2                   # share of the non-corner points in the first subset
+    first_share: float = 0.2                   # share of the non-corner points in the first subset; 1 for all
     batch: int = 8                             # points asked for at once
     limit_share: float = 0.7                   # the table's count limit, as a share of its grid points
     seed: int = 0                              # first subset and the optimizer's random_state
@@ -227,8 +227,6 @@ class ActiveFit:
             return first_subset(self.slews, self.loads, self.settings.first_share, self.settings.seed)
         self.rounds += 1
         rest = [point for point in self.grid if point not in self.known]
-        if not rest:
-            return self._decide(False, "every point simulated")
         try:
             self.models = [Model(self.axes, {point: figures[number] for point, figures in self.known.items()},
                                  self.settings, log=name != "energy") for number, name in enumerate(FIGURES)]
@@ -237,12 +235,16 @@ class ActiveFit:
         except FitError as error:
             return self._direct(rest, str(error))
         timing = self.models[:2]
-        self.worst_sigma = float(np.max([model.sigma(rest) for model in timing]))
         ratios = {}
         for model, tolerance in zip(self.models, tolerances):
             for point, ratio in loo_ratios(model, tolerance).items():
                 ratios[point] = max(ratio, ratios.get(point, 0.0))
         self.worst_loo = max(ratios.values())
+        if not rest:
+            # nothing left to fill: the fit stands for reading between the points
+            self.worst_sigma = 0.0
+            return self._decide(True, "every grid point simulated")
+        self.worst_sigma = float(np.max([model.sigma(rest) for model in timing]))
         if stops(self.worst_sigma, ratios, self.settings):
             return self._decide(True, "filled")
         if len(self.known) >= self.limit:

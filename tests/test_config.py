@@ -268,8 +268,9 @@ def test_a_fit_table_loads_with_its_shares(root):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("first_pct = 20", "first_pct = 100", ["first_pct"]),
-    ("limit_pct = 70", "limit_pct = 20", ["limit_pct"]),
+    ("first_pct = 20", "first_pct = 100.5", ["first_pct"]),
+    ("first_pct = 20", "first_pct = -1", ["first_pct"]),
+    ("limit_pct = 70", "limit_pct = 0", ["limit_pct"]),
     ("limit_pct = 70", "limit_pct = 100.5", ["limit_pct"]),
     ("batch = 4", "batch = 0", ["batch"]),
     ("restarts = 1", "restarts = -1", ["restarts"]),

@@ -115,3 +115,23 @@ def test_a_grown_grid_is_fitted_again_from_its_simulated_points(work):
     assert set(grid.get("filled", {})) | {(s, c) for s, c, _ in grid["done"]} >= set(_grid_points(grid))
     table = work._table(grid)
     assert table.delay.shape == (8, 7)
+
+
+def test_a_start_grid_run_whole_reads_its_centres_from_the_fit_and_fills_the_points_refinement_adds(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid) and grid["filled"] == {} and grid["fit"].reason == "every grid point simulated"
+    assert {(slew, load) for slew, load, _ in grid["done"]} == set(_grid_points(grid))
+    runs = len(work.runs)
+    # bilinear reading between geometric points of this formula misses by more than half the bound somewhere
+    assert work._refine(grid, last=False) is True
+    assert len(work.runs) == runs
+    size = len(grid["slews"]) * len(grid["loads"])
+    assert size > 49
+    # the grown grid: its new points are filled where the fit is sure of them
+    work._fill(None, [grid])
+    assert _fitted(grid)
+    simulated = {(slew, load) for slew, load, _ in grid["done"]}
+    assert len(simulated) + len(grid["filled"]) == size and len(simulated) < size
