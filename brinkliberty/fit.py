@@ -25,6 +25,7 @@ from scipy.linalg import cho_solve
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
+from threadpoolctl import threadpool_limits
 
 from . import limits
 
@@ -218,6 +219,11 @@ class ActiveFit:
 
     def ask(self, simulated):
         """Takes the figures of the points simulated since the last call and returns the points to run next."""
+        # one thread: the fit runs beside the ngspice workers, which hold a core each
+        with threadpool_limits(1):
+            return self._ask(simulated)
+
+    def _ask(self, simulated):
         for point, figures in simulated.items():
             self._check(point, figures)
             self.known[point] = tuple(float(value) for value in figures)

@@ -165,6 +165,7 @@ class GridPhase(Phase):
 
         self._limit_pins(corner, grids)
         if self.config.fit is not None:
+            self._monotone(corner, grids)
             self._unseen(corner, grids)
         for grid in grids:
             result = grid["result"]
@@ -232,10 +233,54 @@ class GridPhase(Phase):
         return known
 
     def _make_direct(self, grid, reason):
-        """A fitted grid that from now on runs every point."""
+        """A fitted grid that from now on runs every point; its centres, read from the fit, are to be run."""
         if _fitted(grid):
             grid.pop("filled", None)
             grid["direct"] = reason
+            grid["checked"], grid["signed"] = {}, {}
+
+    def _load_drops(self, grid):
+        """[(figure, row, column, drop share, both simulated)] where the grid's written delay or transition falls
+        along load from column - 1 to column, and whether both of those points were simulated."""
+        known = grid["fit"].known if grid.get("fit") else {}
+        found = []
+        for number, name in enumerate(fit.FIGURES[:2]):
+            values = [[self._figure(grid, slew, load)[number] for load in grid["loads"]] for slew in grid["slews"]]
+            for i, j, share in fit.load_drops(values, 0.0):
+                ends = [(grid["slews"][i], grid["loads"][j - 1]), (grid["slews"][i], grid["loads"][j])]
+                found.append((name, i, j, share, all(point in known for point in ends)))
+        return found
+
+    def _monotone(self, corner, grids):
+        """A filled table must not fall with load. Where its simulated points fall, no faithful fill can rise, so
+        the table is run whole and reported as not filled with the drop. Where only the fill falls, the filled
+        points of each drop are run and the fit taken again; a fill that still falls is run whole too."""
+        for attempt in range(2):
+            again = []
+            for grid in [grid for grid in grids if _fitted(grid)]:
+                drops = self._load_drops(grid)
+                if not drops:
+                    continue
+                simulated = [drop for drop in drops if drop[4]]
+                if simulated or attempt:
+                    name, i, j, share, _ = max(simulated or drops, key=lambda drop: drop[3])
+                    whose = "its simulated points fall" if simulated else "its fill still falls"
+                    self._make_direct(grid, f"{whose} with load: {name} by {100 * share:.3g}% from "
+                                            f"{grid['loads'][j - 1]:.4g} F to {grid['loads'][j]:.4g} F at slew "
+                                            f"{grid['slews'][i]:.4g} s")
+                    continue
+                wanted = {(grid["slews"][i], grid["loads"][k]) for _, i, j, _, _ in drops for k in (j - 1, j)}
+                grid["wanted"] = sorted(point for point in wanted if point in grid["filled"])
+                again.append(grid)
+            self._simulate(corner, again, lambda grid: grid["wanted"])
+            self._fill(corner, again)
+        # the tables now run whole, with their centres run and checked
+        direct = [grid for grid in grids if grid.get("direct") and not grid.get("failed") and not grid["checked"]]
+        self._simulate(corner, direct, _grid_points)
+        self._simulate(corner, direct, self._centres, energy=False)
+        for grid in direct:
+            if not grid.get("failed"):
+                self._refine(grid, last=True)
 
     def _unseen(self, corner, grids):
         """Runs every point that a filled table's fit never saw and records the worst error of the filled values

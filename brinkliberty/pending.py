@@ -56,6 +56,11 @@ def left_out_items(summary, name="brinkliberty"):
                 needed.append((f"second:{corner}/{cell}/{table}_power", why))
             for kind, why in found.get("left_out_constraints", {}).items():
                 needed.append((f"constraint:{cell}/{corner}/{kind}", why))
+            # a table that a fitted run could not fill was run whole, and stands on the list by name
+            for table, data_table in found.get("tables", {}).items():
+                record = data_table.get("fit")
+                if record and not record["filled"]:
+                    needed.append((f"fit:{cell}/{corner}/{table}", f"not filled: {record['reason']}"))
     return needed
 
 
@@ -64,9 +69,9 @@ def unlisted(needed, rows):
     return [(key, why) for key, why in needed if key not in keys]
 
 
-# rows of these kinds are written for what a run left out, so a row that a run no longer needs must go; a run
-# leaves out no single arc now, so any arc row is stale
-RUN_KINDS = ("arc:", "second:", "constraint:")
+# rows of these kinds are written for what a run left out or could not fill, so a row that a run no longer needs
+# must go; a run leaves out no single arc now, so any arc row is stale
+RUN_KINDS = ("arc:", "second:", "constraint:", "fit:")
 
 
 def stale(needed, rows):

@@ -74,6 +74,16 @@ def test_a_failed_corner_and_a_left_out_power_table_need_rows():
     assert needed == ["second:tt_025C_0v30/cellA/A_Y/rise_power", "brinkliberty:liberty:tt_025C_0v40/present"]
 
 
+def test_a_table_a_fitted_run_could_not_fill_needs_a_row_and_a_filled_one_none():
+    data = summary()
+    data["corners"]["tt_025C_0v30"]["cells"]["cellA"]["tables"] = {
+        "A_Y/rise": {"fit": {"filled": False, "reason": "its simulated points fall with load: transition by 2%"}},
+        "A_Y/fall": {"fit": {"filled": True, "reason": "filled"}}, "B_Y/fall": {"fit": {}}}
+    assert pending.left_out_items(data) == [("fit:cellA/tt_025C_0v30/A_Y/rise",
+                                             "not filled: its simulated points fall with load: transition by 2%")]
+    assert pending.stale([], [("fit:cellA/tt_025C_0v30/A_Y/rise", "not filled")]) == ["fit:cellA/tt_025C_0v30/A_Y/rise"]
+
+
 def test_a_row_for_a_part_the_run_wrote_is_stale():
     needed = [("arc:cellA/k/A_Y/fall", "why")]
     rows = [("arc:cellA/k/A_Y/fall", "kept"), ("second:k/cellA/A_Y/rise_power", "mended since"),

@@ -135,3 +135,37 @@ def test_a_start_grid_run_whole_reads_its_centres_from_the_fit_and_fills_the_poi
     assert _fitted(grid)
     simulated = {(slew, load) for slew, load, _ in grid["done"]}
     assert len(simulated) + len(grid["filled"]) == size and len(simulated) < size
+
+
+def test_a_table_whose_simulated_points_fall_with_load_is_run_whole_and_not_filled(work):
+    def falling(slew, load):
+        delay, transition, joules = smooth(slew, load)
+        # the slowest row's transition falls by 3% from the first load to the last
+        if slew == SLEWS[-1]:
+            transition = smooth(slew, LOADS[0])[1] * (1 - 0.03 * (load / LOADS[-1]))
+        return delay, transition, joules
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, falling)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid)
+    work._monotone(None, [grid])
+    assert not _fitted(grid) and grid["direct"].startswith("its simulated points fall with load: transition by")
+    assert {(slew, load) for slew, load, _ in grid["done"]} >= set(_grid_points(grid))
+    assert grid["checked"]
+    table = work._table(grid)
+    assert not table.fit["filled"] and "fall with load" in table.fit["reason"]
+
+
+def test_a_fill_that_falls_where_its_simulated_points_do_not_gets_those_points_run(work):
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid) and grid["filled"]
+    # a filled point made to fall below its neighbour at the lower load
+    (slew, load), figures = next((point, figures) for point, figures in grid["filled"].items() if point[1] != LOADS[0])
+    lower = LOADS[LOADS.index(load) - 1]
+    grid["filled"][(slew, load)] = (work._figure(grid, slew, lower)[0] * 0.9, *figures[1:])
+    work._monotone(None, [grid])
+    assert (slew, load, 0) in grid["done"] and _fitted(grid)
+    assert work._load_drops(grid) == []
