@@ -332,6 +332,8 @@ def cmd_samples(args):
         raise SystemExit(f"{verdict} is missing: run make test first")
     (root / "reports" / "signoff.md").write_text(report.signoff_markdown(json.loads(verdict.read_text()), summary["run"]))
     (root / "reports" / "latch.md").write_text(report.latch_markdown(summary))
+    if config.fit is not None:
+        (root / "reports" / "fit.md").write_text(fit.markdown(summary))
     for name, source in (("chain.md", root / CHAIN / "chain.md"),
                          ("extraction_points.md", root / CHAIN / "extraction_points.md"),
                          ("fanout.md", root / FANOUT / "fanout.md"),

@@ -19,14 +19,16 @@ TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "
             "points_per_job",
             "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "mapped", "fit")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns", "pin_capacitance")
-CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "second_points", "constraint_points",
-                 "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths", "capacitance_points")
+CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "unseen_points", "second_points",
+                 "constraint_points", "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths",
+                 "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
 FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
 MAPPED_KEYS = ("design", "top", "paths", "load_ff")
 FIT_KEYS = ("first_pct", "limit_pct", "batch", "restarts", "seed", "unseen")
-# what a fitted run simulates of the points its fits never saw, to measure them
-FIT_UNSEEN = ("all",)
+# what a fitted run simulates of the points its fits never saw, to measure them: every filled table's, or those of
+# a fixed list (one table of each cell at each corner, and every table that is not monotone in slew)
+FIT_UNSEEN = ("all", "list")
 # the shape of each corner key, for the messages
 CORNER_FORMS = {
     "slew_pct": "slew_pct = {fall = [lower, upper], rise = [lower, upper]} in percent",
@@ -365,7 +367,7 @@ class Fit:
     batch: int                  # points a table asks for at once
     restarts: int               # optimizer restarts of each fit
     seed: int                   # first subset and the optimizer's random_state
-    unseen: str                 # "all": every point a fit never saw is simulated and compared
+    unseen: str                 # "all" or "list": whose points that a fit never saw are simulated and compared
 
 
 def check_fit(path, raw):

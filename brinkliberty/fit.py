@@ -293,6 +293,20 @@ class ActiveFit:
         return out
 
 
+def turns_in_slew(known, share=limits.FIT_SLEW_TURN_SHARE):
+    """True when the simulated delays {(slew, load): figures} along some load column both rise and fall by more
+    than `share` of the value before, step to step in slew."""
+    columns = {}
+    for (slew, load), figures in known.items():
+        columns.setdefault(load, []).append((slew, figures[0]))
+    for column in columns.values():
+        delays = [delay for _, delay in sorted(column)]
+        steps = [(after - before) / abs(before) for before, after in zip(delays, delays[1:]) if before]
+        if any(step > share for step in steps) and any(step < -share for step in steps):
+            return True
+    return False
+
+
 def load_drops(values, tolerance):
     """[(row, column, drop share)] where a table falls along its load axis by more than `tolerance` of the value
     before: values[i][j + 1] < values[i][j] * (1 - tolerance)."""
@@ -319,19 +333,23 @@ def fitted_tables(summary):
 
 
 def unseen_misses(summary):
-    """Lines for every filled table whose unseen points miss the arc bound or were not all compared, and for a
-    garbled record. An empty list passes; a summary with no fitted table at all fails, because nothing was checked."""
+    """Lines for every listed table whose unseen points miss the arc bound or were not all compared, for a cell
+    with filled points and no listed table, and for a garbled record. An empty list passes; a summary with no
+    fitted table at all fails, because nothing was checked."""
     tables = fitted_tables(summary)
     if not tables:
         return ["no table of the run went through a fit, so no unseen point was compared"]
-    lines = []
+    lines, cells = [], {}
     for corner, cell, name, record in tables:
         where = f"{cell} {name} at {corner}"
         try:
-            if not record["filled"]:
+            filled = record["points"] - record["simulated"] if record["filled"] else 0
+            cells.setdefault((corner, cell), [0, 0])
+            cells[(corner, cell)][0] += filled
+            if not filled or not record["listed"]:
                 continue
+            cells[(corner, cell)][1] += 1
             unseen = record["unseen"]
-            filled = record["points"] - record["simulated"]
             if not unseen or unseen["points"] != filled:
                 lines.append(f"{where}: {filled} filled points, "
                              f"{unseen['points'] if unseen else 0} of them compared with a direct run")
@@ -341,6 +359,9 @@ def unseen_misses(summary):
                              f"({unseen['where']})")
         except (KeyError, TypeError) as error:
             lines.append(f"{where}: the fit record is garbled ({error!r})")
+    for (corner, cell), (filled, listed) in sorted(cells.items()):
+        if filled and not listed:
+            lines.append(f"{cell} at {corner}: {filled} filled points and no table of the cell on the list")
     return lines
 
 

@@ -152,6 +152,7 @@ class GridPhase(Phase):
 
         # grid points, then rounds of centre checks and added points
         self._fill(corner, grids)
+        self._fill(corner, [grid for grid in grids if self._falls(grid)])
         for number in range(self.config.refine_rounds + 1):
             self._simulate(corner, [grid for grid in grids if not _fitted(grid)], self._centres, energy=False)
             growing = False
@@ -251,6 +252,22 @@ class GridPhase(Phase):
                 found.append((name, i, j, share, all(point in known for point in ends)))
         return found
 
+    def _falls(self, grid, drops=None, still=False):
+        """Runs a fitted grid whole when its simulated points fall with load (no faithful fill can rise there),
+        or when `still` and its fill falls; True when it did. Right after the start grid has run, this spares a
+        table that cannot be filled the fit's reading of its centres."""
+        if not _fitted(grid):
+            return False
+        drops = self._load_drops(grid) if drops is None else drops
+        simulated = [drop for drop in drops if drop[4]]
+        if not simulated and not (still and drops):
+            return False
+        name, i, j, share, _ = max(simulated or drops, key=lambda drop: drop[3])
+        whose = "its simulated points fall" if simulated else "its fill still falls"
+        self._make_direct(grid, f"{whose} with load: {name} by {100 * share:.3g}% from {grid['loads'][j - 1]:.4g} F "
+                                f"to {grid['loads'][j]:.4g} F at slew {grid['slews'][i]:.4g} s")
+        return True
+
     def _monotone(self, corner, grids):
         """A filled table must not fall with load. Where its simulated points fall, no faithful fill can rise, so
         the table is run whole and reported as not filled with the drop. Where only the fill falls, the filled
@@ -259,15 +276,7 @@ class GridPhase(Phase):
             again = []
             for grid in [grid for grid in grids if _fitted(grid)]:
                 drops = self._load_drops(grid)
-                if not drops:
-                    continue
-                simulated = [drop for drop in drops if drop[4]]
-                if simulated or attempt:
-                    name, i, j, share, _ = max(simulated or drops, key=lambda drop: drop[3])
-                    whose = "its simulated points fall" if simulated else "its fill still falls"
-                    self._make_direct(grid, f"{whose} with load: {name} by {100 * share:.3g}% from "
-                                            f"{grid['loads'][j - 1]:.4g} F to {grid['loads'][j]:.4g} F at slew "
-                                            f"{grid['slews'][i]:.4g} s")
+                if not drops or self._falls(grid, drops, still=attempt > 0):
                     continue
                 wanted = {(grid["slews"][i], grid["loads"][k]) for _, i, j, _, _ in drops for k in (j - 1, j)}
                 grid["wanted"] = sorted(point for point in wanted if point in grid["filled"])
@@ -282,10 +291,26 @@ class GridPhase(Phase):
             if not grid.get("failed"):
                 self._refine(grid, last=True)
 
+    def _listed(self, grids):
+        """The grids whose unseen points run: every filled one, or with unseen = "list" the first filled grid of
+        each cell in arc and edge order, and every filled grid whose simulated delays turn along slew."""
+        filled = [grid for grid in grids if _fitted(grid) and grid["filled"]]
+        if self.config.fit.unseen == "all":
+            return filled
+        listed, cells = [], set()
+        for grid in filled:
+            first = id(grid["result"]) not in cells
+            cells.add(id(grid["result"]))
+            if first or fit.turns_in_slew(grid["fit"].known):
+                listed.append(grid)
+        return listed
+
     def _unseen(self, corner, grids):
-        """Runs every point that a filled table's fit never saw and records the worst error of the filled values
+        """Runs every point that a listed table's fit never saw and records the worst error of the filled values
         against them, as a share of the arc bound (delay and transition) and of the energy's bound."""
-        fitted = [grid for grid in grids if _fitted(grid)]
+        fitted = self._listed(grids)
+        for grid in grids:
+            grid["listed"] = any(grid is other for other in fitted)
         self._simulate(corner, fitted, lambda grid: list(grid["filled"]), tag=".unseen")
         bounds = self.spec["limits"]
         for grid in fitted:
@@ -510,7 +535,8 @@ class GridPhase(Phase):
             loop = grid["fit"]
             table.fit = {"filled": _fitted(grid), "simulated": len(slews) * len(loads) - len(grid.get("filled", {})),
                          "points": len(slews) * len(loads), "reason": grid.get("direct") or loop.reason,
-                         "seconds": grid.get("fit_seconds", 0.0), "unseen": grid.get("unseen")}
+                         "seconds": grid.get("fit_seconds", 0.0), "unseen": grid.get("unseen"),
+                         "listed": grid.get("listed", False)}
             if _fitted(grid):
                 # the centres were read from the fit, not run: they are no direct comparison
                 table.centres = []

@@ -43,6 +43,9 @@ RANGE_ROUNDS = 8
 # taken for the margin
 FIT_SIGMA = 0.005
 FIT_LOO_SHARE_OF_ARC_BOUND = 0.5
+# the fixed list of tables whose unseen points a fitted CI run simulates holds every table that is not monotone in
+# slew: one whose simulated delays along some load column both rise and fall by more than this share
+FIT_SLEW_TURN_SHARE = 0.001
 # a table's internal energy is filled too; its leave-one-out residuals are held to the same share of this
 # percentage of the table's largest simulated energy (the own second-simulation check's 5%)
 FIT_ENERGY_PCT = 5.0

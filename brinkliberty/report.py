@@ -29,13 +29,25 @@ def manifest(root, run_id):
     return data
 
 
+# a fitted run's table runs at points that its fits never saw, to measure them, are named apart
+UNSEEN_PART, UNSEEN_TAG = "unseen_points", ".unseen"
+
+
+def part_of(job):
+    """The CI part a job counts towards; a job of unknown kind fails."""
+    if job["kind"] not in PARTS:
+        raise CostError(f"job {job['name']} is of unknown kind {job['kind']}")
+    if job["kind"] == "arc" and UNSEEN_TAG in job["name"]:
+        return UNSEEN_PART
+    return PARTS[job["kind"]]
+
+
 def runs_per_part(*manifests):
     """{part: runs} over manifests; every job must be of a known kind."""
     counts = {part: 0 for part in PARTS.values()}
+    counts[UNSEEN_PART] = 0
     for job in (job for data in manifests for job in data["jobs"]):
-        if job["kind"] not in PARTS:
-            raise CostError(f"job {job['name']} is of unknown kind {job['kind']}")
-        counts[PARTS[job["kind"]]] += job["points"]
+        counts[part_of(job)] += job["points"]
     return counts
 
 
@@ -67,7 +79,7 @@ def seconds_per_point(data):
     """{(cell, corner): (core-seconds, points)} of the table jobs."""
     found = {}
     for job in data["jobs"]:
-        if job["kind"] != "arc":
+        if part_of(job) != "table_points":
             continue
         seconds, points = found.get((job["cell"], job["corner"]), (0.0, 0))
         found[(job["cell"], job["corner"])] = (seconds + job["seconds"], points + job["points"])
@@ -116,7 +128,7 @@ def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
     counts = runs_per_part(data)
     seconds = {part: 0.0 for part in counts}
     for job in data["jobs"]:
-        seconds[PARTS[job["kind"]]] += job["seconds"]
+        seconds[part_of(job)] += job["seconds"]
     lines = [
         f"# Cost of run {data['run']}",
         "",

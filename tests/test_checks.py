@@ -100,12 +100,13 @@ def job(kind, points, seconds=1.0, cell="c", corner="k"):
 
 
 def test_runs_per_part_and_counts():
+    unseen = {**job("arc", 7), "name": "c.k.A_Y.rise.s0.n40.unseen"}
     counts = report.runs_per_part(manifest([job("dc", 2), job("probe", 6), job("arc", 24), job("arc", 10),
-                                            job("constraint", 12), job("capacitance", 3)]))
+                                            job("constraint", 12), job("capacitance", 3), unseen]))
     assert counts == {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
-                      "constraint_points": 12, "capacitance_points": 3}
+                      "constraint_points": 12, "capacitance_points": 3, "unseen_points": 7}
     budget = {"dc_states": 2, "probe_points": 6, "range_points": 0, "table_points": 34, "second_points": 0,
-              "constraint_points": 12, "capacitance_points": 3}
+              "constraint_points": 12, "capacitance_points": 3, "unseen_points": 7}
     assert report.over_budget(counts, budget) == []
     assert report.over_budget(counts, {**budget, "table_points": 33}) == [("table_points", 34, 33)]
 

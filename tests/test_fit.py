@@ -200,9 +200,11 @@ def summary_with(*records):
     return {"run": "r1", "corners": {"tt_025C_0v40": {"cells": {"sky130_fd_sc_hd__cell": {"tables": tables}}}}}
 
 
-def record(worst, filled=True, points=49, simulated=20, compared=29):
+def record(worst, filled=True, points=49, simulated=20, compared=29, listed=True):
     return {"filled": filled, "points": points, "simulated": simulated, "reason": "filled", "seconds": 1.0,
-            "unseen": {"points": compared, "worst": worst, "worst_energy": 0.1, "where": "delay at ..."}}
+            "listed": listed,
+            "unseen": {"points": compared, "worst": worst, "worst_energy": 0.1, "where": "delay at ..."}
+            if listed else None}
 
 
 @pytest.mark.parametrize("worst, passes", [(1.0, True), (1.001, False)])
@@ -218,6 +220,18 @@ def test_the_unseen_check_fails_on_points_not_compared_or_a_garbled_record_or_no
     assert fit.unseen_misses({"run": "r1", "corners": {}}) != []
     # a table that was not filled was run whole and has no unseen points
     assert fit.unseen_misses(summary_with(record(None, filled=False, simulated=49, compared=0))) == []
+    # a table off the list is not compared, but a cell with filled points needs one table on the list
+    assert fit.unseen_misses(summary_with(record(0.2), record(None, listed=False))) == []
+    assert "no table of the cell on the list" in fit.unseen_misses(summary_with(record(None, listed=False)))[0]
+
+
+@pytest.mark.parametrize("delays, turns", [((1.0, 1.1, 1.2), False), ((1.0, 1.1, 1.0), True),
+                                           ((1.2, 1.1, 1.0), False), ((1.0, 1.1, 1.0999), False),
+                                           ((1.0, 1.1, 1.0988), True)])
+def test_a_table_turns_in_slew_past_a_tenth_of_a_percent_either_way(delays, turns):
+    known = {(slew, 1e-15): (delay, 1.0, 1.0) for slew, delay in zip((1e-9, 2e-9, 3e-9), delays)}
+    known.update({(slew, 2e-15): (1.0 + slew * 1e8, 1.0, 1.0) for slew in (1e-9, 2e-9, 3e-9)})
+    assert fit.turns_in_slew(known) is turns
 
 
 def test_the_fit_report_gives_the_share_simulated_and_the_worst_unseen():

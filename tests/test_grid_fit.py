@@ -169,3 +169,41 @@ def test_a_fill_that_falls_where_its_simulated_points_do_not_gets_those_points_r
     work._monotone(None, [grid])
     assert (slew, load, 0) in grid["done"] and _fitted(grid)
     assert work._load_drops(grid) == []
+
+
+def test_the_list_holds_the_first_filled_table_of_each_cell_and_every_one_that_turns_in_slew(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, unseen="list"))
+    cell_a, cell_b = object(), object()
+    grids = []
+    for result, turning in ((cell_a, False), (cell_a, False), (cell_a, True), (cell_b, False)):
+        grid = {"result": result, "filled": {(1.0, 1.0): (1.0, 1.0, 1.0)}, "fit": fit_stub(turning)}
+        grids.append(grid)
+    assert [grids.index(grid) for grid in work._listed(grids)] == [0, 2, 3]
+    work.config = dataclasses.replace(work.config, fit=FIT)
+    assert len(work._listed(grids)) == 4
+
+
+def fit_stub(turning):
+    rise = (1.0, 1.2, 1.1) if turning else (1.0, 1.1, 1.2)
+    return type("Stub", (), {"known": {(slew, 1e-15): (delay, 1.0, 1.0)
+                                       for slew, delay in zip((1e-9, 2e-9, 3e-9), rise)}})()
+
+
+def test_a_start_grid_that_falls_with_load_runs_whole_before_refinement(work):
+    def falling(slew, load):
+        delay, transition, joules = smooth(slew, load)
+        if slew == SLEWS[-1]:
+            transition = smooth(slew, LOADS[0])[1] * (1 - 0.03 * (load / LOADS[-1]))
+        return delay, transition, joules
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, falling)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid) and work._falls(grid) is True and not _fitted(grid)
+    assert grid["direct"].startswith("its simulated points fall with load: transition by")
+    work._fill(None, [grid])
+    assert grid.get("direct") and {(s, c) for s, c, _ in grid["done"]} >= set(_grid_points(grid))
+    # refinement then runs its centres, as for any table run whole
+    work._simulate(None, [grid], work._centres, energy=False)
+    work._refine(grid, last=True)
+    assert grid["checked"] and all((*centre, 0) in grid["done"] for centre in grid["checked"])

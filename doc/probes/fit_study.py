@@ -5,10 +5,12 @@ internal energy table of one output edge (one grid), runs brinkliberty.fit.Activ
 from the tables, and compares the filled points with them. Prints, per corner, the share of points the fit
 asked for, the tables not filled, and the worst error on points the fit never saw, as a share of the arc bound
 (5% or 2 ps) for delay and transition and of the fit's energy bound for energy. The committed grids hold the
-points that refinement added, so this is not the grid a fitted run starts from. Run from the project root,
-optionally with the loop's settings as key=value:
+points that refinement added. With start=1 the loop starts, as a fitted run does, from the seven-by-seven start
+grid run whole (the index points that lie on the geometric start index; a grid without them is left out) and
+fills the points that refinement added; without it, from the four corners and a fixed-seed share of the whole
+refined grid. Run from the project root, optionally with the loop's settings as key=value:
 
-    python doc/probes/fit_study.py [liberty/*.lib] [sigma=0.01] [loo_share=0.5] [batch=4] [limit_share=0.7]
+    python doc/probes/fit_study.py [liberty/*.lib] [start=1] [sigma=0.005] [loo_share=0.5] [batch=8] [limit_share=0.7]
 """
 import sys
 import time
@@ -21,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from brinkliberty import fit  # noqa: E402
 
 BOUNDS = {"arc_error_pct": 5.0, "arc_error_ps": 2.0}
+START = 7
 PAIRS = (("cell_rise", "rise_transition", "rise_power"), ("cell_fall", "fall_transition", "fall_power"))
 
 
@@ -55,7 +58,16 @@ def tables(path):
     return found, without
 
 
-def study(paths, settings):
+def start_index(index):
+    """The START points of a refined index that lie on the geometric index between its ends, or None."""
+    wanted = np.geomspace(index[0], index[-1], START)
+    found = [min(index, key=lambda value: abs(np.log(value / target))) for target in wanted]
+    if not all(abs(np.log(value / target)) < 1e-3 for value, target in zip(found, wanted)):
+        return None
+    return found
+
+
+def study(paths, settings, start=False):
     rows = []
     for path in paths:
         corner = Path(path).stem.rsplit("__", 1)[-1]
@@ -64,8 +76,15 @@ def study(paths, settings):
         for name, slews, loads, delay, transition, energy in found:
             truth = {(slew, load): (delay[i, j], transition[i, j], energy[i, j])
                      for i, slew in enumerate(slews) for j, load in enumerate(loads)}
-            start = time.time()
-            loop = fit.ActiveFit(slews, loads, BOUNDS, settings)
+            known = {}
+            if start:
+                slew_start, load_start = start_index(slews), start_index(loads)
+                if slew_start is None or load_start is None:
+                    print(f"left out, no start grid on its index: {corner} {name}")
+                    continue
+                known = {(slew, load): truth[(slew, load)] for slew in slew_start for load in load_start}
+            begin = time.time()
+            loop = fit.ActiveFit(slews, loads, BOUNDS, settings, known=known)
             answered = {}
             while True:
                 asked = loop.ask(answered)
@@ -80,15 +99,18 @@ def study(paths, settings):
             energy_worst = max((abs(values[point][2] - truth[point][2]) / tolerance(truth[point][2])
                                 for point in unseen), default=0.0)
             rows.append((corner, name, len(loop.known), len(truth), loop.filled, loop.reason, worst,
-                         time.time() - start, energy_worst))
+                         time.time() - begin, energy_worst))
     return rows
 
 
 def main(argv):
     paths = [arg for arg in argv if arg.endswith(".lib")] or sorted(map(str, Path("liberty").glob("*.lib")))
-    settings = fit.Settings(**{key: float(value) if "." in value else int(value)
-                               for key, value in (arg.split("=", 1) for arg in argv if "=" in arg)})
-    rows = study(paths, settings)
+    options = {key: float(value) if "." in value else int(value)
+               for key, value in (arg.split("=", 1) for arg in argv if "=" in arg)}
+    start = bool(options.pop("start", 0))
+    settings = fit.Settings(**options)
+    rows = study(paths, settings, start)
+    print(f"start grid run whole: {start}")
     print(f"settings: {settings}")
     print("| corner | tables | not filled | points asked | worst unseen / bound | tables over the bound | "
           "worst energy unseen / its bound | fit s |")
