@@ -255,31 +255,30 @@ def test_a_garbled_chain_table_fails_naming_its_key(root, old, new, words):
     fails(root, *words)
 
 
-FIT_TABLE = "\n[fit]\nfirst_pct = 20\nlimit_pct = 70\nbatch = 4\nrestarts = 1\nseed = 0\nunseen = \"all\"\n"
+FIT_TABLE = "[fit]\nfirst_pct = 100\nlimit_pct = 70\nbatch = 8\nrestarts = 0\nseed = 0\nunseen = \"list\"\n"
 
 
-def test_a_fit_table_loads_with_its_shares(root):
+def test_the_fit_table_loads_with_its_shares_and_without_it_every_point_runs(root):
     path = root / "config" / "ci.toml"
-    assert load(root).fit is None
-    path.write_text(path.read_text() + FIT_TABLE)
     chosen = load(root).fit
     assert (chosen.first_share, chosen.limit_share, chosen.batch, chosen.restarts, chosen.seed, chosen.unseen) == \
-        (pytest.approx(0.2), pytest.approx(0.7), 4, 1, 0, "all")
+        (pytest.approx(1.0), pytest.approx(0.7), 8, 0, 0, "list")
+    edit(path, FIT_TABLE, "")
+    assert load(root).fit is None
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("first_pct = 20", "first_pct = 100.5", ["first_pct"]),
-    ("first_pct = 20", "first_pct = -1", ["first_pct"]),
+    ("first_pct = 100", "first_pct = 100.5", ["first_pct"]),
+    ("first_pct = 100", "first_pct = -1", ["first_pct"]),
     ("limit_pct = 70", "limit_pct = 0", ["limit_pct"]),
     ("limit_pct = 70", "limit_pct = 100.5", ["limit_pct"]),
-    ("batch = 4", "batch = 0", ["batch"]),
-    ("restarts = 1", "restarts = -1", ["restarts"]),
+    ("batch = 8", "batch = 0", ["batch"]),
+    ("restarts = 0", "restarts = -1", ["restarts"]),
     ("seed = 0\n", "", ["[fit]", "seed"]),
-    ('unseen = "all"', 'unseen = "some"', ["unseen"]),
-    ("batch = 4", "batches = 4", ["batches"]),
+    ('unseen = "list"', 'unseen = "some"', ["unseen"]),
+    ("batch = 8", "batches = 8", ["batches"]),
 ])
 def test_a_garbled_fit_table_fails_naming_its_key(root, old, new, words):
     path = root / "config" / "ci.toml"
-    path.write_text(path.read_text() + FIT_TABLE)
     edit(path, old, new)
     fails(root, *words)
