@@ -282,6 +282,46 @@ def centre_rows(summary, where="summary.json", left_out=None):
     return rows
 
 
+def unseen_rows(summary, where="summary.json"):
+    """Rows of a fitted run's unseen points: the filled value less a direct run, for delay and transition, at
+    every point that a listed table's fit never saw. A garbled error raises."""
+    rows = []
+    for corner, data in summary.get("corners", {}).items():
+        for cell, result in data.get("cells", {}).items():
+            if result.get("failures"):
+                continue
+            for key, table in result.get("tables", {}).items():
+                unseen = (table.get("fit") or {}).get("unseen")
+                if not unseen:
+                    continue
+                arc, _, edge = key.rpartition("/")
+                for point in unseen.get("errors", ()):
+                    if len(point) != 4:
+                        raise AccuracyError(f"{where}: garbled unseen point {point!r} of {cell} {key} at {corner}")
+                    for arc_class, error in (("delay", point[2]), ("transition", point[3])):
+                        if isinstance(error, bool) or not isinstance(error, (int, float)) or not math.isfinite(error):
+                            raise AccuracyError(f"{where}: unseen point {point!r} of {cell} {key} at {corner} "
+                                                "has no error")
+                        rows.append({"source": "unseen point of a fit", "corner": corner, "cell": cell, "arc": arc,
+                                     "arc_class": arc_class, "edge": edge, "error_pct": float(error),
+                                     "name": f"{cell}/{corner}/{arc_class}/{arc}/{edge}/unseen", "point": "unseen",
+                                     "spread": False})
+    return rows
+
+
+def fit_read_centres(summary):
+    """{table: interval count} of the filled tables, whose centres were read from their fit and not run."""
+    found = {}
+    for corner, data in summary.get("corners", {}).items():
+        for cell, result in data.get("cells", {}).items():
+            for key, table in result.get("tables", {}).items():
+                record = table.get("fit") or {}
+                if record.get("filled"):
+                    intervals = (len(table["slews"]) - 1) * (len(table["loads"]) - 1)
+                    found[f"{cell.removeprefix(PREFIX)} {key} at {corner}"] = intervals
+    return found
+
+
 def constraint_centres(summary, where="summary.json"):
     """{table: centres} of the latch constraint tables. Their centres are bands of the error over the bound,
     decided by runs about the reading, so they give no number to bin. A table without centres, or a garbled
@@ -480,6 +520,12 @@ def main_markdown(root=".", stages=None, folder=None, stage_source=None):
     left_out += [(f"between-point checks of {table}", count, "each centre is a band of the error over the "
                   "constraint's bound, decided by runs about the reading, not a number (reports/latch.md)")
                  for table, count in sorted(constraint_centres(summary, str(SUMMARY)).items())]
+    rows += unseen_rows(summary, str(SUMMARY))
+    read = fit_read_centres(summary)
+    if read:
+        left_out.append((f"between-point checks of the {len(read)} filled tables", sum(read.values()),
+                         "their centres were read from the fit, not run (reports/fit.md); signoff's arcs check "
+                         "runs its own between points"))
     left_out += [("second simulation", None,
                   "its rows are not kept; reports/second.md gives the worst of each corner and figure")]
 

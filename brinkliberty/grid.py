@@ -316,17 +316,19 @@ class GridPhase(Phase):
         for grid in fitted:
             if grid.get("failed"):
                 continue
-            worst, worst_energy, where = 0.0, 0.0, None
+            worst, worst_energy, where, errors = 0.0, 0.0, None, []
             tolerance = fit.energy_tolerance([figures[2] for figures in grid["fit"].known.values()])
             for point, filled in grid["filled"].items():
                 found = [grid["done"][(*point, number)] for number, _ in grid["arc"].sides_for(grid["out"])]
                 direct = max(found, key=lambda figures: figures[0])
+                errors.append([*point, *(100 * (filled[k] - direct[k]) / abs(direct[k]) for k in (0, 1))])
                 for k in (0, 1):
                     share = abs(filled[k] - direct[k]) / limits.arc_tolerance(bounds, direct[k])
                     if share > worst:
                         worst, where = share, (point, fit.FIGURES[k], filled[k], direct[k])
                 worst_energy = max(worst_energy, abs(filled[2] - direct[2]) / tolerance(direct[2]))
             grid["unseen"] = {"points": len(grid["filled"]), "worst": worst, "worst_energy": worst_energy,
+                              "errors": errors,
                               "where": None if where is None else
                               f"{where[1]} at slew {where[0][0]:.4g} s, load {where[0][1]:.4g} F: filled "
                               f"{where[2]:.4g} s, simulated {where[3]:.4g} s"}

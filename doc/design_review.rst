@@ -3,7 +3,7 @@ Design review
 
 These are the faults found in the plan before design work (DR-1 to DR-12), the three cases of a later,
 second reading of it (R-1 to R-3), the faults found in the plan's first revision (DR-13 to DR-17) and the
-one of its second revision taken up so far (DR-19), in
+three of its second revision taken up so far (DR-19, DR-20 and DR-22), in
 our own words. Each row gives the failing case, its severity, the fix
 (or why there is none) and the test or run that covers it. A row whose part is not built yet says
 so, and that part stands in ``signoff/pending`` under the key given.
@@ -275,6 +275,31 @@ Faults found in the plan's second revision
        the second simulation's figure, the worst path in both orders, a failed transistor-level run, and a
        hand-written deck of a driver into three real pins against a linear capacitor of the written value).
        The two starts of the sweep disagree at 0.40 V rising (``sweep:tt_025C_0v40/rise/second_start``).
+   * - DR-20
+     - The fit's stopping rule (predictive sigma under 1%) already left one table at 7.1% on its unseen
+       points, and nothing repairs a fit that misses: on the CI list it fails every landing, off the list it
+       ships 7.1% off while CI passes.
+     - high
+     - The fit stops only when the predictive sigma is under its threshold and the leave-one-out residual of
+       every simulated point (closed form) is under half the bound, else it asks for the points next to the
+       residuals that miss, up to its count limit, and then runs the rest of the table. The threshold was
+       chosen on the committed libraries' grids: 0.5%, which left a worst unseen error of 0.44 to 0.47 of the
+       arc bound there where 1% left 0.82. The CI list holds the first filled table of every cell at every
+       corner and every table whose simulated delays turn along slew; ``make library`` checks every filled
+       table. A fitted run fails when an unseen point misses the bound.
+     - ``tests/test_fit.py`` (the stopping rule either side of both thresholds, the closed-form residual against
+       a refit, the sigma without the noise term against scikit-learn's, the batch in both orders, a step
+       table that is not filled, garbled values, the unseen check just past the bound and with points not
+       compared, the turn along slew either side of its share); ``tests/test_grid_fit.py`` (the grid's fitted
+       flow on a formula); the unseen check of every CI run (``reports/fit.md``).
+   * - DR-22
+     - The budget listed the direct nominal tables and the fitted ones both (101.9 core-minutes), and priced
+       a Monte Carlo arc at 2 core-minutes where the measured unit costs give 1.5 to 4.3 per arc and edge.
+     - medium
+     - CI makes its tables by fitting only, and counts the unseen points apart (``unseen_points`` in
+       ``config/ci.toml``). Fit requests go in batches, one deck a table and batch. The Monte Carlo part is
+       not built, so its price is not measured yet (``part:variation:tables``).
+     - ``reports/cost.md`` of the CI run (``table_points`` and ``unseen_points``), and ``reports/fit.md``.
 
 A smaller point was taken too. ngspice is deterministic, so a job is run again only after a failure of the
 process itself (a signal, or a non-zero exit with no error line from the deck), once, and its record says so.

@@ -151,6 +151,58 @@ the arc bound, at 0.746 ms and 3.47 fF (run ci-20261220T145211Z).
 ``max_transition`` of their own and what lies above it, and the tables that stopped at the cap with their
 remaining worst centre.
 
+Fitted tables
+-------------
+
+With a ``[fit]`` table in the configuration (both committed ones have it), a Gaussian process
+(``brinkliberty/fit.py``, scikit-learn) fills the points that refinement adds to a table, and the
+between-point refinement reads the fit at the interval centres instead of running them. Delay and transition
+are fitted in log space, on log slew and log load scaled to 0 to 1 over the table's index, each by a constant
+times an anisotropic Matern kernel (nu 2.5) plus a white-noise term, with normalized targets and a fixed
+``random_state``; internal energy, which passes through zero on some tables, is fitted the same way on a
+linear scale. The start grid (seven slews by seven loads) runs whole (``first_pct = 100``). After refinement
+adds points, the fit asks for the points of largest predictive sigma of log delay or log slew (without the
+fitted noise term) in batches of eight, chosen greedily: a Gaussian process's predictive variance does not
+depend on the values, so each chosen point is taken as known before the next is chosen. It stops when the
+largest sigma of the points it has not run is under 0.5% and the leave-one-out residual of every point it has
+run (closed form, with the kernel held) is under half the arc bound, or half of 5% of the table's largest
+energy for energy. A table that reaches its count limit (70% of its grid) first runs the rest of its points
+and is not filled. A point that the fit asked for and that failed fails the table; no point is ever filled in
+for a failed run. A table with a delay at or below zero has no log and runs whole.
+
+How the rule was chosen. A first trial fitted the start grid itself from its corners and a fifth of its
+other points, as the architecture describes (partial run fit-0v40-a, all six cells at 0.40 V): 19 of the 20
+tables reached their count limit and ran whole, because seven points an axis lie too far apart for a fit to
+predict one point from its neighbours within half the bound. So the start grid runs whole and the fit serves
+the centres and the refined points. ``doc/probes/fit_study.py start=1`` takes the committed libraries' 58
+grids that hold their start grid as the truth and runs the loop on the points that refinement added: with a
+sigma threshold of 0.5% it ran 54 to 73% of the points of a corner, left 2 tables not filled, and its worst
+error on the points it never saw was 0.54 of the arc bound. On the whole refined grids from a fifth of their
+points (without ``start=1``), a sigma of 1% left a worst unseen error of 0.82 of the arc bound where 0.5% left
+0.44 to 0.47, so 0.5% is taken for the margin.
+
+A filled table must not fall with load. Where its simulated points fall, no faithful fill can rise, so the
+table runs whole and stands in ``signoff/pending`` as not filled, with its drop; the rerun at a finer time
+step that the architecture asks for first is not built. Where only the fill falls, the filled points of each
+drop are run and the fit taken again, and a fill that still falls runs whole and is listed too. Every table
+that is not filled stands in ``signoff/pending`` under ``fit:CELL/CORNER/TABLE`` with its reason.
+
+The points that a fit never saw are then run for a fixed list of tables, and the run fails when one of them
+misses the arc bound: in CI (``unseen = "list"``) the first filled table of each cell at each corner and
+every filled table whose simulated delays both rise and fall along slew by more than 0.1%; in ``make
+library`` (``unseen = "all"``) every filled table. The written library keeps the filled values, so the
+check measures what ships. ``reports/fit.md`` gives, per corner, the share of points run and the worst unseen
+error, and per table the points run and filled, the worst unseen error of delay and slew and of energy, the
+fit's processor time and why a table was not filled.
+
+On the CI configuration at 8 workers, with every unseen point run (run fit-full-a, before a start grid that
+falls with load was sent to direct runs ahead of refinement), the tables took 7,964 runs and 35.7
+core-minutes, against 14,442 runs and 58.1 core-minutes with every point and centre run (run
+ci-20261220T203821Z); 46 of the 60 tables were filled, the worst unseen error was 0.55 of the arc bound, and
+the 1,955 unseen runs took 10.5 core-minutes more. Of the 14 tables not filled, 10 have simulated
+fall_transition points that fall with load on the slowest row (by 0.84 to 8.13%), one delay passes through
+zero (isobufsrc_4 SLEEP at 0.30 V), and three reached their count limit.
+
 Measurements
 ------------
 

@@ -327,3 +327,27 @@ def test_a_missing_timing_figure_fails():
     del report["checks"]["reference"]["figures"]["kit_median_error_tt_025C_1v80_extracted_pct"]
     with pytest.raises(accuracy.AccuracyError):
         accuracy.check_kit_median(report, KIT_ROWS)
+
+
+def unseen_summary(errors, filled=True):
+    summary = centre_summary([])
+    summary["corners"]["tt_025C_0v40"]["cells"]["cellA"]["tables"]["A_X/rise"]["fit"] = {
+        "filled": filled, "unseen": {"points": len(errors), "worst": 0.1, "errors": errors} if filled else None}
+    return summary
+
+
+def test_unseen_rows_keep_the_sign_of_the_filled_value_against_the_direct_run():
+    rows = accuracy.unseen_rows(unseen_summary([[1.5e-6, 2e-15, 1.25, -0.5]]))
+    by_class = {row["arc_class"]: row for row in rows}
+    assert by_class["delay"]["error_pct"] == 1.25 and by_class["transition"]["error_pct"] == -0.5
+    assert {row["source"] for row in rows} == {"unseen point of a fit"} and {row["edge"] for row in rows} == {"rise"}
+    assert accuracy.fit_read_centres(unseen_summary([])) == {"cellA A_X/rise at tt_025C_0v40": 1}
+    assert accuracy.unseen_rows(unseen_summary([], filled=False)) == []
+    assert accuracy.fit_read_centres(unseen_summary([], filled=False)) == {}
+
+
+@pytest.mark.parametrize("errors", [[[1.5e-6, 2e-15, 1.25]], [[1.5e-6, 2e-15, None, 0.1]],
+                                    [[1.5e-6, 2e-15, float("inf"), 0.1]]])
+def test_garbled_unseen_points_raise(errors):
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.unseen_rows(unseen_summary(errors))

@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | command | what it does |
 |---|---|
 | `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
-| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement (an input pin whose delay passes through zero stops at a `max_transition` of its own, or its cell is left out), a latch's setup, hold and pulse width by bisection with their own between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
+| `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement (an input pin whose delay passes through zero stops at a `max_transition` of its own, or its cell is left out); with a `[fit]` table, as in both committed configurations, the start grid runs whole and a Gaussian process reads the interval centres and fills the points that refinement adds, the points it never saw are then run for a fixed list of tables (every table in `config/full.toml`), and the run fails when one of them misses the arc bound (`build/reports/fit.md`); a latch's setup, hold and pulse width by bisection with their own between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell, table or corner has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
 | `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
 | `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
