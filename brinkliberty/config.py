@@ -144,6 +144,21 @@ def check_keys(path, table, known, where=""):
             raise ConfigError(f"{path}: unknown key {key!r}{where} ({hint}known keys: {', '.join(known)})")
 
 
+def section(path, raw, name, keys):
+    """The table [name] with each of its keys, checked to be a table that holds those keys and no other, or None
+    when the file has no such table."""
+    if name not in raw:
+        return None
+    entry = raw[name]
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{path}: {name} = {entry!r} must be a table; write it as [{name}]")
+    check_keys(path, entry, keys, f" in [{name}]")
+    for key in keys:
+        if key not in entry:
+            raise ConfigError(f"{path}: [{name}] lacks {key}")
+    return entry
+
+
 def check_top(path, raw):
     """The top-level keys other than the corners; returns the run sizes with their defaults."""
     check_keys(path, raw, TOP_KEYS)
@@ -247,15 +262,9 @@ def check_counts(path, raw):
 
 def check_chain(path, raw):
     """The [chain] table, or None without one."""
-    if "chain" not in raw:
+    entry = section(path, raw, "chain", CHAIN_KEYS)
+    if entry is None:
         return None
-    entry = raw["chain"]
-    if not isinstance(entry, dict):
-        raise ConfigError(f"{path}: chain = {entry!r} must be a table; write it as [chain]")
-    check_keys(path, entry, CHAIN_KEYS, " in [chain]")
-    for key in CHAIN_KEYS:
-        if key not in entry:
-            raise ConfigError(f"{path}: [chain] lacks {key}")
     for key in ("netlist", "layer"):
         if not isinstance(entry[key], str) or not entry[key]:
             raise ConfigError(f"{path}: [chain] {key} = {entry[key]!r} must be a non-empty string")
@@ -304,15 +313,9 @@ class Fanout:
 
 def check_fanout(path, raw):
     """The [fanout] table, or None without one."""
-    if "fanout" not in raw:
+    entry = section(path, raw, "fanout", FANOUT_KEYS)
+    if entry is None:
         return None
-    entry = raw["fanout"]
-    if not isinstance(entry, dict):
-        raise ConfigError(f"{path}: fanout = {entry!r} must be a table; write it as [fanout]")
-    check_keys(path, entry, FANOUT_KEYS, " in [fanout]")
-    for key in FANOUT_KEYS:
-        if key not in entry:
-            raise ConfigError(f"{path}: [fanout] lacks {key}")
     if not isinstance(entry["layer"], str) or not entry["layer"]:
         raise ConfigError(f"{path}: [fanout] layer = {entry['layer']!r} must be a non-empty string")
     if not is_number(entry["load_ff"]) or entry["load_ff"] <= 0:
@@ -340,15 +343,9 @@ class Mapped:
 
 def check_mapped(path, raw):
     """The [mapped] table, or None without one."""
-    if "mapped" not in raw:
+    entry = section(path, raw, "mapped", MAPPED_KEYS)
+    if entry is None:
         return None
-    entry = raw["mapped"]
-    if not isinstance(entry, dict):
-        raise ConfigError(f"{path}: mapped = {entry!r} must be a table; write it as [mapped]")
-    check_keys(path, entry, MAPPED_KEYS, " in [mapped]")
-    for key in MAPPED_KEYS:
-        if key not in entry:
-            raise ConfigError(f"{path}: [mapped] lacks {key}")
     for key in ("design", "top"):
         if not isinstance(entry[key], str) or not entry[key]:
             raise ConfigError(f"{path}: [mapped] {key} = {entry[key]!r} must be a non-empty string")
@@ -372,15 +369,9 @@ class Fit:
 
 def check_fit(path, raw):
     """The [fit] table, or None without one: then every table point is simulated."""
-    if "fit" not in raw:
+    entry = section(path, raw, "fit", FIT_KEYS)
+    if entry is None:
         return None
-    entry = raw["fit"]
-    if not isinstance(entry, dict):
-        raise ConfigError(f"{path}: fit = {entry!r} must be a table; write it as [fit]")
-    check_keys(path, entry, FIT_KEYS, " in [fit]")
-    for key in FIT_KEYS:
-        if key not in entry:
-            raise ConfigError(f"{path}: [fit] lacks {key}")
     first, limit = entry["first_pct"], entry["limit_pct"]
     if not is_number(first) or not 0 <= first <= 100:
         raise ConfigError(f"{path}: [fit] first_pct = {first!r} must be a percentage >= 0 and <= 100")

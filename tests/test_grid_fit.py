@@ -21,6 +21,14 @@ def smooth(slew, load):
             1e-15 * (1 + load / 1e-14))
 
 
+def falling(slew, load):
+    """smooth, but the slowest row's transition falls by 3% from the first load to the last."""
+    delay, transition, joules = smooth(slew, load)
+    if slew == SLEWS[-1]:
+        transition = smooth(slew, LOADS[0])[1] * (1 - 0.03 * (load / LOADS[-1]))
+    return delay, transition, joules
+
+
 @pytest.fixture
 def work(monkeypatch):
     config = config_mod.load_config(ROOT / "config" / "ci.toml", ROOT)
@@ -138,12 +146,6 @@ def test_a_start_grid_run_whole_reads_its_centres_from_the_fit_and_fills_the_poi
 
 
 def test_a_table_whose_simulated_points_fall_with_load_is_run_whole_and_not_filled(work):
-    def falling(slew, load):
-        delay, transition, joules = smooth(slew, load)
-        # the slowest row's transition falls by 3% from the first load to the last
-        if slew == SLEWS[-1]:
-            transition = smooth(slew, LOADS[0])[1] * (1 - 0.03 * (load / LOADS[-1]))
-        return delay, transition, joules
     work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
     stand_in(work, falling)
     grid = new_grid()
@@ -190,11 +192,6 @@ def fit_stub(turning):
 
 
 def test_a_start_grid_that_falls_with_load_runs_whole_before_refinement(work):
-    def falling(slew, load):
-        delay, transition, joules = smooth(slew, load)
-        if slew == SLEWS[-1]:
-            transition = smooth(slew, LOADS[0])[1] * (1 - 0.03 * (load / LOADS[-1]))
-        return delay, transition, joules
     work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
     stand_in(work, falling)
     grid = new_grid()
