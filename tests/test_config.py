@@ -90,7 +90,7 @@ def test_loading_writes_nothing(root):
     ("refine_rounds = 5", "refine_round = 5", "refine_round"),
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nrefine_round = 5\n", "refine_round"),
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nmax_transiton_ns = 5\n", "max_transiton_ns"),
-    ("table_points = 21000", "table_point = 21000", "table_point"),
+    ("table_points = 10000", "table_point = 21000", "table_point"),
     ("rise = [50, 70]}", "rise = [50, 70], both = [10, 90]}", "both"),
 ])
 def test_unknown_key_fails_naming_it(root, old, new, key):

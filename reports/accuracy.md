@@ -1,43 +1,39 @@
-# Accuracy of run ci-20261220T181332Z
+# Accuracy of run fit-ci-c
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T182854Z), build/fanout/summary.json (fanout run ci-fanout-20261220T183328Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T224139Z), build/fanout/summary.json (fanout run ci-fanout-20261220T224632Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 
 | source | class | edge | corner | points | median | worst | worst point |
 |---|---|---|---|---|---|---|---|
-| signoff | delay | rise | tt_025C_0v30 | 20 | -0.11% | -1.23% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A-X/rise/between |
-| signoff | delay | rise | tt_025C_0v40 | 20 | -0.04% | -2.16% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP-X/rise/between |
-| signoff | delay | rise | tt_025C_1v80 | 20 | -0.16% | -2.06% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A-X/rise/between |
-| signoff | delay | fall | tt_025C_0v30 | 23 | -0.10% | -3.55% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
+| signoff | delay | rise | tt_025C_0v30 | 20 | -0.15% | -1.23% | lpflow_isobufsrc_4/tt_025C_0v30/delay/A-X/rise/between |
+| signoff | delay | rise | tt_025C_0v40 | 20 | -0.06% | -2.15% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP-X/rise/between |
+| signoff | delay | rise | tt_025C_1v80 | 20 | -0.17% | -2.05% | lpflow_isobufsrc_4/tt_025C_1v80/delay/SLEEP-X/rise/between |
+| signoff | delay | fall | tt_025C_0v30 | 23 | -0.15% | -3.55% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
 | signoff | delay | fall | tt_025C_0v40 | 20 | -0.18% | -2.15% | lpflow_inputiso1n_1/tt_025C_0v40/delay/SLEEP_B-X/fall/between |
 | signoff | delay | fall | tt_025C_1v80 | 20 | -0.06% | -2.12% | lpflow_inputisolatch_1/tt_025C_1v80/delay/SLEEP_B-Q/fall/between |
-| signoff | transition | rise | tt_025C_0v30 | 20 | -1.16% | -3.22% | lpflow_inputiso0p_1/tt_025C_0v30/slew/SLEEP-X/rise/between |
-| signoff | transition | rise | tt_025C_0v40 | 20 | -0.16% | -0.92% | lpflow_clkbufkapwr_2/tt_025C_0v40/slew/A-X/rise/between |
-| signoff | transition | rise | tt_025C_1v80 | 20 | -0.22% | -0.65% | lpflow_clkbufkapwr_2/tt_025C_1v80/slew/A-X/rise |
-| signoff | transition | fall | tt_025C_0v30 | 23 | -0.41% | +1.94% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
-| signoff | transition | fall | tt_025C_0v40 | 20 | -0.25% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | rise | tt_025C_0v30 | 20 | -1.21% | -2.24% | lpflow_isobufsrc_4/tt_025C_0v30/slew/SLEEP-X/rise |
+| signoff | transition | rise | tt_025C_0v40 | 20 | -0.09% | -0.96% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/rise/between |
+| signoff | transition | rise | tt_025C_1v80 | 20 | -0.25% | -0.52% | lpflow_isobufsrc_4/tt_025C_1v80/slew/SLEEP-X/rise/between |
+| signoff | transition | fall | tt_025C_0v30 | 23 | -0.43% | +1.94% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | fall | tt_025C_0v40 | 20 | -0.29% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
 | signoff | transition | fall | tt_025C_1v80 | 20 | -0.24% | -1.43% | lpflow_inputisolatch_1/tt_025C_1v80/slew/SLEEP_B-Q/fall/between |
-| kit | delay | rise | tt_025C_1v80 | 569 | +1.71% | +21.14% | lpflow_inputiso1n_1/SLEEP_B-X/cell_rise at 5 0 |
-| kit | delay | fall | tt_025C_1v80 | 580 | +3.79% | +78.41% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 10 0 |
-| kit | transition | rise | tt_025C_1v80 | 569 | +3.65% | +21.30% | lpflow_inputiso1n_1/SLEEP_B-X/rise_transition at 3 0 |
-| kit | transition | fall | tt_025C_1v80 | 580 | -1.82% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
-| kit | constraint | rise | tt_025C_1v80 | 34 | -23.76% | -1477.55% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
+| kit | delay | rise | tt_025C_1v80 | 556 | +1.72% | +21.14% | lpflow_inputiso1n_1/SLEEP_B-X/cell_rise at 5 0 |
+| kit | delay | fall | tt_025C_1v80 | 658 | +4.03% | +78.41% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 12 0 |
+| kit | transition | rise | tt_025C_1v80 | 556 | +3.67% | +21.30% | lpflow_inputiso1n_1/SLEEP_B-X/rise_transition at 3 0 |
+| kit | transition | fall | tt_025C_1v80 | 658 | -1.82% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
+| kit | constraint | rise | tt_025C_1v80 | 34 | -23.76% | -1467.47% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
 | kit | constraint | fall | tt_025C_1v80 | 14 | -9.25% | +65.06% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
-| between-point check | delay | rise | tt_025C_0v30 | 881 | -0.47% | -2.25% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/rise/centre |
-| between-point check | delay | rise | tt_025C_0v40 | 743 | -0.51% | -2.44% | lpflow_inputisolatch_1/tt_025C_0v40/delay/D_Q/rise/centre |
-| between-point check | delay | rise | tt_025C_1v80 | 586 | -0.49% | -2.29% | lpflow_isobufsrc_4/tt_025C_1v80/delay/A_X/rise/centre |
-| between-point check | delay | fall | tt_025C_0v30 | 1122 | -0.55% | -2.34% | lpflow_inputiso0p_1/tt_025C_0v30/delay/SLEEP_X/fall/centre |
-| between-point check | delay | fall | tt_025C_0v40 | 982 | -0.55% | -2.41% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/centre |
-| between-point check | delay | fall | tt_025C_1v80 | 560 | -0.72% | -2.48% | lpflow_inputiso0p_1/tt_025C_1v80/delay/SLEEP_X/fall/centre |
-| between-point check | transition | rise | tt_025C_0v30 | 881 | +0.01% | +2.37% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/rise/centre |
-| between-point check | transition | rise | tt_025C_0v40 | 743 | +0.01% | +2.22% | lpflow_isobufsrc_4/tt_025C_0v40/transition/SLEEP_X/rise/centre |
-| between-point check | transition | rise | tt_025C_1v80 | 586 | +0.04% | -1.69% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/rise/centre |
-| between-point check | transition | fall | tt_025C_0v30 | 1122 | +0.12% | +2.14% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
-| between-point check | transition | fall | tt_025C_0v40 | 982 | +0.09% | +2.46% | lpflow_inputiso1n_1/tt_025C_0v40/transition/A_X/fall/centre |
-| between-point check | transition | fall | tt_025C_1v80 | 560 | -0.21% | -2.45% | lpflow_clkbufkapwr_2/tt_025C_1v80/transition/A_X/fall/centre |
-| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | -4.27% | -14.81% | stage 2 |
-| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | -4.96% | -12.79% | stage 2 |
+| between-point check | delay | rise | tt_025C_0v30 | 220 | -0.45% | -1.69% | lpflow_isobufsrc_4/tt_025C_0v30/delay/A_X/rise/centre |
+| between-point check | delay | fall | tt_025C_0v30 | 580 | -0.52% | -2.20% | lpflow_isobufsrc_4/tt_025C_0v30/delay/SLEEP_X/fall/centre |
+| between-point check | delay | fall | tt_025C_0v40 | 350 | -0.31% | -1.87% | lpflow_inputiso1n_1/tt_025C_0v40/delay/A_X/fall/centre |
+| between-point check | delay | fall | tt_025C_1v80 | 154 | -0.72% | -2.10% | lpflow_clkinvkapwr_8/tt_025C_1v80/delay/A_Y/fall/centre |
+| between-point check | transition | rise | tt_025C_0v30 | 220 | +0.01% | +1.46% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/rise/centre |
+| between-point check | transition | fall | tt_025C_0v30 | 580 | +0.16% | +2.14% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
+| between-point check | transition | fall | tt_025C_0v40 | 350 | +0.28% | +2.46% | lpflow_inputiso1n_1/tt_025C_0v40/transition/A_X/fall/centre |
+| between-point check | transition | fall | tt_025C_1v80 | 154 | -0.27% | +1.44% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/fall/centre |
+| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | -4.97% | -14.81% | stage 2 |
+| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | -4.96% | -12.78% | stage 2 |
 | chain, timed path view | stage | rise | tt_025C_1v80 | 5 | -4.55% | -8.59% | stage 2 |
 | chain, timed path view | stage | fall | tt_025C_0v30 | 5 | -0.58% | -5.88% | stage 2 |
 | chain, timed path view | stage | fall | tt_025C_0v40 | 5 | -0.36% | -6.06% | stage 2 |
@@ -46,32 +42,44 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | chain, traversal view | stage | rise | tt_025C_0v40 | 5 | -3.24% | -12.15% | stage 2 |
 | chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -3.79% | -8.35% | stage 2 |
 | chain, traversal view | stage | fall | tt_025C_0v30 | 5 | -0.57% | -5.96% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.13% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.12% | stage 2 |
 | chain, traversal view | stage | fall | tt_025C_1v80 | 5 | +3.33% | -6.88% | stage 2 |
-| fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +0.02% | -12.34% | stage 2 |
-| fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +0.05% | -18.87% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +0.03% | -12.34% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +0.06% | -18.87% | stage 2 |
 | fanout, stage delay | stage | rise | tt_025C_1v80 | 16 | +2.20% | -9.20% | stage 1 |
 | fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | -0.05% | -9.68% | stage 2 |
-| fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | +0.00% | -13.87% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | -0.00% | -13.87% | stage 2 |
 | fanout, stage delay | stage | fall | tt_025C_1v80 | 16 | +0.78% | -14.86% | stage 2 |
-| fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | -0.23% | -40.26% | stage 1 |
-| fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | -0.07% | -44.49% | stage 2 |
-| fanout, stage slew | stage | rise | tt_025C_1v80 | 16 | -0.28% | -35.81% | stage 2 |
-| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.39% | -48.11% | stage 1 |
-| fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | -0.15% | -34.23% | stage 2 |
-| fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.42% | -27.40% | stage 2 |
-| fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | -0.61% | -5.58% | stage path |
-| fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +0.38% | -7.29% | stage path |
-| fanout, two-stage path | stage | rise | tt_025C_1v80 | 8 | +1.69% | -8.23% | stage path |
-| fanout, two-stage path | stage | fall | tt_025C_0v30 | 8 | -0.97% | -3.31% | stage path |
-| fanout, two-stage path | stage | fall | tt_025C_0v40 | 8 | +0.07% | +5.89% | stage path |
+| fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | -0.24% | -40.26% | stage 1 |
+| fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | -0.09% | -44.54% | stage 2 |
+| fanout, stage slew | stage | rise | tt_025C_1v80 | 16 | -0.27% | -35.81% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.39% | -48.16% | stage 1 |
+| fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | -0.15% | -34.22% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.41% | -27.39% | stage 2 |
+| fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | -0.60% | -5.58% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +0.39% | -7.29% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_1v80 | 8 | +1.70% | -8.23% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v30 | 8 | -0.96% | -3.31% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v40 | 8 | +0.09% | +5.91% | stage path |
 | fanout, two-stage path | stage | fall | tt_025C_1v80 | 8 | +0.70% | +3.32% | stage path |
+| unseen point of a fit | delay | rise | tt_025C_0v30 | 138 | -0.00% | -0.44% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A_X/rise/unseen |
+| unseen point of a fit | delay | rise | tt_025C_0v40 | 136 | +0.00% | -0.23% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/rise/unseen |
+| unseen point of a fit | delay | rise | tt_025C_1v80 | 194 | -0.01% | -1.01% | lpflow_inputiso1n_1/tt_025C_1v80/delay/A_X/rise/unseen |
+| unseen point of a fit | delay | fall | tt_025C_0v30 | 239 | -0.00% | -0.85% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/fall/unseen |
+| unseen point of a fit | delay | fall | tt_025C_0v40 | 267 | +0.00% | +0.21% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/unseen |
+| unseen point of a fit | delay | fall | tt_025C_1v80 | 186 | -0.01% | -0.28% | lpflow_isobufsrc_4/tt_025C_1v80/delay/SLEEP_X/fall/unseen |
+| unseen point of a fit | transition | rise | tt_025C_0v30 | 138 | -0.00% | -0.76% | lpflow_inputisolatch_1/tt_025C_0v30/transition/D_Q/rise/unseen |
+| unseen point of a fit | transition | rise | tt_025C_0v40 | 136 | -0.00% | +1.05% | lpflow_inputiso0p_1/tt_025C_0v40/transition/A_X/rise/unseen |
+| unseen point of a fit | transition | rise | tt_025C_1v80 | 194 | +0.00% | +0.43% | lpflow_inputiso1n_1/tt_025C_1v80/transition/A_X/rise/unseen |
+| unseen point of a fit | transition | fall | tt_025C_0v30 | 239 | -0.00% | -1.60% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/fall/unseen |
+| unseen point of a fit | transition | fall | tt_025C_0v40 | 267 | +0.00% | -2.74% | lpflow_clkinvkapwr_8/tt_025C_0v40/transition/A_Y/fall/unseen |
+| unseen point of a fit | transition | fall | tt_025C_1v80 | 186 | +0.00% | +0.32% | lpflow_isobufsrc_4/tt_025C_1v80/transition/SLEEP_X/fall/unseen |
 
 ## Histograms
 
 ### delay, rise, tt_025C_0v30 (signoff)
 
-20 points, median -0.11%, worst -1.23%.
+20 points, median -0.15%, worst -1.23%.
 
 ```text
 bin (%)     points
@@ -79,8 +87,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         2  ##
-[-1, -0.5)       3  ###
-[-0.5, 0)        9  #########
+[-1, -0.5)       2  ##
+[-0.5, 0)       10  ##########
 [0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
@@ -91,7 +99,7 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.04%, worst -2.16%.
+20 points, median -0.06%, worst -2.15%.
 
 ```text
 bin (%)     points
@@ -100,8 +108,8 @@ bin (%)     points
 [-5, -2)         1  #
 [-2, -1)         2  ##
 [-1, -0.5)       1  #
-[-0.5, 0)        8  ########
-[0, 0.5)         8  ########
+[-0.5, 0)       11  ###########
+[0, 0.5)         5  #####
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -111,17 +119,17 @@ bin (%)     points
 
 ### delay, rise, tt_025C_1v80 (signoff)
 
-20 points, median -0.16%, worst -2.06%.
+20 points, median -0.17%, worst -2.05%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         2  ##
+[-5, -2)         1  #
 [-2, -1)         1  #
-[-1, -0.5)       2  ##
-[-0.5, 0)       13  #############
-[0, 0.5)         2  ##
+[-1, -0.5)       3  ###
+[-0.5, 0)       12  ############
+[0, 0.5)         3  ###
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -131,7 +139,7 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v30 (signoff)
 
-23 points, median -0.10%, worst -3.55%.
+23 points, median -0.15%, worst -3.55%.
 
 ```text
 bin (%)     points
@@ -140,8 +148,8 @@ bin (%)     points
 [-5, -2)         1  #
 [-2, -1)         0
 [-1, -0.5)       2  ##
-[-0.5, 0)       10  ##########
-[0, 0.5)        10  ##########
+[-0.5, 0)       11  ###########
+[0, 0.5)         9  #########
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -178,9 +186,9 @@ bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         7  #######
+[-2, -1)         6  ######
 [-1, -0.5)       1  #
-[-0.5, 0)        6  ######
+[-0.5, 0)        7  #######
 [0, 0.5)         5  #####
 [0.5, 1)         0
 [1, 2)           0
@@ -191,15 +199,15 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v30 (signoff)
 
-20 points, median -1.16%, worst -3.22%.
+20 points, median -1.21%, worst -2.24%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         6  ######
-[-2, -1)         7  #######
-[-1, -0.5)       7  #######
+[-5, -2)         4  ####
+[-2, -1)        11  ###########
+[-1, -0.5)       5  #####
 [-0.5, 0)        0
 [0, 0.5)         0
 [0.5, 1)         0
@@ -211,7 +219,7 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.16%, worst -0.92%.
+20 points, median -0.09%, worst -0.96%.
 
 ```text
 bin (%)     points
@@ -219,9 +227,9 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       5  #####
+[-1, -0.5)       4  ####
 [-0.5, 0)       10  ##########
-[0, 0.5)         3  ###
+[0, 0.5)         4  ####
 [0.5, 1)         2  ##
 [1, 2)           0
 [2, 5)           0
@@ -231,7 +239,7 @@ bin (%)     points
 
 ### transition, rise, tt_025C_1v80 (signoff)
 
-20 points, median -0.22%, worst -0.65%.
+20 points, median -0.25%, worst -0.52%.
 
 ```text
 bin (%)     points
@@ -239,8 +247,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       2  ##
-[-0.5, 0)       16  ################
+[-1, -0.5)       1  #
+[-0.5, 0)       17  #################
 [0, 0.5)         2  ##
 [0.5, 1)         0
 [1, 2)           0
@@ -251,18 +259,18 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v30 (signoff)
 
-23 points, median -0.41%, worst +1.94%.
+23 points, median -0.43%, worst +1.94%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         3  ###
-[-1, -0.5)       7  #######
+[-2, -1)         4  ####
+[-1, -0.5)       6  ######
 [-0.5, 0)        3  ###
-[0, 0.5)         6  ######
-[0.5, 1)         3  ###
+[0, 0.5)         7  #######
+[0.5, 1)         2  ##
 [1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
@@ -271,15 +279,15 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.25%, worst +2.00%.
+20 points, median -0.29%, worst +2.00%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         2  ##
-[-1, -0.5)       3  ###
+[-2, -1)         1  #
+[-1, -0.5)       4  ####
 [-0.5, 0)        9  #########
 [0, 0.5)         2  ##
 [0.5, 1)         3  ###
@@ -299,8 +307,8 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         2  ##
-[-1, -0.5)       5  #####
-[-0.5, 0)       11  ###########
+[-1, -0.5)       4  ####
+[-0.5, 0)       12  ############
 [0, 0.5)         2  ##
 [0.5, 1)         0
 [1, 2)           0
@@ -311,87 +319,87 @@ bin (%)     points
 
 ### delay, rise, tt_025C_1v80 (kit)
 
-569 points, median +1.71%, worst +21.14%.
+556 points, median +1.72%, worst +21.14%.
 
 ```text
 bin (%)     points  (# = 4 points)
-< -10            4  #
-[-10, -5)       71  ##################
-[-5, -2)        71  ##################
-[-2, -1)        36  #########
-[-1, -0.5)      16  ####
-[-0.5, 0)       19  #####
-[0, 0.5)        22  ######
-[0.5, 1)        23  ######
-[1, 2)          33  #########
-[2, 5)          60  ###############
-[5, 10)         71  ##################
->= 10          143  ####################################
+< -10            5  ##
+[-10, -5)       68  #################
+[-5, -2)        66  #################
+[-2, -1)        35  #########
+[-1, -0.5)      18  #####
+[-0.5, 0)       18  #####
+[0, 0.5)        24  ######
+[0.5, 1)        22  ######
+[1, 2)          32  ########
+[2, 5)          61  ################
+[5, 10)         66  #################
+>= 10          141  ####################################
 ```
 
 ### delay, fall, tt_025C_1v80 (kit)
 
-580 points, median +3.79%, worst +78.41%.
+658 points, median +4.03%, worst +78.41%.
 
 ```text
-bin (%)     points  (# = 4 points)
+bin (%)     points  (# = 5 points)
 < -10           12  ###
-[-10, -5)       33  #########
-[-5, -2)        78  ####################
-[-2, -1)        26  #######
-[-1, -0.5)      13  ####
-[-0.5, 0)       21  ######
-[0, 0.5)        21  ######
-[0.5, 1)         9  ###
-[1, 2)          23  ######
-[2, 5)          84  #####################
-[5, 10)        147  #####################################
->= 10          113  #############################
+[-10, -5)       33  #######
+[-5, -2)        84  #################
+[-2, -1)        28  ######
+[-1, -0.5)      15  ###
+[-0.5, 0)       23  #####
+[0, 0.5)        21  #####
+[0.5, 1)        10  ##
+[1, 2)          27  ######
+[2, 5)         111  #######################
+[5, 10)        170  ##################################
+>= 10          124  #########################
 ```
 
 ### transition, rise, tt_025C_1v80 (kit)
 
-569 points, median +3.65%, worst +21.30%.
+556 points, median +3.67%, worst +21.30%.
 
 ```text
 bin (%)     points  (# = 6 points)
-< -10           25  #####
-[-10, -5)       68  ############
+< -10           26  #####
+[-10, -5)       60  ##########
 [-5, -2)        47  ########
 [-2, -1)        22  ####
 [-1, -0.5)      32  ######
-[-0.5, 0)       22  ####
-[0, 0.5)        16  ###
+[-0.5, 0)       23  ####
+[0, 0.5)        15  ###
 [0.5, 1)        14  ###
-[1, 2)           9  ##
-[2, 5)          53  #########
-[5, 10)         37  #######
->= 10          224  ######################################
+[1, 2)          10  ##
+[2, 5)          52  #########
+[5, 10)         38  #######
+>= 10          217  #####################################
 ```
 
 ### transition, fall, tt_025C_1v80 (kit)
 
-580 points, median -1.82%, worst +25.20%.
+658 points, median -1.82%, worst +25.20%.
 
 ```text
 bin (%)     points  (# = 5 points)
 < -10           39  ########
-[-10, -5)       71  ###############
-[-5, -2)       169  ##################################
-[-2, -1)        43  #########
-[-1, -0.5)      27  ######
-[-0.5, 0)       15  ###
-[0, 0.5)        21  #####
-[0.5, 1)        12  ###
-[1, 2)          14  ###
-[2, 5)          67  ##############
-[5, 10)         70  ##############
+[-10, -5)       92  ###################
+[-5, -2)       188  ######################################
+[-2, -1)        50  ##########
+[-1, -0.5)      28  ######
+[-0.5, 0)       17  ####
+[0, 0.5)        24  #####
+[0.5, 1)        14  ###
+[1, 2)          17  ####
+[2, 5)          84  #################
+[5, 10)         73  ###############
 >= 10           32  #######
 ```
 
 ### constraint, rise, tt_025C_1v80 (kit)
 
-34 points, median -23.76%, worst -1477.55%.
+34 points, median -23.76%, worst -1467.47%.
 
 ```text
 bin (%)     points
@@ -431,57 +439,17 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v30 (between-point check)
 
-881 points, median -0.47%, worst -2.25%.
+220 points, median -0.45%, worst -1.69%.
 
 ```text
-bin (%)     points  (# = 11 points)
+bin (%)     points  (# = 3 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        15  ##
-[-2, -1)       169  ################
-[-1, -0.5)     237  ######################
-[-0.5, 0)      423  #######################################
-[0, 0.5)        37  ####
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            0
-```
-
-### delay, rise, tt_025C_0v40 (between-point check)
-
-743 points, median -0.51%, worst -2.44%.
-
-```text
-bin (%)     points  (# = 8 points)
-< -10            0
-[-10, -5)        0
-[-5, -2)        23  ###
-[-2, -1)       184  #######################
-[-1, -0.5)     169  ######################
-[-0.5, 0)      319  ########################################
-[0, 0.5)        48  ######
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            0
-```
-
-### delay, rise, tt_025C_1v80 (between-point check)
-
-586 points, median -0.49%, worst -2.29%.
-
-```text
-bin (%)     points  (# = 7 points)
-< -10            0
-[-10, -5)        0
-[-5, -2)         9  ##
-[-2, -1)       120  ##################
-[-1, -0.5)     162  ########################
-[-0.5, 0)      270  #######################################
-[0, 0.5)        25  ####
+[-5, -2)         0
+[-2, -1)        34  ############
+[-1, -0.5)      66  ######################
+[-0.5, 0)      107  ####################################
+[0, 0.5)        13  #####
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -491,17 +459,17 @@ bin (%)     points  (# = 7 points)
 
 ### delay, fall, tt_025C_0v30 (between-point check)
 
-1122 points, median -0.55%, worst -2.34%.
+580 points, median -0.52%, worst -2.20%.
 
 ```text
-bin (%)     points  (# = 13 points)
+bin (%)     points  (# = 7 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        14  ##
-[-2, -1)       218  #################
-[-1, -0.5)     384  ##############################
-[-0.5, 0)      482  ######################################
-[0, 0.5)        24  ##
+[-5, -2)         1  #
+[-2, -1)       122  ##################
+[-1, -0.5)     178  ##########################
+[-0.5, 0)      278  ########################################
+[0, 0.5)         1  #
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -511,17 +479,17 @@ bin (%)     points  (# = 13 points)
 
 ### delay, fall, tt_025C_0v40 (between-point check)
 
-982 points, median -0.55%, worst -2.41%.
+350 points, median -0.31%, worst -1.87%.
 
 ```text
-bin (%)     points  (# = 11 points)
+bin (%)     points  (# = 6 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        13  ##
-[-2, -1)       241  ######################
-[-1, -0.5)     283  ##########################
-[-0.5, 0)      428  #######################################
-[0, 0.5)        17  ##
+[-5, -2)         0
+[-2, -1)        39  #######
+[-1, -0.5)      69  ############
+[-0.5, 0)      239  ########################################
+[0, 0.5)         3  #
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -531,17 +499,17 @@ bin (%)     points  (# = 11 points)
 
 ### delay, fall, tt_025C_1v80 (between-point check)
 
-560 points, median -0.72%, worst -2.48%.
+154 points, median -0.72%, worst -2.10%.
 
 ```text
-bin (%)     points  (# = 6 points)
+bin (%)     points  (# = 2 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)        15  ###
-[-2, -1)       161  ###########################
-[-1, -0.5)     202  ##################################
-[-0.5, 0)      168  ############################
-[0, 0.5)        14  ###
+[-5, -2)         1  #
+[-2, -1)        42  #####################
+[-1, -0.5)      67  ##################################
+[-0.5, 0)       39  ####################
+[0, 0.5)         5  ###
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -551,59 +519,19 @@ bin (%)     points  (# = 6 points)
 
 ### transition, rise, tt_025C_0v30 (between-point check)
 
-881 points, median +0.01%, worst +2.37%.
+220 points, median +0.01%, worst +1.46%.
 
 ```text
-bin (%)     points  (# = 14 points)
+bin (%)     points  (# = 4 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         8  #
-[-1, -0.5)      18  ##
-[-0.5, 0)      225  #################
-[0, 0.5)       560  ########################################
-[0.5, 1)        49  ####
-[1, 2)          19  ##
-[2, 5)           2  #
-[5, 10)          0
->= 10            0
-```
-
-### transition, rise, tt_025C_0v40 (between-point check)
-
-743 points, median +0.01%, worst +2.22%.
-
-```text
-bin (%)     points  (# = 12 points)
-< -10            0
-[-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)         7  #
-[-1, -0.5)      23  ##
-[-0.5, 0)      169  ###############
-[0, 0.5)       456  ######################################
-[0.5, 1)        48  ####
-[1, 2)          38  ####
-[2, 5)           1  #
-[5, 10)          0
->= 10            0
-```
-
-### transition, rise, tt_025C_1v80 (between-point check)
-
-586 points, median +0.04%, worst -1.69%.
-
-```text
-bin (%)     points  (# = 10 points)
-< -10            0
-[-10, -5)        0
-[-5, -2)         0
-[-2, -1)        11  ##
-[-1, -0.5)      28  ###
-[-0.5, 0)      128  #############
-[0, 0.5)       392  ########################################
-[0.5, 1)        22  ###
-[1, 2)           5  #
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)       63  ################
+[0, 0.5)       143  ####################################
+[0.5, 1)         8  ##
+[1, 2)           5  ##
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -611,59 +539,59 @@ bin (%)     points  (# = 10 points)
 
 ### transition, fall, tt_025C_0v30 (between-point check)
 
-1122 points, median +0.12%, worst +2.14%.
+580 points, median +0.16%, worst +2.14%.
 
 ```text
-bin (%)     points  (# = 12 points)
+bin (%)     points  (# = 6 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         4  #
-[-1, -0.5)      11  #
-[-0.5, 0)      319  ###########################
-[0, 0.5)       479  ########################################
-[0.5, 1)       196  #################
-[1, 2)         108  #########
-[2, 5)           5  #
+[-1, -0.5)       8  ##
+[-0.5, 0)      173  #############################
+[0, 0.5)       208  ###################################
+[0.5, 1)       110  ###################
+[1, 2)          73  #############
+[2, 5)           4  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_0v40 (between-point check)
 
-982 points, median +0.09%, worst +2.46%.
+350 points, median +0.28%, worst +2.46%.
 
 ```text
-bin (%)     points  (# = 12 points)
+bin (%)     points  (# = 4 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         5  #
-[-2, -1)        31  ###
-[-1, -0.5)      76  #######
-[-0.5, 0)      195  #################
-[0, 0.5)       453  ######################################
-[0.5, 1)       129  ###########
-[1, 2)          88  ########
-[2, 5)           5  #
+[-5, -2)         0
+[-2, -1)         3  #
+[-1, -0.5)      14  ####
+[-0.5, 0)       47  ############
+[0, 0.5)       158  ########################################
+[0.5, 1)        66  #################
+[1, 2)          57  ###############
+[2, 5)           5  ##
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_1v80 (between-point check)
 
-560 points, median -0.21%, worst -2.45%.
+154 points, median -0.27%, worst +1.44%.
 
 ```text
-bin (%)     points  (# = 6 points)
+bin (%)     points  (# = 2 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         4  #
-[-2, -1)        14  ###
-[-1, -0.5)      96  ################
-[-0.5, 0)      222  #####################################
-[0, 0.5)       176  ##############################
-[0.5, 1)        39  #######
-[1, 2)           9  ##
+[-5, -2)         0
+[-2, -1)         3  ##
+[-1, -0.5)      36  ##################
+[-0.5, 0)       62  ###############################
+[0, 0.5)        38  ###################
+[0.5, 1)        10  #####
+[1, 2)           5  ###
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -671,7 +599,7 @@ bin (%)     points  (# = 6 points)
 
 ### stage, rise, tt_025C_0v30 (chain, timed path view)
 
-5 points, median -4.27%, worst -14.81%.
+5 points, median -4.97%, worst -14.81%.
 
 ```text
 bin (%)     points
@@ -691,7 +619,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v40 (chain, timed path view)
 
-5 points, median -4.96%, worst -12.79%.
+5 points, median -4.96%, worst -12.78%.
 
 ```text
 bin (%)     points
@@ -871,7 +799,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (chain, traversal view)
 
-5 points, median -0.35%, worst -6.13%.
+5 points, median -0.35%, worst -6.12%.
 
 ```text
 bin (%)     points
@@ -911,7 +839,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, stage delay)
 
-16 points, median +0.02%, worst -12.34%.
+16 points, median +0.03%, worst -12.34%.
 
 ```text
 bin (%)     points
@@ -931,7 +859,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v40 (fanout, stage delay)
 
-16 points, median +0.05%, worst -18.87%.
+16 points, median +0.06%, worst -18.87%.
 
 ```text
 bin (%)     points
@@ -991,7 +919,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (fanout, stage delay)
 
-16 points, median +0.00%, worst -13.87%.
+16 points, median -0.00%, worst -13.87%.
 
 ```text
 bin (%)     points
@@ -1000,8 +928,8 @@ bin (%)     points
 [-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       1  #
-[-0.5, 0)        5  #####
-[0, 0.5)         4  ####
+[-0.5, 0)        6  ######
+[0, 0.5)         3  ###
 [0.5, 1)         1  #
 [1, 2)           0
 [2, 5)           2  ##
@@ -1031,7 +959,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, stage slew)
 
-16 points, median -0.23%, worst -40.26%.
+16 points, median -0.24%, worst -40.26%.
 
 ```text
 bin (%)     points
@@ -1051,7 +979,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v40 (fanout, stage slew)
 
-16 points, median -0.07%, worst -44.49%.
+16 points, median -0.09%, worst -44.54%.
 
 ```text
 bin (%)     points
@@ -1060,8 +988,8 @@ bin (%)     points
 [-5, -2)         1  #
 [-2, -1)         2  ##
 [-1, -0.5)       2  ##
-[-0.5, 0)        1  #
-[0, 0.5)         6  ######
+[-0.5, 0)        2  ##
+[0, 0.5)         5  #####
 [0.5, 1)         1  #
 [1, 2)           1  #
 [2, 5)           0
@@ -1071,7 +999,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_1v80 (fanout, stage slew)
 
-16 points, median -0.28%, worst -35.81%.
+16 points, median -0.27%, worst -35.81%.
 
 ```text
 bin (%)     points
@@ -1091,7 +1019,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, stage slew)
 
-16 points, median -0.39%, worst -48.11%.
+16 points, median -0.39%, worst -48.16%.
 
 ```text
 bin (%)     points
@@ -1111,7 +1039,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (fanout, stage slew)
 
-16 points, median -0.15%, worst -34.23%.
+16 points, median -0.15%, worst -34.22%.
 
 ```text
 bin (%)     points
@@ -1131,7 +1059,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_1v80 (fanout, stage slew)
 
-16 points, median -0.42%, worst -27.40%.
+16 points, median -0.41%, worst -27.39%.
 
 ```text
 bin (%)     points
@@ -1151,7 +1079,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, two-stage path)
 
-8 points, median -0.61%, worst -5.58%.
+8 points, median -0.60%, worst -5.58%.
 
 ```text
 bin (%)     points
@@ -1171,7 +1099,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v40 (fanout, two-stage path)
 
-8 points, median +0.38%, worst -7.29%.
+8 points, median +0.39%, worst -7.29%.
 
 ```text
 bin (%)     points
@@ -1191,7 +1119,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_1v80 (fanout, two-stage path)
 
-8 points, median +1.69%, worst -8.23%.
+8 points, median +1.70%, worst -8.23%.
 
 ```text
 bin (%)     points
@@ -1211,7 +1139,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, two-stage path)
 
-8 points, median -0.97%, worst -3.31%.
+8 points, median -0.96%, worst -3.31%.
 
 ```text
 bin (%)     points
@@ -1231,7 +1159,7 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v40 (fanout, two-stage path)
 
-8 points, median +0.07%, worst +5.89%.
+8 points, median +0.09%, worst +5.91%.
 
 ```text
 bin (%)     points
@@ -1259,12 +1187,252 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)        0
+[-1, -0.5)       0
+[-0.5, 0)        1  #
 [0, 0.5)         2  ##
 [0.5, 1)         2  ##
 [1, 2)           1  #
 [2, 5)           2  ##
+[5, 10)          0
+>= 10            0
+```
+
+### delay, rise, tt_025C_0v30 (unseen point of a fit)
+
+138 points, median -0.00%, worst -0.44%.
+
+```text
+bin (%)     points  (# = 2 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)       70  ###################################
+[0, 0.5)        68  ##################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### delay, rise, tt_025C_0v40 (unseen point of a fit)
+
+136 points, median +0.00%, worst -0.23%.
+
+```text
+bin (%)     points  (# = 2 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)       60  ##############################
+[0, 0.5)        76  ######################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### delay, rise, tt_025C_1v80 (unseen point of a fit)
+
+194 points, median -0.01%, worst -1.01%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         1  #
+[-1, -0.5)       7  ###
+[-0.5, 0)      100  ##################################
+[0, 0.5)        86  #############################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### delay, fall, tt_025C_0v30 (unseen point of a fit)
+
+239 points, median -0.00%, worst -0.85%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       3  #
+[-0.5, 0)      120  ########################################
+[0, 0.5)       114  ######################################
+[0.5, 1)         2  #
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### delay, fall, tt_025C_0v40 (unseen point of a fit)
+
+267 points, median +0.00%, worst +0.21%.
+
+```text
+bin (%)     points  (# = 4 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)      130  #################################
+[0, 0.5)       137  ###################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### delay, fall, tt_025C_1v80 (unseen point of a fit)
+
+186 points, median -0.01%, worst -0.28%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)      107  ####################################
+[0, 0.5)        79  ###########################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, rise, tt_025C_0v30 (unseen point of a fit)
+
+138 points, median -0.00%, worst -0.76%.
+
+```text
+bin (%)     points  (# = 2 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       5  ###
+[-0.5, 0)       70  ###################################
+[0, 0.5)        63  ################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, rise, tt_025C_0v40 (unseen point of a fit)
+
+136 points, median -0.00%, worst +1.05%.
+
+```text
+bin (%)     points  (# = 2 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         2  #
+[-1, -0.5)       7  ####
+[-0.5, 0)       61  ###############################
+[0, 0.5)        59  ##############################
+[0.5, 1)         6  ###
+[1, 2)           1  #
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, rise, tt_025C_1v80 (unseen point of a fit)
+
+194 points, median +0.00%, worst +0.43%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)       91  ###############################
+[0, 0.5)       103  ###################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, fall, tt_025C_0v30 (unseen point of a fit)
+
+239 points, median -0.00%, worst -1.60%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         9  ###
+[-1, -0.5)      10  ####
+[-0.5, 0)      107  ####################################
+[0, 0.5)       104  ###################################
+[0.5, 1)         7  ###
+[1, 2)           2  #
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, fall, tt_025C_0v40 (unseen point of a fit)
+
+267 points, median +0.00%, worst -2.74%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         7  ###
+[-2, -1)         7  ###
+[-1, -0.5)      15  #####
+[-0.5, 0)      104  ###################################
+[0, 0.5)       109  #####################################
+[0.5, 1)        13  #####
+[1, 2)          12  ####
+[2, 5)           0
+[5, 10)          0
+>= 10            0
+```
+
+### transition, fall, tt_025C_1v80 (unseen point of a fit)
+
+186 points, median +0.00%, worst +0.32%.
+
+```text
+bin (%)     points  (# = 3 points)
+< -10            0
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)       91  ###############################
+[0, 0.5)        95  ################################
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
 [5, 10)          0
 >= 10            0
 ```
@@ -1294,6 +1462,7 @@ bin (%)     points
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v40 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of the 46 filled tables | 3656 | their centres were read from the fit, not run (reports/fit.md); signoff's arcs check runs its own between points |
 | second simulation | not kept | its rows are not kept; reports/second.md gives the worst of each corner and figure |
 
 The same histograms are drawn in `build/reports/accuracy.png`, which is not committed.
