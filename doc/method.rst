@@ -198,10 +198,11 @@ fit's processor time and why a table was not filled.
 On the CI configuration with six workers and every unseen point run (run fit-full-a, before a start grid
 that falls with load was sent to direct runs ahead of refinement), the tables took 7,964 runs and 35.7
 core-minutes, against 14,442 runs and 58.1 core-minutes with every point and centre run (run
-ci-20261220T203821Z), and the 1,955 unseen runs 10.5 core-minutes more; 46 of the 60 tables were filled and
-the worst unseen error was 0.55 of the arc bound. With the CI list instead (run fit-ci-c, the run of the
-committed samples), the tables took 7,662 runs and 34.0 core-minutes and the 1,175 unseen runs of the 17
-listed tables 7.4 core-minutes, with the same 46 tables filled and a worst unseen error of 0.55. Of its 14
+ci-20261220T203821Z), and the 1,955 unseen runs 10.5 core-minutes more; the worst unseen error was 0.55 of
+the arc bound. With the CI list instead (run fit-ci-c, the run of the committed samples), the tables took
+7,662 runs and 34.0 core-minutes and the 1,175 unseen runs of the 17 listed tables 7.4 core-minutes, and the
+worst unseen error was 0.55. Of its 60 tables, 33 had points filled; 13 more grew no point past their start
+grid, so they ran whole and only their centres were read from the fit (11 of them at 1.80 V). Of the 14
 tables not filled, 10 have simulated fall_transition points that fall with load on the slowest row of the
 start grid (by 1.29 to 14.8%), one delay passes through zero (isobufsrc_4 SLEEP falling at 0.30 V), and three
 reached their count limit (``signoff/pending``, ``fit:`` rows).

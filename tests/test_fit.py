@@ -236,4 +236,7 @@ def test_a_table_turns_in_slew_past_a_tenth_of_a_percent_either_way(delays, turn
 
 def test_the_fit_report_gives_the_share_simulated_and_the_worst_unseen():
     text = fit.markdown(summary_with(record(0.3), record(0.7, points=50, simulated=30, compared=20)))
-    assert "| tt_025C_0v40 | 2 | 2 | 51% | 0.70 |" in text
+    assert "| tt_025C_0v40 | 2 | 2 | 0 | 0 | 51% | 0.70 |" in text
+    text = fit.markdown(summary_with(record(0.3), record(None, points=49, simulated=49, listed=False),
+                                     record(None, filled=False, simulated=49, listed=False)))
+    assert "| tt_025C_0v40 | 3 | 1 | 1 | 1 | 80% | 0.30 |" in text
