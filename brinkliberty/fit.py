@@ -2,15 +2,18 @@
 
 A table's delay and its transition are each fitted in log space, on log slew and log load scaled to 0 to 1 over
 the table's index, by a constant times an anisotropic Matern kernel (nu 2.5) plus a white-noise term, with
-normalized targets, a fixed random_state and a fixed number of optimizer restarts. The first subset is the four
-corners of the grid and a fixed-seed share of the other points. After each fit the points of largest predictive
+normalized targets, a fixed random_state and a fixed number of optimizer restarts; internal energy, which passes
+through zero on some tables, is fitted the same way on a linear scale. The first subset is the four corners of
+the grid and a fixed-seed share of the other points (the whole grid with a share of 1, as the committed
+configurations run it); a grid that refinement has grown starts from the points it has simulated. After each fit the points of largest predictive
 sigma (in log space, without the fitted noise) are asked for in a batch. The batch is chosen greedily: a
 Gaussian process's predictive variance does not depend on the values, so each chosen point is conditioned on
 before the next is chosen, and a batch does not crowd one place.
 
-The fit stops when two things hold for both figures (DR-20 of the design review): the largest predictive sigma
-of the points it has not simulated is under its threshold, and the leave-one-out residual of every simulated
-point (closed form for a Gaussian process) is under the stopping share of the arc bound at that point. Where
+The fit stops when two things hold (DR-20 of the design review): the largest predictive sigma of delay and slew
+at the points it has not simulated is under its threshold, and the leave-one-out residual of every simulated
+point (closed form for a Gaussian process) is under the stopping share of its bound: the arc bound for delay and
+slew, the energy bound of energy_tolerance for energy. Where
 the residuals miss, the unsimulated grid neighbours of the points that miss are asked for next. A table that
 reaches its count limit first is not filled: the rest of its points are simulated. A table with a figure at or
 below zero is not filled either, because its log is undefined: its points are all simulated.

@@ -182,7 +182,7 @@ class GridPhase(Phase):
         fit asks for points until it is decided; a grid whose fit is not filled runs every point from then on."""
         direct = [grid for grid in grids if not grid.get("failed") and (self.config.fit is None or grid.get("direct"))]
         self._simulate(corner, direct, _grid_points)
-        fitted = [grid for grid in grids if not grid.get("failed") and grid not in direct]
+        fitted = [grid for grid in grids if not grid.get("failed") and not any(grid is other for other in direct)]
         for grid in fitted:
             grid.pop("filled", None)
             self._ask(grid, None)
@@ -202,7 +202,9 @@ class GridPhase(Phase):
                 grid["filled"] = {point: figures for point, figures in loop.values().items()
                                   if point not in loop.known}
             else:
+                # any centres it holds were read from an earlier fit: they are run again as for any direct table
                 grid["direct"] = loop.reason
+                grid["checked"], grid["signed"] = {}, {}
 
     def _ask(self, grid, figures):
         """One request of a grid's fit, timed: with figures None a new fit of the grid as it stands, from the

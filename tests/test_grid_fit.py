@@ -204,3 +204,22 @@ def test_a_start_grid_that_falls_with_load_runs_whole_before_refinement(work):
     work._simulate(None, [grid], work._centres, energy=False)
     work._refine(grid, last=True)
     assert grid["checked"] and all((*centre, 0) in grid["done"] for centre in grid["checked"])
+
+
+def test_a_refit_that_goes_to_direct_runs_has_its_centres_run_not_read(work):
+    def step(slew, load):
+        delay, transition, joules = smooth(slew, load)
+        return (delay * (1.5 if slew > 3e-6 and load > 5e-15 else 1.0), transition, joules)
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, step)
+    grid = new_grid()
+    work._fill(None, [grid])
+    work._refine(grid, last=True)
+    assert _fitted(grid) and grid["checked"]
+    # a refit whose residuals miss at the step, with its count limit already reached, runs the rest of the grid
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0, limit_share=0.01))
+    grid["slews"] = sorted(grid["slews"] + [(SLEWS[2] + SLEWS[3]) / 2])
+    work._fill(None, [grid])
+    assert grid.get("direct") and grid["checked"] == {} and grid["signed"] == {}
+    work._monotone(None, [grid])
+    assert grid["checked"] and all((*centre, 0) in grid["done"] for centre in grid["checked"])
