@@ -37,7 +37,8 @@ RANGE_ROUNDS = 8
 # the fit of a table (use case 2) stops asking for points when the predictive sigma of log value at every point
 # it has not simulated is under FIT_SIGMA and the leave-one-out residual of every simulated point is under this
 # share of the arc bound (the architecture's Fewer simulations; DR-20 of the design review). The architecture
-# starts from a sigma of 1%. On the committed libraries' 60 grids (doc/probes/fit_study.py, batches of 8),
+# starts from a sigma of 1%. On the 60 grids of the libraries of run ci-20261220T181332Z (doc/probes/fit_study.py,
+# batches of 8),
 # 1% with one optimizer restart left a worst unseen error of 0.82 of the arc bound with 48 to 57% of the
 # points asked for a corner, and 0.5% left 0.44 to 0.47 with one restart or none at 55 to 59%, so 0.5% is
 # taken for the margin

@@ -283,7 +283,7 @@ Faults found in the plan's second revision
      - The fit stops only when the predictive sigma is under its threshold and the leave-one-out residual of
        every simulated point (closed form) is under half the bound, else it asks for the points next to the
        residuals that miss, up to its count limit, and then runs the rest of the table. The threshold was
-       chosen on the committed libraries' grids: 0.5%, which left a worst unseen error of 0.44 to 0.47 of the
+       chosen on the grids of the libraries of run ci-20261220T181332Z: 0.5%, which left a worst unseen error of 0.44 to 0.47 of the
        arc bound there where 1% left 0.82. The CI list holds the first filled table of every cell at every
        corner and every table whose simulated delays turn along slew; ``make library`` checks every filled
        table. A fitted run fails when an unseen point misses the bound.

@@ -174,8 +174,9 @@ How the rule was chosen. A first trial fitted the start grid itself from its cor
 other points, as the architecture describes (partial run fit-0v40-a, all six cells at 0.40 V): 19 of the 20
 tables reached their count limit and ran whole, because seven points an axis lie too far apart for a fit to
 predict one point from its neighbours within half the bound. So the start grid runs whole and the fit serves
-the centres and the refined points. ``doc/probes/fit_study.py start=1`` takes the committed libraries' 58
-grids that hold their start grid as the truth and runs the loop on the points that refinement added: with a
+the centres and the refined points. ``doc/probes/fit_study.py start=1`` takes the 58
+grids of the libraries of run ci-20261220T181332Z (the samples committed before the fit) that hold their
+start grid as the truth and runs the loop on the points that refinement added: with a
 sigma threshold of 0.5% it ran 54 to 73% of the points of a corner, left 2 tables not filled, and its worst
 error on the points it never saw was 0.54 of the arc bound. On the whole refined grids from a fifth of their
 points (without ``start=1``), a sigma of 1% left a worst unseen error of 0.82 of the arc bound where 0.5% left
