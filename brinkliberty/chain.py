@@ -174,7 +174,7 @@ class Chain:
         capacitors = [f"cw_{decks.node(net)} {decks.node(net)} 0 {farads:.6e}" for net, farads in self.wire.items()
                       if farads > 0]
         return decks.template("chain").substitute(
-            edge=edge, corner=corner.name, models="\n".join(self.kit.model_lines(corner.section)),
+            edge=edge, corner=corner.name, models="\n".join(self.kit.model_lines(corner.section, list(self.cells.values()))),
             cells="\n".join(cell.netlist.strip() for cell in self.cells.values()), gmin=f"{gmin:.3g}",
             temp=f"{corner.temp:g}", vdd=f"{corner.vdd:.6g}", input_node=decks.node(self.nets[0]),
             pwl=" ".join(f"{t:.9e} {v:.9g}" for t, v in pwl), instances="\n".join(instances),

@@ -135,7 +135,9 @@ def left_out_verdict(root, summary):
     rows = pending.read(Path(root) / "signoff" / "pending")
     listed = {key for key, _ in rows}
     for key, why in needed:
-        print(f"left out {key}: {why}" + ("" if key in listed else " [no row in signoff/pending]"), file=sys.stderr)
+        # a table that a fit could not fill is written from direct runs; every other part is left out
+        done = "run whole, not filled" if key.startswith("fit:") else "left out"
+        print(f"{done} {key}: {why}" + ("" if key in listed else " [no row in signoff/pending]"), file=sys.stderr)
     return 1 if pending.unlisted(needed, rows) else 0
 
 
@@ -410,7 +412,7 @@ class BenchKit(kit.Kit):
         super().__init__(name, extracted=extracted)
         self.header = Path(header)
 
-    def model_lines(self, section):
+    def model_lines(self, section, cells=None):
         return [f'.include "{self.header}"']
 
 

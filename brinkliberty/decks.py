@@ -42,7 +42,8 @@ def common(kit, cell, corner, gmin):
     return {
         "cell": cell.name,
         "corner": corner.name,
-        "models": "\n".join(kit.model_lines(corner.section)),
+        # the section cut to what the cell reaches, which ngspice reads about ten times faster (brinkliberty/models.py)
+        "models": "\n".join(kit.model_lines(corner.section, [cell])),
         "netlist": cell.netlist.strip(),
         "gmin": f"{gmin:.3g}",
         "options": "",
@@ -108,9 +109,10 @@ def point_block(cell, corner, related, pin, point):
         measures += [f"meas tran m0_{name} find v(m_{name}) at=0",
                      f"meas tran m1_{name} find v(m_{name}) at={energy_stop * (1 - 1e-6):.6e}",
                      f'echo "@ {key} m0_{name} = $&m0_{name}"', f'echo "@ {key} m1_{name} = $&m1_{name}"']
+    step, max_step = point_steps(point)
     return template("arc_point").substitute(
         key=point.key, in_edge=edge, out_edge=point.out_edge, slew=f"{point.slew:.6g}",
-        load=f"{point.load:.6e}", pwl=text, step=f"{stop / PRINT_STEPS:.6e}", stop=f"{stop:.6e}",
+        load=f"{point.load:.6e}", pwl=text, step=step, stop=f"{stop:.6e}", max_step=max_step,
         related_node=node(related), pin_node=node(pin), in_volts=f"{vdd * point.input_pct / 100:.6g}",
         out_volts=f"{vdd * point.output_pct / 100:.6g}", first_volts=f"{vdd * point.first_pct / 100:.6g}",
         second_volts=f"{vdd * point.second_pct / 100:.6g}", charge=charge_lines(point, corner),
@@ -118,6 +120,27 @@ def point_block(cell, corner, related, pin, point):
             key=point.key, pwl=plain, pin_node=node(pin), out_volts=f"{vdd * point.output_pct / 100:.6g}",
             out_edge=point.out_edge, energy_stop=f"{energy_stop:.6e}", energy_step=f"{energy_stop / ENERGY_PRINT_STEPS:.6e}",
             marks=pwl_text(energy_marks(stop, energy_stop)), meter_measures="\n".join(measures)) if energy_stop else "")
+
+
+def point_steps(point):
+    """The print step of a timing point's tran line, and the text of its maximum step ("" for ngspice's own).
+
+    ngspice caps its step at the print step, a PRINT_STEPS-th of the window, and where time points are laid
+    around the output edge (point.dense) their spacing is the step there. A point with a step_divisor over 1 is
+    the same run with both made that many times finer: its print step is divided, and its maximum step is the
+    finer of the two divided, over the whole window.
+    """
+    divisor = point.step_divisor
+    if isinstance(divisor, bool) or not isinstance(divisor, int) or divisor < 1:
+        raise ValueError(f"{point.key}: a step divisor of {divisor!r} is not a whole number of at least 1")
+    step = point.stop / PRINT_STEPS
+    if divisor == 1:
+        return f"{step:.6e}", ""
+    finest = step
+    if point.dense:
+        start, end, count = point.dense
+        finest = min(finest, (end - start) / (count - 1))
+    return f"{step / divisor:.6e}", f" 0 {finest / divisor:.6e}"
 
 
 def charge_marks(point, corner):

@@ -396,4 +396,23 @@ def markdown(summary):
                      f"{record['points'] - record['simulated'] if record['filled'] else 0} | "
                      f"{unseen.get('worst', float('nan')):.2f} | {unseen.get('worst_energy', float('nan')):.2f} | "
                      f"{record['seconds']:.1f} | {record['reason']} |")
+    finer = [(corner, cell, name, record["finer"]) for corner, cell, name, record in tables if record.get("finer")]
+    lines += ["", "## Rows run again at a finer time step", "",
+              f"A table whose simulated points fall with load has the two ends of each such drop run again with "
+              f"every time step {limits.FINE_STEP_DIVISOR} times finer. Where a drop still stands, the table runs "
+              f"whole and is not filled; where none does, those points keep the finer delay and transition.", ""]
+    if not finer:
+        lines.append("No table of this run had simulated points that fall with load.")
+    else:
+        lines += ["| corner | cell | table | points run again | worst drop, committed step | falls at the finer "
+                  "step | worst drop, finer step (the same drop at the committed step) |",
+                  "|---|---|---|---|---|---|---|"]
+        for corner, cell, name, record in finer:
+            first = record["committed"]
+            worst = max(record["drops"], key=lambda drop: drop[4], default=None)
+            lines.append(f"| {corner} | {cell.split('__')[-1]} | {name} | {record['points']} | "
+                         f"{first[0]} {100 * first[4]:.3g}% from {first[2]:.4g} F to {first[3]:.4g} F at slew "
+                         f"{first[1]:.4g} s | {'yes' if worst else 'no'} | " +
+                         (f"{worst[0]} {100 * worst[4]:.3g}% from {worst[2]:.4g} F to {worst[3]:.4g} F at slew "
+                          f"{worst[1]:.4g} s ({100 * worst[5]:.3g}%) |" if worst else "none |"))
     return "\n".join(lines) + "\n"

@@ -152,7 +152,7 @@ class GridPhase(Phase):
 
         # grid points, then rounds of centre checks and added points
         self._fill(corner, grids)
-        self._fill(corner, [grid for grid in grids if self._falls(grid)])
+        self._fill(corner, self._finer(corner, grids))
         for number in range(self.config.refine_rounds + 1):
             self._simulate(corner, [grid for grid in grids if not _fitted(grid)], self._centres, energy=False)
             growing = False
@@ -254,6 +254,66 @@ class GridPhase(Phase):
                 found.append((name, i, j, share, all(point in known for point in ends)))
         return found
 
+    def _finer(self, corner, grids):
+        """A fitted grid whose simulated points fall with load has the two ends of each such drop run again with
+        every time step limits.FINE_STEP_DIVISOR times finer. Where one of them still falls there, the grid runs
+        whole and is reported as not filled, with its drop at both steps; where none does, those points take the
+        finer delay and transition (their energy stays) and the grid is fitted again. Returns the grids it
+        changed, for _fill."""
+        checked = []
+        for grid in grids:
+            if not _fitted(grid) or grid.get("failed"):
+                continue
+            falling = [drop for drop in self._load_drops(grid) if drop[4]]
+            if falling:
+                name, i, j, share, _ = max(falling, key=lambda drop: drop[3])
+                grid["finer"] = {"points": 0, "drops": [], "committed": [name, grid["slews"][i], grid["loads"][j - 1],
+                                                                         grid["loads"][j], share]}
+                grid["fine_pairs"] = sorted({(grid["slews"][i], grid["loads"][j - 1], grid["loads"][j])
+                                             for _, i, j, _, _ in falling})
+                grid["fine_wanted"] = sorted({(slew, load) for slew, *loads in grid["fine_pairs"] for load in loads})
+                checked.append(grid)
+        self._simulate(corner, checked, lambda grid: grid["fine_wanted"], energy=False, tag=".fine",
+                       divisor=limits.FINE_STEP_DIVISOR, into="fine")
+        changed = []
+        for grid in checked:
+            if grid.get("failed"):
+                continue
+            try:
+                drops = self._fine_drops(grid, grid["fine_pairs"])
+            except (KeyError, fit.FitError) as error:
+                grid["failed"] = f"{grid['arc'].name}/{grid['out']}: the run at a finer time step: {error!r}"
+                continue
+            record = grid["finer"]
+            record["points"] = len({(slew, load) for slew, load, _ in grid["fine"]})
+            record["drops"] = [list(drop) for drop in drops]
+            if drops:
+                name, slew, before, after, fine, coarse = max(drops, key=lambda drop: drop[4])
+                self._make_direct(grid, f"its simulated points fall with load, and still fall with every time step "
+                                        f"{limits.FINE_STEP_DIVISOR} times finer: {name} by {100 * fine:.3g}% "
+                                        f"({100 * coarse:.3g}% at the committed step) from {before:.4g} F to "
+                                        f"{after:.4g} F at slew {slew:.4g} s")
+            else:
+                for key, (delay, slew, _) in grid["fine"].items():
+                    grid["done"][key] = (delay, slew, grid["done"][key][2])
+            changed.append(grid)
+        return changed
+
+    def _fine_drops(self, grid, pairs):
+        """[(figure, slew, load before, load after, drop share at the finer step, drop share at the committed
+        step)] of each (slew, load before, load after) of `pairs` whose finer runs still fall, by the slowest side
+        state of those runs."""
+        drops = []
+        sides = grid["arc"].sides_for(grid["out"])
+        for slew, *loads in pairs:
+            fine = [max((grid["fine"][(slew, load, number)] for number, _ in sides), key=lambda f: f[0])
+                    for load in loads]
+            coarse = [self._figure(grid, slew, load) for load in loads]
+            for number, name in enumerate(fit.FIGURES[:2]):
+                for _, _, share in fit.load_drops([[figures[number] for figures in fine]], 0.0):
+                    drops.append((name, slew, *loads, share, 1 - coarse[1][number] / coarse[0][number]))
+        return drops
+
     def _falls(self, grid, drops=None, still=False):
         """Runs a fitted grid whole when its simulated points fall with load (no faithful fill can rise there),
         or when `still` and its fill falls; True when it did. Right after the start grid has run, this spares a
@@ -275,6 +335,7 @@ class GridPhase(Phase):
         the table is run whole and reported as not filled with the drop. Where only the fill falls, the filled
         points of each drop are run and the fit taken again; a fill that still falls is run whole too."""
         for attempt in range(2):
+            self._fill(corner, self._finer(corner, grids))
             again = []
             for grid in [grid for grid in grids if _fitted(grid)]:
                 drops = self._load_drops(grid)
@@ -403,12 +464,14 @@ class GridPhase(Phase):
         centres = [centre_of(slews, loads, i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         return [centre for centre in centres if centre not in grid["checked"]]
 
-    def _simulate(self, corner, grids, wanted, energy=True, tag=""):
+    def _simulate(self, corner, grids, wanted, energy=True, tag="", divisor=1, into="done"):
         """Runs the wanted points of every grid that lacks them; energy=False leaves out the energy window. A
         tag marks the deck names of a kind of run (".unseen"), so that the run's manifest counts them apart.
 
         Interval centres are only checked for delay and slew, so they run without it. A centre that later becomes
-        a grid point runs again with its energy.
+        a grid point runs again with its energy. A divisor over 1 runs the points with every time step that many
+        times finer (decks.point_steps), and `into` names the grid's record that takes the figures: a record
+        other than "done" leaves the output edges that predict later points as they are.
         """
         sets, owners = [], []
         for grid in grids:
@@ -419,8 +482,9 @@ class GridPhase(Phase):
             estimate = result.estimates[(arc.name, out_edge)]
             for number, side in arc.sides_for(out_edge):
                 points = []
+                record = grid.setdefault(into, {})
                 for slew, load in wanted(grid):
-                    if not needs_run(grid["done"].get((slew, load, number)), energy):
+                    if not needs_run(record.get((slew, load, number)), energy):
                         continue
                     key = f"p{len(grid['done']) + len(points)}"
                     stop = self.window(grid["drivers"], estimate, in_edge, slew, load)
@@ -429,10 +493,11 @@ class GridPhase(Phase):
                     made = make_point(key, corner, grid["drivers"], in_edge, out_edge, slew, load, stop, side,
                                       energy_stop)
                     made.predicted = predicted_edge(grid["edges"].get(number, {}), slew, load, input_crossing(made))
+                    made.step_divisor = divisor
                     points.append(made)
                 if points:
                     name = (f"{result.cell.name}.{corner.name}.{arc.name}.{out_edge}.s{number}.n{len(grid['done'])}"
-                            f"{tag}")
+                            f"{tag}" + (f".n{len(record)}" if into != "done" else ""))
                     sets.append(PointSet(name, "arc", result.cell, corner, arc, side, points,
                                          initial_state(self.kit, result.cell, arc, out_edge)))
                     owners.append((grid, number))
@@ -454,8 +519,10 @@ class GridPhase(Phase):
                     delay, slew = measure.timing(point_set.results[key], point, corner.derate, where)
                     joules = measure.energy(point_set.results[key], point, result.cell, corner.vdd, *leakage,
                                             where) if point.energy_stop else None
-                    grid["done"][(point.slew, point.load, number)] = (delay, slew, joules)
-                    grid["edges"].setdefault(number, {})[(point.slew, point.load)] = output_edge(point_set.results[key])
+                    grid[into][(point.slew, point.load, number)] = (delay, slew, joules)
+                    if into == "done":
+                        grid["edges"].setdefault(number, {})[(point.slew, point.load)] = output_edge(
+                            point_set.results[key])
             except (measure.MeasureError, CellFailure) as error:
                 grid["failed"] = f"{grid['arc'].name}/{grid['out']}: {error}"
 
@@ -540,7 +607,7 @@ class GridPhase(Phase):
             table.fit = {"filled": _fitted(grid), "simulated": len(slews) * len(loads) - len(grid.get("filled", {})),
                          "points": len(slews) * len(loads), "reason": grid.get("direct") or loop.reason,
                          "seconds": grid.get("fit_seconds", 0.0), "unseen": grid.get("unseen"),
-                         "listed": grid.get("listed", False)}
+                         "listed": grid.get("listed", False), "finer": grid.get("finer")}
             if _fitted(grid):
                 # the centres were read from the fit, not run: they are no direct comparison
                 table.centres = []

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import NamedTuple
 
+from . import models
+
 KIT_NAME = "sky130hd"
 LIBRARY = "sky130_fd_sc_hd"
 PRIMITIVES = {"and", "or", "nand", "nor", "xor", "xnor", "not", "buf"}
@@ -71,6 +73,7 @@ class Kit:
             if not path.is_file():
                 raise KitError(f"kit file missing: {path}")
         self._texts = {}
+        self._cuts = {}
 
     def _text(self, path):
         if path not in self._texts:
@@ -79,8 +82,26 @@ class Kit:
 
     # device models
 
-    def model_lines(self, section):
-        """The .param and .include lines of a section of sky130.lib.spice, with absolute paths."""
+    def model_lines(self, section, cells=None):
+        """The .param and .include lines of a section of sky130.lib.spice, with absolute paths. Given cells, the
+        section cut to what their netlists reach (brinkliberty/models.py), written once under build/models."""
+        lines = self._section_lines(section)
+        if cells is None:
+            return lines
+        netlists = sorted({cell.netlist for cell in cells})
+        path = self.extracted.parent / "models" / f"{section}-{models.digest(section, netlists)}.spice"
+        if path not in self._cuts:
+            head = [line for line in lines if not line.startswith(".include")]
+            sources = [line.split(None, 1)[1].strip('"') for line in lines if line.startswith(".include")]
+            statements = [statement for source in sources for statement in models.read(source)]
+            try:
+                models.write(head, models.cut(statements, netlists), path, [f"section {section} of sky130.lib.spice"])
+            except models.ModelError as error:
+                raise KitError(f"section {section} cut for {', '.join(cell.name for cell in cells)}: {error}")
+            self._cuts[path] = True
+        return [f'.include "{path.resolve()}"']
+
+    def _section_lines(self, section):
         text = self._text(self.combined / "sky130.lib.spice")
         match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text, re.M | re.S)
         if not match:

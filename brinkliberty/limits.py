@@ -50,6 +50,9 @@ FIT_SLEW_TURN_SHARE = 0.001
 # a table's internal energy is filled too; its leave-one-out residuals are held to the same share of this
 # percentage of the table's largest simulated energy (the own second-simulation check's 5%)
 FIT_ENERGY_PCT = 5.0
+# a fitted table whose simulated points fall with load has those rows run again with every time step this many
+# times finer (decks.point_steps) before the drop is taken as the cell's
+FINE_STEP_DIVISOR = 4
 # capacitance, leakage and energy against a second simulation of our own
 SECOND_SIMULATION_PCT = 5.0
 

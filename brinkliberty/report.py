@@ -104,7 +104,7 @@ def setup_costs(root, section="tt", copies=40):
     """(model load seconds, setup seconds per transistor instance), from two small decks."""
     kit = Kit(extracted=Path(root) / EXTRACTED)
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")
-    models = "\n".join(kit.model_lines(section))
+    models = "\n".join(kit.model_lines(section, [cell]))
     folder = Path(root) / "build" / "cost"
     bare = f"* model load\n{models}\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     load = _ngspice_seconds(bare, folder / "models")
@@ -138,7 +138,8 @@ def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
         "",
         "| item | measured | per |",
         "|---|---|---|",
-        f"| model load, section tt by direct includes | {load:.2f} s | ngspice start (median of 3) |",
+        f"| model load, section tt cut to what clkinvkapwr_8 reaches (brinkliberty/models.py) | {load:.2f} s | "
+        f"ngspice start (median of 3) |",
         f"| device setup | {per_transistor * 1e3:.1f} ms | transistor instance (40 against 1 copy of clkinvkapwr_8, operating point) |",
     ]
     for (cell, corner), (core, points) in sorted(seconds_per_point(data).items()):

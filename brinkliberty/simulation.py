@@ -45,6 +45,7 @@ class Point:
     kept: dict = None           # the energy of a first run, when the point runs again for its timing
     timing: bool = True         # False for an input edge that leaves the output where it is (its charge alone)
     charge: bool = False        # True to measure the input charge up to the input's delay and slew thresholds
+    step_divisor: int = 1       # over 1, every time step of the run is this many times finer (decks.point_steps)
 
 
 def make_point(key, corner, drivers, in_edge, out_edge, slew, load, stop, state=None, energy_stop=None, timing=True,

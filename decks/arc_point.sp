@@ -1,7 +1,7 @@
 * point ${key}: ${in_edge} input, slew ${slew}, load ${load}
 alter @vin[pwl] = [ ${pwl} ]
 alter cload ${load}
-tran ${step} ${stop}
+tran ${step} ${stop}${max_step}
 meas tran t_input when v(${related_node})=${in_volts} ${in_edge}=1
 meas tran t_output when v(${pin_node})=${out_volts} ${out_edge}=1
 meas tran t_slew_start when v(${pin_node})=${first_volts} ${out_edge}=1

@@ -73,6 +73,16 @@ SPICE netlist lacks both, and put pin capacitances 12 to 38% below the kit's own
 extract CONFIG`` runs the extraction for a configuration's cells, and a missing extracted netlist is an
 error, never a fall-back to the plain one.
 
+Each deck includes the kit's typical model section cut down to what its cells reach
+(``brinkliberty/models.py``, written under ``build/models``): every ``.option``, the ``.param``, ``.subckt`` and
+``.model`` statements that a name of the netlists reaches, directly or through the statements kept, and of
+each device's binned models those whose length and width ranges, widened by a millionth either way, hold
+one of its instances. ngspice then reads 26 to 43 kB for a cell of the CI sample in place of 2.5 MB; an
+operating point of clkinvkapwr_8 took 0.08 s against 0.83 s with the whole section (medians of seven runs,
+with six other ngspice runs on the machine). A test runs every cell of the CI sample at 0.30 and
+1.80 V on both and compares every printed level and supply current digit for digit. A name that the
+section lacks, or an instance that no bin holds, fails the cut.
+
 Grids
 -----
 
@@ -182,9 +192,15 @@ error on the points it never saw was 0.54 of the arc bound. On the whole refined
 points (without ``start=1``), a sigma of 1% left a worst unseen error of 0.82 of the arc bound where 0.5% left
 0.44 to 0.47, so 0.5% is taken for the margin.
 
-A filled table must not fall with load. Where its simulated points fall, no faithful fill can rise, so the
-table runs whole and stands in ``signoff/pending`` as not filled, with its drop; the rerun at a finer time
-step that the architecture asks for first is not built. Where only the fill falls, the filled points of each
+A filled table must not fall with load. Where its simulated points fall, the two ends of each such drop are
+first run again with every time step four times finer (``FINE_STEP_DIVISOR``): the print step, and the
+step over the whole window capped at a quarter of the finer of the print step and the spacing of the time
+points laid about the output edge (``decks.point_steps``). A test holds such a run of a slow inputiso0p_1
+edge at 0.30 V to a run at a sixty-fourth of the print step within 0.5% in slew and 0.1% in delay. Where a
+drop still stands at the finer step, no faithful fill can rise, so the table runs whole and stands in
+``signoff/pending`` as not filled, with its drop at both steps; where none does, those points keep the finer
+delay and transition (their energy stays) and the table is fitted again. ``reports/fit.md`` lists every table
+run again, with its drops at both steps. Where only the fill falls, the filled points of each
 drop are run and the fit taken again, and a fill that still falls runs whole and is listed too. Every table
 that is not filled stands in ``signoff/pending`` under ``fit:CELL/CORNER/TABLE`` with its reason.
 

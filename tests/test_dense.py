@@ -445,3 +445,56 @@ def test_a_traversal_point_takes_the_stage_edge_at_its_own_thresholds(root):
     assert latest == pytest.approx(5e-6 + 4e-6 * max(1 - lower / 100, 0.5) + shift, rel=1e-6)
     width = 4e-6 * (max(1 - lower / 100, 0.5) - min(1 - upper / 100, 0.5))
     assert narrowest == pytest.approx(chain.PREDICTED_WIDTH_SHARE * width, rel=1e-6)
+
+
+def test_a_finer_point_divides_its_print_step_and_caps_its_step_at_the_finer_of_the_two(root, kit):
+    config = load_config(root / "config" / "ci.toml", root)
+    corner = config.corners[0]
+    drivers = simulation.driver_waveforms(corner, [1e-4])
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
+    bare = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 6e-3)
+    assert decks.point_steps(bare) == ("1.000000e-05", "")
+    assert "tran 1.000000e-05 6.000000e-03\n" in decks.point_block(cell, corner, "A", "X", bare)
+    # by hand: a 6 ms window's print step is 10 us; a quarter is 2.5 us, and the cap is the same
+    fine = dataclasses.replace(bare, step_divisor=4)
+    assert decks.point_steps(fine) == ("2.500000e-06", " 0 2.500000e-06")
+    assert "tran 2.500000e-06 6.000000e-03 0 2.500000e-06\n" in decks.point_block(cell, corner, "A", "X", fine)
+    # laid points 1 us apart (101 over 100 us) are finer than the print step: the cap is a quarter of them
+    laid = dataclasses.replace(fine, dense=(2e-4, 3e-4, 101))
+    assert decks.point_steps(laid) == ("2.500000e-06", " 0 2.500000e-07")
+    # laid points coarser than the print step leave the cap at the print step's quarter
+    assert decks.point_steps(dataclasses.replace(fine, dense=(0.0, 6e-3, 11))) == ("2.500000e-06", " 0 2.500000e-06")
+
+
+@pytest.mark.parametrize("divisor", [0, -4, 2.5, True, None, "4"])
+def test_a_garbled_step_divisor_raises(divisor):
+    with pytest.raises(ValueError):
+        decks.point_steps(SimpleNamespace(key="p0", stop=1e-3, dense=None, step_divisor=divisor))
+
+
+@pytest.mark.sim
+def test_a_point_run_at_a_finer_step_matches_a_run_at_a_much_finer_one(tmp_path, root, kit, monkeypatch):
+    # the point of the test above, run with the step divisor that the falling tables use, against a run at a
+    # sixty-fourth of the print step with no laid points
+    config = load_config(root / "config" / "ci.toml", root)
+    corner = dataclasses.replace(config.corners[0], thresholds={"fall": (10, 50), "rise": (40, 80)},
+                                 vshape={"fall": 0.026, "rise": 0.054})
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
+    arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
+    drivers = simulation.driver_waveforms(corner, [3.36708e-3])
+
+    def measured(name, print_steps, divisor):
+        monkeypatch.setattr(decks, "PRINT_STEPS", print_steps)
+        made = simulation.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
+                                     arc.sides[0])
+        made.step_divisor = divisor
+        point_set = simulation.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
+        simulation.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
+        assert point_set.failed is None
+        return measure.timing(point_set.results["p0"], made, 1.0, name)
+
+    delay, slew = measured("finer", 600, limits.FINE_STEP_DIVISOR)
+    fine_delay, fine_slew = measured("fine", 600 * 64, 1)
+    assert slew == pytest.approx(fine_slew, rel=0.005)
+    assert delay == pytest.approx(fine_delay, rel=0.001)
+    assert np.isclose(slew, 46.82e-6, rtol=0.01)

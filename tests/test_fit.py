@@ -240,3 +240,17 @@ def test_the_fit_report_gives_the_share_simulated_and_the_worst_unseen():
     text = fit.markdown(summary_with(record(0.3), record(None, points=49, simulated=49, listed=False),
                                      record(None, filled=False, simulated=49, listed=False)))
     assert "| tt_025C_0v40 | 3 | 1 | 1 | 1 | 80% | 0.30 |" in text
+    assert "No table of this run had simulated points that fall with load." in text
+
+
+def test_the_fit_report_gives_each_drop_at_both_steps():
+    held = record(None, filled=False, simulated=49, listed=False)
+    held["finer"] = {"points": 4, "committed": ["transition", 1e-3, 1e-15, 2e-15, 0.0299],
+                     "drops": [["transition", 1e-3, 1e-15, 2e-15, 0.03, 0.0299], ["delay", 1e-3, 2e-15, 4e-15, 0.05, 0.04]]}
+    gone = record(0.3)
+    gone["finer"] = {"points": 2, "committed": ["delay", 2e-3, 1e-15, 2e-15, 0.01], "drops": []}
+    text = fit.markdown(summary_with(held, gone))
+    # the worst drop at the finer step is the delay's, 5% (4% at the committed step)
+    assert ("| 4 | transition 2.99% from 1e-15 F to 2e-15 F at slew 0.001 s | yes | delay 5% from 2e-15 F to "
+            "4e-15 F at slew 0.001 s (4%) |") in text
+    assert "| 2 | delay 1% from 1e-15 F to 2e-15 F at slew 0.002 s | no | none |" in text

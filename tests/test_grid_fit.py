@@ -37,9 +37,10 @@ def work(monkeypatch):
     return phase
 
 
-def stand_in(work, truth, fails=None):
-    """Replaces the runs: each wanted point's figures come from truth; a point in `fails` fails its grid."""
-    def simulate(corner, grids, wanted, energy=True, tag=""):
+def stand_in(work, truth, fails=None, finer=None):
+    """Replaces the runs: each wanted point's figures come from truth, or from finer for a run at a finer time
+    step; a point in `fails` fails its grid."""
+    def simulate(corner, grids, wanted, energy=True, tag="", divisor=1, into="done"):
         for grid in grids:
             if grid.get("failed"):
                 continue
@@ -49,9 +50,9 @@ def stand_in(work, truth, fails=None):
                 if fails and (slew, load) in fails:
                     grid["failed"] = f"{grid['arc'].name}/{grid['out']}: a run failed"
                     break
-                delay, transition, joules = truth(slew, load)
+                delay, transition, joules = (finer or truth)(slew, load) if divisor > 1 else truth(slew, load)
                 for number, _ in grid["arc"].sides_for(grid["out"]):
-                    grid["done"][(slew, load, number)] = (delay, transition, joules if energy else None)
+                    grid.setdefault(into, {})[(slew, load, number)] = (delay, transition, joules if energy else None)
     work._simulate = simulate
 
 
@@ -152,7 +153,11 @@ def test_a_table_whose_simulated_points_fall_with_load_is_run_whole_and_not_fill
     work._fill(None, [grid])
     assert _fitted(grid)
     work._monotone(None, [grid])
-    assert not _fitted(grid) and grid["direct"].startswith("its simulated points fall with load: transition by")
+    assert not _fitted(grid) and grid["direct"].startswith(
+        "its simulated points fall with load, and still fall with every time step 4 times finer: transition by 1.63% "
+        "(1.63% at the committed step) from 4.642e-14 F to 1e-13 F at slew 0.0001 s")
+    # every interval of the slowest row falls: its seven points run again
+    assert (".fine", 7) in work.runs
     assert {(slew, load) for slew, load, _ in grid["done"]} >= set(_grid_points(grid))
     assert grid["checked"]
     table = work._table(grid)
@@ -196,8 +201,8 @@ def test_a_start_grid_that_falls_with_load_runs_whole_before_refinement(work):
     stand_in(work, falling)
     grid = new_grid()
     work._fill(None, [grid])
-    assert _fitted(grid) and work._falls(grid) is True and not _fitted(grid)
-    assert grid["direct"].startswith("its simulated points fall with load: transition by")
+    assert _fitted(grid) and work._finer(None, [grid]) == [grid] and not _fitted(grid)
+    assert grid["direct"].startswith("its simulated points fall with load, and still fall with every time step")
     work._fill(None, [grid])
     assert grid.get("direct") and {(s, c) for s, c, _ in grid["done"]} >= set(_grid_points(grid))
     # refinement then runs its centres, as for any table run whole
@@ -223,3 +228,102 @@ def test_a_refit_that_goes_to_direct_runs_has_its_centres_run_not_read(work):
     assert grid.get("direct") and grid["checked"] == {} and grid["signed"] == {}
     work._monotone(None, [grid])
     assert grid["checked"] and all((*centre, 0) in grid["done"] for centre in grid["checked"])
+
+
+def test_only_the_ends_of_each_drop_run_again_at_the_finer_step(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    # the slowest row falls from the second load to the third and from the fifth to the sixth, and rises between
+    def truth(slew, load):
+        delay, transition, joules = smooth(slew, load)
+        if slew == SLEWS[-1]:
+            transition = smooth(slew, LOADS[0])[1] * {2: 0.98, 3: 1.01, 4: 1.02, 5: 0.99, 6: 1.0}.get(
+                LOADS.index(load), 1.0)
+        return delay, transition, joules
+    stand_in(work, truth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    work._finer(None, [grid])
+    ends = {LOADS[k] for k in (1, 2, 4, 5)}
+    assert work.runs[-1] == (".fine", 4)
+    assert {(slew, load) for slew, load, _ in grid["fine"]} == {(SLEWS[-1], load) for load in ends}
+    assert grid["finer"]["points"] == 4 and grid["finer"]["committed"][:4] == ["transition", SLEWS[-1], LOADS[4],
+                                                                                 LOADS[5]]
+    # the drop from the fifth load to the sixth is the larger: 2.94% against 2%
+    assert grid["direct"].endswith(f"transition by 2.94% (2.94% at the committed step) from {LOADS[4]:.4g} F to "
+                                   f"{LOADS[5]:.4g} F at slew {SLEWS[-1]:.4g} s")
+
+
+def test_a_drop_that_goes_at_the_finer_step_takes_the_finer_figures_and_is_fitted_again(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    # at the finer step the slowest row is flat in transition: no drop, and the figures differ from the first run's
+    stand_in(work, falling, finer=lambda slew, load: (smooth(slew, load)[0], smooth(slew, LOADS[0])[1], None))
+    grid = new_grid()
+    work._fill(None, [grid])
+    energy = grid["done"][(SLEWS[-1], LOADS[-1], 0)][2]
+    changed = work._finer(None, [grid])
+    assert changed == [grid] and not grid.get("direct") and grid["finer"]["drops"] == []
+    assert grid["done"][(SLEWS[-1], LOADS[-1], 0)] == (smooth(SLEWS[-1], LOADS[-1])[0],
+                                                       smooth(SLEWS[-1], LOADS[0])[1], energy)
+    work._fill(None, changed)
+    assert _fitted(grid) and [drop for drop in work._load_drops(grid) if drop[4]] == []
+
+
+def test_a_drop_just_past_zero_at_the_finer_step_holds_and_one_just_inside_does_not(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    top = smooth(SLEWS[-1], LOADS[0])[1]
+
+    def finer(by):
+        # the slowest row is flat at the finer step, but for its last point, `by` below the one before it
+        def figures(slew, load):
+            delay, transition, _ = smooth(slew, load)
+            if slew == SLEWS[-1]:
+                transition = top * (1 - by if load == LOADS[-1] else 1)
+            return delay, transition, None
+        return figures
+    for by, holds in ((1e-9, True), (0.0, False), (-1e-9, False)):
+        stand_in(work, falling, finer=finer(by))
+        grid = new_grid()
+        work._fill(None, [grid])
+        work._finer(None, [grid])
+        assert bool(grid.get("direct")) is holds, by
+        if holds:
+            assert grid["finer"]["drops"][0][:4] == ["transition", SLEWS[-1], LOADS[-2], LOADS[-1]]
+
+
+def test_the_worst_drop_names_the_table_whichever_row_comes_first(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    for bigger, smaller in ((SLEWS[-1], SLEWS[-2]), (SLEWS[-2], SLEWS[-1])):
+        def truth(slew, load):
+            delay, transition, joules = smooth(slew, load)
+            if slew in (bigger, smaller):
+                transition = smooth(slew, LOADS[0])[1] * (1 - (0.04 if slew == bigger else 0.02) * load / LOADS[-1])
+            return delay, transition, joules
+        stand_in(work, truth)
+        grid = new_grid()
+        work._fill(None, [grid])
+        work._finer(None, [grid])
+        assert f"at slew {bigger:.4g} s" in grid["direct"] and grid["finer"]["committed"][1] == bigger
+
+
+def test_a_finer_run_that_fails_fails_its_table(work):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, falling)
+    grid = new_grid()
+    work._fill(None, [grid])
+    stand_in(work, falling, fails={(SLEWS[-1], LOADS[3])})
+    assert work._finer(None, [grid]) == [] and "a run failed" in grid["failed"]
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan"])
+def test_a_finer_figure_missing_or_garbled_fails_its_table(work, garble):
+    work.config = dataclasses.replace(work.config, fit=dataclasses.replace(FIT, first_share=1.0))
+    stand_in(work, falling)
+    grid = new_grid()
+    work._fill(None, [grid])
+    if garble == "missing":
+        # a stand-in that records nothing at all
+        work._simulate = lambda *args, **kwargs: None
+        grid["fine"] = {}
+    else:
+        stand_in(work, falling, finer=lambda slew, load: (float("nan"), *smooth(slew, load)[1:]))
+    assert work._finer(None, [grid]) == [] and "the run at a finer time step" in grid["failed"]

@@ -1,0 +1,1 @@
++ lmin = 1.5e-07

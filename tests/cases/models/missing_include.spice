@@ -1,0 +1,2 @@
+* includes a file that does not exist
+.include "nothing_here.spice"
