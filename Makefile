@@ -5,6 +5,8 @@ PYTHON := .venv/bin/python
 STAMP := .venv/.installed
 # worker processes, one ngspice each; 0 takes one a core
 WORKERS ?= 0
+# pytest-xdist's workers: with WORKERS 0, one a core that this process may run on
+PYTEST_WORKERS := $(if $(filter 0,$(WORKERS)),$(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))'),$(WORKERS))
 
 .PHONY: library test venv samples clean
 
@@ -30,7 +32,7 @@ test: venv
 	status=0; \
 	$(PYTHON) -m brinkliberty.cli chain config/ci.toml --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m brinkliberty.cli fanout config/ci.toml --workers $(WORKERS) || status=1; \
-	$(PYTHON) -m pytest -q -p no:cacheprovider || status=1; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(PYTEST_WORKERS) || status=1; \
 	$(PYTHON) -m brinkliberty.cli check config/ci.toml || status=1; \
 	/usr/bin/time -f 'wall=%e user=%U sys=%S' -o build/signoff.time signoff run signoff/brinkliberty.toml || status=1; \
 	$(PYTHON) -m brinkliberty.cli report config/ci.toml > /dev/null || status=1; \

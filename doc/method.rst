@@ -200,7 +200,10 @@ edge at 0.30 V to a run at a sixty-fourth of the print step within 0.5% in slew 
 drop still stands at the finer step, no faithful fill can rise, so the table runs whole and stands in
 ``signoff/pending`` as not filled, with its drop at both steps; where none does, those points keep the finer
 delay and transition (their energy stays) and the table is fitted again. ``reports/fit.md`` lists every table
-run again, with its drops at both steps. Where only the fill falls, the filled points of each
+run again, with its drops at both steps. On the CI configuration (run fine-b), every one of the ten tables
+whose simulated points fall (fall_transition on the slowest row at 0.30 and 0.40 V) still falls at the finer
+step, by 1.31 to 14.8% against 1.29 to 14.8% at the committed step, so each runs whole; their 82 finer runs
+took 198 core-seconds. Where only the fill falls, the filled points of each
 drop are run and the fit taken again, and a fill that still falls runs whole and is listed too. Every table
 that is not filled stands in ``signoff/pending`` under ``fit:CELL/CORNER/TABLE`` with its reason.
 
@@ -216,7 +219,8 @@ On the CI configuration with six workers and every unseen point run (run fit-ful
 that falls with load was sent to direct runs ahead of refinement), the tables took 7,964 runs and 35.7
 core-minutes, against 14,442 runs and 58.1 core-minutes with every point and centre run (run
 ci-20261220T203821Z), and the 1,955 unseen runs 10.5 core-minutes more; the worst unseen error was 0.55 of
-the arc bound. With the CI list instead (run fit-ci-c, the run of the committed samples), the tables took
+the arc bound. With the CI list instead (run fit-ci-c; run ci-20261221T022401Z of the committed samples wrote
+the same libraries below their banner, with the 82 finer runs above added), the tables took
 7,662 runs and 34.0 core-minutes and the 1,175 unseen runs of the 17 listed tables 7.4 core-minutes, and the
 worst unseen error was 0.55. Of its 60 tables, 33 had points filled; 13 more grew no point past their start
 grid, so they ran whole and only their centres were read from the fit (11 of them at 1.80 V). Of the 14

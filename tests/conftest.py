@@ -22,6 +22,12 @@ def listed_misses():
 
 MISSES = listed_misses()
 SEEN = []
+# the mark a listed miss's report carries; user_properties travel from pytest-xdist's workers to its controller
+MARK = "listed_miss"
+
+
+def _listed(report):
+    return report.when == "call" and any(name == MARK for name, _ in report.user_properties)
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -33,15 +39,20 @@ def pytest_runtest_makereport(item, call):
         return
     if report.failed:
         report.outcome = "passed"
-        report.listed_miss = True
-        SEEN.append((item.nodeid, reason))
+        report.user_properties.append((MARK, reason))
     elif report.passed:
         report.outcome = "failed"
         report.longrepr = f"{item.nodeid} is listed as a miss in signoff/pending but passes: remove its row"
 
 
+def pytest_runtest_logreport(report):
+    # in the process that prints: the only one without xdist, the controller with it
+    if _listed(report):
+        SEEN.append((report.nodeid, dict(report.user_properties)[MARK]))
+
+
 def pytest_report_teststatus(report, config):
-    if getattr(report, "listed_miss", False) and report.when == "call":
+    if _listed(report):
         return "missed", "M", "MISS"
 
 

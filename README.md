@@ -19,7 +19,7 @@ Committed samples of these libraries are in `liberty/`, and short reports of the
     make library    # writes the libraries of config/full.toml into build/lib/, then runs the chain and fanout studies
     make test       # the CI sample of config/ci.toml, the chain, the fanout sample, unit tests, our own checks and signoff
 
-Both create a virtual environment in `.venv` and install numpy, scipy, scikit-learn, matplotlib, pytest and liberty-parser from PyPI on first use. `.ci/run` does the same from scratch and then runs `make test`.
+Both create a virtual environment in `.venv` and install numpy, scipy, scikit-learn, threadpoolctl, matplotlib, pytest, pytest-xdist and liberty-parser from PyPI on first use. `.ci/run` does the same from scratch and then runs `make test`.
 
 ## Tools the project needs
 

@@ -1,6 +1,6 @@
-# Accuracy of run fit-ci-c
+# Accuracy of run ci-20261221T022401Z
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261220T224139Z), build/fanout/summary.json (fanout run ci-fanout-20261220T224632Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261221T024153Z), build/fanout/summary.json (fanout run ci-fanout-20261221T024554Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 

@@ -1,4 +1,4 @@
-# Slew threshold sweep of run ci-chain-20261220T224139Z
+# Slew threshold sweep of run ci-chain-20261221T024153Z
 
 Vshape was fitted to the recorded gate outputs for every pair of slew thresholds. Each pair was then scored by the path error of the stage-by-stage traversal (the larger in size of the chain's and of the worst two-stage path of the fanout sample, where the run had one) and the spread of the chain's stage errors, and we chose the pair for which the larger of the two is smallest.
 
