@@ -302,8 +302,9 @@ def cmd_report(args):
         raise RunError(f"{chain_summary} is missing: run brinkliberty chain first")
     chain_data = report.manifest(root, json.loads(chain_summary.read_text())["run"])
     load, per_transistor = report.setup_costs(root)
+    direct = report.manifest(root, args.direct) if args.direct else None
     text = report.cost_markdown(data, config.ci_counts, load, per_transistor, report.signoff_seconds(root),
-                                chain_data)
+                                chain_data, direct)
     out = Path(args.out) if args.out else root / "build" / "reports" / "cost.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -658,6 +659,7 @@ def main(argv=None):
     cost.add_argument("config")
     cost.add_argument("--out")
     cost.add_argument("--root", default=".")
+    cost.add_argument("--direct", help="a run of the same configuration without [fit], set beside the last run")
     cost.set_defaults(func=cmd_report)
     samples = sub.add_parser("samples", help="copy the built libraries and reports into liberty/ and reports/")
     samples.add_argument("--root", default=".")

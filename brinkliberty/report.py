@@ -124,7 +124,7 @@ def signoff_seconds(root):
     return {key: float(value) for key, value in fields.items()}
 
 
-def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
+def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None, direct=None):
     counts = runs_per_part(data)
     seconds = {part: 0.0 for part in counts}
     for job in data["jobs"]:
@@ -162,7 +162,53 @@ def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None):
     else:
         lines.append("| signoff run, whole | | | not timed in this run |")
     lines += ["", "Core-minutes are the sum of each ngspice job's own wall time, so they count one core a job."]
+    if direct is not None:
+        lines += fit_against_direct(data, direct)
     return "\n".join(lines) + "\n"
+
+
+def fit_against_direct(fitted, direct):
+    """Lines of a section that sets a fitted run's table runs beside those of a run of the same configuration
+    without [fit], on the same number of workers: points, core-minutes and wall time. Both manifests must say
+    which they are, and differ in nothing else."""
+    for data, wanted in ((fitted, True), (direct, False)):
+        configuration = data.get("configuration")
+        if not isinstance(configuration, dict) or "name" not in configuration:
+            raise CostError(f"run {data.get('run')}: its manifest names no configuration")
+        if (configuration.get("fit") is not None) is not wanted:
+            raise CostError(f"run {data['run']} is {'not ' if wanted else ''}a fitted run")
+    # the direct run's configuration is a copy of the fitted one's file without its [fit] table
+    same = {key: value for key, value in fitted["configuration"].items() if key not in ("fit", "file")}
+    if same != {key: value for key, value in direct["configuration"].items() if key not in ("fit", "file")}:
+        raise CostError(f"runs {fitted['run']} and {direct['run']} differ in more than their [fit] table")
+    if fitted["workers"] != direct["workers"]:
+        raise CostError(f"runs {fitted['run']} and {direct['run']} used {fitted['workers']} and "
+                        f"{direct['workers']} workers")
+    rows = {}
+    for data in (fitted, direct):
+        counts = runs_per_part(data)
+        seconds = {part: 0.0 for part in counts}
+        for job in data["jobs"]:
+            seconds[part_of(job)] += job["seconds"]
+        rows[data["run"]] = (counts, seconds, data["wall_seconds"])
+    (fit_counts, fit_seconds, fit_wall), (direct_counts, direct_seconds, direct_wall) = rows.values()
+    tables = ("table_points", UNSEEN_PART)
+    lines = ["", "## Fitted tables against direct runs", "",
+             f"Run {direct['run']} is the same configuration without its `[fit]` table: every table point and "
+             f"every interval centre runs. Both used {fitted['workers']} workers on this machine.", "",
+             f"| figure | fitted, run {fitted['run']} | direct, run {direct['run']} | fitted less direct |",
+             "|---|---|---|---|"]
+    for label, fit_value, direct_value, form in (
+            ("table point runs, with the points that check the fill", sum(fit_counts[part] for part in tables),
+             sum(direct_counts[part] for part in tables), "{:.0f}"),
+            ("their core-minutes", sum(fit_seconds[part] for part in tables) / 60,
+             sum(direct_seconds[part] for part in tables) / 60, "{:.2f}"),
+            ("core-minutes of every ngspice job of the characterisation", sum(fit_seconds.values()) / 60,
+             sum(direct_seconds.values()) / 60, "{:.2f}"),
+            ("wall minutes of the characterisation", fit_wall / 60, direct_wall / 60, "{:.2f}")):
+        lines.append(f"| {label} | {form.format(fit_value)} | {form.format(direct_value)} | "
+                     f"{form.format(fit_value - direct_value)} ({100 * (fit_value / direct_value - 1):+.0f}%) |")
+    return lines
 
 
 def _cpu():

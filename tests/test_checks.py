@@ -144,6 +144,41 @@ def test_seconds_per_point_by_hand():
     assert "| table_points | 39 | 39 | 0.10 |" in text
 
 
+def run_pair():
+    """A fitted run of 60 table points (40 s), 20 of them unseen (20 s), and a direct one of 120 (90 s)."""
+    unseen = {**job("arc", 20, 20.0), "name": "c.k.A_Y.rise.s0.n40.unseen"}
+    fitted = {**manifest([job("arc", 40, 40.0), unseen, job("probe", 6, 6.0)]), "run": "fitted", "wall_seconds": 60.0,
+              "configuration": {"name": "ci", "cells": ["c"], "fit": {"first_pct": 100}}}
+    direct = {**manifest([job("arc", 120, 90.0), job("probe", 6, 6.0)]), "run": "direct", "wall_seconds": 120.0,
+              "configuration": {"name": "ci", "cells": ["c"], "fit": None}}
+    return fitted, direct
+
+
+def test_the_fitted_run_against_the_direct_one_by_hand():
+    fitted, direct = run_pair()
+    text = "\n".join(report.fit_against_direct(fitted, direct))
+    # 60 against 120 runs is -60 (-50%); 1.00 against 1.50 core-minutes of tables; 1.10 against 1.60 in all;
+    # one wall minute against two
+    assert "| table point runs, with the points that check the fill | 60 | 120 | -60 (-50%) |" in text
+    assert "| their core-minutes | 1.00 | 1.50 | -0.50 (-33%) |" in text
+    assert "| core-minutes of every ngspice job of the characterisation | 1.10 | 1.60 | -0.50 (-31%) |" in text
+    assert "| wall minutes of the characterisation | 1.00 | 2.00 | -1.00 (-50%) |" in text
+    assert "## Fitted tables against direct runs" in report.cost_markdown(fitted, {}, 0.1, 0.002, direct=direct)
+
+
+def test_a_direct_run_that_is_fitted_or_of_another_configuration_is_refused():
+    fitted, direct = run_pair()
+    # the two in the wrong order: each is refused for what it is
+    with pytest.raises(report.CostError, match="is not a fitted run"):
+        report.fit_against_direct(direct, fitted)
+    with pytest.raises(report.CostError, match="differ in more than"):
+        report.fit_against_direct(fitted, {**direct, "configuration": {"name": "ci", "cells": ["d"], "fit": None}})
+    with pytest.raises(report.CostError, match="workers"):
+        report.fit_against_direct(fitted, {**direct, "workers": 6})
+    with pytest.raises(report.CostError, match="names no configuration"):
+        report.fit_against_direct(fitted, {key: value for key, value in direct.items() if key != "configuration"})
+
+
 def signoff_item(name, table, ngspice, gate=True):
     return {"name": name, "gate": gate, "table_ps": table, "ngspice_ps": ngspice}
 
