@@ -71,12 +71,16 @@ def test_added_points_need_rising_edge_times():
         waveform.with_time_points([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], [0.5])
 
 
-def test_the_deck_carries_the_laid_points(root, kit):
-    config = load_config(root / "config" / "ci.toml", root)
-    corner = config.corners[0]
+def bare_point(root, kit, stop):
+    """(corner, cell, point) of clkbufkapwr_2 at the CI's first corner: a 100 us rising input, 1 fF, no laid points."""
+    corner = load_config(root / "config" / "ci.toml", root).corners[0]
     drivers = simulation.driver_waveforms(corner, [1e-4])
     cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
-    bare = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 1e-3)
+    return corner, cell, simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, stop)
+
+
+def test_the_deck_carries_the_laid_points(root, kit):
+    corner, cell, bare = bare_point(root, kit, 1e-3)
     laid = dataclasses.replace(bare, dense=(2e-4, 3e-4, 101))
     count = [decks.point_block(cell, corner, "A", "X", p).split("alter @vin[pwl] = [")[1].split("]")[0].split()
              for p in (bare, laid)]
@@ -160,29 +164,32 @@ def test_run_sets_fails_an_edge_that_is_never_resolved(monkeypatch, kit, root):
     assert made.dense_passes == limits.DENSE_PASSES and point_set.results == {}
 
 
-@pytest.mark.sim
-def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
-    # inputiso0p_1 SLEEP to X at 0.30 V with a 3.37 ms input: at the plain print step the fall transition read
-    # about 8% high (50.53 against 46.82 us at a sixty-fourth of the step, doc/probes/steps_and_gmin.py)
+def slow_sleep_edge(tmp_path, root, kit, monkeypatch, name, print_steps, divisor=1):
+    """(point, (delay, slew)) of inputiso0p_1 SLEEP to X at 0.30 V with a 3.37 ms rising input and 1.2 fF, run
+    at a window over print_steps and a step divisor. doc/probes/steps_and_gmin.py took its figures at the
+    reference's thresholds and Vshape, so the corner is pinned to them."""
     config = load_config(root / "config" / "ci.toml", root)
-    # the probe took its figures at the reference's thresholds and Vshape, so the test pins them
     corner = dataclasses.replace(config.corners[0], thresholds={"fall": (10, 50), "rise": (40, 80)},
                                  vshape={"fall": 0.026, "rise": 0.054})
     cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
     arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
     drivers = simulation.driver_waveforms(corner, [3.36708e-3])
+    monkeypatch.setattr(decks, "PRINT_STEPS", print_steps)
+    made = simulation.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
+                                 arc.sides[0])
+    made.step_divisor = divisor
+    point_set = simulation.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
+    simulation.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
+    assert point_set.failed is None
+    return made, measure.timing(point_set.results["p0"], made, 1.0, name)
 
-    def measured(name, print_steps):
-        monkeypatch.setattr(decks, "PRINT_STEPS", print_steps)
-        made = simulation.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
-                                       arc.sides[0])
-        point_set = simulation.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
-        simulation.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
-        assert point_set.failed is None
-        return made, measure.timing(point_set.results["p0"], made, 1.0, name)
 
-    laid, (delay, slew) = measured("laid", 600)
-    fine, (fine_delay, fine_slew) = measured("fine", 600 * 32)
+@pytest.mark.sim
+def test_laid_points_match_a_fine_step_run(tmp_path, root, kit, monkeypatch):
+    # at the plain print step the fall transition read about 8% high (50.53 against 46.82 us at a sixty-fourth
+    # of the step, doc/probes/steps_and_gmin.py)
+    laid, (delay, slew) = slow_sleep_edge(tmp_path, root, kit, monkeypatch, "laid", 600)
+    fine, (fine_delay, fine_slew) = slow_sleep_edge(tmp_path, root, kit, monkeypatch, "fine", 600 * 32)
     assert laid.dense_passes == 1 and fine.dense is None
     assert slew == pytest.approx(fine_slew, rel=0.005)
     assert delay == pytest.approx(fine_delay, rel=0.001)
@@ -448,11 +455,7 @@ def test_a_traversal_point_takes_the_stage_edge_at_its_own_thresholds(root):
 
 
 def test_a_finer_point_divides_its_print_step_and_caps_its_step_at_the_finer_of_the_two(root, kit):
-    config = load_config(root / "config" / "ci.toml", root)
-    corner = config.corners[0]
-    drivers = simulation.driver_waveforms(corner, [1e-4])
-    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")
-    bare = simulation.make_point("p0", corner, drivers, "rise", "rise", 1e-4, 1e-15, 6e-3)
+    corner, cell, bare = bare_point(root, kit, 6e-3)
     assert decks.point_steps(bare) == ("1.000000e-05", "")
     assert "tran 1.000000e-05 6.000000e-03\n" in decks.point_block(cell, corner, "A", "X", bare)
     # by hand: a 6 ms window's print step is 10 us; a quarter is 2.5 us, and the cap is the same
@@ -474,27 +477,10 @@ def test_a_garbled_step_divisor_raises(divisor):
 
 @pytest.mark.sim
 def test_a_point_run_at_a_finer_step_matches_a_run_at_a_much_finer_one(tmp_path, root, kit, monkeypatch):
-    # the point of the test above, run with the step divisor that the falling tables use, against a run at a
+    # the edge of slow_sleep_edge, run with the step divisor that the falling tables use, against a run at a
     # sixty-fourth of the print step with no laid points
-    config = load_config(root / "config" / "ci.toml", root)
-    corner = dataclasses.replace(config.corners[0], thresholds={"fall": (10, 50), "rise": (40, 80)},
-                                 vshape={"fall": 0.026, "rise": 0.054})
-    cell = kit.cell("sky130_fd_sc_hd__lpflow_inputiso0p_1")
-    arc = [arc for arc in arcs.combinational_arcs(cell) if arc.related == "SLEEP"][0]
-    drivers = simulation.driver_waveforms(corner, [3.36708e-3])
-
-    def measured(name, print_steps, divisor):
-        monkeypatch.setattr(decks, "PRINT_STEPS", print_steps)
-        made = simulation.make_point("p0", corner, drivers, "rise", "fall", 3.36708e-3, 1.20453e-15, 1.47964e-2,
-                                     arc.sides[0])
-        made.step_divisor = divisor
-        point_set = simulation.PointSet(name, "arc", cell, corner, arc, arc.sides[0], [made])
-        simulation.run_sets(Runner(tmp_path, name, 1, {}), kit, config, [point_set])
-        assert point_set.failed is None
-        return measure.timing(point_set.results["p0"], made, 1.0, name)
-
-    delay, slew = measured("finer", 600, limits.FINE_STEP_DIVISOR)
-    fine_delay, fine_slew = measured("fine", 600 * 64, 1)
+    _, (delay, slew) = slow_sleep_edge(tmp_path, root, kit, monkeypatch, "finer", 600, limits.FINE_STEP_DIVISOR)
+    _, (fine_delay, fine_slew) = slow_sleep_edge(tmp_path, root, kit, monkeypatch, "fine", 600 * 64)
     assert slew == pytest.approx(fine_slew, rel=0.005)
     assert delay == pytest.approx(fine_delay, rel=0.001)
     assert np.isclose(slew, 46.82e-6, rtol=0.01)
