@@ -195,7 +195,9 @@ def fit_against_direct(fitted, direct):
     tables = ("table_points", UNSEEN_PART)
     lines = ["", "## Fitted tables against direct runs", "",
              f"Run {direct['run']} is the same configuration without its `[fit]` table: every table point and "
-             f"every interval centre runs. Both used {fitted['workers']} workers on this machine.", "",
+             f"every interval centre runs. Both used {fitted['workers']} workers on this machine. Core-minutes "
+             f"count each job's own run; wall time also counts the fitted run's workers waiting on its fits "
+             f"between rounds, and moves with whatever else the machine ran.", "",
              f"| figure | fitted, run {fitted['run']} | direct, run {direct['run']} | fitted less direct |",
              "|---|---|---|---|"]
     for label, fit_value, direct_value, form in (

@@ -218,7 +218,8 @@ fit's processor time and why a table was not filled.
 On the CI configuration with six workers and every unseen point run (run fit-full-a, before a start grid
 that falls with load was sent to direct runs ahead of refinement), the tables took 7,964 runs and 35.7
 core-minutes, against 14,442 runs and 58.1 core-minutes with every point and centre run (run
-ci-20261220T203821Z), and the 1,955 unseen runs 10.5 core-minutes more; the worst unseen error was 0.55 of
+ci-20261220T203821Z; run direct-a on the cut model section ran the same 14,442 in 57.7 core-minutes, set
+beside the samples' fitted run in ``reports/cost.md``), and the 1,955 unseen runs 10.5 core-minutes more; the worst unseen error was 0.55 of
 the arc bound. With the CI list instead (run fit-ci-c; run ci-20261221T022401Z of the committed samples wrote
 the same libraries below their banner, with the 82 finer runs above added), the tables took
 7,662 runs and 34.0 core-minutes and the 1,175 unseen runs of the 17 listed tables 7.4 core-minutes, and the
