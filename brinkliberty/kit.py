@@ -74,6 +74,7 @@ class Kit:
                 raise KitError(f"kit file missing: {path}")
         self._texts = {}
         self._cuts = {}
+        self._sections = {}     # section: its statements, as brinkliberty/models.py reads them
 
     def _text(self, path):
         if path not in self._texts:
@@ -92,10 +93,13 @@ class Kit:
         path = self.extracted.parent / "models" / f"{section}-{models.digest(section, netlists)}.spice"
         if path not in self._cuts:
             head = [line for line in lines if not line.startswith(".include")]
-            sources = [line.split(None, 1)[1].strip('"') for line in lines if line.startswith(".include")]
-            statements = [statement for source in sources for statement in models.read(source)]
             try:
-                models.write(head, models.cut(statements, netlists), path, [f"section {section} of sky130.lib.spice"])
+                # each section's files are read once a kit, whatever cells are cut from them
+                if section not in self._sections:
+                    sources = [line.split(None, 1)[1].strip('"') for line in lines if line.startswith(".include")]
+                    self._sections[section] = [statement for source in sources for statement in models.read(source)]
+                models.write(head, models.cut(self._sections[section], netlists), path,
+                             [f"section {section} of sky130.lib.spice"])
             except models.ModelError as error:
                 raise KitError(f"section {section} cut for {', '.join(cell.name for cell in cells)}: {error}")
             self._cuts[path] = True

@@ -41,7 +41,7 @@ class Statement:
 
 
 def _logical(path):
-    """[(first line, [its lines with continuations])] of a file, comment lines left out."""
+    """[[a statement's first line and its continuation lines]] of a file, comment lines left out."""
     found = []
     for raw in Path(path).read_text(errors="replace").splitlines():
         line = raw.rstrip()

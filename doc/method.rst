@@ -77,9 +77,11 @@ Each deck includes the kit's typical model section cut down to what its cells re
 (``brinkliberty/models.py``, written under ``build/models``): every ``.option``, the ``.param``, ``.subckt`` and
 ``.model`` statements that a name of the netlists reaches, directly or through the statements kept, and of
 each device's binned models those whose length and width ranges, widened by a millionth either way, hold
-one of its instances. ngspice then reads 26 to 43 kB for a cell of the CI sample in place of 2.5 MB; an
-operating point of clkinvkapwr_8 took 0.08 s against 0.83 s with the whole section (medians of seven runs,
-with six other ngspice runs on the machine). A test runs every cell of the CI sample at 0.30 and
+one of its instances. ngspice then reads 26 to 43 kB for a cell of the CI sample in place of 2.5 MB. In
+``reports/cost.md``, model load fell from 0.37 s with the whole section (run fit-ci-c) to 0.01 s with the cut
+(run ci-20261221T022401Z), and device setup from 23.9 to 1.5 ms a transistor instance; run
+ci-20261221T022401Z wrote the same libraries as fit-ci-c below their banner. A test runs every cell of the
+CI sample at 0.30 and
 1.80 V on both and compares every printed level and supply current digit for digit. A name that the
 section lacks, or an instance that no bin holds, fails the cut.
 

@@ -136,3 +136,22 @@ def test_the_cut_prints_the_same_figures_as_the_whole_section(kit, tmp_path, cel
     whole = _printed(f"* whole section\n" + "\n".join(kit.model_lines(section)) + "\n" + body, tmp_path, "whole")
     cut = _printed(f"* cut section\n" + "\n".join(kit.model_lines(section, [cell])) + "\n" + body, tmp_path, "cut")
     assert cut == whole
+
+
+def test_the_kit_reads_a_section_once_and_names_a_garbled_one_as_its_own_error(tmp_path, monkeypatch):
+    from brinkliberty.kit import EXTRACTED, Kit
+    root = __import__("pathlib").Path(__file__).resolve().parent.parent
+    kit = Kit(extracted=root / EXTRACTED)
+    reads = []
+    real = models.read
+    monkeypatch.setattr(models, "read", lambda path, depth=0: reads.append(path) or real(path, depth))
+    kit.model_lines("tt", [kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")])
+    files = len(reads)
+    kit.model_lines("tt", [kit.cell("sky130_fd_sc_hd__lpflow_clkbufkapwr_2")])
+    assert files > 0 and len(reads) == files
+
+    def garbled(path, depth=0):
+        raise models.ModelError(f"{path}: a continuation line opens the file")
+    monkeypatch.setattr(models, "read", garbled)
+    with pytest.raises(KitError, match="continuation line"):
+        Kit(extracted=root / EXTRACTED).model_lines("tt", [kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_8")])
