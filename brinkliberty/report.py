@@ -124,11 +124,16 @@ def signoff_seconds(root):
     return {key: float(value) for key, value in fields.items()}
 
 
-def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None, direct=None):
-    counts = runs_per_part(data)
-    seconds = {part: 0.0 for part in counts}
+def seconds_per_part(data):
+    """{part: core-seconds} over a run's jobs, every part of runs_per_part present."""
+    seconds = {part: 0.0 for part in runs_per_part(data)}
     for job in data["jobs"]:
         seconds[part_of(job)] += job["seconds"]
+    return seconds
+
+
+def cost_markdown(data, budget, load, per_transistor, signoff=None, chain=None, direct=None):
+    counts, seconds = runs_per_part(data), seconds_per_part(data)
     lines = [
         f"# Cost of run {data['run']}",
         "",
@@ -184,14 +189,8 @@ def fit_against_direct(fitted, direct):
     if fitted["workers"] != direct["workers"]:
         raise CostError(f"runs {fitted['run']} and {direct['run']} used {fitted['workers']} and "
                         f"{direct['workers']} workers")
-    rows = {}
-    for data in (fitted, direct):
-        counts = runs_per_part(data)
-        seconds = {part: 0.0 for part in counts}
-        for job in data["jobs"]:
-            seconds[part_of(job)] += job["seconds"]
-        rows[data["run"]] = (counts, seconds, data["wall_seconds"])
-    (fit_counts, fit_seconds, fit_wall), (direct_counts, direct_seconds, direct_wall) = rows.values()
+    (fit_counts, fit_seconds, fit_wall), (direct_counts, direct_seconds, direct_wall) = (
+        (runs_per_part(data), seconds_per_part(data), data["wall_seconds"]) for data in (fitted, direct))
     tables = ("table_points", UNSEEN_PART)
     lines = ["", "## Fitted tables against direct runs", "",
              f"Run {direct['run']} is the same configuration without its `[fit]` table: every table point and "

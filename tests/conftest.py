@@ -46,7 +46,8 @@ def pytest_runtest_makereport(item, call):
 
 
 def pytest_runtest_logreport(report):
-    # in the process that prints: the only one without xdist, the controller with it
+    # every process records what it sees; only the one that prints the summary (the only one without xdist,
+    # the controller with it) shows its list
     if _listed(report):
         SEEN.append((report.nodeid, dict(report.user_properties)[MARK]))
 
