@@ -82,10 +82,11 @@ class View:
     delays: list
     slews: list
     extra: dict = field(default_factory=dict)
+    first: int = 0              # stages before it drive the path's start and are left out of its delay
 
     @property
     def path(self):
-        return float(sum(self.delays))
+        return float(sum(self.delays[self.first:]))
 
 
 class Chain:
@@ -120,6 +121,10 @@ class Chain:
             self.stages.append(Stage(number, instance.name, cell.name, in_pin, out_pin, in_net, out_net,
                                      found[0].sense, ties))
         self.nets = [self.stages[0].in_net] + [stage.out_net for stage in self.stages]
+        start = getattr(spec, "start", None) or self.nets[0]
+        if start not in self.nets[:-1]:
+            raise ChainError(f"{path}: the path's start {start} is not a net of its path before the output")
+        self.first = self.nets.index(start)
 
     # edges and loads
 
@@ -186,33 +191,7 @@ class Chain:
 
         A window whose nets have not all made LAST_SHARE of their swing doubles, at most WINDOW_DOUBLINGS times.
         """
-        found, pending = {}, {(tag, corner.name, edge): [corner, edge, slew, stop, drivers]
-                              for tag, corner, edge, slew, stop, drivers in tasks}
-        for attempt in range(limits.WINDOW_DOUBLINGS + 1):
-            jobs = []
-            for key, (corner, edge, slew, stop, drivers) in pending.items():
-                tag = f"-{key[0]}" if key[0] else ""
-                deck = self.transistor_deck(corner, gmin, edge, slew, stop, drivers=drivers)
-                jobs.append((key, Job(f"chain{tag}-{corner.name}-{edge}.try{attempt}", "chain", "chain", corner.name,
-                                      deck, ["chain"])))
-            runner.run([job for _, job in jobs])
-            for key, job in jobs:
-                corner, edge, slew, stop, _ = pending[key]
-                if job.status != "done":
-                    raise ChainError(f"{job.name}: {'; '.join(job.errors[:2])}")
-                folder = runner.folder / (job.name + (".retry" if job.retried else ""))
-                transient = read_transient(folder / "chain.dat", self.nets, corner, edge, slew, stop)
-                transient.edges, transient.doublings, transient.job = self.edges(edge), attempt, job.name
-                transient.drivers = pending[key][4] or simulation.driver_waveforms(corner, [slew])
-                if self.complete(transient):
-                    found[key] = transient
-                    del pending[key]
-                else:
-                    pending[key][3] = 2 * stop
-            if not pending:
-                return found
-        raise ChainError(f"chain: nets never made {LAST_SHARE:.0%} of their swing in {sorted(pending)} after "
-                         f"{limits.WINDOW_DOUBLINGS} doublings of the window")
+        return run_transistor_levels(runner, gmin, [(self, tasks)])[0]
 
     def complete(self, transient):
         vdd = transient.vdd
@@ -242,7 +221,7 @@ class Chain:
             times = shape.edge_crossings(transient.times, transient.volts[stage.out_net], vdd, edge, [first, second])
             delays.append(half[stage.out_net] - half[stage.in_net])
             slews.append((times[1] - times[0]) * derate)
-        return View("transistor level", transient.corner, transient.edge, delays, slews)
+        return View("transistor level", transient.corner, transient.edge, delays, slews, first=self.first)
 
     # traversal
 
@@ -314,7 +293,8 @@ def traverse_all(runner, config, work):
                 delays[index][(name, edge)][key].append(delay)
                 slews[index][(name, edge)][key].append(slew)
                 previous[index][(name, edge)][key] = slew
-    return [{(name, edge): {key: View("traversal", name, edge, found[(name, edge)][key], slews[index][(name, edge)][key])
+    return [{(name, edge): {key: View("traversal", name, edge, found[(name, edge)][key], slews[index][(name, edge)][key],
+                                      first=work[index][0].first)
                             for key in found[(name, edge)]} for (name, edge) in found}
             for index, found in enumerate(delays)]
 
@@ -368,8 +348,9 @@ def variant(corner, edge, pair, vshape):
 
 
 def errors(view, reference):
-    """(path error, per-stage delay errors), signed percent against the reference view."""
-    path = shape.path_error(view.delays, reference.delays)
+    """(path error, per-stage delay errors), signed percent against the reference view; the path runs from the
+    reference's first counted stage."""
+    path = shape.path_error(view.delays[reference.first:], reference.delays[reference.first:])
     stages = shape.stage_errors(view.delays, reference.delays)
     return path, stages
 
@@ -388,6 +369,8 @@ class Study:
     problems: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
     fanout_left_out: list = field(default_factory=list)   # (case, corner, reason) the sweep could not score
+    paths: list = field(default_factory=list)         # Chain of every [[path]] design
+    path_views: dict = field(default_factory=dict)    # (path name, corner, edge): {view name: View}
 
 
 def start_key(name, edge):
@@ -477,35 +460,204 @@ def stage_window(timed, slew, drivers, edge):
     return times[-1] + CHAIN_WINDOW * timed.delay
 
 
-def run_study(config, kit, runner, root, libraries, sweep=True):
-    """Every view at every corner of the configuration; with sweep, the fit and sweep at the sweep corners."""
+def timed_paths(chain, libraries, corners, folder):
+    """{(corner, edge): TimedPath} of a chain's design in OpenSTA with a SPEF of its wires; it also sizes the
+    transistor-level window."""
     from . import timedpath
 
+    top = chain.design.name
+    folder.mkdir(parents=True, exist_ok=True)
+    spef = folder / f"{top}.spef"
+    timedpath.write_spef(chain.design, chain.wire, spef, design_name=top)
+    return {(name, edge): timedpath.timed_path(libraries[name], chain.root / chain.spec.netlist, spef,
+                                               chain.spec.slew[name], edge, folder / f"{name}-{edge}", top=top)
+            for name in corners for edge in waveform.EDGES}
+
+
+def timed_view(result, name, edge, first=0):
+    return View("timed path", name, edge, [stage.delay for stage in result.stages],
+                [stage.slew for stage in result.stages], first=first)
+
+
+def transistor_tasks(chain, corners, timed, tag=""):
+    """Tasks of Chain.run_transistor_level: each corner (a start's variant) driven by its own driver waveform."""
+    tasks = []
+    for corner in corners:
+        slew = chain.spec.slew[corner.name]
+        drivers = simulation.driver_waveforms(corner, [slew])
+        for edge in waveform.EDGES:
+            tasks.append((tag, corner, edge, slew, stage_window(timed[(corner.name, edge)], slew, drivers, edge),
+                          drivers))
+    return tasks
+
+
+class PathScores:
+    """The [[path]] designs as the sweep scores them, at transistor level once per start.
+
+    A path holds stages of both input edges, so a pair of one edge is scored by the worse of the path's two input
+    edges, traversed with that pair and its Vshape on that edge and the committed ones on the other.
+    """
+
+    def __init__(self, config, runner, chains, starts, transients, libraries):
+        self.config, self.runner, self.chains, self.starts = config, runner, chains, starts
+        self.transients = transients            # (path name, tag, corner, input edge): Transient
+        self.library = {name: read_library(libraries[name]) for _, name in starts}
+
+    def scores(self, fits, wanted):
+        """{(tag, corner, edge): {pair: worst path error %}} of the wanted pairs, as fanout.SweepPaths gives."""
+        from .fanout import worst
+
+        committed = {corner.name: corner for corner in self.config.corners}
+        work, owners, keys = [], [], {}
+        for tag, name in sorted(self.starts):
+            start = self.starts[(tag, name)]
+            variants = {}
+            for edge in waveform.EDGES:
+                for pair in wanted.get((tag, name, edge), ()):
+                    key = f"{edge}:{pair_key(pair)}"
+                    keys[key] = (edge, pair)
+                    variants[key] = variant(committed[name], edge, pair, fits[(tag, name, edge)][pair].vshape)
+            if not variants:
+                continue
+            for chain in self.chains:
+                jobs = []
+                for input_edge in waveform.EDGES:
+                    transient = self.transients[(chain.spec.name, tag, name, input_edge)]
+                    reference = chain.transistor_view(transient, start.thresholds, start.derate)
+                    jobs.append((start, input_edge, variants, self.library[name], transient, reference))
+                work.append((chain, jobs))
+                owners.append(tag)
+        found = {}
+        for tag, (chain, jobs), views_of in zip(owners, work, traverse_all(self.runner, self.config, work)
+                                                 if work else []):
+            for (name, input_edge), views in views_of.items():
+                reference = next(job[5] for job in jobs if (job[0].name, job[1]) == (name, input_edge))
+                for key, view in views.items():
+                    edge, pair = keys[key]
+                    scores = found.setdefault((tag, name, edge), {})
+                    error, _ = errors(view, reference)
+                    scores[pair] = worst([scores[pair], error]) if pair in scores else error
+        return found
+
+
+class Scorers:
+    """Several scorers of the sweep's pairs as one: a pair's score is the worst that any of them gives it."""
+
+    def __init__(self, scorers):
+        self.scorers = scorers
+
+    def scores(self, fits, wanted):
+        from .fanout import worst
+
+        found = {}
+        for scorer in self.scorers:
+            for key, pairs in scorer.scores(fits, wanted).items():
+                mine = found.setdefault(key, {})
+                for pair, error in pairs.items():
+                    mine[pair] = worst([mine[pair], error]) if pair in mine else error
+        return found
+
+
+def run_transistor_levels(runner, gmin, work):
+    """Chain.run_transistor_level of several chains, [(chain, tasks)], in one batch; one result a chain."""
+    found = [{} for _ in work]
+    pending = {(index, tag, corner.name, edge): [corner, edge, slew, stop, drivers]
+               for index, (_, tasks) in enumerate(work) for tag, corner, edge, slew, stop, drivers in tasks}
+    for attempt in range(limits.WINDOW_DOUBLINGS + 1):
+        jobs = []
+        for key, (corner, edge, slew, stop, drivers) in pending.items():
+            chain = work[key[0]][0]
+            tag = f"-{key[1]}" if key[1] else ""
+            deck = chain.transistor_deck(corner, gmin, edge, slew, stop, drivers=drivers)
+            jobs.append((key, Job(f"chain{chain.label}{tag}-{corner.name}-{edge}.try{attempt}", "chain", "chain",
+                                  corner.name, deck, ["chain"])))
+        runner.run([job for _, job in jobs])
+        for key, job in jobs:
+            chain = work[key[0]][0]
+            corner, edge, slew, stop, _ = pending[key]
+            if job.status != "done":
+                raise ChainError(f"{job.name}: {'; '.join(job.errors[:2])}")
+            folder = runner.folder / (job.name + (".retry" if job.retried else ""))
+            transient = read_transient(folder / "chain.dat", chain.nets, corner, edge, slew, stop)
+            transient.edges, transient.doublings, transient.job = chain.edges(edge), attempt, job.name
+            transient.drivers = pending[key][4] or simulation.driver_waveforms(corner, [slew])
+            if chain.complete(transient):
+                found[key[0]][key[1:]] = transient
+                del pending[key]
+            else:
+                pending[key][3] = 2 * stop
+        if not pending:
+            return found
+    raise ChainError(f"chain: nets never made {LAST_SHARE:.0%} of their swing in {sorted(pending)} after "
+                     f"{limits.WINDOW_DOUBLINGS} doublings of the window")
+
+
+def path_problems(path_views):
+    """A [[path]] design whose traversal or timed path misses the path bound at a corner and input edge."""
+    problems = []
+    for (path, name, edge), views in sorted(path_views.items()):
+        for view in ("traversal", "timed path"):
+            error, _ = errors(views[view], views["transistor level"])
+            if abs(error) > limits.PATH_BOUND_PCT:
+                problems.append(f"path {path} at {name}, {edge} input: the {view} is {error:+.2f}% off the "
+                                f"transistor level, over the path bound of {limits.PATH_BOUND_PCT:g}%")
+    return problems
+
+
+def path_chains(config, kit, root):
+    return [Chain(kit, spec, root, label=f"-{spec.name}") for spec in config.paths]
+
+
+def run_paths(config, kit, runner, root, libraries, specs):
+    """{(path name, corner, edge): {view name: View}} of some [[path]] designs at every corner of the configuration:
+    transistor level, traversal and timed path, as the chain's."""
+    corners = {corner.name: corner for corner in config.corners}
+    chains = [Chain(kit, spec, root, label=f"-{spec.name}") for spec in specs]
+    timed = {chain.spec.name: timed_paths(chain, libraries, corners, runner.folder / "sta" / chain.spec.name)
+             for chain in chains}
+    transients = run_transistor_levels(runner, config.gmin, [
+        (chain, transistor_tasks(chain, corners.values(), timed[chain.spec.name])) for chain in chains])
+    library = {name: read_library(libraries[name]) for name in corners}
+    work, references = [], {}
+    for chain, found in zip(chains, transients):
+        jobs = []
+        for name, corner in corners.items():
+            for edge in waveform.EDGES:
+                reference = chain.transistor_view(found[("", name, edge)], corner.thresholds, corner.derate)
+                references[(chain.spec.name, name, edge)] = reference
+                jobs.append((corner, edge, {"committed": corner}, library[name], found[("", name, edge)], reference))
+        work.append((chain, jobs))
+    views = {}
+    for chain, found in zip(chains, traverse_all(runner, config, work)):
+        for (name, edge), traversed in found.items():
+            views[(chain.spec.name, name, edge)] = {
+                "transistor level": references[(chain.spec.name, name, edge)], "traversal": traversed["committed"],
+                "timed path": timed_view(timed[chain.spec.name][(name, edge)], name, edge, chain.first)}
+    return chains, views
+
+
+def run_study(config, kit, runner, root, libraries, sweep=True):
+    """Every view of the chain and of every [[path]] at every corner of the configuration; with sweep, the fit and
+    sweep at the sweep corners."""
     spec = config.chain
     chain = Chain(kit, spec, root)
-    study = Study(run=runner.run_id, chain=chain)
+    paths = path_chains(config, kit, root)
+    study = Study(run=runner.run_id, chain=chain, paths=paths)
     corners = {corner.name: corner for corner in config.corners}
     library = {name: read_library(libraries[name]) for name in corners}
 
-    # timed path, which also sizes the transistor-level window
-    folder = runner.folder / "sta"
-    folder.mkdir(parents=True, exist_ok=True)
-    spef = folder / "chain.spef"
-    timedpath.write_spef(chain.design, chain.wire, spef)
-    timed = {}
-    for name, corner in corners.items():
-        for edge in waveform.EDGES:
-            timed[(name, edge)] = timedpath.timed_path(libraries[name], Path(root) / spec.netlist, spef,
-                                                       spec.slew[name], edge, folder / f"{name}-{edge}")
+    # timed paths, which also size the transistor-level windows
+    timed = timed_paths(chain, libraries, corners, runner.folder / "sta")
+    path_timed = {path.spec.name: timed_paths(path, libraries, corners, runner.folder / "sta" / path.spec.name)
+                  for path in paths}
 
     # transistor level from the committed driver waveform
-    tasks = []
-    for name, corner in corners.items():
-        drivers = simulation.driver_waveforms(corner, [spec.slew[name]])
-        for edge in waveform.EDGES:
-            tasks.append(("", corner, edge, spec.slew[name], stage_window(timed[(name, edge)], spec.slew[name],
-                                                                          drivers, edge), drivers))
-    study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks))
+    found = run_transistor_levels(runner, config.gmin, [(chain, transistor_tasks(chain, corners.values(), timed))] +
+                                  [(path, transistor_tasks(path, corners.values(), path_timed[path.spec.name]))
+                                   for path in paths])
+    study.transients.update(found[0])
+    path_transients = {(path.spec.name, *key): transient for path, results in zip(paths, found[1:])
+                       for key, transient in results.items()}
 
     # fit at the committed pair, every corner
     for name, corner in corners.items():
@@ -514,13 +666,12 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                 output_waveforms(study.transients, "", name, edge, chain.nets), edge, corner.vdd,
                 *corner.thresholds[edge])
 
-    # second start: the transistor-level chain again, driven from another pair and its own Vshape
+    # second start: the transistor-level chain and paths again, driven from another pair and its own Vshape
     sweep_corners = [name for name in spec.sweep_corners if name in corners] if sweep else []
     starts = {("", name): corners[name] for name in sweep_corners}
     tags = [""]
     if sweep_corners:
         tags.append("start2")
-        tasks = []
         for name in sweep_corners:
             corner = corners[name]
             start = corner
@@ -530,11 +681,13 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                                        corner.vdd, *pair)
                 start = variant(start, edge, pair, fit.vshape)
             starts[("start2", name)] = start
-            drivers = simulation.driver_waveforms(start, [spec.slew[name]])
-            for edge in waveform.EDGES:
-                tasks.append(("start2", start, edge, spec.slew[name],
-                              stage_window(timed[(name, edge)], spec.slew[name], drivers, edge), drivers))
-        study.transients.update(chain.run_transistor_level(runner, config.gmin, tasks))
+        second = [starts[("start2", name)] for name in sweep_corners]
+        found = run_transistor_levels(runner, config.gmin, [(chain, transistor_tasks(chain, second, timed, "start2"))] +
+                                      [(path, transistor_tasks(path, second, path_timed[path.spec.name], "start2"))
+                                       for path in paths])
+        study.transients.update(found[0])
+        path_transients.update({(path.spec.name, *key): transient for path, results in zip(paths, found[1:])
+                                for key, transient in results.items()})
 
     # reference views and traversal jobs
     references, jobs, fits = {}, [], {}
@@ -552,27 +705,49 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                     variants.update(sweep_variants(corner, edge, fits[(tag, name, edge)]))
                 jobs.append((tag, corner, edge, variants, library[name], transient, reference))
 
-    # both starts in one batch a stage, each in folders of its own
+    # the paths' committed traversal at every corner
+    path_references, path_work = {}, []
+    for path in paths:
+        path_jobs = []
+        for name, corner in corners.items():
+            for edge in waveform.EDGES:
+                transient = path_transients[(path.spec.name, "", name, edge)]
+                reference = path.transistor_view(transient, corner.thresholds, corner.derate)
+                path_references[(path.spec.name, name, edge)] = reference
+                path_jobs.append((corner, edge, {"committed": corner}, library[name], transient, reference))
+        path_work.append((path, path_jobs))
+
+    # both starts and the paths in one batch a stage, each in folders of its own
     traversed = {}
-    work = [(chain, [job[1:] for job in jobs if job[0] == tag]) for tag in tags]
-    for tag, found in zip(tags, traverse_all(runner, config, work)):
+    work = [(chain, [job[1:] for job in jobs if job[0] == tag]) for tag in tags] + path_work
+    results = traverse_all(runner, config, work)
+    for tag, found in zip(tags, results):
         for key, views in found.items():
             traversed[(tag, *key)] = views
 
     # views and errors
     for name in corners:
         for edge in waveform.EDGES:
-            reference = references[("", name, edge)]
-            result = timed[(name, edge)]
-            sta_view = View("timed path", name, edge, [stage.delay for stage in result.stages],
-                            [stage.slew for stage in result.stages])
-            study.views[(name, edge)] = {"transistor level": reference,
+            study.views[(name, edge)] = {"transistor level": references[("", name, edge)],
                                          "traversal": traversed[("", name, edge)]["committed"],
-                                         "timed path": sta_view}
+                                         "timed path": timed_view(timed[(name, edge)], name, edge)}
+    for path, found in zip(paths, results[len(tags):]):
+        for (name, edge), views in found.items():
+            study.path_views[(path.spec.name, name, edge)] = {
+                "transistor level": path_references[(path.spec.name, name, edge)], "traversal": views["committed"],
+                "timed path": timed_view(path_timed[path.spec.name][(name, edge)], name, edge, path.first)}
 
-    # the fanout sample's two-stage paths, traversed with the pairs that the choice needs
-    fanout_scores = {}
+    # the fanout sample's two-stage paths and the [[path]] designs, traversed with the pairs that the choice needs
+    other_scores = {}
+    scorers = []
     if sweep_corners and config.fanout is not None:
+        from . import fanout
+        sample = fanout.SweepPaths(config, kit, runner, libraries, starts)
+        study.fanout_left_out = sorted(set(sample.skipped))
+        scorers.append(sample)
+    if sweep_corners and paths:
+        scorers.append(PathScores(config, runner, paths, starts, path_transients, libraries))
+    if scorers:
         from . import fanout
         chain_scores = {}
         for tag in tags:
@@ -584,12 +759,10 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                         if fit is not None:
                             path, stages = errors(traversed[(tag, name, edge)][pair_key(pair)], reference)
                             scores[pair] = (path, shape.spread(stages))
-        paths = fanout.SweepPaths(config, kit, runner, libraries, starts)
-        fanout_scores = fanout.sweep_scores(paths, fits, chain_scores)
-        study.fanout_left_out = sorted(set(paths.skipped))
+        other_scores = fanout.sweep_scores(Scorers(scorers), fits, chain_scores)
 
-    # the sweep: every pair with its own Vshape, scored against its own transistor-level chain and the fanout
-    # sample's paths; a pair's path score is the larger in size of the chain's and the worst fanout path's
+    # the sweep: every pair with its own Vshape, scored against its own transistor-level chain, the fanout sample's
+    # paths and the [[path]] designs; a pair's path score is the largest in size of the chain's and the others'
     for tag in tags:
         for name in sweep_corners:
             for edge in waveform.EDGES:
@@ -598,21 +771,22 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                 for pair, fit in fits[(tag, name, edge)].items():
                     if fit is None:
                         rows[pair] = {"fit": None, "vshape": None, "rms": None, "path_pct": None, "stages_pct": None,
-                                      "spread_pct": None, "fanout_pct": None, "score_pct": None}
+                                      "spread_pct": None, "others_pct": None, "score_pct": None}
                         continue
                     view = traversed[(tag, name, edge)][pair_key(pair)]
                     path, stages = errors(view, reference)
-                    fanout_path = fanout_scores.get((tag, name, edge), {}).get(pair)
-                    score = path if fanout_path is None else max(path, fanout_path, key=abs)
+                    others = other_scores.get((tag, name, edge), {}).get(pair)
+                    score = path if others is None else max(path, others, key=abs)
                     rows[pair] = {"fit": fit, "vshape": fit.vshape, "rms": fit.rms, "path_pct": path,
                                   "stages_pct": list(map(float, stages)), "spread_pct": shape.spread(stages),
-                                  "fanout_pct": fanout_path, "score_pct": score}
+                                  "others_pct": others, "score_pct": score}
                     scores[pair] = (score, rows[pair]["spread_pct"])
                 study.sweeps[(tag, name, edge)] = rows
                 study.choices[(tag, name, edge)] = shape.choose_pair(scores)
 
-    # the committed pair and Vshape must be what the sweep and the fit give
+    # the committed pair and Vshape must be what the sweep and the fit give, and every path must hold its bound
     study.problems += committed_problems(study.choices, study.fits, corners, spec.second_start)
+    study.problems += path_problems(study.path_views)
     jobs = [{"name": job.name, "kind": job.kind, "points": len(job.points), "seconds": job.seconds}
             for job in runner.done]
     study.counts = {part: runs for part, (runs, _) in report.chain_parts({"run": runner.run_id, "jobs": jobs}).items()}
@@ -626,24 +800,11 @@ def _us(seconds, corner):
     return f"{seconds * 1e6:.3f} us" if corner.vdd < 1 else f"{seconds * 1e12:.2f} ps"
 
 
-def views_markdown(study, corners, sources):
-    chain = study.chain
-    lines = [f"# The five-stage chain in three views (run {study.run})", "",
-             "Generated by `brinkliberty chain`. The transistor-level chain is one ngspice transient of "
-             f"`{chain.spec.netlist}` with its side loads and wire capacitors; the traversal runs one stage at a "
-             "time into one lumped capacitor; the timed path is OpenSTA with our library and a SPEF of the same "
-             "wires. Errors are signed, against the transistor level.", "",
-             "Files read: " + ", ".join(f"`{source}`" for source in sources) + ".", "",
-             "| net | fanout pins | wire length (um) | wire capacitance (fF) |", "|---|---|---|---|"]
-    for net in chain.nets:
-        pins = ", ".join(f"{instance.name}.{pin}" for instance, pin in chain.design.loads(net))
-        lines.append(f"| {net} | {pins} | {chain.spec.length_um[net]:g} | {chain.wire[net] * 1e15:.4f} |")
-    lines += ["", f"Wire: {chain.layer.name} at {chain.layer.width_um:g} um, "
-              f"{chain.layer.capacitance_per_um() * 1e18:.2f} aF/um from the technology LEF.", "",
-              "## Path delay", "",
-              "| corner | input edge | first slew | transistor level | traversal | error | timed path | error | "
-              "worst stage error, traversal | worst stage error, timed path |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for (name, edge), views in study.views.items():
+def _path_table(chain, views_of, corners):
+    """The path delay table and a stage table a corner and input edge of one design's views."""
+    lines = ["| corner | input edge | first slew | transistor level | traversal | error | timed path | error | "
+             "worst stage error, traversal | worst stage error, timed path |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for (name, edge), views in views_of.items():
         corner = corners[name]
         reference = views["transistor level"]
         row = [name, edge, _us(chain.spec.slew[name], corner), _us(reference.path, corner)]
@@ -651,24 +812,50 @@ def views_markdown(study, corners, sources):
         for view in ("traversal", "timed path"):
             path, stages = errors(views[view], reference)
             row += [_us(views[view].path, corner), f"{path:+.2f}%"]
-            worst.append(f"{max(stages, key=abs):+.2f}%")
+            worst.append(f"{max(stages[reference.first:], key=abs):+.2f}%")
         lines.append("| " + " | ".join(row + worst) + " |")
-    for (name, edge), views in study.views.items():
+    for (name, edge), views in views_of.items():
         corner = corners[name]
         reference = views["transistor level"]
-        lines += ["", f"## {name}, {edge} input", "",
+        lines += ["", f"### {name}, {edge} input", "",
                   "| stage | cell | transistor level delay, slew | traversal delay, slew | error | "
                   "timed path delay, slew | error |", "|---|---|---|---|---|---|---|"]
         trav = shape.stage_errors(views["traversal"].delays, reference.delays)
         sta = shape.stage_errors(views["timed path"].delays, reference.delays)
         for number, stage in enumerate(chain.stages):
-            cells = [f"{stage.instance} ({stage.in_pin} to {stage.out_pin})", stage.cell.removeprefix("sky130_fd_sc_hd__")]
+            label = f"{stage.instance} ({stage.in_pin} to {stage.out_pin})"
+            cells = [label if number >= reference.first else f"{label}, before the start",
+                     stage.cell.removeprefix("sky130_fd_sc_hd__")]
             for view, error in (("transistor level", None), ("traversal", trav), ("timed path", sta)):
                 data = views[view]
                 cells.append(f"{_us(data.delays[number], corner)}, {_us(data.slews[number], corner)}")
                 if error is not None:
                     cells.append(f"{error[number]:+.2f}%")
             lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def _wire_table(chain):
+    lines = ["| net | fanout pins | wire length (um) | wire capacitance (fF) |", "|---|---|---|---|"]
+    for net in chain.design.nets():
+        pins = ", ".join(f"{instance.name}.{pin}" for instance, pin in chain.design.loads(net))
+        lines.append(f"| {net} | {pins} | {chain.spec.length_um[net]:g} | {chain.wire[net] * 1e15:.4f} |")
+    return lines
+
+
+def views_markdown(study, corners, sources):
+    chain = study.chain
+    lines = [f"# The five-stage chain in three views (run {study.run})", "",
+             "Generated by `brinkliberty chain`. The transistor-level chain is one ngspice transient of "
+             f"`{chain.spec.netlist}` with its side loads and wire capacitors; the traversal runs one stage at a "
+             "time into one lumped capacitor; the timed path is OpenSTA with our library and a SPEF of the same "
+             "wires. Errors are signed, against the transistor level.", "",
+             "Files read: " + ", ".join(f"`{source}`" for source in sources) + ".", ""]
+    lines += _wire_table(chain)
+    lines += ["", f"Wire: {chain.layer.name} at {chain.layer.width_um:g} um, "
+              f"{chain.layer.capacitance_per_um() * 1e18:.2f} aF/um from the technology LEF.", "",
+              "## Path delay", ""]
+    lines += [line.replace("### ", "## ") for line in _path_table(chain, study.views, corners)]
     lines += ["", "## Vshape at the committed extraction points", "",
               "| corner | edge | extraction points (%) | fitted Vshape (mV) | residual (share of vdd) | "
               "committed (mV) | the reference's (mV) |", "|---|---|---|---|---|---|---|"]
@@ -676,7 +863,7 @@ def views_markdown(study, corners, sources):
         corner = corners[name]
         lines.append(f"| {name} | {edge} | {fit.lower_pct:g} to {fit.upper_pct:g} | {fit.vshape * 1e3:.2f} | "
                      f"{fit.rms:.4f} | {corner.vshape[edge] * 1e3:.2f} | {REFERENCE_VSHAPE[edge] * 1e3:g} |")
-    lines += ["", f"Runs: {study.counts.get('chain_runs', 0)} transistor-level chains and "
+    lines += ["", f"Runs: {study.counts.get('chain_runs', 0)} transistor-level chains and paths and "
               f"{study.counts.get('chain_points', 0)} traversal stage points.", ""]
     if study.fanout_left_out:
         lines += ["## Fanout paths the sweep could not score", ""]
@@ -684,6 +871,23 @@ def views_markdown(study, corners, sources):
     if study.problems:
         lines += ["## Problems", ""] + [f"- {problem}" for problem in study.problems] + [""]
     return "\n".join(lines)
+
+
+def paths_markdown(run, chains, path_views, corners, sources):
+    """The [[path]] designs in the chain's three views."""
+    lines = [f"# Whole paths in three views (run {run})", "",
+             "Generated by `brinkliberty chain`. Each design is simulated whole in one ngspice transient, side loads "
+             "and wire capacitors included, and timed in OpenSTA with our library and a SPEF of the same wires; "
+             "the traversal runs one stage at a time into one lumped capacitor. The path runs from its start net to "
+             "port out, and the stages before the start only give it a real edge. Errors are signed, against the "
+             "transistor level.", "",
+             "Files read: " + ", ".join(f"`{source}`" for source in sources) + "."]
+    for chain in chains:
+        views_of = {(name, edge): views for (path, name, edge), views in path_views.items() if path == chain.spec.name}
+        lines += ["", f"## {chain.spec.name}", "", f"`{chain.spec.netlist}`, timed from net {chain.nets[chain.first]} "
+                  f"to port {chain.nets[-1]}.", ""]
+        lines += _wire_table(chain) + [""] + _path_table(chain, views_of, corners)
+    return "\n".join(lines) + "\n"
 
 
 # the reference's starting values, for the reports
@@ -697,9 +901,25 @@ def sweep_table(study):
             for (tag, name, edge), rows in study.sweeps.items() if tag == ""}
 
 
+def path_summary(path_views):
+    """[{path, corner, edge, view, ...}] of the [[path]] designs' views, as JSON-ready data."""
+    found = []
+    for (path, name, edge), views in path_views.items():
+        reference = views["transistor level"]
+        for view_name, view in views.items():
+            entry = {"path": path, "corner": name, "edge": edge, "view": view_name, "first": view.first,
+                     "path_s": view.path, "delays_s": list(map(float, view.delays)),
+                     "slews_s": list(map(float, view.slews))}
+            if view_name != "transistor level":
+                path_error, stages = errors(view, reference)
+                entry.update(path_pct=path_error, stages_pct=list(map(float, stages)))
+            found.append(entry)
+    return found
+
+
 def summary(study, corners):
     """Figures of the study as JSON-ready data, for the accuracy report and the closing checks."""
-    data = {"run": study.run, "views": [], "fits": [], "choices": [], "problems": study.problems,
+    data = {"run": study.run, "views": [], "paths": [], "fits": [], "choices": [], "problems": study.problems,
             "fanout_left_out": [list(row) for row in study.fanout_left_out],
             "counts": study.counts}
     for (name, edge), views in study.views.items():
@@ -711,6 +931,7 @@ def summary(study, corners):
                 path, stages = errors(view, reference)
                 entry.update(path_pct=path, stages_pct=list(map(float, stages)))
             data["views"].append(entry)
+    data["paths"] = path_summary(study.path_views)
     for (name, edge), fit in study.fits.items():
         data["fits"].append({"corner": name, "edge": edge, "pair": [fit.lower_pct, fit.upper_pct],
                              "vshape_v": fit.vshape, "rms": fit.rms, "committed_v": corners[name].vshape[edge]})

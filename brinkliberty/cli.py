@@ -337,7 +337,7 @@ def cmd_samples(args):
     (root / "reports" / "latch.md").write_text(report.latch_markdown(summary))
     if config.fit is not None:
         (root / "reports" / "fit.md").write_text(fit.markdown(summary))
-    for name, source in (("chain.md", root / CHAIN / "chain.md"),
+    for name, source in (("chain.md", root / CHAIN / "chain.md"), ("paths.md", root / CHAIN / "paths.md"),
                          ("extraction_points.md", root / CHAIN / "extraction_points.md"),
                          ("fanout.md", root / FANOUT / "fanout.md"),
                          ("accuracy.md", root / "build" / "reports" / "accuracy.md")):
@@ -384,6 +384,9 @@ def cmd_chain(args):
     sources = [config.chain.netlist, str(work_kit.tech_lef)] + [str(path) for path in libraries.values()]
     (out / "chain.md").write_text(chain.views_markdown(study, corners, sources))
     (out / "extraction_points.md").write_text(shape.sweep_markdown(run_id, chain.sweep_table(study)))
+    if study.paths:
+        sources = [path.spec.netlist for path in study.paths] + [str(path) for path in libraries.values()]
+        (out / "paths.md").write_text(chain.paths_markdown(run_id, study.paths, study.path_views, corners, sources))
     shape.plot_fit(out / "fit.png", study.fits)
     budget = {key: value for key, value in config.ci_counts.items() if key.startswith("chain")}
     try:
@@ -439,6 +442,23 @@ def cmd_chain_bench(args):
             path, _ = chain.errors(views[view], views["transistor level"])
             print(f"{label}_{edge}_pct = {path:.4f}")
     runner.manifest({"chain": chain.summary(study, {corner.name: corner for corner in config.corners})})
+    return 0
+
+
+def cmd_path_bench(args):
+    """signoff's bench: one [[path]] design at SIGNOFF_CORNER, printing the signed path errors of traversal and
+    timed path."""
+    root = Path(args.root)
+    config, bench_kit, runner, library = _bench("chain", root, args.workers)
+    specs = [spec for spec in config.paths if spec.name == args.name]
+    if not specs:
+        raise RunError(f"{config.path} has no [[path]] named {args.name}")
+    _, views_of = chain.run_paths(config, bench_kit, runner, root, {config.corners[0].name: library}, specs)
+    for (_, name, edge), views in views_of.items():
+        for view, label in (("traversal", "traversal"), ("timed path", "timed")):
+            path, _ = chain.errors(views[view], views["transistor level"])
+            print(f"{label}_{edge}_pct = {path:.4f}")
+    runner.manifest({"paths": chain.path_summary(views_of)})
     return 0
 
 
@@ -618,6 +638,11 @@ def cmd_accuracy(args):
         for number, error in enumerate(view.get("stages_pct", []), 1):
             stages.append({"corner": view["corner"], "edge": view["edge"], "view": view["view"], "stage": number,
                            "error_pct": error})
+    for view in data.get("paths", []):
+        for number, error in enumerate(view.get("stages_pct", []), 1):
+            if number > view["first"]:
+                stages.append({"corner": view["corner"], "edge": view["edge"], "view": view["view"], "stage": number,
+                               "error_pct": error, "source": f"path {view['path']}, {view['view']} view"})
     source = f"{CHAIN / 'summary.json'} (chain run {data['run']})"
     fanout_summary = root / FANOUT / "summary.json"
     if not fanout_summary.is_file():
@@ -670,6 +695,12 @@ def main(argv=None):
     study.add_argument("--workers", type=int, default=0)
     study.add_argument("--root", default=".")
     study.set_defaults(func=cmd_chain)
+    bench = sub.add_parser("path-bench", help="signoff's bench of one [[path]] design at SIGNOFF_CORNER, on the last "
+                                              "libraries")
+    bench.add_argument("name", help="the [[path]] table's name")
+    bench.add_argument("--root", default=".")
+    bench.add_argument("--workers", type=int, default=2)
+    bench.set_defaults(func=cmd_path_bench)
     bench = sub.add_parser("chain-bench", help="signoff's chain bench at SIGNOFF_CORNER, on the last libraries")
     bench.add_argument("--workers", type=int, default=2)
     bench.add_argument("--root", default=".")

@@ -17,12 +17,13 @@ from .kit import KIT_NAME, LIBRARY
 DEFAULT_LIMITS = "signoff/brinkliberty.limits.toml"
 TOP_KEYS = ("name", "kit", "limits", "cells", "gmin", "grid", "refine_rounds", "max_index", "constraint_max_index",
             "points_per_job",
-            "range_rounds", "workers", "corners", "ci_counts", "chain", "fanout", "mapped", "fit")
+            "range_rounds", "workers", "corners", "ci_counts", "chain", "path", "fanout", "mapped", "fit")
 CORNER_KEYS = ("slew_pct", "vshape_mv", "probe_slew_ns", "probe_window_ns", "energy_floor_ns", "pin_capacitance")
 CI_COUNT_KEYS = ("dc_states", "probe_points", "range_points", "table_points", "unseen_points", "second_points",
                  "constraint_points", "chain_runs", "chain_points", "chain_fanout_runs", "fanout_paths",
                  "capacitance_points")
 CHAIN_KEYS = ("netlist", "layer", "length_um", "slew_ns", "sweep_corners", "sweep_step_pct", "second_start_pct")
+PATH_KEYS = ("name", "netlist", "start", "length_um")
 FANOUT_KEYS = ("layer", "load_ff", "fanouts", "paths")
 MAPPED_KEYS = ("design", "top", "paths", "load_ff")
 FIT_KEYS = ("first_pct", "limit_pct", "batch", "restarts", "seed", "unseen")
@@ -91,6 +92,7 @@ class Config:
     ci_counts: dict = field(default_factory=dict)
     raw: dict = field(default_factory=dict)
     chain: "Chain" = None
+    paths: list = field(default_factory=list)     # PathSpec of every [[path]]
     fanout: "Fanout" = None
     mapped: "Mapped" = None
     fit: "Fit" = None
@@ -304,6 +306,44 @@ def check_chain(path, raw):
 
 
 @dataclass
+class PathSpec:
+    """A whole timed path beside the chain, in the chain's views, on the chain's layer and input slews."""
+    name: str
+    netlist: str
+    start: str                # the net where the timed path starts; stages before it drive it
+    layer: str
+    length_um: dict
+    slew: dict
+
+
+def check_paths(path, raw, chain):
+    """The [[path]] tables, which need a [chain] table for their layer and input slews."""
+    entries = raw.get("path", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ConfigError(f"{path}: path must be [[path]] tables")
+    if entries and chain is None:
+        raise ConfigError(f"{path}: [[path]] takes its layer and input slews from [chain]; add a [chain] table")
+    found = []
+    for entry in entries:
+        check_keys(path, entry, PATH_KEYS, " in [[path]]")
+        missing = [key for key in PATH_KEYS if key not in entry]
+        if missing:
+            raise ConfigError(f"{path}: a [[path]] lacks {', '.join(missing)}")
+        for key in ("name", "netlist", "start"):
+            if not isinstance(entry[key], str) or not re.fullmatch(r"[\w./-]+", entry[key]):
+                raise ConfigError(f"{path}: [[path]] {key} = {entry[key]!r} must be a non-empty name")
+        lengths = entry["length_um"]
+        if not isinstance(lengths, dict) or not lengths or \
+                not all(is_number(length) and length >= 0 for length in lengths.values()):
+            raise ConfigError(f"{path}: [[path]] {entry['name']}: length_um must be a table of net = microns >= 0")
+        if entry["name"] in [spec.name for spec in found]:
+            raise ConfigError(f"{path}: two [[path]] tables are named {entry['name']}")
+        found.append(PathSpec(name=entry["name"], netlist=entry["netlist"], start=entry["start"], layer=chain.layer,
+                              length_um={net: float(um) for net, um in lengths.items()}, slew=dict(chain.slew)))
+    return found
+
+
+@dataclass
 class Fanout:
     layer: str
     load: float                 # F on every receiver output
@@ -440,6 +480,7 @@ def load_config(path, root="."):
         check_corner(path, name, entry)
     check_counts(path, raw)
     chain = check_chain(path, raw)
+    paths = check_paths(path, raw, chain)
     fanout = check_fanout(path, raw)
     mapped = check_mapped(path, raw)
     fit = check_fit(path, raw)
@@ -459,4 +500,4 @@ def load_config(path, root="."):
                   refine_rounds=sizes["refine_rounds"], max_index=sizes["max_index"],
                   points_per_job=sizes["points_per_job"], range_rounds=sizes["range_rounds"],
                   constraint_max_index=sizes["constraint_max_index"], ci_counts=raw.get("ci_counts", {}), raw=raw,
-                  chain=chain, fanout=fanout, mapped=mapped, fit=fit)
+                  chain=chain, paths=paths, fanout=fanout, mapped=mapped, fit=fit)

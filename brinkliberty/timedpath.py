@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from time import strftime
 
+import numpy as np
+
 from brinkliberty import netlist, tools
 from brinkliberty.kit import Kit, KitError
 from brinkliberty.netlist import NetlistError
@@ -29,6 +31,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # SDF delays carry 6 decimals of a nanosecond; OpenSTA keeps delays as single floats
 SDF_RELATIVE = 1e-6
 SDF_ABSOLUTE = 1.5e-15
+# the report's Delay column is the difference of two arrival times, each a single float in ns, so it moves by up to
+# this many of their steps (0.25 ns at an arrival of 2 to 4 ms)
+SDF_ARRIVAL_STEPS = 2
 
 
 class TimedPathError(Exception):
@@ -46,6 +51,7 @@ class Stage:
     slew: float             # s, at the output pin
     edge: str               # "rise" or "fall" at the output pin
     capacitance: float      # F, on the output net: pins and wire
+    arrival: float = 0.0    # s, at the output pin
 
 
 @dataclass
@@ -173,7 +179,8 @@ def timed_path(liberty, verilog, spef, input_slew_s, edge, folder, top="chain"):
 
     again = _read_back(liberty, verilog, sdf, input_slew_s, edge, folder, top, design)
     for first, second in zip(path.stages, again.stages):
-        if first.edge != second.edge or not _close(first.cell_delay, second.cell_delay):
+        if first.edge != second.edge or not _close(first.cell_delay, second.cell_delay,
+                                                   max(first.arrival, second.arrival)):
             raise TimedPathError(f"{sdf}: stage {first.instance} reads back as {second.edge} {second.cell_delay:.9e} s, "
                                  f"written as {first.edge} {first.cell_delay:.9e} s")
     return path
@@ -411,9 +418,12 @@ def _path(output, design, edge, input_slew_s):
             raise TimedPathError(f"the path report gives no capacitance at {at_output.pin}")
         stages.append(Stage(instance=instance.name, input_pin=pin_in, output_pin=pin_out, net=net,
                             delay=at_output.arrival - at_input.arrival, cell_delay=at_output.delay,
-                            slew=at_output.slew, edge=at_output.edge, capacitance=at_output.capacitance))
+                            slew=at_output.slew, edge=at_output.edge, capacitance=at_output.capacitance,
+                            arrival=at_output.arrival))
     return TimedPath(edge=edge, input_slew=input_slew_s, delay=arrival - points[0].arrival, stages=stages)
 
 
-def _close(first, second):
-    return abs(first - second) <= SDF_RELATIVE * max(abs(first), abs(second)) + SDF_ABSOLUTE
+def _close(first, second, arrival=0.0):
+    """Two cell delays equal within the SDF's digits and the single-float steps of the arrival they end at."""
+    step = float(np.spacing(np.float32(abs(arrival) / NS))) * NS
+    return abs(first - second) <= SDF_RELATIVE * max(abs(first), abs(second)) + SDF_ABSOLUTE + SDF_ARRIVAL_STEPS * step

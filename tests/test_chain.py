@@ -358,3 +358,60 @@ def test_a_split_between_the_starts_may_stand_as_an_open_item_and_nothing_else_m
     # a row for the other edge holds nothing
     other = [("sweep:tt_025C_0v40/fall/second_start", "the starts disagree by a hair")]
     assert chain.held_problems([split], other)[0] == [split]
+
+
+# a path that starts inside its design
+
+def test_a_path_counts_its_delay_from_its_start_net(setup):
+    settings, kit, _ = setup
+    path = chain.Chain(kit, settings.paths[0], ROOT)
+    assert path.nets[path.first] == "start" and path.first == 2
+    reference = chain.View("transistor level", CORNER, "rise", [5.0, 7.0, 10.0, 20.0], [1.0] * 4, first=2)
+    timed = chain.View("timed path", CORNER, "rise", [50.0, 70.0, 11.0, 22.0], [1.0] * 4, first=2)
+    assert reference.path == 30.0 and timed.path == 33.0
+    # the stages before the start, however far off, leave the path error alone
+    error, stages = chain.errors(timed, reference)
+    assert error == pytest.approx(10.0)
+    assert list(stages) == pytest.approx([900.0, 900.0, 10.0, 10.0])
+
+
+def test_a_start_that_is_not_on_the_path_raises(setup):
+    settings, kit, _ = setup
+    for start in ("l1a_out", "out", "nowhere"):
+        with pytest.raises(chain.ChainError):
+            chain.Chain(kit, dataclasses.replace(settings.paths[0], start=start), ROOT)
+
+
+def views_at(error_pct, view="timed path"):
+    reference = chain.View("transistor level", CORNER, "rise", [1.0, 100.0], [1.0, 1.0], first=1)
+    other = chain.View(view, CORNER, "rise", [1.0, 100.0 + error_pct], [1.0, 1.0], first=1)
+    same = chain.View("traversal" if view == "timed path" else "timed path", CORNER, "rise", [1.0, 100.0],
+                      [1.0, 1.0], first=1)
+    return {("p", CORNER, "rise"): {"transistor level": reference, view: other, same.name: same}}
+
+
+@pytest.mark.parametrize("view", ["timed path", "traversal"])
+def test_a_path_just_past_its_bound_either_way_is_a_problem(view):
+    for error in (10.01, -10.01):
+        problems = chain.path_problems(views_at(error, view))
+        assert len(problems) == 1 and view in problems[0] and f"{error:+.2f}%" in problems[0]
+    for error in (9.99, -9.99, 0.0):
+        assert chain.path_problems(views_at(error, view)) == []
+
+
+class FixedScores:
+    def __init__(self, found):
+        self.found = found
+
+    def scores(self, fits, wanted):
+        return self.found
+
+
+def test_scorers_take_the_worst_pair_score_in_either_order():
+    key = ("", CORNER, "rise")
+    first = FixedScores({key: {(10, 30): 4.0, (20, 40): -1.0}})
+    second = FixedScores({key: {(10, 30): -6.0, (20, 40): 0.5}, ("", CORNER, "fall"): {(10, 30): 2.0}})
+    for scorers in ([first, second], [second, first]):
+        found = chain.Scorers(scorers).scores({}, {})
+        assert found[key] == {(10, 30): -6.0, (20, 40): -1.0}
+        assert found[("", CORNER, "fall")] == {(10, 30): 2.0}

@@ -282,3 +282,40 @@ def test_a_garbled_fit_table_fails_naming_its_key(root, old, new, words):
     path = root / "config" / "ci.toml"
     edit(path, old, new)
     fails(root, *words)
+
+
+# the [[path]] designs
+
+def test_the_path_table_loads_on_the_chains_layer_and_slews(root):
+    settings = load(root)
+    assert [spec.name for spec in settings.paths] == ["weak_into_inverters"]
+    spec = settings.paths[0]
+    assert spec.start == "start" and spec.layer == settings.chain.layer
+    assert spec.slew == settings.chain.slew
+    assert spec.length_um["out"] == 30.0 and spec.length_um["n3"] == 20.0
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('start = "start"\n', "", ["[[path]]", "start"]),
+    ('start = "start"', 'start = ""', ["start"]),
+    ("n5 = 20, out = 30", "n5 = -20, out = 30", ["length_um"]),
+    ('start = "start"', 'start = "start"\nload_ff = 3', ["load_ff"]),
+    ('name = "weak_into_inverters"', 'name = 3', ["name"]),
+])
+def test_a_garbled_path_table_fails_naming_its_key(root, old, new, words):
+    edit(root / "config" / "ci.toml", old, new)
+    fails(root, *words)
+
+
+def test_two_paths_of_one_name_fail(root):
+    text = (root / "config" / "ci.toml").read_text()
+    table = re.search(r"\[\[path\]\].*?length_um = \{[^}]*\}\n", text, re.S).group(0)
+    (root / "config" / "ci.toml").write_text(text.replace(table, table + "\n" + table))
+    fails(root, "weak_into_inverters")
+
+
+def test_a_path_without_a_chain_table_fails(root):
+    text = (root / "config" / "ci.toml").read_text()
+    chain = re.search(r"\[chain\].*?second_start_pct = [^\n]*\n", text, re.S).group(0)
+    (root / "config" / "ci.toml").write_text(text.replace(chain, ""))
+    fails(root, "[[path]]", "[chain]")

@@ -203,3 +203,17 @@ def test_garbled_sdf_raises(root, verilog, paths, tmp_path):
 
     with pytest.raises(TimedPathError, match="syntax error"):
         timedpath.read_sdf_back(written(root), verilog, garbled, SLEW, "rise", tmp_path)
+
+
+# the SDF read back: the report's Delay column is the difference of two single-float arrivals
+
+def test_sdf_delays_agree_within_the_single_float_steps_of_their_arrival():
+    arrival = 3.5e-3                    # 3.5e6 ns, where a single float steps by 0.25 ns
+    step = 0.25e-9
+    delay = 2.1e-4
+    assert timedpath._close(delay, delay + 1.9 * step, arrival)
+    assert timedpath._close(delay + 1.9 * step, delay, arrival)
+    assert not timedpath._close(delay, delay + 2.2 * step + delay * timedpath.SDF_RELATIVE, arrival)
+    assert not timedpath._close(delay + 2.2 * step + delay * timedpath.SDF_RELATIVE, delay, arrival)
+    # near zero arrival the digits of the SDF alone decide
+    assert not timedpath._close(1e-9, 1e-9 + 1e-14, 1e-9)
