@@ -424,6 +424,16 @@ class GridPhase(Phase):
                     self._make_direct(grid, "its pin stops at a max_transition of its own")
                 todo.append(group)
 
+        # a fitted table made direct has lost its filled points and the centres read from its fit, so they run
+        # before any limit is read from its points
+        every = [grid for group in todo for grid in group]
+        self._simulate(corner, every, _grid_points)
+        self._simulate(corner, every, self._centres, energy=False)
+        for grid in every:
+            if not grid.get("failed"):
+                self._refine(grid, last=True)
+        todo = [group for group in todo if not any(grid.get("failed") for grid in group)]
+
         while todo:
             # the largest slew that every table's points allow, with the rows above it dropped
             running = []

@@ -327,3 +327,30 @@ def test_a_finer_figure_missing_or_garbled_fails_its_table(work, garble):
     else:
         stand_in(work, falling, finer=lambda slew, load: (float("nan"), *smooth(slew, load)[1:]))
     assert work._finer(None, [grid]) == [] and "the run at a finer time step" in grid["failed"]
+
+
+def turning(slew, load):
+    """smooth, but the delay passes through zero in the last interval of the slew index."""
+    delay, transition, joules = smooth(slew, load)
+    return delay * (1 - 1.5 * max(0.0, slew - 2e-5) / 8e-5), transition, joules
+
+
+def test_a_fitted_table_whose_pin_stops_at_a_limit_runs_its_filled_points_before_the_limit_is_read(work):
+    from types import SimpleNamespace
+
+    stand_in(work, smooth)
+    grid = new_grid()
+    work._fill(None, [grid])
+    assert _fitted(grid) and grid["filled"]
+    # the runs turn the delay past zero at the top slew, where the fill of the smooth figures did not
+    stand_in(work, turning)
+    for slew, load, number in list(grid["done"]):
+        grid["done"][(slew, load, number)] = turning(slew, load)
+    grid["result"] = SimpleNamespace(pin_limits={}, failures=[])
+    work._limit_pins(None, [grid])
+    assert not _fitted(grid) and "max_transition" in grid["direct"]
+    # every point the limited table keeps was run, none filled
+    assert all((slew, load, 0) in grid["done"] for slew, load in _grid_points(grid))
+    limit, _ = grid["result"].pin_limits["A"]
+    assert limit == max(grid["slews"]) and limit < SLEWS[-1]
+    assert all(turning(slew, LOADS[0])[0] > 0 for slew in grid["slews"])
