@@ -90,6 +90,9 @@ class View:
 
 
 class Chain:
+    # the first stage that the path's delay counts, and the label of its jobs; a chain counts every stage
+    first, label = 0, ""
+
     def __init__(self, kit, spec, root=".", label=""):
         # label tells the traversal jobs of several chains in one run apart
         self.kit, self.spec, self.root, self.label = kit, spec, Path(root), label
@@ -782,7 +785,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                                   "others_pct": others, "score_pct": score}
                     scores[pair] = (score, rows[pair]["spread_pct"])
                 study.sweeps[(tag, name, edge)] = rows
-                study.choices[(tag, name, edge)] = shape.choose_pair(scores)
+                study.choices[(tag, name, edge)] = shape.choose_pair(scores, keep=corners[name].thresholds[edge])
 
     # the committed pair and Vshape must be what the sweep and the fit give, and every path must hold its bound
     study.problems += committed_problems(study.choices, study.fits, corners, spec.second_start)

@@ -383,7 +383,8 @@ def cmd_chain(args):
     out.mkdir(parents=True, exist_ok=True)
     sources = [config.chain.netlist, str(work_kit.tech_lef)] + [str(path) for path in libraries.values()]
     (out / "chain.md").write_text(chain.views_markdown(study, corners, sources))
-    (out / "extraction_points.md").write_text(shape.sweep_markdown(run_id, chain.sweep_table(study)))
+    committed = {(corner.name, edge): corner.thresholds[edge] for corner in config.corners for edge in corner.thresholds}
+    (out / "extraction_points.md").write_text(shape.sweep_markdown(run_id, chain.sweep_table(study), committed))
     if study.paths:
         sources = [path.spec.netlist for path in study.paths] + [str(path) for path in libraries.values()]
         (out / "paths.md").write_text(chain.paths_markdown(run_id, study.paths, study.path_views, corners, sources))

@@ -605,7 +605,7 @@ def candidates_markdown(run, study, scores, chains, corners, nulled, summary, un
              "on the five-stage chain and the whole paths beside it with the extraction-point sweep rerun on those "
              "capacitances. `nulled` holds, "
              "per receiver pin, edge and corner, the capacitance that nulls its one path of the study, so its score "
-             "on those paths is zero by construction and only the chain judges it.", "",
+             "on those paths is zero by construction and only the chain and the whole paths judge it.", "",
              "| definition | meaning |", "|---|---|"]
     from .measure import CAPACITANCE_DEFINITIONS
     for name, meaning in CAPACITANCE_DEFINITIONS.items():

@@ -231,11 +231,12 @@ def spread(errors):
     return float(np.std(errors))
 
 
-def choose_pair(scores):
+def choose_pair(scores, keep=None):
     """The pair minimising the larger of |path error| and spread, from {(lower, upper): (path %, spread %)}.
 
-    Values within TIE (percentage points) of the best count as equal. Ties go to the smaller sum of the two,
-    then to the smaller |path error|, then to the smaller pair, each of these taken exactly.
+    Values within TIE (percentage points) of the best count as equal. Among equals the pair `keep` (the
+    committed one) stays; other ties go to the smaller sum of the two, then to the smaller |path error|, then
+    to the smaller pair, each of these taken exactly.
     """
     if not scores:
         raise ShapeError("no scored pair to choose from")
@@ -261,6 +262,8 @@ def choose_pair(scores):
         # the later rules break ties exactly, or a tolerance at each would hand the choice to the smallest pair
         tolerance = TIE if number == 0 else EXACT
         candidates = [candidate for candidate in candidates if rank(candidate) <= least + tolerance]
+        if number == 0 and keep is not None and tuple(keep) in [candidate[0] for candidate in candidates]:
+            return next(candidate[0] for candidate in candidates if candidate[0] == tuple(keep))
     return candidates[0][0]
 
 
@@ -320,23 +323,25 @@ def plot_fit(path, fits, reference=None):
     return path
 
 
-def sweep_markdown(run_id, sweep):
+def sweep_markdown(run_id, sweep, committed=None):
     """Markdown tables of a threshold sweep, one per corner and edge.
 
     sweep is {(corner, edge): {(lower, upper): (VshapeFit or None, path error %, spread %)}}. A pair without
-    a fit has no scores either and is listed as such. The chosen pair comes from choose_pair.
+    a fit has no scores either and is listed as such. The chosen pair comes from choose_pair, which keeps the
+    pair that committed, {(corner, edge): pair}, names among equals.
     """
     if not sweep:
         raise ShapeError("an empty sweep")
     lines = [f"# Slew threshold sweep of run {run_id}", "",
              "Vshape was fitted to the recorded gate outputs for every pair of slew thresholds. Each pair was "
-             "then scored by the path error of the stage-by-stage traversal (the larger in size of the chain's "
-             "and of the worst two-stage path of the fanout sample, where the run had one) and the spread of the "
-             "chain's stage errors, and we chose the pair for which the larger of the two is smallest."]
+             "then scored by the path error of the stage-by-stage traversal (the largest in size of the chain's, "
+             "of the worst two-stage path of the fanout sample and of the worst whole path, where the run had "
+             "them) and the spread of the chain's stage errors, and we chose the pair for which the larger of the "
+             f"two is smallest; among pairs within {TIE:g} points of it the committed pair stays."]
     for corner, edge in sorted(sweep):
         table = sweep[(corner, edge)]
         scored = {pair: (path, deviation) for pair, (fit, path, deviation) in table.items() if fit is not None}
-        chosen = choose_pair(scored)
+        chosen = choose_pair(scored, keep=(committed or {}).get((corner, edge)))
         lines += ["", f"## {corner}, {edge}", "",
                   "| thresholds (%) | Vshape (mV) | fit rms (% of Vdd) | path error (%) | spread (%) | chosen |",
                   "|---|---|---|---|---|---|"]

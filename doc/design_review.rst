@@ -4,7 +4,7 @@ Design review
 These are the faults found in the plan before design work (DR-1 to DR-12), the three cases of a later,
 second reading of it (R-1 to R-3), the faults found in the plan's first revision (DR-13 to DR-17) and the
 three of its second revision taken up so far (DR-19, DR-20 and DR-22), in
-our own words. Each row gives the failing case, its severity, the fix
+our own words, and one fault found in use (U-1). Each row gives the failing case, its severity, the fix
 (or why there is none) and the test or run that covers it. A row whose part is not built yet says
 so, and that part stands in ``signoff/pending`` under the key given.
 
@@ -260,14 +260,11 @@ Faults found in the plan's second revision
      - The pin capacitance is chosen on paths together with the extraction points. Five definitions (the
        whole charge of a 10 ps edge, the whole charge, twice the charge to the delay threshold, the charge
        between the slew thresholds, and a per-pin value that nulls each two-stage path) are scored by the
-       worst two-stage path of the fanout study, with the sweep rerun for each. Twice the charge to the
-       delay threshold scored best among those not fitted to the paths. The sweep then moved the extraction
-       points, and a chain-only sweep chose rising points at 0.30 V that left a fanout path 11.2% slow (fanout
-       run ci-fanout-20261220T134752Z), so the sweep now scores the fanout sample's paths beside the chain. The
-       chain took no part in the choice of the definition, and neither did the worst paths of adder4 mapped
-       onto each corner's library, which agree with the transistor level within +2.61% (run
-       ci-mapped-20261220T175541Z). OpenSTA's two worst falling-input paths of that mapping are false at every
-       corner, so falling inputs rest on one path a corner there.
+       worst two-stage path of the fanout study and by the whole paths of the ``[[path]]`` tables, with the
+       sweep rerun for each, and the sweep scores the fanout sample's paths and the whole paths beside the
+       chain. Below threshold the whole charge of the middle edge is written (see U-1). The chain took no part
+       in the choice of the definition, and neither did the worst paths of adder4 mapped onto each corner's
+       library (``reports/mapped.md``).
      - ``brinkliberty capacitance`` (``reports/capacitance.md``); ``brinkliberty mapped`` (``reports/mapped.md``,
        run by ``make library``); the fanout sample held to 10% by signoff's
        ``fanout_*`` rows and the chain by its ``chain_*`` rows; ``tests/test_fanout.py`` (the charge measure
@@ -306,3 +303,21 @@ process itself (a signal, or a non-zero exit with no error line from the deck), 
 An error from the deck or an unset measure is not retried: an unset measure goes through the window doubling,
 and an error fails the cell. ``tests/test_jobs.py`` covers a job that passes on its retry, one that fails twice,
 and a deck error that is run only once.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U-1
+     - Six weak-cell and clkinvkapwr_8 stages timed 10.1% and 11.2% fast at 0.30 and 0.40 V.
+     - high
+     - Whole charge below threshold; the sweep scores whole paths.
+     - signoff's ``weak_path_*`` rows.

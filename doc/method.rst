@@ -45,13 +45,13 @@ same table, taking the nearest row and scaling its times by the wanted slew, as 
      - slew thresholds, rise
      - Vshape fall, rise
    * - tt_025C_0v30
-     - 10 to 30%
-     - 80 to 90%
-     - 59.8 mV, 20.0 mV
+     - 10 to 80%
+     - 30 to 80%
+     - 24.0 mV, 110.8 mV
    * - tt_025C_0v40
-     - 10 to 70%
-     - 40 to 80%
-     - 46.0 mV, 185.2 mV
+     - 10 to 80%
+     - 50 to 80%
+     - 39.1 mV, 165.2 mV
    * - tt_025C_1v80
      - 20 to 80%
      - 20 to 80%
@@ -99,7 +99,10 @@ to the kit's ``max_capacitance`` of that cell, which the library also writes, so
 1.80 V is legal below threshold and no real fanout is extrapolated. ``max_transition`` is the slowest output
 slew that any arc of the library gives at its pin's ``max_capacitance`` when its own input arrives at that
 same slew. This is a fixed point: every arc is run at the last round's slowest slew until the slowest output
-grows by less than 0.1%, and the result is raised by 0.1% and rounded up to three digits. The slew index then
+grows by less than 0.1%, and the result is raised by 0.1% and rounded up to three digits. The rounds are
+counted (``range_rounds``, 16 in both configurations). At 0.40 V the slowest output, clkinvkapwr_8 falling at
+its ``max_capacitance``, grows each round by about 0.64 of the last round's growth, from 370 to 564 us over
+13 rounds (run ci-20261221T172007Z). The slew index then
 runs geometrically from the fastest output slew at the smallest input capacitance up to ``max_transition``,
 so every output slew of the library lies inside every input index. A test reads each written library and
 checks that no transition table holds a value above ``default_max_transition`` by more than that 0.1%, and
@@ -155,9 +158,9 @@ The rising table had no row at 0.533 ms and was run there. A partial run on the 
 ci-20261220T132439Z) gave the same limit, and signoff's arcs check, run on that partial library alone, passed
 its SLEEP tables at a grid point and between points.
 
-Those figures come from the earlier extraction points. On the committed ones, SLEEP stops at 0.6129 ms: the
-falling delay at 1.2 fF is -0.209 ms at a 0.880 ms input, and the worst centre above the limit is 8.18 times
-the arc bound, at 0.746 ms and 3.47 fF (run ci-20261220T145211Z).
+Those figures come from earlier extraction points. On the committed ones, SLEEP stops at 3.141 ms: the
+falling delay at 1.2 fF is -47.5 us at a 3.627 ms input, and the worst centre above the limit is 16.4 times the
+arc bound, at 3.384 ms and 1.42 fF (run ci-20261221T173941Z).
 
 ``reports/grids.md`` gives the ranges, every table's size and its worst centre, the pins with a
 ``max_transition`` of their own and what lies above it, and the tables that stopped at the cap with their
@@ -229,7 +232,15 @@ worst unseen error was 0.55. Of its 60 tables, 33 had points filled; 13 more gre
 grid, so they ran whole and only their centres were read from the fit (11 of them at 1.80 V). Of the 14
 tables not filled, 10 have simulated fall_transition points that fall with load on the slowest row of the
 start grid (by 1.29 to 14.8%), one delay passes through zero (isobufsrc_4 SLEEP falling at 0.30 V), and three
-reached their count limit (``signoff/pending``, ``fit:`` rows).
+reached their count limit.
+
+Those runs had earlier extraction points. The committed samples' run (ci-20261221T173941Z) simulated 85%, 57%
+and 74% of the points at 0.30, 0.40 and 1.80 V, and its worst unseen errors were 0.22, 0.25 and 0.20 of the arc
+bound. Of its 60 tables, 29 had points filled and 12 ran whole with only their centres read from the fit (11
+of them at 1.80 V). Of the 19 not filled, 11 have simulated fall_transition points that fall with load on the
+slowest row (by 0.08 to 8.5%), six reached their count limit (five of them at 0.30 V), the falling delay of
+isobufsrc_4 SLEEP at 0.30 V passes through zero, and the rising table of the same pin stops at its own
+``max_transition`` (``signoff/pending``, ``fit:`` rows).
 
 Measurements
 ------------
@@ -254,10 +265,10 @@ Measurements
      - an ideal capacitor on the output
    * - pin capacitance
      - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
-     - below threshold, twice the charge drawn from the input source up to the input's 50% crossing, over
-       vdd; at 1.80 V, the charge drawn between the input's slew thresholds over the voltage between them.
-       Either is taken with the library's driver waveform at the middle of the corner's slew index and the
-       middle of the cell's load index on its output (see below); ``capacitance`` is the larger edge
+     - below threshold, the whole charge drawn from the input source over the edge, over vdd; at 1.80 V, the
+       charge drawn between the input's slew thresholds over the voltage between them. Either is taken with
+       the library's driver waveform at the middle of the corner's slew index and the middle of the cell's
+       load index on its output (see below); ``capacitance`` is the larger edge
    * - leakage
      - ``leakage_power`` by state, ``cell_leakage_power``
      - DC power from every source at each input state; the cell figure is the mean over states
@@ -421,12 +432,13 @@ current over the last tenth of the same edge held for 400 times the delay and tr
 capacitance, energy and leakage reached must agree with the library within 5%. An edge's energy is judged
 against the mean size of its rise and fall entries, since one of them can lie near zero.
 
-Where a corner takes its pin capacitance at the input's thresholds, each pin edge also runs at the middle slew
-and load of its table, and the capacitance rows come from there. Those charges lie inside the input edge, so that
-run ends 40 responses after the edge and holds no leakage window. On the CI library at 0.40 V this took 37.6 s of
-ngspice against 99.7 s with the whole energy window, and moved no capacitance by more than 0.06% (runs
-new-tt_025C_0v40 and old-tt_025C_0v40 of a scratch script that calls ``second.run`` on the library of run
-ci-20261220T162509Z, 3 workers).
+Each pin edge also runs at the middle slew and load of its table, where the library's capacitance is taken,
+and the capacitance rows come from there. The whole charge, written below threshold, needs the energy window.
+A charge at the input's thresholds, as at 1.80 V, lies inside the input edge, so that run ends 40 responses
+after the edge and holds no leakage window. On the CI library at 0.40 V of run ci-20261220T162509Z, whose
+capacitance was then taken at the input's thresholds, this took 37.6 s of ngspice against 99.7 s with the whole
+energy window, and moved no capacitance by more than 0.06% (runs new-tt_025C_0v40 and old-tt_025C_0v40 of a
+scratch script that calls ``second.run`` on that library, 3 workers).
 
 A miss leaves its figure out of the library that is then written to ``build/lib``: an energy miss leaves out
 that ``internal_power`` table, and a capacitance or leakage miss, which belongs to the cell itself, leaves out
@@ -558,7 +570,10 @@ micron of met1 at its 0.14 um minimum width, read from the kit's technology LEF
        same slew. The SPEF lumps each wire on the driver node and ties every load to it with a zero-ohm
        resistor, because OpenSTA drops, without a warning, the capacitance of a net whose loads no resistor
        reaches. OpenSTA then writes the chain's SDF and reads it back in a fresh session; both the SPEF and
-       the SDF must read with no warning and annotate every net and arc
+       the SDF must read with no warning and annotate every net and arc, and each cell delay read back must
+       equal the written one within the SDF's six decimals of a nanosecond and two single-float steps of its
+       arrival time, because the report's delay column is the difference of two single-float arrivals in ns
+       (a step is 0.25 ns at an arrival of 2 to 4 ms)
 
 The transistor-level window is twice the timed path's delay plus the input edge, and it doubles, at most
 four times, until every path net has made 95% of its swing. Each traversal stage's window is its input edge
@@ -566,11 +581,11 @@ plus three times that stage's transistor-level delay and slew. Both views report
 slew, because single stages miss by more than the path: lumping a gate's input charge into one linear
 capacitor put a stage up to 13% off at 0.40 V on the earlier capacitances (isobufsrc_4 driving clkbufkapwr_2,
 inputiso0p_1 and clkinvkapwr_8, chain run ci-chain-20261220T023113Z), and on the present ones a stage runs
-up to 14.8% fast at 0.30 V rising (chain run ci-chain-20261220T151846Z). These errors partly cancel along
+up to 11.9% slow at 0.30 V rising (chain run ci-chain-20261221T175035Z). These errors partly cancel along
 the path. ``reports/chain.md`` gives every stage.
 
-.. list-table:: Path errors against the transistor level (chain run ci-chain-20261220T151846Z, on the
-   libraries of run ci-20261220T145211Z)
+.. list-table:: Path errors against the transistor level (chain run ci-chain-20261221T175035Z, on the
+   libraries of run ci-20261221T173941Z)
    :header-rows: 1
 
    * - corner
@@ -580,24 +595,71 @@ the path. ``reports/chain.md`` gives every stage.
      - timed path
    * - tt_025C_0v30
      - fall, rise
-     - 2389 us, 4209 us
-     - -1.32%, -6.25%
-     - -1.54%, -6.77%
+     - 2095 us, 3845 us
+     - +1.25%, +3.76%
+     - +1.16%, +3.37%
    * - tt_025C_0v40
      - fall, rise
-     - 197.3 us, 321.7 us
-     - -1.19%, -3.88%
-     - -1.38%, -4.60%
+     - 165.1 us, 305.5 us
+     - +1.10%, +4.33%
+     - +1.01%, +3.35%
    * - tt_025C_1v80
      - fall, rise
      - 1022.6 ps, 1080.4 ps
-     - +0.59%, -4.52%
-     - +0.27%, -5.04%
+     - +0.59%, -4.53%
+     - +0.28%, -5.04%
 
 signoff holds the two path errors to 10% at every corner. Its ``chain`` bench runs ``brinkliberty
 chain-bench`` on the netlists and model header that signoff supplies and on the libraries in ``build/lib``,
 and prints the signed errors ``traversal_rise_pct``, ``traversal_fall_pct``, ``timed_rise_pct`` and
 ``timed_fall_pct``, which the ``chain_*`` rows of ``signoff/brinkliberty.toml`` bound to -10 and 10.
+
+Whole paths
+-----------
+
+The chain mixes cell classes whose stage errors partly cancel, so whole paths of one class are timed beside
+it. Each ``[[path]]`` table of the configuration names a design, the net where its timed path starts and the
+wire length of every net; the stages before the start only give the path a real edge, and the chain's layer
+and input slews serve. ``designs/weak_into_inverters.v`` is six stages: inputiso1n_1, clkinvkapwr_8,
+inputiso0p_1, clkinvkapwr_8, inputiso1n_1 and clkinvkapwr_8, each weak cell driving three clkinvkapwr_8 inputs
+and 20 um of met1, behind an inputiso0p_1 and a clkbufkapwr_2, and its last stage drives an inputiso1n_1 and
+an inputiso0p_1 over 30 um. ``brinkliberty chain`` runs every such design in the chain's three views at every
+corner (``reports/paths.md``), fails when its traversal or timed path misses 10%, and scores it in the sweep
+(below). signoff's ``weak_path`` bench runs ``brinkliberty path-bench weak_into_inverters`` on signoff's
+netlists and prints the same four signed errors as the chain bench, and the ``weak_path_timed_*`` rows bound
+the timed path's to -10 and 10.
+
+.. list-table:: ``designs/weak_into_inverters.v`` against the transistor level (chain run
+   ci-chain-20261221T175035Z, on the libraries of run ci-20261221T173941Z)
+   :header-rows: 1
+
+   * - corner
+     - input edge
+     - transistor level
+     - traversal
+     - timed path
+     - worst stage, timed path
+   * - tt_025C_0v30
+     - fall, rise
+     - 4206 us, 5182 us
+     - +1.58%, +3.12%
+     - +1.30%, +2.82%
+     - -14.83%, +15.62%
+   * - tt_025C_0v40
+     - fall, rise
+     - 335.1 us, 410.1 us
+     - +0.80%, +2.51%
+     - +0.43%, +1.92%
+     - +16.86%, +21.32%
+   * - tt_025C_1v80
+     - fall, rise
+     - 1817.6 ps, 1829.9 ps
+     - -3.12%, -7.92%
+     - -3.32%, -8.03%
+     - +32.57%, +33.92%
+
+Its stages still miss by up to a third at 1.80 V and a fifth below threshold, and the path holds by the
+cancelling of a driver's error against its receiver's.
 
 Pin capacitance and the fanout study
 ------------------------------------
@@ -617,91 +679,72 @@ fanout 1 or 3 of one receiver pin type, side inputs at their enabling level, eve
 and the driver's input at the middle of the slew index, in OpenSTA with our library against one ngspice
 transient of the whole path (``brinkliberty/fanout.py``, which builds the path as a small chain and reuses
 the chain's views). ``brinkliberty capacitance`` writes each definition into a copy of the libraries,
-scores it by the worst path of the CI sample, and reruns the chain's sweep on it. A fifth candidate scales
-each receiver pin's value to null its own path, so it scores zero there by construction and only the chain
-judges it.
+scores it by the worst path of the CI sample and by the whole paths of the ``[[path]]`` tables (see Whole
+paths), and reruns the chain's sweep on it. A fifth candidate scales each receiver pin's value to null its
+own two-stage path, so it scores zero there by construction and only the chain and the whole paths judge it.
 
-.. list-table:: Worst two-stage path error of the CI sample on the libraries of run ci-20261220T123329Z,
-   whose thresholds were the earlier ones (run ci-capacitance-20261220T125731Z)
+.. list-table:: Each definition written into copies of the libraries of run ci-20261221T172007Z, the tables
+   left as they are: the worst path error in size over both input edges, OpenSTA against the transistor level,
+   and the pairs that the sweep rerun on each copy chooses (run ci-capacitance-20261221T174253Z)
    :header-rows: 1
 
-   * - corner, input edge
-     - 10 ps whole charge
-     - whole charge
-     - to the delay threshold
-     - between the slew thresholds
-   * - tt_025C_0v30, fall
-     - +3.49%
-     - +3.42%
-     - -4.05%
-     - +19.38%
-   * - tt_025C_0v30, rise
-     - +8.22%
-     - +8.12%
-     - -5.50%
-     - +23.80%
-   * - tt_025C_0v40, fall
-     - +5.78%
-     - +5.77%
-     - -4.98%
-     - +4.59%
-   * - tt_025C_0v40, rise
-     - +6.57%
-     - +6.39%
-     - -8.09%
-     - -5.41%
-   * - tt_025C_1v80, fall
-     - +10.61%
-     - +10.62%
-     - -4.96%
-     - +3.32%
-   * - tt_025C_1v80, rise
-     - +5.49%
-     - +5.51%
-     - -7.28%
-     - -8.23%
+   * - definition
+     - two-stage paths, 0.30 V, 0.40 V
+     - whole path, 0.30 V, 0.40 V
+     - chain, 0.30 V, 0.40 V
+     - the sweep's pairs
+   * - whole charge of a 10 ps edge
+     - +6.36%, +5.44%
+     - +2.97%, +2.06%
+     - +3.48%, +3.47%
+     - the committed ones
+   * - whole charge of the middle edge
+     - +6.19%, +5.29%
+     - +2.82%, +1.92%
+     - +3.37%, +3.35%
+     - the committed ones
+   * - twice the charge to the delay threshold
+     - -7.80%, -7.82%
+     - -11.99%, -13.08%
+     - -8.39%, -7.95%
+     - others at both corners
+   * - the charge between the slew thresholds
+     - +4.57%, -4.90%
+     - -8.20%, -7.77%
+     - -4.33%, -2.53%
+     - others at both corners
+   * - per pin, nulling its two-stage path
+     - +0.12%, +0.03%
+     - -4.22%, -4.75%
+     - -5.38%, -4.75%
+     - others at both corners
 
-The earlier definition missed the path bound at 1.80 V, and the charge between the slew thresholds missed it
-below threshold, where 80 to 90% of a rising edge holds most of the Miller charge. The charge to the delay
-threshold kept every path within 8.1%, its stages running 8 to 22% fast in delay with their slews 35 to 48%
-fast, so its path errors are negative throughout. We took it below threshold. At 1.80 V it puts the falling
-capacitance of clkinvkapwr_8 A at 15.9 fF against a whole charge of 22.1 fF, past the factor of 1.35 within
-which signoff holds a pin's capacitance to its charge over the swing (signoff run of ci-20261220T141457Z), so
-at 1.80 V we write the charge between the slew thresholds, the best of the definitions within that factor
-there (+3.32% and -8.23% on the paths above). The configuration names the definition per corner
+Below threshold we write the whole charge of the middle edge. Twice the charge to the delay threshold gives a
+driver its delay into real gates but leaves out the Miller charge that the receivers draw after the net's
+50% crossing, so every stage's output slew comes out short and the next stage fast. Along a path of one
+class those errors add up, and OpenSTA times the whole path 12.0% and 13.1% fast at 0.30 and 0.40 V rising.
+The whole charge makes each driver a little slow and its slew closer to the real one, so a driver's error and
+its receiver's have opposite signs and partly cancel within every pair of stages. The charge between the slew
+thresholds depends on where the thresholds lie, and the sweep rerun on it moves them, so it has no fixed point
+with them. The whole charge of a 10 ps edge scores within 0.2 points of the middle edge's, which we take
+because it is measured at the edges the tables hold. At 1.80 V the charge to the delay threshold would put the falling
+capacitance of clkinvkapwr_8 A at 0.72 of the whole charge, past the factor of 1.35 within which signoff holds
+a pin's capacitance to its charge over the swing, so at 1.80 V we write the charge between the slew
+thresholds, which keeps the paths within the bound there. The configuration names the definition per corner
 (``pin_capacitance``).
 
-The extraction points then had to be chosen again, and the chain alone chose badly. With the new
-capacitances the chain's sweep moved the rising points at 0.30 V to 30 to 50%, and on libraries made there
-the fanout sample missed: clkinvkapwr_8 driving three clkbufkapwr_2 A pins at 0.30 V with a falling input
-was 11.2% slow, its driver exact and its receiver 20.7% slow although the receiver's input slew was right
-within 0.1% (fanout run ci-fanout-20261220T134752Z). A fast edge from a large inverter with a light load is
-straighter than our driver waveform past 50%, and 30 to 50% says nothing of that part. So the sweep now
-scores each pair on the fanout sample too: its two-stage paths are traversed stage by stage like the chain,
-the first stage driven by the transistor-level path's own input and the receiver by the step response at
-the driver's traversed slew, and a pair's path score is the larger in size of the chain's path error and the
-worst of those paths. The spread is still the chain's. This chose 80 to 90% (rise) and 20 to 40% (fall) at
-0.30 V and 20 to 40% (fall) at 0.40 V from both starts (chain run eval2). Scores that lie within 0.05 points
-of each other count as equal and go to the smaller sum of path score and spread, because two pairs' scores
-can differ by less than their shift with the chain's own drive: without the fanout sample, 40 to 50% and 30
-to 50% at 0.30 V both scored 4.37 and the choice alternated between them as either was committed (chain runs
-sweep-check and sweep-a).
-
-At 0.40 V rising the two starts still disagree. The worst fanout path sets the score of every good pair
-there, and it moves with the first stage's drive: from the committed start 50 to 70% scores 7.18% and 50 to
-60% 7.72%, from the second start 7.55% and 6.60% (chain run eval2). We committed 50 to 70%, which the chain
-driven by the committed waveform chooses again, and the disagreement stands in ``signoff/pending`` under
-``sweep:tt_025C_0v40/rise/second_start``, which ``brinkliberty chain`` prints and holds to that one row.
-
-The committed points and Vshape are 20 to 40% and 52.9 mV (fall) and 80 to 90% and 20.0 mV (rise) at 0.30 V,
-20 to 40% and 62.0 mV and 50 to 70% and 216.8 mV at 0.40 V, and the kit's 20 to 80% with 330.0 and 438.4 mV
-at 1.80 V. The scores in the table above were taken on the earlier points, so the fanout study on the
-committed libraries is the figure that counts. On the libraries of run ci-20261220T145211Z the CI sample's
-worst path is -8.23% (1.80 V, rising input; fanout run ci-fanout-20261220T152456Z, ``reports/fanout.md``), and
-the whole study, every driver arc into fanout 1 and 3 of every receiver pin type (768 paths), has its worst
-at -8.49%, also at 1.80 V rising (``brinkliberty fanout --whole``, fanout run ci-fanout-20261220T151902Z,
-``reports/fanout_whole.md``). The stages of those paths run up to 18.9% fast in delay and 58% fast in slew,
-so the path bound holds by the partial cancelling that the choice of definition aimed at, not stage by stage.
+The committed points and Vshape are 10 to 80% and 24.0 mV (fall) and 30 to 80% and 110.8 mV (rise) at 0.30 V,
+10 to 80% and 39.1 mV and 50 to 80% and 165.2 mV at 0.40 V, and the kit's 20 to 80% with 330.0 and 438.4 mV at
+1.80 V. On the libraries of run ci-20261221T173941Z, the CI sample's worst two-stage path is -8.23% (1.80 V,
+rising input, as before; fanout run ci-fanout-20261221T175443Z, ``reports/fanout.md``), and below threshold
++6.19% (0.30 V, rising input). The whole study, every driver arc into fanout 1 and 3 of every receiver pin
+type (768 paths), has its worst below threshold at +7.09% (0.30 V, falling input) and at 1.80 V at -8.49%
+(rising input) (``brinkliberty fanout --whole``, fanout run ci-fanout-20261221T173710Z, on the libraries of
+run ci-20261221T172007Z, which run ci-20261221T173941Z wrote again below their banner;
+``reports/fanout_whole.md``). The stages of those paths run up to 16.8% slow in delay and 39% fast in slew
+below threshold, so the path bound holds by the cancelling within each pair of stages, not stage by stage.
+The worst paths of adder4 mapped onto each library agree with the transistor level within +4.29% (run
+ci-mapped-20261221T174211Z, ``reports/mapped.md``).
 
 The latch takes no part in the study. OpenSTA 3.1.0 follows its D to Q arc only when a clock opens the
 latch, so with SLEEP_B tied high it finds no path from the input port through it, and SLEEP_B has no
@@ -724,13 +767,19 @@ The sweep follows Fig. 3 of the reference. At 0.30 and 0.40 V every pair of lowe
 grid (36 pairs) gets its own Vshape, fitted as above, and the chain is traversed with that pair and Vshape
 on the edge being swept, the chain whose stage inputs make that edge: the rising-input chain for rising
 thresholds and the falling-input chain for falling ones. The two-stage paths of the fanout sample whose
-driver's output makes that edge are traversed with every pair as well. Each pair is scored by its path error
-against the transistor level (the larger in size of the chain's and of the worst fanout path's) and by the
-spread (population standard deviation) of the chain's five stage errors, and we take the pair for which the
-larger of the two is smallest; scores within 0.05 points of the least count as equal, and go to the smaller
-sum of the two, then to the smaller path error, then to the smaller pair. Every pair needs its own Vshape because the fit moves
-strongly with the pair: at 0.30 V the rising outputs fit 117 mV at 10-50%, 89 mV at 40-80% and 20 mV at
-80-90% (chain run ci-chain-20261220T023113Z).
+driver's output makes that edge, and the whole paths at both input edges (their stages make both edges), are
+traversed like the chain, the first stage driven by the transistor-level path's own input, with the pairs
+that can still be chosen, best first on the chain's own score, in batches of six. Each pair is scored by its path
+error against the transistor level (the largest in size of the chain's, the worst fanout path's and the worst
+whole path's) and by the spread (population standard deviation) of the chain's five stage errors, and we take
+the pair for which the larger of the two is smallest. Scores within 0.05 points of the least count as equal.
+Among them the committed pair stays; otherwise the smaller sum of the two decides, then the smaller path
+error, then the smaller pair. Two pairs' scores can lie closer than their shift with the chain's own drive:
+at 0.40 V rising, 60 to 70% and the committed 50 to 80% both scored 6.17 (chain run
+ci-chain-20261221T172807Z), and which of them had the smaller sum turned with the falling pair's drive, so
+the committed pair is kept among equals. Every pair needs its own Vshape because the fit moves strongly with
+the pair: at 0.30 V the rising outputs fit 106 mV at 10-30%, 111 mV at 30-80% and 20 mV at 80-90% (chain run
+ci-chain-20261221T173131Z).
 
 The sweep runs twice: once on the chain driven by the committed waveform and once on a chain whose first
 stage is driven from another starting pair (30 to 70% on both edges) with its own fitted Vshape. Both must
@@ -739,7 +788,10 @@ value; otherwise ``brinkliberty chain`` fails, unless the two starts' disagreeme
 ``signoff/pending`` under its own key, which it prints. A row that no disagreement needs fails the run, so
 that it is removed. ``reports/extraction_points.md`` gives every pair's scores. The chosen pairs lie close
 to others, so the choice is stable on this machine, where ngspice repeats itself exactly, but another
-machine's floating point could move it.
+machine's floating point could move it. Three of the four sweeps below threshold choose another pair from the
+second start: falling at 0.30 V (10 to 30%, 0.07 points better there), rising at 0.30 V (50 to 70%) and
+falling at 0.40 V (10 to 70%, 0.20 points better), each listed in ``signoff/pending``
+(``sweep:CORNER/EDGE/second_start``).
 
 Fitting Vshape to the waveforms does not minimise the timing error. On the earlier libraries, made with the
 reference's values at commit c7edc5d, the rising traversal at 0.40 V and 40-80% missed the transistor-level

@@ -90,8 +90,8 @@ def test_loading_writes_nothing(root):
     ("refine_rounds = 5", "refine_round = 5", "refine_round"),
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nrefine_round = 5\n", "refine_round"),
     ("[corners.tt_025C_0v40]\n", "[corners.tt_025C_0v40]\nmax_transiton_ns = 5\n", "max_transiton_ns"),
-    ("table_points = 10000", "table_point = 21000", "table_point"),
-    ("rise = [50, 70]}", "rise = [50, 70], both = [10, 90]}", "both"),
+    ("table_points = 8440", "table_point = 21000", "table_point"),
+    ("rise = [50, 80]}", "rise = [50, 80], both = [10, 90]}", "both"),
 ])
 def test_unknown_key_fails_naming_it(root, old, new, key):
     edit(root / "config" / "ci.toml", old, new)
@@ -199,7 +199,7 @@ def test_other_kit_fails(root):
     ("grid = 7", "grid = true", "grid"),
     ("refine_rounds = 5", "refine_rounds = -1", "refine_rounds"),
     ("points_per_job = 24", "points_per_job = 0", "points_per_job"),
-    ("points_per_job = 24", "points_per_job = 24\nrange_rounds = 0", "range_rounds"),
+    ("range_rounds = 16", "range_rounds = 0", "range_rounds"),
     ("points_per_job = 24", "points_per_job = 24\nworkers = -1", "workers"),
     ("probe_slew_ns = 0.01", "probe_slew_ns = 0", "probe_slew_ns"),
     ("probe_window_ns = 7000", "probe_window_ns = -7000", "probe_window_ns"),

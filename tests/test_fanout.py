@@ -262,14 +262,15 @@ def test_fanout_table_refuses_values_just_past_its_limits(tmp_path):
     with pytest.raises(config.ConfigError, match="pin_capacitance"):
         config.load_config(fanout_config(tmp_path, pin_capacitance='"nothing"'), ROOT)
     loaded = config.load_config(ROOT / "config" / "ci.toml", ROOT)
-    assert [corner.pin_capacitance for corner in loaded.corners] == ["threshold", "threshold", "between"]
+    assert [corner.pin_capacitance for corner in loaded.corners] == ["total", "total", "between"]
 
 
-# the written capacitance against a hand-written deck: a driver into real pins and into a linear capacitor
+# the written capacitance against a hand-written deck: the charge of real pins, and a driver into them and into a
+# linear capacitor
 
 @pytest.mark.sim
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_the_written_capacitance_gives_the_drivers_delay_into_real_pins(kit, tmp_path, edge):
+def test_the_written_capacitance_is_the_whole_charge_of_real_pins(kit, tmp_path, edge):
     from string import Template
 
     from brinkliberty import waveform
@@ -299,8 +300,12 @@ def test_the_written_capacitance_gives_the_drivers_delay_into_real_pins(kit, tmp
     found = job.results["d"]
     real, linear = found["t_real"] - found["t_in"], found["t_linear"] - found["t_in"]
     assert real > 0 and linear > 0
-    # the probe of the capacitance's definition matched the driver's delay within 0.6% in all its cases
-    assert linear == pytest.approx(real, rel=0.02), f"{edge}: linear {linear:.4g} s against real pins {real:.4g} s"
+    # below threshold the library writes the whole charge of an edge over vdd: three pins draw three times it,
+    # whatever the driver's edge, within the spread of the middle edge's charge against this one's
+    charge = abs(found["q_pins"]) / corner.vdd
+    assert charge == pytest.approx(farads, rel=0.03), f"{edge}: pins drew {charge:.4g} F, written {farads:.4g} F"
+    # the whole charge in one linear capacitor holds the driver back before 50%, where real pins draw less of it
+    assert linear > real, f"{edge}: linear {linear:.4g} s against real pins {real:.4g} s"
 
 
 # the bench as signoff runs it

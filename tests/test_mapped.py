@@ -313,7 +313,7 @@ def test_the_mapped_table(tmp_path):
     spec = load_config(path, tmp_path).mapped
     assert (spec.design, spec.top, spec.paths) == ("designs/adder4.v", "adder4", 3)
     assert spec.load == pytest.approx(5e-15)
-    for old, new in (("paths = 3", "paths = 0"), ("load_ff = 5\n\n# run", "load_ff = 0\n\n# run"),
+    for old, new in (("paths = 3", "paths = 0"), ("load_ff = 5\n\n# tables", "load_ff = 0\n\n# tables"),
                      ('top = "adder4"\n', ""), ("paths = 3", "path = 3")):
         assert old in text
         path.write_text(text.replace(old, new))

@@ -138,8 +138,8 @@ def test_a_configuration_mistake_stops_with_one_line_and_writes_nothing(project,
 
 
 @pytest.mark.parametrize("corner, wanted", [
-    ("tt_025C_0v30", "Slew thresholds 20 to 40% falling and 80 to 90% rising come from the committed "
-                     "extraction-point sweep of the chain, and the driver's Vshape of 52.9 mV falling and 20 mV "
+    ("tt_025C_0v30", "Slew thresholds 10 to 80% falling and 30 to 80% rising come from the committed "
+                     "extraction-point sweep of the chain, and the driver's Vshape of 24 mV falling and 110.8 mV "
                      "rising from its committed Vshape fit (config/ci.toml)."),
     ("tt_025C_1v80", "Slew thresholds 20 to 80% falling and 20 to 80% rising are the kit's, and the driver's "
                      "Vshape of 330 mV falling and 438.4 mV rising comes from the committed Vshape fit of the chain "
@@ -154,7 +154,7 @@ def test_the_banner_gives_the_corners_thresholds_and_vshape(corner, wanted):
 def test_the_banner_of_a_configuration_without_a_chain_claims_no_fit():
     config = dataclasses.replace(load_config(ROOT / "config" / "ci.toml", ROOT), chain=None)
     line = cli.settings_line(config, config.corners[1])
-    assert "20 to 40% falling and 50 to 70% rising" in line and "62 mV falling and 216.8 mV rising" in line
+    assert "10 to 80% falling and 50 to 80% rising" in line and "39.1 mV falling and 165.2 mV rising" in line
     assert "no chain fit or sweep" in line and "committed" not in line
 
 

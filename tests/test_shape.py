@@ -157,6 +157,26 @@ def test_full_tie_goes_to_the_smaller_pair_whatever_the_order():
     assert shape.choose_pair(forward) == shape.choose_pair(backward) == (10, 50)
 
 
+def test_the_committed_pair_stays_while_it_ties_with_the_best():
+    # chain run ci-chain-20261221T172807Z at 0.40 V rising: both 6.17 on the larger value, (60, 70) the smaller sum
+    scores = {(60, 70): (6.1733, 5.64), (50, 80): (5.70, 6.1718), (40, 80): (6.18 + shape.TIE, 5.78)}
+    assert shape.choose_pair(scores) == (60, 70)
+    assert shape.choose_pair(scores, keep=(50.0, 80.0)) == (50, 80)
+    assert shape.choose_pair(dict(reversed(list(scores.items()))), keep=(50, 80)) == (50, 80)
+    # the other way round, the committed pair is the one with the smaller sum
+    assert shape.choose_pair(scores, keep=(60, 70)) == (60, 70)
+
+
+def test_a_committed_pair_just_past_the_tie_gives_way():
+    for best, kept in (((10, 50), (40, 80)), ((40, 80), (10, 50))):
+        scores = {best: (2.0, 1.0), kept: (2.0 + 1.001 * shape.TIE, 1.0)}
+        assert shape.choose_pair(scores, keep=kept) == best
+        scores[kept] = (2.0 + 0.999 * shape.TIE, 1.0)
+        assert shape.choose_pair(scores, keep=kept) == kept
+    # a committed pair that was not scored leaves the choice to the other rules
+    assert shape.choose_pair({(10, 50): (1.0, 1.0), (40, 80): (1.0, 0.5)}, keep=(20, 60)) == (40, 80)
+
+
 @pytest.mark.parametrize("scores", [{}, {(10, 50): (float("nan"), 1.0)}, {(10, 50): (1.0, float("inf"))}])
 def test_choice_from_empty_or_non_finite_scores_raises(scores):
     with pytest.raises(ShapeError):

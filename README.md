@@ -6,11 +6,11 @@ Today the libraries hold the six cells of the first cell list (`lpflow_clkbufkap
 
 | corner | vdd | slew thresholds (fall, rise) | library |
 |---|---|---|---|
-| tt_025C_0v30 | 0.30 V | 20 to 40%, 80 to 90% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
-| tt_025C_0v40 | 0.40 V | 20 to 40%, 50 to 70% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
+| tt_025C_0v30 | 0.30 V | 10 to 80%, 30 to 80% | `build/lib/tt_025C_0v30/brinkliberty_sky130_fd_sc_hd__tt_025C_0v30.lib` |
+| tt_025C_0v40 | 0.40 V | 10 to 80%, 50 to 80% | `build/lib/tt_025C_0v40/brinkliberty_sky130_fd_sc_hd__tt_025C_0v40.lib` |
 | tt_025C_1v80 | 1.80 V | 20 to 80%, 20 to 80% | `build/lib/tt_025C_1v80/brinkliberty_sky130_fd_sc_hd__tt_025C_1v80.lib` |
 
-The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells and on two-stage paths of their pin types (`reports/extraction_points.md`), and the chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`). An input pin's `rise_capacitance` and `fall_capacitance` below threshold are twice the charge it draws up to the input's 50% crossing, over vdd, which is what a driver sees of a real gate there, and at 1.80 V the charge drawn between the slew thresholds over the voltage between them. The definitions were chosen among five on two-stage paths of the library's own pin types (`reports/capacitance.md`), and a sample of those paths in OpenSTA is held within 10% of the same paths at transistor level at every corner (`reports/fanout.md`).
+The sub-threshold thresholds and the driver waveform's Vshape at every corner come from our own fit and sweep on a five-stage chain of these cells, on two-stage paths of their pin types and on a whole path of weak isolation cells into clkinvkapwr_8 inputs (`reports/extraction_points.md`). The chain's path delay in the stage-by-stage traversal and in OpenSTA is held within 10% of the transistor-level chain at every corner (`reports/chain.md`), and so is OpenSTA's delay of that whole path (`designs/weak_into_inverters.v`, `reports/paths.md`). An input pin's `rise_capacitance` and `fall_capacitance` below threshold are the whole charge it draws over an edge at the middle of the slew index, over vdd, and at 1.80 V the charge drawn between the slew thresholds over the voltage between them. The definitions were chosen among five on two-stage paths of the library's own pin types and on the whole paths (`reports/capacitance.md`), and a sample of those two-stage paths in OpenSTA is held within 10% of the same paths at transistor level at every corner (`reports/fanout.md`).
 
 Committed samples of these libraries are in `liberty/`, and short reports of the run that made them are in `reports/`. What is not built yet stands in `signoff/pending`.
 
@@ -41,7 +41,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/brinkliberty.toml` 
 | `brinkliberty extract CONFIG` | the C-extracted netlists of the configuration's cells, by `signoff extract`, into `build/extracted/` |
 | `brinkliberty characterise CONFIG` | DC truth table and leakage, probe runs, the corner's ranges, the grid of every arc with its between-point refinement (an input pin whose delay passes through zero stops at a `max_transition` of its own, or its cell is left out); with a `[fit]` table, as in both committed configurations, the start grid runs whole and a Gaussian process reads the interval centres and fills the points that refinement adds, the points it never saw are then run for a fixed list of tables (every table in `config/full.toml`), and the run fails when one of them misses the arc bound (`build/reports/fit.md`); a latch's setup, hold and pulse width by bisection with their own between-point refinement, capacitance, leakage and energy against a second simulation of our own (within 5%, or the table or cell is left out), and one Liberty file per corner; writes `build/runs/<run>/manifest.json` and `build/lib/summary.json` |
 | `brinkliberty check CONFIG` | fails when an open item names an accuracy gate, when a left-out cell, table or corner has no row in `signoff/pending`, or when a CI part takes more runs than its count in the configuration |
-| `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape; writes `build/chain/` |
+| `brinkliberty chain CONFIG` | the five-stage chain of `designs/chain.v` and the whole paths of the configuration's `[[path]]` tables in three views (transistor level, stage-by-stage traversal, OpenSTA) at every corner, the Vshape fit and the extraction-point sweep, on the last libraries; fails when the sweep or the fit disagrees with the committed thresholds and Vshape, or when a whole path misses 10%; writes `build/chain/` |
+| `brinkliberty path-bench NAME` | one `[[path]]` design at `$SIGNOFF_CORNER` as signoff's bench runs it, printing the signed path errors that signoff holds to 10% |
 | `brinkliberty chain-bench` | the chain at `$SIGNOFF_CORNER` as signoff's `chain` bench runs it, printing the signed path errors that signoff holds to 10% |
 | `brinkliberty fanout CONFIG` | two-stage paths of the configuration's `[fanout]` table (every driver arc into fanout 1 and 3 of every receiver pin type in `config/full.toml`, a fixed sample at fanout 3 in `config/ci.toml`) in OpenSTA against the transistor level at every corner; fails when a path misses 10%; writes `build/fanout/` |
 | `brinkliberty fanout-bench` | the fanout sample at `$SIGNOFF_CORNER` as signoff's `fanout` bench runs it, printing the worst path error per input edge |

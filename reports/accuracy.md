@@ -1,22 +1,22 @@
-# Accuracy of run ci-20261221T022401Z
+# Accuracy of run ci-20261221T173941Z
 
-Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261221T024153Z), build/fanout/summary.json (fanout run ci-fanout-20261221T024554Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
+Generated from `build/lib/summary.json`, `build/signoff/brinkliberty/report.json`, `build/signoff/brinkliberty/models/reference.tt_025C_1v80.csv`, `build/chain/summary.json (chain run ci-chain-20261221T175035Z), build/fanout/summary.json (fanout run ci-fanout-20261221T175443Z)`. Every error is signed, (table - reference) / |reference| in percent, so a positive error is a table entry above its reference. Signoff's rows take ngspice at the same table point as the reference, at grid points, between points and bends alike. The kit's rows take the kit's own table entry at the same index.
 
 In every histogram the end bins are open, and a value that lies exactly on a bin edge is counted in the bin above it.
 
 | source | class | edge | corner | points | median | worst | worst point |
 |---|---|---|---|---|---|---|---|
-| signoff | delay | rise | tt_025C_0v30 | 20 | -0.15% | -1.23% | lpflow_isobufsrc_4/tt_025C_0v30/delay/A-X/rise/between |
-| signoff | delay | rise | tt_025C_0v40 | 20 | -0.06% | -2.15% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP-X/rise/between |
+| signoff | delay | rise | tt_025C_0v30 | 20 | -0.21% | -1.15% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A-X/rise/between |
+| signoff | delay | rise | tt_025C_0v40 | 20 | -0.08% | -2.08% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A-X/rise/between |
 | signoff | delay | rise | tt_025C_1v80 | 20 | -0.17% | -2.05% | lpflow_isobufsrc_4/tt_025C_1v80/delay/SLEEP-X/rise/between |
-| signoff | delay | fall | tt_025C_0v30 | 23 | -0.15% | -3.55% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
-| signoff | delay | fall | tt_025C_0v40 | 20 | -0.18% | -2.15% | lpflow_inputiso1n_1/tt_025C_0v40/delay/SLEEP_B-X/fall/between |
+| signoff | delay | fall | tt_025C_0v30 | 20 | -0.25% | -3.23% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B-Q/fall/between |
+| signoff | delay | fall | tt_025C_0v40 | 20 | -0.10% | -1.84% | lpflow_inputisolatch_1/tt_025C_0v40/delay/SLEEP_B-Q/fall/between |
 | signoff | delay | fall | tt_025C_1v80 | 20 | -0.06% | -2.12% | lpflow_inputisolatch_1/tt_025C_1v80/delay/SLEEP_B-Q/fall/between |
-| signoff | transition | rise | tt_025C_0v30 | 20 | -1.21% | -2.24% | lpflow_isobufsrc_4/tt_025C_0v30/slew/SLEEP-X/rise |
-| signoff | transition | rise | tt_025C_0v40 | 20 | -0.09% | -0.96% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/rise/between |
+| signoff | transition | rise | tt_025C_0v30 | 20 | -0.22% | -1.01% | lpflow_clkinvkapwr_8/tt_025C_0v30/slew/A-Y/rise/between |
+| signoff | transition | rise | tt_025C_0v40 | 20 | -0.24% | +2.28% | lpflow_isobufsrc_4/tt_025C_0v40/slew/SLEEP-X/rise/between |
 | signoff | transition | rise | tt_025C_1v80 | 20 | -0.25% | -0.52% | lpflow_isobufsrc_4/tt_025C_1v80/slew/SLEEP-X/rise/between |
-| signoff | transition | fall | tt_025C_0v30 | 23 | -0.43% | +1.94% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
-| signoff | transition | fall | tt_025C_0v40 | 20 | -0.29% | +2.00% | lpflow_inputisolatch_1/tt_025C_0v40/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | fall | tt_025C_0v30 | 20 | -0.62% | +2.50% | lpflow_inputisolatch_1/tt_025C_0v30/slew/SLEEP_B-Q/fall/between |
+| signoff | transition | fall | tt_025C_0v40 | 20 | -0.43% | -1.30% | lpflow_isobufsrc_4/tt_025C_0v40/slew/A-X/fall/between |
 | signoff | transition | fall | tt_025C_1v80 | 20 | -0.24% | -1.43% | lpflow_inputisolatch_1/tt_025C_1v80/slew/SLEEP_B-Q/fall/between |
 | kit | delay | rise | tt_025C_1v80 | 556 | +1.72% | +21.14% | lpflow_inputiso1n_1/SLEEP_B-X/cell_rise at 5 0 |
 | kit | delay | fall | tt_025C_1v80 | 658 | +4.03% | +78.41% | lpflow_isobufsrc_4/SLEEP-X/cell_fall at 12 0 |
@@ -24,72 +24,84 @@ In every histogram the end bins are open, and a value that lies exactly on a bin
 | kit | transition | fall | tt_025C_1v80 | 658 | -1.82% | +25.20% | lpflow_isobufsrc_4/A-X/fall_transition at 3 0 |
 | kit | constraint | rise | tt_025C_1v80 | 34 | -23.76% | -1467.47% | lpflow_inputisolatch_1/SLEEP_B-D/rise_constraint at 2 3 |
 | kit | constraint | fall | tt_025C_1v80 | 14 | -9.25% | +65.06% | lpflow_inputisolatch_1/SLEEP_B-D/fall_constraint at 3 1 |
-| between-point check | delay | rise | tt_025C_0v30 | 220 | -0.45% | -1.69% | lpflow_isobufsrc_4/tt_025C_0v30/delay/A_X/rise/centre |
-| between-point check | delay | fall | tt_025C_0v30 | 580 | -0.52% | -2.20% | lpflow_isobufsrc_4/tt_025C_0v30/delay/SLEEP_X/fall/centre |
-| between-point check | delay | fall | tt_025C_0v40 | 350 | -0.31% | -1.87% | lpflow_inputiso1n_1/tt_025C_0v40/delay/A_X/fall/centre |
+| between-point check | delay | rise | tt_025C_0v30 | 404 | -0.49% | -2.49% | lpflow_inputiso1n_1/tt_025C_0v30/delay/A_X/rise/centre |
+| between-point check | delay | fall | tt_025C_0v30 | 938 | -0.51% | -2.51% | lpflow_isobufsrc_4/tt_025C_0v30/delay/SLEEP_X/fall/centre |
+| between-point check | delay | fall | tt_025C_0v40 | 296 | -0.33% | -1.14% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/fall/centre |
 | between-point check | delay | fall | tt_025C_1v80 | 154 | -0.72% | -2.10% | lpflow_clkinvkapwr_8/tt_025C_1v80/delay/A_Y/fall/centre |
-| between-point check | transition | rise | tt_025C_0v30 | 220 | +0.01% | +1.46% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/rise/centre |
-| between-point check | transition | fall | tt_025C_0v30 | 580 | +0.16% | +2.14% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/fall/centre |
-| between-point check | transition | fall | tt_025C_0v40 | 350 | +0.28% | +2.46% | lpflow_inputiso1n_1/tt_025C_0v40/transition/A_X/fall/centre |
+| between-point check | transition | rise | tt_025C_0v30 | 404 | +0.05% | +1.88% | lpflow_isobufsrc_4/tt_025C_0v30/transition/SLEEP_X/rise/centre |
+| between-point check | transition | fall | tt_025C_0v30 | 938 | +0.04% | +2.02% | lpflow_inputiso0p_1/tt_025C_0v30/transition/A_X/fall/centre |
+| between-point check | transition | fall | tt_025C_0v40 | 296 | +0.35% | +1.96% | lpflow_inputiso0p_1/tt_025C_0v40/transition/A_X/fall/centre |
 | between-point check | transition | fall | tt_025C_1v80 | 154 | -0.27% | +1.44% | lpflow_clkinvkapwr_8/tt_025C_1v80/transition/A_Y/fall/centre |
-| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | -4.97% | -14.81% | stage 2 |
-| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | -4.96% | -12.78% | stage 2 |
+| chain, timed path view | stage | rise | tt_025C_0v30 | 5 | +3.86% | +11.20% | stage 1 |
+| chain, timed path view | stage | rise | tt_025C_0v40 | 5 | +4.20% | +10.58% | stage 3 |
 | chain, timed path view | stage | rise | tt_025C_1v80 | 5 | -4.55% | -8.59% | stage 2 |
-| chain, timed path view | stage | fall | tt_025C_0v30 | 5 | -0.58% | -5.88% | stage 2 |
-| chain, timed path view | stage | fall | tt_025C_0v40 | 5 | -0.36% | -6.06% | stage 2 |
+| chain, timed path view | stage | fall | tt_025C_0v30 | 5 | +1.60% | -4.31% | stage 2 |
+| chain, timed path view | stage | fall | tt_025C_0v40 | 5 | +1.08% | -4.37% | stage 2 |
 | chain, timed path view | stage | fall | tt_025C_1v80 | 5 | +3.01% | -7.16% | stage 2 |
-| chain, traversal view | stage | rise | tt_025C_0v30 | 5 | -3.73% | -13.83% | stage 2 |
-| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | -3.24% | -12.15% | stage 2 |
+| chain, traversal view | stage | rise | tt_025C_0v30 | 5 | +3.80% | +11.87% | stage 1 |
+| chain, traversal view | stage | rise | tt_025C_0v40 | 5 | +4.39% | +11.79% | stage 3 |
 | chain, traversal view | stage | rise | tt_025C_1v80 | 5 | -3.79% | -8.35% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v30 | 5 | -0.57% | -5.96% | stage 2 |
-| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | -0.35% | -6.12% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v30 | 5 | +1.79% | -4.37% | stage 2 |
+| chain, traversal view | stage | fall | tt_025C_0v40 | 5 | +1.36% | -4.43% | stage 2 |
 | chain, traversal view | stage | fall | tt_025C_1v80 | 5 | +3.33% | -6.88% | stage 2 |
-| fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +0.03% | -12.34% | stage 2 |
-| fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +0.06% | -18.87% | stage 2 |
+| fanout, stage delay | stage | rise | tt_025C_0v30 | 16 | +2.13% | +13.56% | stage 1 |
+| fanout, stage delay | stage | rise | tt_025C_0v40 | 16 | +2.29% | +14.37% | stage 1 |
 | fanout, stage delay | stage | rise | tt_025C_1v80 | 16 | +2.20% | -9.20% | stage 1 |
-| fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | -0.05% | -9.68% | stage 2 |
-| fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | -0.00% | -13.87% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_0v30 | 16 | +1.69% | -9.48% | stage 2 |
+| fanout, stage delay | stage | fall | tt_025C_0v40 | 16 | +1.65% | -9.42% | stage 2 |
 | fanout, stage delay | stage | fall | tt_025C_1v80 | 16 | +0.78% | -14.86% | stage 2 |
-| fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | -0.24% | -40.26% | stage 1 |
-| fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | -0.09% | -44.54% | stage 2 |
+| fanout, stage slew | stage | rise | tt_025C_0v30 | 16 | +0.24% | -27.05% | stage 2 |
+| fanout, stage slew | stage | rise | tt_025C_0v40 | 16 | +0.17% | -31.56% | stage 2 |
 | fanout, stage slew | stage | rise | tt_025C_1v80 | 16 | -0.27% | -35.81% | stage 2 |
-| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | -0.39% | -48.16% | stage 1 |
-| fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | -0.15% | -34.22% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_0v30 | 16 | +0.14% | -32.77% | stage 2 |
+| fanout, stage slew | stage | fall | tt_025C_0v40 | 16 | +0.12% | -38.39% | stage 2 |
 | fanout, stage slew | stage | fall | tt_025C_1v80 | 16 | -0.41% | -27.39% | stage 2 |
-| fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | -0.60% | -5.58% | stage path |
-| fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +0.39% | -7.29% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_0v30 | 8 | +2.50% | +6.19% | stage path |
+| fanout, two-stage path | stage | rise | tt_025C_0v40 | 8 | +2.95% | +5.29% | stage path |
 | fanout, two-stage path | stage | rise | tt_025C_1v80 | 8 | +1.70% | -8.23% | stage path |
-| fanout, two-stage path | stage | fall | tt_025C_0v30 | 8 | -0.96% | -3.31% | stage path |
-| fanout, two-stage path | stage | fall | tt_025C_0v40 | 8 | +0.09% | +5.91% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v30 | 8 | +2.52% | +5.44% | stage path |
+| fanout, two-stage path | stage | fall | tt_025C_0v40 | 8 | +2.75% | +4.61% | stage path |
 | fanout, two-stage path | stage | fall | tt_025C_1v80 | 8 | +0.70% | +3.32% | stage path |
-| unseen point of a fit | delay | rise | tt_025C_0v30 | 138 | -0.00% | -0.44% | lpflow_inputiso0p_1/tt_025C_0v30/delay/A_X/rise/unseen |
-| unseen point of a fit | delay | rise | tt_025C_0v40 | 136 | +0.00% | -0.23% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/rise/unseen |
+| path weak_into_inverters, timed path view | stage | rise | tt_025C_0v30 | 6 | -7.77% | +15.62% | stage 3 |
+| path weak_into_inverters, timed path view | stage | rise | tt_025C_0v40 | 6 | -8.49% | +21.32% | stage 3 |
+| path weak_into_inverters, timed path view | stage | rise | tt_025C_1v80 | 6 | -4.73% | +33.92% | stage 4 |
+| path weak_into_inverters, timed path view | stage | fall | tt_025C_0v30 | 6 | -5.62% | -14.83% | stage 6 |
+| path weak_into_inverters, timed path view | stage | fall | tt_025C_0v40 | 6 | -6.42% | +16.86% | stage 5 |
+| path weak_into_inverters, timed path view | stage | fall | tt_025C_1v80 | 6 | -4.77% | +32.57% | stage 6 |
+| path weak_into_inverters, traversal view | stage | rise | tt_025C_0v30 | 6 | -7.27% | +15.71% | stage 3 |
+| path weak_into_inverters, traversal view | stage | rise | tt_025C_0v40 | 6 | -7.97% | +21.44% | stage 3 |
+| path weak_into_inverters, traversal view | stage | rise | tt_025C_1v80 | 6 | -4.65% | +34.62% | stage 4 |
+| path weak_into_inverters, traversal view | stage | fall | tt_025C_0v30 | 6 | -4.76% | -14.14% | stage 6 |
+| path weak_into_inverters, traversal view | stage | fall | tt_025C_0v40 | 6 | -6.09% | +16.79% | stage 5 |
+| path weak_into_inverters, traversal view | stage | fall | tt_025C_1v80 | 6 | -4.62% | +33.27% | stage 6 |
+| unseen point of a fit | delay | rise | tt_025C_0v30 | 170 | -0.00% | -0.21% | lpflow_inputisolatch_1/tt_025C_0v30/delay/SLEEP_B_Q/rise/unseen |
+| unseen point of a fit | delay | rise | tt_025C_0v40 | 179 | -0.00% | -0.17% | lpflow_inputiso0p_1/tt_025C_0v40/delay/A_X/rise/unseen |
 | unseen point of a fit | delay | rise | tt_025C_1v80 | 194 | -0.01% | -1.01% | lpflow_inputiso1n_1/tt_025C_1v80/delay/A_X/rise/unseen |
-| unseen point of a fit | delay | fall | tt_025C_0v30 | 239 | -0.00% | -0.85% | lpflow_clkinvkapwr_8/tt_025C_0v30/delay/A_Y/fall/unseen |
-| unseen point of a fit | delay | fall | tt_025C_0v40 | 267 | +0.00% | +0.21% | lpflow_clkinvkapwr_8/tt_025C_0v40/delay/A_Y/fall/unseen |
+| unseen point of a fit | delay | fall | tt_025C_0v30 | 135 | +0.00% | -0.63% | lpflow_inputiso1n_1/tt_025C_0v30/delay/SLEEP_B_X/fall/unseen |
+| unseen point of a fit | delay | fall | tt_025C_0v40 | 376 | -0.00% | +1.25% | lpflow_isobufsrc_4/tt_025C_0v40/delay/SLEEP_X/fall/unseen |
 | unseen point of a fit | delay | fall | tt_025C_1v80 | 186 | -0.01% | -0.28% | lpflow_isobufsrc_4/tt_025C_1v80/delay/SLEEP_X/fall/unseen |
-| unseen point of a fit | transition | rise | tt_025C_0v30 | 138 | -0.00% | -0.76% | lpflow_inputisolatch_1/tt_025C_0v30/transition/D_Q/rise/unseen |
-| unseen point of a fit | transition | rise | tt_025C_0v40 | 136 | -0.00% | +1.05% | lpflow_inputiso0p_1/tt_025C_0v40/transition/A_X/rise/unseen |
+| unseen point of a fit | transition | rise | tt_025C_0v30 | 170 | +0.00% | +0.65% | lpflow_clkbufkapwr_2/tt_025C_0v30/transition/A_X/rise/unseen |
+| unseen point of a fit | transition | rise | tt_025C_0v40 | 179 | -0.00% | +1.08% | lpflow_inputiso0p_1/tt_025C_0v40/transition/A_X/rise/unseen |
 | unseen point of a fit | transition | rise | tt_025C_1v80 | 194 | +0.00% | +0.43% | lpflow_inputiso1n_1/tt_025C_1v80/transition/A_X/rise/unseen |
-| unseen point of a fit | transition | fall | tt_025C_0v30 | 239 | -0.00% | -1.60% | lpflow_clkinvkapwr_8/tt_025C_0v30/transition/A_Y/fall/unseen |
-| unseen point of a fit | transition | fall | tt_025C_0v40 | 267 | +0.00% | -2.74% | lpflow_clkinvkapwr_8/tt_025C_0v40/transition/A_Y/fall/unseen |
+| unseen point of a fit | transition | fall | tt_025C_0v30 | 135 | -0.00% | +1.09% | lpflow_inputiso1n_1/tt_025C_0v30/transition/SLEEP_B_X/fall/unseen |
+| unseen point of a fit | transition | fall | tt_025C_0v40 | 376 | +0.00% | +1.17% | lpflow_clkbufkapwr_2/tt_025C_0v40/transition/A_X/fall/unseen |
 | unseen point of a fit | transition | fall | tt_025C_1v80 | 186 | +0.00% | +0.32% | lpflow_isobufsrc_4/tt_025C_1v80/transition/SLEEP_X/fall/unseen |
 
 ## Histograms
 
 ### delay, rise, tt_025C_0v30 (signoff)
 
-20 points, median -0.15%, worst -1.23%.
+20 points, median -0.21%, worst -1.15%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         2  ##
-[-1, -0.5)       2  ##
-[-0.5, 0)       10  ##########
-[0, 0.5)         6  ######
+[-2, -1)         1  #
+[-1, -0.5)       5  #####
+[-0.5, 0)        7  #######
+[0, 0.5)         7  #######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -99,17 +111,17 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.06%, worst -2.15%.
+20 points, median -0.08%, worst -2.08%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         2  ##
+[-2, -1)         3  ###
 [-1, -0.5)       1  #
-[-0.5, 0)       11  ###########
-[0, 0.5)         5  #####
+[-0.5, 0)        9  #########
+[0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -139,17 +151,17 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v30 (signoff)
 
-23 points, median -0.15%, worst -3.55%.
+20 points, median -0.25%, worst -3.23%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       2  ##
-[-0.5, 0)       11  ###########
-[0, 0.5)         9  #########
+[-2, -1)         3  ###
+[-1, -0.5)       1  #
+[-0.5, 0)        9  #########
+[0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -159,16 +171,16 @@ bin (%)     points
 
 ### delay, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.18%, worst -2.15%.
+20 points, median -0.10%, worst -1.84%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         1  #
+[-5, -2)         0
 [-2, -1)         1  #
 [-1, -0.5)       5  #####
-[-0.5, 0)        7  #######
+[-0.5, 0)        8  ########
 [0, 0.5)         6  ######
 [0.5, 1)         0
 [1, 2)           0
@@ -199,17 +211,17 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v30 (signoff)
 
-20 points, median -1.21%, worst -2.24%.
+20 points, median -0.22%, worst -1.01%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         4  ####
-[-2, -1)        11  ###########
-[-1, -0.5)       5  #####
-[-0.5, 0)        0
-[0, 0.5)         0
+[-5, -2)         0
+[-2, -1)         1  #
+[-1, -0.5)       2  ##
+[-0.5, 0)       14  ##############
+[0, 0.5)         3  ###
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -219,7 +231,7 @@ bin (%)     points
 
 ### transition, rise, tt_025C_0v40 (signoff)
 
-20 points, median -0.09%, worst -0.96%.
+20 points, median -0.24%, worst +2.28%.
 
 ```text
 bin (%)     points
@@ -227,12 +239,12 @@ bin (%)     points
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       4  ####
-[-0.5, 0)       10  ##########
+[-1, -0.5)       6  ######
+[-0.5, 0)        8  ########
 [0, 0.5)         4  ####
-[0.5, 1)         2  ##
+[0.5, 1)         1  #
 [1, 2)           0
-[2, 5)           0
+[2, 5)           1  #
 [5, 10)          0
 >= 10            0
 ```
@@ -259,39 +271,39 @@ bin (%)     points
 
 ### transition, fall, tt_025C_0v30 (signoff)
 
-23 points, median -0.43%, worst +1.94%.
+20 points, median -0.62%, worst +2.50%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         4  ####
-[-1, -0.5)       6  ######
-[-0.5, 0)        3  ###
-[0, 0.5)         7  #######
-[0.5, 1)         2  ##
-[1, 2)           1  #
-[2, 5)           0
+[-2, -1)         8  ########
+[-1, -0.5)       4  ####
+[-0.5, 0)        5  #####
+[0, 0.5)         2  ##
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_0v40 (signoff)
 
-20 points, median -0.29%, worst +2.00%.
+20 points, median -0.43%, worst -1.30%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         1  #
-[-1, -0.5)       4  ####
-[-0.5, 0)        9  #########
-[0, 0.5)         2  ##
-[0.5, 1)         3  ###
-[1, 2)           1  #
+[-2, -1)         2  ##
+[-1, -0.5)       7  #######
+[-0.5, 0)        8  ########
+[0, 0.5)         3  ###
+[0.5, 1)         0
+[1, 2)           0
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -439,17 +451,17 @@ bin (%)     points
 
 ### delay, rise, tt_025C_0v30 (between-point check)
 
-220 points, median -0.45%, worst -1.69%.
+404 points, median -0.49%, worst -2.49%.
 
 ```text
-bin (%)     points  (# = 3 points)
+bin (%)     points  (# = 5 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         0
-[-2, -1)        34  ############
-[-1, -0.5)      66  ######################
-[-0.5, 0)      107  ####################################
-[0, 0.5)        13  #####
+[-5, -2)        16  ####
+[-2, -1)        81  #################
+[-1, -0.5)     101  #####################
+[-0.5, 0)      188  ######################################
+[0, 0.5)        18  ####
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -459,17 +471,17 @@ bin (%)     points  (# = 3 points)
 
 ### delay, fall, tt_025C_0v30 (between-point check)
 
-580 points, median -0.52%, worst -2.20%.
+938 points, median -0.51%, worst -2.51%.
 
 ```text
-bin (%)     points  (# = 7 points)
+bin (%)     points  (# = 11 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         1  #
-[-2, -1)       122  ##################
-[-1, -0.5)     178  ##########################
-[-0.5, 0)      278  ########################################
-[0, 0.5)         1  #
+[-5, -2)        22  ##
+[-2, -1)       176  ################
+[-1, -0.5)     279  ##########################
+[-0.5, 0)      430  ########################################
+[0, 0.5)        31  ###
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -479,17 +491,17 @@ bin (%)     points  (# = 7 points)
 
 ### delay, fall, tt_025C_0v40 (between-point check)
 
-350 points, median -0.31%, worst -1.87%.
+296 points, median -0.33%, worst -1.14%.
 
 ```text
 bin (%)     points  (# = 6 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)        39  #######
-[-1, -0.5)      69  ############
-[-0.5, 0)      239  ########################################
-[0, 0.5)         3  #
+[-2, -1)        13  ###
+[-1, -0.5)      66  ###########
+[-0.5, 0)      206  ###################################
+[0, 0.5)        11  ##
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -519,19 +531,19 @@ bin (%)     points  (# = 2 points)
 
 ### transition, rise, tt_025C_0v30 (between-point check)
 
-220 points, median +0.01%, worst +1.46%.
+404 points, median +0.05%, worst +1.88%.
 
 ```text
-bin (%)     points  (# = 4 points)
+bin (%)     points  (# = 8 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)       63  ################
-[0, 0.5)       143  ####################################
-[0.5, 1)         8  ##
-[1, 2)           5  ##
+[-1, -0.5)       0
+[-0.5, 0)       80  ##########
+[0, 0.5)       288  ####################################
+[0.5, 1)        27  ####
+[1, 2)           9  ##
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -539,40 +551,40 @@ bin (%)     points  (# = 4 points)
 
 ### transition, fall, tt_025C_0v30 (between-point check)
 
-580 points, median +0.16%, worst +2.14%.
+938 points, median +0.04%, worst +2.02%.
 
 ```text
-bin (%)     points  (# = 6 points)
+bin (%)     points  (# = 10 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         4  #
-[-1, -0.5)       8  ##
-[-0.5, 0)      173  #############################
-[0, 0.5)       208  ###################################
-[0.5, 1)       110  ###################
-[1, 2)          73  #############
-[2, 5)           4  #
+[-2, -1)         0
+[-1, -0.5)      24  ###
+[-0.5, 0)      389  #######################################
+[0, 0.5)       314  ################################
+[0.5, 1)       130  #############
+[1, 2)          80  ########
+[2, 5)           1  #
 [5, 10)          0
 >= 10            0
 ```
 
 ### transition, fall, tt_025C_0v40 (between-point check)
 
-350 points, median +0.28%, worst +2.46%.
+296 points, median +0.35%, worst +1.96%.
 
 ```text
 bin (%)     points  (# = 4 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         3  #
-[-1, -0.5)      14  ####
-[-0.5, 0)       47  ############
-[0, 0.5)       158  ########################################
-[0.5, 1)        66  #################
-[1, 2)          57  ###############
-[2, 5)           5  ##
+[-2, -1)         1  #
+[-1, -0.5)       8  ##
+[-0.5, 0)       30  ########
+[0, 0.5)       148  #####################################
+[0.5, 1)        65  #################
+[1, 2)          44  ###########
+[2, 5)           0
 [5, 10)          0
 >= 10            0
 ```
@@ -599,42 +611,42 @@ bin (%)     points  (# = 2 points)
 
 ### stage, rise, tt_025C_0v30 (chain, timed path view)
 
-5 points, median -4.97%, worst -14.81%.
+5 points, median +3.86%, worst +11.20%.
 
 ```text
 bin (%)     points
-< -10            1  #
+< -10            0
 [-10, -5)        1  #
-[-5, -2)         1  #
-[-2, -1)         1  #
-[-1, -0.5)       1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
 [-0.5, 0)        0
-[0, 0.5)         0
+[0, 0.5)         1  #
 [0.5, 1)         0
 [1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            0
+[2, 5)           1  #
+[5, 10)          1  #
+>= 10            1  #
 ```
 
 ### stage, rise, tt_025C_0v40 (chain, timed path view)
 
-5 points, median -4.96%, worst -12.78%.
+5 points, median +4.20%, worst +10.58%.
 
 ```text
 bin (%)     points
-< -10            1  #
+< -10            0
 [-10, -5)        1  #
-[-5, -2)         1  #
+[-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        1  #
+[-0.5, 0)        0
 [0, 0.5)         0
 [0.5, 1)         0
-[1, 2)           1  #
-[2, 5)           0
-[5, 10)          0
->= 10            0
+[1, 2)           0
+[2, 5)           2  ##
+[5, 10)          1  #
+>= 10            1  #
 ```
 
 ### stage, rise, tt_025C_1v80 (chain, timed path view)
@@ -659,40 +671,40 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (chain, timed path view)
 
-5 points, median -0.58%, worst -5.88%.
+5 points, median +1.60%, worst -4.31%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        2  ##
-[-5, -2)         0
+[-10, -5)        0
+[-5, -2)         1  #
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)        2  ##
+[-1, -0.5)       0
+[-0.5, 0)        1  #
 [0, 0.5)         0
 [0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           2  ##
 [5, 10)          0
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_0v40 (chain, timed path view)
 
-5 points, median -0.36%, worst -6.06%.
+5 points, median +1.08%, worst -4.37%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        1  #
+[-10, -5)        0
 [-5, -2)         1  #
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        3  ###
-[0, 0.5)         0
+[-0.5, 0)        0
+[0, 0.5)         1  #
 [0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           2  ##
 [5, 10)          0
 >= 10            0
 ```
@@ -719,42 +731,42 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (chain, traversal view)
 
-5 points, median -3.73%, worst -13.83%.
+5 points, median +3.80%, worst +11.87%.
 
 ```text
 bin (%)     points
-< -10            1  #
+< -10            0
 [-10, -5)        1  #
-[-5, -2)         1  #
-[-2, -1)         1  #
-[-1, -0.5)       1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
 [-0.5, 0)        0
 [0, 0.5)         0
 [0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           1  #
 [5, 10)          0
->= 10            0
+>= 10            2  ##
 ```
 
 ### stage, rise, tt_025C_0v40 (chain, traversal view)
 
-5 points, median -3.24%, worst -12.15%.
+5 points, median +4.39%, worst +11.79%.
 
 ```text
 bin (%)     points
-< -10            1  #
-[-10, -5)        0
-[-5, -2)         2  ##
+< -10            0
+[-10, -5)        1  #
+[-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
 [-0.5, 0)        0
-[0, 0.5)         1  #
+[0, 0.5)         0
 [0.5, 1)         0
 [1, 2)           0
-[2, 5)           1  #
+[2, 5)           2  ##
 [5, 10)          0
->= 10            0
+>= 10            2  ##
 ```
 
 ### stage, rise, tt_025C_1v80 (chain, traversal view)
@@ -779,40 +791,40 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (chain, traversal view)
 
-5 points, median -0.57%, worst -5.96%.
+5 points, median +1.79%, worst -4.37%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        1  #
+[-10, -5)        0
 [-5, -2)         1  #
 [-2, -1)         0
-[-1, -0.5)       1  #
+[-1, -0.5)       0
 [-0.5, 0)        1  #
-[0, 0.5)         1  #
+[0, 0.5)         0
 [0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           2  ##
 [5, 10)          0
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_0v40 (chain, traversal view)
 
-5 points, median -0.35%, worst -6.12%.
+5 points, median +1.36%, worst -4.43%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        1  #
+[-10, -5)        0
 [-5, -2)         1  #
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        2  ##
+[-0.5, 0)        0
 [0, 0.5)         1  #
 [0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           2  ##
 [5, 10)          0
 >= 10            0
 ```
@@ -839,27 +851,7 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, stage delay)
 
-16 points, median +0.03%, worst -12.34%.
-
-```text
-bin (%)     points
-< -10            1  #
-[-10, -5)        0
-[-5, -2)         3  ###
-[-2, -1)         2  ##
-[-1, -0.5)       0
-[-0.5, 0)        1  #
-[0, 0.5)         6  ######
-[0.5, 1)         2  ##
-[1, 2)           1  #
-[2, 5)           0
-[5, 10)          0
->= 10            0
-```
-
-### stage, rise, tt_025C_0v40 (fanout, stage delay)
-
-16 points, median +0.06%, worst -18.87%.
+16 points, median +2.13%, worst +13.56%.
 
 ```text
 bin (%)     points
@@ -868,13 +860,33 @@ bin (%)     points
 [-5, -2)         0
 [-2, -1)         1  #
 [-1, -0.5)       0
-[-0.5, 0)        2  ##
-[0, 0.5)         7  #######
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           5  #####
+[2, 5)           8  ########
+[5, 10)          0
+>= 10            1  #
+```
+
+### stage, rise, tt_025C_0v40 (fanout, stage delay)
+
+16 points, median +2.29%, worst +14.37%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         1  #
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
 [0.5, 1)         2  ##
-[1, 2)           2  ##
-[2, 5)           0
+[1, 2)           1  #
+[2, 5)           9  #########
 [5, 10)          1  #
->= 10            0
+>= 10            1  #
 ```
 
 ### stage, rise, tt_025C_1v80 (fanout, stage delay)
@@ -899,42 +911,42 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, stage delay)
 
-16 points, median -0.05%, worst -9.68%.
+16 points, median +1.69%, worst -9.48%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        2  ##
-[-5, -2)         2  ##
-[-2, -1)         1  #
-[-1, -0.5)       2  ##
-[-0.5, 0)        2  ##
-[0, 0.5)         5  #####
+[-10, -5)        1  #
+[-5, -2)         1  #
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)        0
+[0, 0.5)         1  #
 [0.5, 1)         1  #
-[1, 2)           0
-[2, 5)           1  #
-[5, 10)          0
+[1, 2)           4  ####
+[2, 5)           3  ###
+[5, 10)          4  ####
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_0v40 (fanout, stage delay)
 
-16 points, median -0.00%, worst -13.87%.
+16 points, median +1.65%, worst -9.42%.
 
 ```text
 bin (%)     points
-< -10            1  #
+< -10            0
 [-10, -5)        1  #
-[-5, -2)         0
+[-5, -2)         1  #
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)        6  ######
-[0, 0.5)         3  ###
-[0.5, 1)         1  #
-[1, 2)           0
-[2, 5)           2  ##
-[5, 10)          0
->= 10            1  #
+[-1, -0.5)       0
+[-0.5, 0)        1  #
+[0, 0.5)         0
+[0.5, 1)         2  ##
+[1, 2)           4  ####
+[2, 5)           4  ####
+[5, 10)          3  ###
+>= 10            0
 ```
 
 ### stage, fall, tt_025C_1v80 (fanout, stage delay)
@@ -959,42 +971,42 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, stage slew)
 
-16 points, median -0.24%, worst -40.26%.
-
-```text
-bin (%)     points
-< -10            4  ####
-[-10, -5)        0
-[-5, -2)         2  ##
-[-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)        5  #####
-[0, 0.5)         4  ####
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            0
-```
-
-### stage, rise, tt_025C_0v40 (fanout, stage slew)
-
-16 points, median -0.09%, worst -44.54%.
+16 points, median +0.24%, worst -27.05%.
 
 ```text
 bin (%)     points
 < -10            2  ##
 [-10, -5)        0
 [-5, -2)         1  #
-[-2, -1)         2  ##
-[-1, -0.5)       2  ##
-[-0.5, 0)        2  ##
-[0, 0.5)         5  #####
-[0.5, 1)         1  #
-[1, 2)           1  #
-[2, 5)           0
-[5, 10)          0
->= 10            0
+[-2, -1)         1  #
+[-1, -0.5)       1  #
+[-0.5, 0)        1  #
+[0, 0.5)         3  ###
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           4  ####
+[5, 10)          1  #
+>= 10            2  ##
+```
+
+### stage, rise, tt_025C_0v40 (fanout, stage slew)
+
+16 points, median +0.17%, worst -31.56%.
+
+```text
+bin (%)     points
+< -10            2  ##
+[-10, -5)        0
+[-5, -2)         1  #
+[-2, -1)         1  #
+[-1, -0.5)       1  #
+[-0.5, 0)        1  #
+[0, 0.5)         3  ###
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           3  ###
+[5, 10)          2  ##
+>= 10            2  ##
 ```
 
 ### stage, rise, tt_025C_1v80 (fanout, stage slew)
@@ -1019,41 +1031,41 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, stage slew)
 
-16 points, median -0.39%, worst -48.16%.
-
-```text
-bin (%)     points
-< -10            4  ####
-[-10, -5)        2  ##
-[-5, -2)         1  #
-[-2, -1)         0
-[-1, -0.5)       0
-[-0.5, 0)        7  #######
-[0, 0.5)         2  ##
-[0.5, 1)         0
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
->= 10            0
-```
-
-### stage, fall, tt_025C_0v40 (fanout, stage slew)
-
-16 points, median -0.15%, worst -34.22%.
+16 points, median +0.14%, worst -32.77%.
 
 ```text
 bin (%)     points
 < -10            3  ###
 [-10, -5)        0
-[-5, -2)         2  ##
+[-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       1  #
+[-1, -0.5)       0
 [-0.5, 0)        3  ###
-[0, 0.5)         7  #######
-[0.5, 1)         0
+[0, 0.5)         3  ###
+[0.5, 1)         1  #
 [1, 2)           0
-[2, 5)           0
-[5, 10)          0
+[2, 5)           5  #####
+[5, 10)          1  #
+>= 10            0
+```
+
+### stage, fall, tt_025C_0v40 (fanout, stage slew)
+
+16 points, median +0.12%, worst -38.39%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        3  ###
+[0, 0.5)         3  ###
+[0.5, 1)         1  #
+[1, 2)           0
+[2, 5)           2  ##
+[5, 10)          4  ####
 >= 10            0
 ```
 
@@ -1079,41 +1091,41 @@ bin (%)     points
 
 ### stage, rise, tt_025C_0v30 (fanout, two-stage path)
 
-8 points, median -0.60%, worst -5.58%.
+8 points, median +2.50%, worst +6.19%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        1  #
-[-5, -2)         2  ##
+[-10, -5)        0
+[-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       1  #
-[-0.5, 0)        1  #
-[0, 0.5)         1  #
-[0.5, 1)         2  ##
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         1  #
+[1, 2)           2  ##
+[2, 5)           4  ####
+[5, 10)          1  #
 >= 10            0
 ```
 
 ### stage, rise, tt_025C_0v40 (fanout, two-stage path)
 
-8 points, median +0.39%, worst -7.29%.
+8 points, median +2.95%, worst +5.29%.
 
 ```text
 bin (%)     points
 < -10            0
-[-10, -5)        1  #
+[-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       1  #
+[-1, -0.5)       0
 [-0.5, 0)        0
-[0, 0.5)         3  ###
+[0, 0.5)         0
 [0.5, 1)         2  ##
 [1, 2)           0
-[2, 5)           1  #
-[5, 10)          0
+[2, 5)           5  #####
+[5, 10)          1  #
 >= 10            0
 ```
 
@@ -1139,41 +1151,41 @@ bin (%)     points
 
 ### stage, fall, tt_025C_0v30 (fanout, two-stage path)
 
-8 points, median -0.96%, worst -3.31%.
+8 points, median +2.52%, worst +5.44%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         3  ###
-[-2, -1)         1  #
+[-5, -2)         0
+[-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        2  ##
+[-0.5, 0)        0
 [0, 0.5)         1  #
-[0.5, 1)         1  #
-[1, 2)           0
-[2, 5)           0
-[5, 10)          0
+[0.5, 1)         0
+[1, 2)           2  ##
+[2, 5)           4  ####
+[5, 10)          1  #
 >= 10            0
 ```
 
 ### stage, fall, tt_025C_0v40 (fanout, two-stage path)
 
-8 points, median +0.09%, worst +5.91%.
+8 points, median +2.75%, worst +4.61%.
 
 ```text
 bin (%)     points
 < -10            0
 [-10, -5)        0
-[-5, -2)         2  ##
+[-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)        2  ##
+[-0.5, 0)        0
 [0, 0.5)         1  #
-[0.5, 1)         1  #
-[1, 2)           1  #
-[2, 5)           0
-[5, 10)          1  #
+[0.5, 1)         0
+[1, 2)           2  ##
+[2, 5)           5  #####
+[5, 10)          0
 >= 10            0
 ```
 
@@ -1197,19 +1209,259 @@ bin (%)     points
 >= 10            0
 ```
 
-### delay, rise, tt_025C_0v30 (unseen point of a fit)
+### stage, rise, tt_025C_0v30 (path weak_into_inverters, timed path view)
 
-138 points, median -0.00%, worst -0.44%.
+6 points, median -7.77%, worst +15.62%.
 
 ```text
-bin (%)     points  (# = 2 points)
+bin (%)     points
+< -10            2  ##
+[-10, -5)        2  ##
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, rise, tt_025C_0v40 (path weak_into_inverters, timed path view)
+
+6 points, median -8.49%, worst +21.32%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        1  #
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, rise, tt_025C_1v80 (path weak_into_inverters, timed path view)
+
+6 points, median -4.73%, worst +33.92%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, fall, tt_025C_0v30 (path weak_into_inverters, timed path view)
+
+6 points, median -5.62%, worst -14.83%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        3  ###
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### stage, fall, tt_025C_0v40 (path weak_into_inverters, timed path view)
+
+6 points, median -6.42%, worst +16.86%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        3  ###
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### stage, fall, tt_025C_1v80 (path weak_into_inverters, timed path view)
+
+6 points, median -4.77%, worst +32.57%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### stage, rise, tt_025C_0v30 (path weak_into_inverters, traversal view)
+
+6 points, median -7.27%, worst +15.71%.
+
+```text
+bin (%)     points
+< -10            2  ##
+[-10, -5)        2  ##
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, rise, tt_025C_0v40 (path weak_into_inverters, traversal view)
+
+6 points, median -7.97%, worst +21.44%.
+
+```text
+bin (%)     points
+< -10            2  ##
+[-10, -5)        2  ##
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, rise, tt_025C_1v80 (path weak_into_inverters, traversal view)
+
+6 points, median -4.65%, worst +34.62%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          0
+>= 10            2  ##
+```
+
+### stage, fall, tt_025C_0v30 (path weak_into_inverters, traversal view)
+
+6 points, median -4.76%, worst -14.14%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        2  ##
+[-5, -2)         1  #
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### stage, fall, tt_025C_0v40 (path weak_into_inverters, traversal view)
+
+6 points, median -6.09%, worst +16.79%.
+
+```text
+bin (%)     points
+< -10            1  #
+[-10, -5)        3  ###
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           0
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### stage, fall, tt_025C_1v80 (path weak_into_inverters, traversal view)
+
+6 points, median -4.62%, worst +33.27%.
+
+```text
+bin (%)     points
+< -10            3  ###
+[-10, -5)        0
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       0
+[-0.5, 0)        0
+[0, 0.5)         0
+[0.5, 1)         0
+[1, 2)           0
+[2, 5)           1  #
+[5, 10)          1  #
+>= 10            1  #
+```
+
+### delay, rise, tt_025C_0v30 (unseen point of a fit)
+
+170 points, median -0.00%, worst -0.21%.
+
+```text
+bin (%)     points  (# = 3 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)       70  ###################################
-[0, 0.5)        68  ##################################
+[-0.5, 0)       87  #############################
+[0, 0.5)        83  ############################
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -1219,17 +1471,17 @@ bin (%)     points  (# = 2 points)
 
 ### delay, rise, tt_025C_0v40 (unseen point of a fit)
 
-136 points, median +0.00%, worst -0.23%.
+179 points, median -0.00%, worst -0.17%.
 
 ```text
-bin (%)     points  (# = 2 points)
+bin (%)     points  (# = 3 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)       60  ##############################
-[0, 0.5)        76  ######################################
+[-0.5, 0)       93  ###############################
+[0, 0.5)        86  #############################
 [0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
@@ -1259,18 +1511,18 @@ bin (%)     points  (# = 3 points)
 
 ### delay, fall, tt_025C_0v30 (unseen point of a fit)
 
-239 points, median -0.00%, worst -0.85%.
+135 points, median +0.00%, worst -0.63%.
 
 ```text
-bin (%)     points  (# = 3 points)
+bin (%)     points  (# = 2 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       3  #
-[-0.5, 0)      120  ########################################
-[0, 0.5)       114  ######################################
-[0.5, 1)         2  #
+[-1, -0.5)       5  ###
+[-0.5, 0)       59  ##############################
+[0, 0.5)        71  ####################################
+[0.5, 1)         0
 [1, 2)           0
 [2, 5)           0
 [5, 10)          0
@@ -1279,19 +1531,19 @@ bin (%)     points  (# = 3 points)
 
 ### delay, fall, tt_025C_0v40 (unseen point of a fit)
 
-267 points, median +0.00%, worst +0.21%.
+376 points, median -0.00%, worst +1.25%.
 
 ```text
-bin (%)     points  (# = 4 points)
+bin (%)     points  (# = 5 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
 [-1, -0.5)       0
-[-0.5, 0)      130  #################################
-[0, 0.5)       137  ###################################
-[0.5, 1)         0
-[1, 2)           0
+[-0.5, 0)      194  #######################################
+[0, 0.5)       177  ####################################
+[0.5, 1)         3  #
+[1, 2)           2  #
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -1319,18 +1571,18 @@ bin (%)     points  (# = 3 points)
 
 ### transition, rise, tt_025C_0v30 (unseen point of a fit)
 
-138 points, median -0.00%, worst -0.76%.
+170 points, median +0.00%, worst +0.65%.
 
 ```text
-bin (%)     points  (# = 2 points)
+bin (%)     points  (# = 3 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
 [-2, -1)         0
-[-1, -0.5)       5  ###
-[-0.5, 0)       70  ###################################
-[0, 0.5)        63  ################################
-[0.5, 1)         0
+[-1, -0.5)       0
+[-0.5, 0)       78  ##########################
+[0, 0.5)        91  ###############################
+[0.5, 1)         1  #
 [1, 2)           0
 [2, 5)           0
 [5, 10)          0
@@ -1339,18 +1591,18 @@ bin (%)     points  (# = 2 points)
 
 ### transition, rise, tt_025C_0v40 (unseen point of a fit)
 
-136 points, median -0.00%, worst +1.05%.
+179 points, median -0.00%, worst +1.08%.
 
 ```text
-bin (%)     points  (# = 2 points)
+bin (%)     points  (# = 3 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         2  #
-[-1, -0.5)       7  ####
-[-0.5, 0)       61  ###############################
-[0, 0.5)        59  ##############################
-[0.5, 1)         6  ###
+[-2, -1)         1  #
+[-1, -0.5)       5  ##
+[-0.5, 0)       89  ##############################
+[0, 0.5)        76  ##########################
+[0.5, 1)         7  ###
 [1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
@@ -1379,18 +1631,18 @@ bin (%)     points  (# = 3 points)
 
 ### transition, fall, tt_025C_0v30 (unseen point of a fit)
 
-239 points, median -0.00%, worst -1.60%.
+135 points, median -0.00%, worst +1.09%.
 
 ```text
-bin (%)     points  (# = 3 points)
+bin (%)     points  (# = 2 points)
 < -10            0
 [-10, -5)        0
 [-5, -2)         0
-[-2, -1)         9  ###
-[-1, -0.5)      10  ####
-[-0.5, 0)      107  ####################################
-[0, 0.5)       104  ###################################
-[0.5, 1)         7  ###
+[-2, -1)         0
+[-1, -0.5)       1  #
+[-0.5, 0)       70  ###################################
+[0, 0.5)        57  #############################
+[0.5, 1)         5  ###
 [1, 2)           2  #
 [2, 5)           0
 [5, 10)          0
@@ -1399,19 +1651,19 @@ bin (%)     points  (# = 3 points)
 
 ### transition, fall, tt_025C_0v40 (unseen point of a fit)
 
-267 points, median +0.00%, worst -2.74%.
+376 points, median +0.00%, worst +1.17%.
 
 ```text
-bin (%)     points  (# = 3 points)
+bin (%)     points  (# = 5 points)
 < -10            0
 [-10, -5)        0
-[-5, -2)         7  ###
-[-2, -1)         7  ###
-[-1, -0.5)      15  #####
-[-0.5, 0)      104  ###################################
-[0, 0.5)       109  #####################################
-[0.5, 1)        13  #####
-[1, 2)          12  ####
+[-5, -2)         0
+[-2, -1)         0
+[-1, -0.5)       4  #
+[-0.5, 0)      182  #####################################
+[0, 0.5)       186  ######################################
+[0.5, 1)         3  #
+[1, 2)           1  #
 [2, 5)           0
 [5, 10)          0
 >= 10            0
@@ -1443,26 +1695,26 @@ bin (%)     points  (# = 3 points)
 |---|---|---|
 | signoff capacitance | 30 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff energy | 18 | signoff states these in words only, with no table_ps or ngspice_ps |
-| signoff hold | 4 | signoff states these in words only, with no table_ps or ngspice_ps |
+| signoff hold | 6 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff leakage | 61 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff pulse | 3 | signoff states these in words only, with no table_ps or ngspice_ps |
 | signoff setup | 4 | signoff states these in words only, with no table_ps or ngspice_ps |
 | between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v40 | 42 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_0v40 | 36 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 hold/fall at tt_025C_1v80 | 12 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v40 | 42 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v30 | 35 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_0v40 | 35 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 hold/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v30 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_0v40 | 6 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 pulse/rise at tt_025C_1v80 | 3 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v30 | 20 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_0v40 | 40 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/fall at tt_025C_1v80 | 15 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v30 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v40 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
+| between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_0v40 | 30 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
 | between-point checks of lpflow_inputisolatch_1 setup/rise at tt_025C_1v80 | 25 | each centre is a band of the error over the constraint's bound, decided by runs about the reading, not a number (reports/latch.md) |
-| between-point checks of the 46 filled tables | 3656 | their centres were read from the fit, not run (reports/fit.md); signoff's arcs check runs its own between points |
+| between-point checks of the 41 filled tables | 3241 | their centres were read from the fit, not run (reports/fit.md); signoff's arcs check runs its own between points |
 | second simulation | not kept | its rows are not kept; reports/second.md gives the worst of each corner and figure |
 
 The same histograms are drawn in `build/reports/accuracy.png`, which is not committed.
