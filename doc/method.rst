@@ -266,9 +266,10 @@ Measurements
    * - pin capacitance
      - ``rise_capacitance``, ``fall_capacitance``, ``capacitance``
      - below threshold, the whole charge drawn from the input source over the edge, over vdd; at 1.80 V, the
-       charge drawn between the input's slew thresholds over the voltage between them. Either is taken with
-       the library's driver waveform at the middle of the corner's slew index and the middle of the cell's
-       load index on its output (see below); ``capacitance`` is the larger edge
+       charge drawn between the input's slew thresholds over the voltage between them (SLEEP_B falling
+       excepted, see The latch). Either is taken with the library's driver waveform at the middle of the
+       corner's slew index and the middle of the cell's load index on its output (see below);
+       ``capacitance`` is the larger edge
    * - leakage
      - ``leakage_power`` by state, ``cell_leakage_power``
      - DC power from every source at each input state; the cell figure is the mean over states
@@ -474,7 +475,7 @@ the supply of its rail at 0.30 V, and closer at the other corners (``reports/lat
      - SLEEP_B rising with Q starting at the other level from D; D = 1 gives the rise tables, D = 0 the fall
    * - pin capacitance of SLEEP_B, falling
      - ``fall_capacitance``
-     - from a falling SLEEP_B with D = 1, which closes the latch while Q holds
+     - the probe's whole charge of a 10 ps edge over vdd, since no arc's edge ends in it
    * - leakage
      - ``leakage_power`` by D, SLEEP_B and Q
      - the two transparent states and the four held ones
