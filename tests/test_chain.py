@@ -415,3 +415,39 @@ def test_scorers_take_the_worst_pair_score_in_either_order():
         found = chain.Scorers(scorers).scores({}, {})
         assert found[key] == {(10, 30): -6.0, (20, 40): -1.0}
         assert found[("", CORNER, "fall")] == {(10, 30): 2.0}
+
+
+class FakePath:
+    """Stands in for a [[path]] chain: a reference view per input edge, two stages, the second one counted."""
+    first = 1
+
+    def __init__(self, name):
+        self.spec = dataclasses.make_dataclass("Spec", ["name"])(name)
+
+    def transistor_view(self, transient, thresholds, derate):
+        return chain.View("transistor level", transient.corner, transient.edge, [1.0, 100.0], [1.0, 1.0], first=1)
+
+
+def test_path_scores_take_the_worse_input_edge_of_every_path_in_either_order(monkeypatch):
+    from types import SimpleNamespace
+
+    settings = config.load_config(ROOT / "config" / "ci.toml", ROOT)
+    corner = corner_of(settings)
+    fits = {("", CORNER, "rise"): {(30, 70): SimpleNamespace(vshape=0.1)}}
+    wanted = {("", CORNER, "rise"): [(30, 70)]}
+    transients = {(name, "", CORNER, edge): SimpleNamespace(corner=CORNER, edge=edge)
+                  for name in ("p", "q") for edge in ("rise", "fall")}
+    for errors in ({("p", "rise"): 4.0, ("p", "fall"): -6.0, ("q", "rise"): 1.0, ("q", "fall"): 2.0},
+                   {("p", "rise"): -6.0, ("p", "fall"): 4.0, ("q", "rise"): 2.0, ("q", "fall"): 1.0},
+                   {("p", "rise"): 1.0, ("p", "fall"): 2.0, ("q", "rise"): 4.0, ("q", "fall"): -6.0}):
+        def traverse(runner, config_, work):
+            return [{(job[0].name, job[1]): {key: chain.View("traversal", CORNER, job[1],
+                                                             [50.0, 100.0 + errors[(path.spec.name, job[1])]],
+                                                             [1.0, 1.0], first=1) for key in job[2]}
+                     for job in jobs} for path, jobs in work]
+        monkeypatch.setattr(chain, "traverse_all", traverse)
+        monkeypatch.setattr(chain, "read_library", lambda path: {})
+        scores = chain.PathScores(settings, None, [FakePath("p"), FakePath("q")], {("", CORNER): corner},
+                                  transients, {CORNER: "lib"})
+        # the stage before the start is 50 times off and counts for nothing
+        assert scores.scores(fits, wanted) == {("", CORNER, "rise"): {(30, 70): pytest.approx(-6.0)}}
