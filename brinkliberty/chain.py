@@ -607,36 +607,51 @@ def path_problems(path_views):
     return problems
 
 
-def path_chains(config, kit, root):
-    return [Chain(kit, spec, root, label=f"-{spec.name}") for spec in config.paths]
+def path_chains(kit, specs, root):
+    return [Chain(kit, spec, root, label=f"-{spec.name}") for spec in specs]
+
+
+def committed_path_work(paths, transients, corners, library):
+    """(references, traversal work) of the [[path]] designs at the committed pairs of every corner; transients is
+    {(path name, tag, corner, edge): Transient}."""
+    references, work = {}, []
+    for path in paths:
+        jobs = []
+        for name, corner in corners.items():
+            for edge in waveform.EDGES:
+                transient = transients[(path.spec.name, "", name, edge)]
+                reference = path.transistor_view(transient, corner.thresholds, corner.derate)
+                references[(path.spec.name, name, edge)] = reference
+                jobs.append((corner, edge, {"committed": corner}, library[name], transient, reference))
+        work.append((path, jobs))
+    return references, work
+
+
+def path_views(paths, traversed, references, timed):
+    """{(path name, corner, edge): {view name: View}} from each path's traversal, in the order of paths."""
+    views = {}
+    for path, found in zip(paths, traversed):
+        for (name, edge), variants in found.items():
+            views[(path.spec.name, name, edge)] = {
+                "transistor level": references[(path.spec.name, name, edge)], "traversal": variants["committed"],
+                "timed path": timed_view(timed[path.spec.name][(name, edge)], name, edge, path.first)}
+    return views
 
 
 def run_paths(config, kit, runner, root, libraries, specs):
     """{(path name, corner, edge): {view name: View}} of some [[path]] designs at every corner of the configuration:
     transistor level, traversal and timed path, as the chain's."""
     corners = {corner.name: corner for corner in config.corners}
-    chains = [Chain(kit, spec, root, label=f"-{spec.name}") for spec in specs]
-    timed = {chain.spec.name: timed_paths(chain, libraries, corners, runner.folder / "sta" / chain.spec.name)
-             for chain in chains}
-    transients = run_transistor_levels(runner, config.gmin, [
-        (chain, transistor_tasks(chain, corners.values(), timed[chain.spec.name])) for chain in chains])
+    paths = path_chains(kit, specs, root)
+    timed = {path.spec.name: timed_paths(path, libraries, corners, runner.folder / "sta" / path.spec.name)
+             for path in paths}
+    found = run_transistor_levels(runner, config.gmin, [
+        (path, transistor_tasks(path, corners.values(), timed[path.spec.name])) for path in paths])
+    transients = {(path.spec.name, *key): transient for path, results in zip(paths, found)
+                  for key, transient in results.items()}
     library = {name: read_library(libraries[name]) for name in corners}
-    work, references = [], {}
-    for chain, found in zip(chains, transients):
-        jobs = []
-        for name, corner in corners.items():
-            for edge in waveform.EDGES:
-                reference = chain.transistor_view(found[("", name, edge)], corner.thresholds, corner.derate)
-                references[(chain.spec.name, name, edge)] = reference
-                jobs.append((corner, edge, {"committed": corner}, library[name], found[("", name, edge)], reference))
-        work.append((chain, jobs))
-    views = {}
-    for chain, found in zip(chains, traverse_all(runner, config, work)):
-        for (name, edge), traversed in found.items():
-            views[(chain.spec.name, name, edge)] = {
-                "transistor level": references[(chain.spec.name, name, edge)], "traversal": traversed["committed"],
-                "timed path": timed_view(timed[chain.spec.name][(name, edge)], name, edge, chain.first)}
-    return chains, views
+    references, work = committed_path_work(paths, transients, corners, library)
+    return paths, path_views(paths, traverse_all(runner, config, work), references, timed)
 
 
 def run_study(config, kit, runner, root, libraries, sweep=True):
@@ -644,7 +659,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
     sweep at the sweep corners."""
     spec = config.chain
     chain = Chain(kit, spec, root)
-    paths = path_chains(config, kit, root)
+    paths = path_chains(kit, config.paths, root)
     study = Study(run=runner.run_id, chain=chain, paths=paths)
     corners = {corner.name: corner for corner in config.corners}
     library = {name: read_library(libraries[name]) for name in corners}
@@ -709,16 +724,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
                 jobs.append((tag, corner, edge, variants, library[name], transient, reference))
 
     # the paths' committed traversal at every corner
-    path_references, path_work = {}, []
-    for path in paths:
-        path_jobs = []
-        for name, corner in corners.items():
-            for edge in waveform.EDGES:
-                transient = path_transients[(path.spec.name, "", name, edge)]
-                reference = path.transistor_view(transient, corner.thresholds, corner.derate)
-                path_references[(path.spec.name, name, edge)] = reference
-                path_jobs.append((corner, edge, {"committed": corner}, library[name], transient, reference))
-        path_work.append((path, path_jobs))
+    path_references, path_work = committed_path_work(paths, path_transients, corners, library)
 
     # both starts and the paths in one batch a stage, each in folders of its own
     traversed = {}
@@ -734,11 +740,7 @@ def run_study(config, kit, runner, root, libraries, sweep=True):
             study.views[(name, edge)] = {"transistor level": references[("", name, edge)],
                                          "traversal": traversed[("", name, edge)]["committed"],
                                          "timed path": timed_view(timed[(name, edge)], name, edge)}
-    for path, found in zip(paths, results[len(tags):]):
-        for (name, edge), views in found.items():
-            study.path_views[(path.spec.name, name, edge)] = {
-                "transistor level": path_references[(path.spec.name, name, edge)], "traversal": views["committed"],
-                "timed path": timed_view(path_timed[path.spec.name][(name, edge)], name, edge, path.first)}
+    study.path_views = path_views(paths, results[len(tags):], path_references, path_timed)
 
     # the fanout sample's two-stage paths and the [[path]] designs, traversed with the pairs that the choice needs
     other_scores = {}
