@@ -451,3 +451,31 @@ def test_path_scores_take_the_worse_input_edge_of_every_path_in_either_order(mon
                                   transients, {CORNER: "lib"})
         # the stage before the start is 50 times off and counts for nothing
         assert scores.scores(fits, wanted) == {("", CORNER, "rise"): {(30, 70): pytest.approx(-6.0)}}
+
+
+# the [[path]] bench as signoff runs it
+
+def run_path_bench(tmp_path, name):
+    environment = bench_environment(tmp_path, '* broken header\n.include "/nonexistent/models.spice"\n')
+    return subprocess.run([sys.executable, "-m", "brinkliberty.cli", "path-bench", name], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_the_path_bench_fails_when_its_run_fails(tmp_path):
+    done = run_path_bench(tmp_path, "weak_into_inverters")
+    assert done.returncode != 0
+    assert "_pct =" not in done.stdout
+
+
+def test_the_path_bench_refuses_an_unknown_path(tmp_path):
+    done = run_path_bench(tmp_path, "nopath")
+    assert done.returncode != 0
+    assert "_pct =" not in done.stdout and "no [[path]] named nopath" in done.stderr
+
+
+def test_the_path_bench_refuses_to_run_outside_signoff():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "brinkliberty.cli", "path-bench", "weak_into_inverters"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "SIGNOFF_CORNER" in done.stderr
